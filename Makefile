@@ -1,0 +1,33 @@
+KIT ?= sky130
+BLOCK ?= sqloop
+PYTHON ?= .venv/bin/python
+CONFIG = signoff/$(BLOCK)_$(KIT).toml
+RUNS = build/signoff/$(BLOCK)_$(KIT)
+
+.PHONY: setup build test signoff drc lvs pex sim closure
+
+setup: .venv/installed
+
+.venv/installed: pyproject.toml
+	python3 -m venv --system-site-packages .venv
+	.venv/bin/pip install -q -e ".[test]"
+	touch $@
+
+build: setup
+	$(PYTHON) -m jalquad.build --kit $(KIT)
+
+test: setup
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	signoff run $(CONFIG)
+
+# each goal keeps its own run folder, because every signoff run empties its folder first
+drc lvs pex: build
+	signoff run $(CONFIG) --only $@ --out $(RUNS).$@
+
+sim: build
+	signoff run $(CONFIG) --only spec --out $(RUNS).sim
+
+closure: build
+	$(PYTHON) -m jalquad.rules.guardring build/$(KIT)/$(BLOCK).gds $(BLOCK)

@@ -1,0 +1,103 @@
+Design review findings
+======================
+
+The plan of mul4q was reviewed against the specification and "A New Current Mode High Speed Four
+Quadrant CMOS Analog Multiplier". Each finding is kept here with the case that fails, its severity,
+what the design does about it and the test or run that covers it. A part that is not built yet is
+covered by a later issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 30 8 36 20
+
+   * - #
+     - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Moderate inversion breaks the square law
+     - SKY130 tt, W 4 um and 16 um at L 0.5 um: gain ratio 0.92 to 1.50
+     - critical
+     - L 0.35 um, narrow devices, PMOS about six times the NMOS width; the loop is solved with the
+       kit's models at every corner
+     - sqloop_sky130 spec rows square_law and linear_term at seven corners; mul4q gain in a later
+       issue
+   * - 2
+     - The SKY130 bias stack does not fit at ss, -40 C, 1.71 V
+     - V(gn) 1.81 V with W 1 um and 6 um at L 0.5 um, before the bias source's headroom
+     - critical
+     - L 0.35 um; the loop NMOS share one isolated p-well tied to the bias pair's source; the level
+       device's gate is on gn, so V(gp) follows the thresholds. The ss_cold rows of sqloop remain
+       short and are listed in signoff/pending with their figures
+     - sqloop_sky130 spec rows at ss_cold; the headroom table in a later issue
+   * - 3
+     - Output compliance at VDD/3
+     - SKY130 tt with the output at 0.6 V: the loop PMOS leaves saturation and Io(0) collapses
+     - critical
+     - The output is held at 0.30 V on SKY130 and 0.60 V on SG13G2, as the locked rows state
+     - the law bench holds io at 0.30 V; the compliance window in a later issue
+   * - 4
+     - The supply budget does not close with margin
+     - moderate inversion gives 97.6 uA at (-10, -10) uA
+     - serious
+     - the bias tree's inner branch at 1/4; the budget recomputed from operating points
+     - later issue
+   * - 5
+     - Offset misses by about four times
+     - 3 sigma of 2.4 to 4.2 uA against 1.0 uA
+     - critical
+     - a per-device offset table from operating points and the kit's mismatch slopes; the output
+       mirror's VDS matched to its input
+     - later issue
+   * - 6
+     - Offset, area and bandwidth collide
+     - about 1370 um2 of matched gate area for 1.0 uA
+     - critical
+     - one optimisation over offset, node capacitance and area
+     - later issue
+   * - 7
+     - A -3 dB search misses peaking
+     - the direct and mirrored paths of X leave a zero that lifts the gain by 3 dB
+     - serious
+     - bandwidth is where the gain leaves a 3 dB window around its 1 MHz value, as the locked row
+       states
+     - later issue
+   * - 8
+     - (33) as printed disagrees with (31)
+     - delta 0.2: (31) gives 1.078, 0.998 and 0.928, (33) gives 0.725, 0.800 and 0.875
+     - serious
+     - the mismatch law is derived from (31) and (33) is evaluated beside it
+     - later issue
+   * - 9
+     - A bias tree with five outputs is refused
+     - ``BiasTree(k, outputs=5)`` raised
+     - serious
+     - spare outputs drawn with source and drain on vdd
+     - later issue
+   * - 10
+     - Make goals wipe each other's runs
+     - every signoff run empties its output folder
+     - serious
+     - each goal of the Makefile passes its own ``--out``
+     - tests/test_makefile.py
+   * - 11
+     - A half-width PMOS fault can pass
+     - on L1 the gain subtracts Iout(0, 0); on L4 the THD bench holds Iy at DC
+     - serious
+     - the fault is planted on L3's PMOS
+     - later issue
+   * - 12
+     - A missing guard ring is invisible to the latch-up rules
+     - with ties inside, removing the ring changes nothing that LU.2 sees
+     - serious
+     - every device carries its own tap, and the project's closure rule asks for a closed p-tap
+       ring on vss around every device
+     - tests/test_guardring_rule.py and the fault guard_ring_missing of sqloop_sky130
+   * - 13
+     - CI time
+     - 55 to 100 minutes estimated against 60
+     - serious
+     - rin in the dc deck, offset from an operating point, whole runs timed
+     - the CI log's closing time; the mul4q benches in a later issue

@@ -1,0 +1,3 @@
+from . import blocks, kit, prim, units
+
+__all__ = ["blocks", "kit", "prim", "units"]

@@ -1,0 +1,3 @@
+from .squaring import SquaringLoop
+
+__all__ = ["SquaringLoop"]

@@ -1,0 +1,38 @@
+import argparse
+import shutil
+import sys
+from pathlib import Path
+
+from . import kit
+from .blocks import sizes
+from .blocks.squaring import SquaringLoop
+
+TOOLS = ("ngspice", "magic", "netgen", "klayout")
+
+
+def blocks(k):
+    table = sizes.SQLOOP[k.name]
+    return [SquaringLoop(k, ib=table["ib"], wn=table["wn"], ln=table["ln"], wp=table["wp"], lp=table["lp"])]
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jalquad.build", description="Write the views of every block of a kit.")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--out", default=None, help="folder for the views (default build/KIT)")
+    args = parser.parse_args(argv)
+    missing = [tool for tool in TOOLS if shutil.which(tool) is None]
+    if missing:
+        sys.exit(f"build: {', '.join(missing)} not found on PATH; the views are checked and simulated with them")
+    try:
+        chosen = kit.load(args.kit)
+        chosen.models
+    except (ValueError, RuntimeError) as error:
+        sys.exit(f"build: {error}")
+    out = Path(args.out or f"build/{chosen.name}")
+    for block in blocks(chosen):
+        for kind, path in block.write(out).items():
+            print(f"{block.name}: {kind} {path}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,217 @@
+import dataclasses
+
+from . import Primitive
+from ..emit import spice
+from ..kit import Kit
+from ..layout import Box, Drawing, Terminal, centred
+from .. import units
+from ..units import quantity
+
+STRIP = 290
+SD = 290
+BAR_GAP = 200
+PAD = 330
+TAP = 410
+TAP_GAP = 300
+
+
+@dataclasses.dataclass(frozen=True)
+class Fingers:
+    """One diffusion with poly fingers on one gate bar.
+
+    columns names the net role of each source or drain column, left to right, one more than the fingers.
+    sides gives the side (+1 up, -1 down) to which each role leaves; the gate leaves up.
+    The body tap lies on the down side, or on the up side beyond the gate bar, and is tied to the
+    columns of the role `tie`, or else leaves as role "b" on the tap's side.
+    """
+
+    device: str
+    width: int
+    length: int
+    columns: tuple
+    sides: dict
+    gate: str = "g"
+    tap: int = -1
+    tie: str = ""
+
+    @property
+    def fingers(self):
+        return len(self.columns) - 1
+
+
+def stack(low, high, size, space, margin, grid=5):
+    """Centres of as many cuts of `size` at `space` as fit in [low + margin, high - margin], on the grid."""
+    room = high - low - 2 * margin - 2 * grid
+    count = max(1, (room + space) // (size + space))
+    used = count * size + (count - 1) * space
+    start = (low + (high - low - used) // 2) // grid * grid
+    return [start + size // 2 + i * (size + space) for i in range(count)]
+
+
+def snap(value, grid=5):
+    return -(-value // grid) * grid
+
+
+def draw(kit, spec, name):
+    rules = kit.rules
+    device = kit.device(spec.device)
+    if spec.length < round(device.lmin * 1e9) or spec.width < round(device.wmin * 1e9):
+        raise ValueError(f"{name}: W {spec.width} nm, L {spec.length} nm is below the kit's {device.name} minimum")
+    if spec.width % kit.grid or spec.length % kit.grid:
+        raise ValueError(f"{name}: W {spec.width} nm and L {spec.length} nm must lie on the {kit.grid} nm grid")
+    drawing = Drawing(name)
+    w, l, nf = spec.width, spec.length, spec.fingers
+    pitch = l + SD
+    diff = drawing.add("diff", Box(0, 0, nf * l + (nf + 1) * SD, w))
+    other = "psdm" if device.implant == "nsdm" else "nsdm"
+
+    # source and drain columns
+    column_x = [SD // 2 + i * pitch for i in range(nf + 1)]
+    licons = stack(0, w, rules["licon"], rules["licon_space"], rules["licon_diff_enclosure_end"])
+    mcons = stack(0, w, rules["mcon"], rules["mcon_space"], rules["licon_diff_enclosure_end"])
+    enclosure = rules["li_licon_enclosure"]
+    for x in column_x:
+        for y in licons:
+            drawing.add("licon", centred(x, y, rules["licon"], rules["licon"]))
+        li_low = min(licons[0] - rules["licon"] // 2 - enclosure, mcons[0] - rules["mcon"] // 2)
+        li_high = max(licons[-1] + rules["licon"] // 2 + enclosure, mcons[-1] + rules["mcon"] // 2)
+        drawing.add("li", Box(x - rules["licon"] // 2, li_low, x + rules["licon"] // 2, li_high))
+        for y in mcons:
+            drawing.add("mcon", centred(x, y, rules["mcon"], rules["mcon"]))
+
+    # gates and the bar that joins them
+    pad_x = diff.x1 + 220 + rules["licon"] // 2
+    bar = Box(SD, w + BAR_GAP, pad_x + PAD // 2, w + BAR_GAP + PAD)
+    drawing.add("poly", bar)
+    for i in range(nf):
+        x0 = SD + i * pitch
+        drawing.add("poly", Box(x0, -rules["poly_endcap"], x0 + l, bar.y0))
+    pad = centred(pad_x, bar.cy, PAD, PAD)
+    drawing.add("licon", centred(pad_x, bar.cy, rules["licon"], rules["licon"]))
+    drawing.add("npc", pad.grown(rules["npc_enclosure"] - (PAD - rules["licon"]) // 2))
+    drawing.add("li", pad)
+    drawing.add("mcon", centred(pad_x, bar.cy, rules["mcon"], rules["mcon"]))
+    gate_strip_x = pad_x
+    drawing.add(device.threshold, Box(SD, 0, SD + (nf - 1) * pitch + l, w).grown(rules["lvtn_enclosure"]))
+    drawing.add(device.implant, diff.grown(rules["implant_enclosure"]))
+
+    # body tap
+    if spec.tap < 0:
+        tap = Box(diff.x0, -TAP_GAP - TAP, diff.x1, -TAP_GAP)
+    else:
+        tap = Box(diff.x0, bar.y1 + TAP_GAP, diff.x1, bar.y1 + TAP_GAP + TAP)
+    own_strip = not spec.tie
+    if own_strip:
+        tap = Box(tap.x0 - 220 - STRIP, tap.y0, tap.x1, tap.y1)
+    drawing.add("tap", tap)
+    drawing.add(other, tap.grown(rules["implant_enclosure"]))
+    tap_y = tap.cy
+    for x in stack(tap.x0, tap.x1, rules["licon"], rules["licon_space"], rules["licon_tap_enclosure"]):
+        drawing.add("licon", centred(x, tap_y, rules["licon"], rules["licon"]))
+    drawing.add("li", Box(tap.x0 + rules["licon_tap_enclosure"] - enclosure, tap_y - rules["licon"] // 2,
+                          tap.x1 - rules["licon_tap_enclosure"] + enclosure, tap_y + rules["licon"] // 2))
+    if device.well:
+        drawing.add(device.well, diff.union(tap).grown(rules["nwell_pdiff_enclosure"]))
+
+    # metal1 strips to the device's top and bottom edges
+    shapes = [box for _, box in drawing.shapes]
+    top = max(box.y1 for box in shapes) + 100
+    bottom = min(box.y0 for box in shapes) - 100
+    top, bottom = snap(top), -snap(-bottom)
+
+    def strip(role, x, low, high, side):
+        box = Box(x - STRIP // 2, bottom if side < 0 else low, x + STRIP // 2, top if side > 0 else high)
+        drawing.add("met1", box)
+        drawing.terminals.append(Terminal(role, box, side))
+
+    body_low, body_high = mcons[0] - rules["mcon"] // 2 - rules["met1_mcon_enclosure_end"], mcons[-1] + rules["mcon"] // 2 + rules["met1_mcon_enclosure_end"]
+    for x, role in zip(column_x, spec.columns):
+        side = spec.sides[role]
+        strip(role, x, body_low, body_high, side)
+        if role == spec.tie and side == spec.tap:
+            drawing.add("mcon", centred(x, tap_y, rules["mcon"], rules["mcon"]))
+        elif role == spec.tie:
+            raise ValueError(f"{name}: the tap is tied to {role}, whose columns leave on the other side")
+    strip(spec.gate, gate_strip_x, pad.y0 - 30, pad.y1 + 30, 1)
+    if own_strip:
+        x = tap.x0 + rules["licon_tap_enclosure"] + rules["licon"] // 2
+        drawing.add("mcon", centred(x, tap_y, rules["mcon"], rules["mcon"]))
+        strip("b", x, tap_y - 145, tap_y + 145, spec.tap)
+    return drawing
+
+
+def columns(fingers):
+    return tuple("s" if i % 2 == 0 else "d" for i in range(fingers + 1))
+
+
+def element(kit, name, nodes, polarity, width, length):
+    return spice.Element(name, tuple(nodes), kit.device(polarity).name, (("w", spice.microns(width)), ("l", spice.microns(length))))
+
+
+def device_field(polarity, size):
+    """A width or length of the kit's polarity device, in metres, no less than the kit allows."""
+    return quantity("m", low=lambda obj: getattr(obj.kit.device(obj.polarity if polarity is None else polarity), size + "min"),
+                    high=lambda obj: getattr(obj.kit.device(obj.polarity if polarity is None else polarity), size + "max"))
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos(Primitive):
+    """One transistor of one or more fingers, its body tied to its source."""
+
+    pins = ("d", "g", "s")
+    kit: Kit
+    polarity: str
+    w: float = device_field(None, "w")
+    l: float = device_field(None, "l")
+    fingers: int = 1
+
+    def __post_init__(self):
+        if self.polarity not in ("nmos", "pmos"):
+            raise ValueError(f"Mos.polarity = {self.polarity!r} is not one of nmos, pmos")
+        super().__post_init__()
+
+    def validate(self):
+        finger_count(self, "fingers")
+        self.finger_width()
+
+    @property
+    def name(self):
+        return f"{self.polarity}_w{spice.microns(self.nm('w'))}_l{spice.microns(self.nm('l'))}_f{self.fingers}".replace(".", "p")
+
+    def finger_width(self):
+        return finger_width(self, "w", self.fingers)
+
+    def elements(self):
+        return [element(self.kit, f"XM{i}", ("d", "g", "s", "s"), self.polarity, self.finger_width(), self.nm("l")) for i in range(self.fingers)]
+
+    def draw(self):
+        spec = Fingers(self.polarity, self.finger_width(), self.nm("l"), columns(self.fingers), {"s": -1, "d": 1}, tie="s")
+        drawing = draw(self.kit, spec, self.name)
+        label_terminals(drawing, {"d": "d", "g": "g", "s": "s"})
+        return drawing
+
+
+def finger_count(obj, field):
+    value = getattr(obj, field)
+    if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 64:
+        raise ValueError(f"{type(obj).__name__}.{field} = {value!r} is not a whole number from 1 to 64")
+
+
+def finger_width(obj, field, fingers, polarity=None):
+    """The width of one finger in nm, when the field's width splits evenly into fingers on the kit's grid."""
+    width = obj.nm(field)
+    each = width // fingers
+    owner = f"{type(obj).__name__}.{field} = {units.show(getattr(obj, field), 'm')}"
+    if each * fingers != width or each % obj.kit.grid:
+        raise ValueError(f"{owner} does not split into {fingers} fingers on the {obj.kit.grid} nm grid")
+    least = obj.kit.device(polarity or obj.polarity).wmin
+    if each < round(least * 1e9):
+        raise ValueError(f"{owner} in {fingers} fingers leaves each below the least width {units.show(least, 'm')}")
+    return each
+
+
+def label_terminals(drawing, names):
+    """Label the first terminal strip of each role with its pin name, on metal1."""
+    for terminal in drawing.terminals:
+        if terminal.role in names and names[terminal.role] not in drawing.pins:
+            drawing.label(names[terminal.role], terminal.layer, terminal.box)

@@ -1,0 +1,70 @@
+import dataclasses
+import numbers
+
+import pint
+
+registry = pint.UnitRegistry()
+Quantity = registry.Quantity
+
+SHOWN = {"m": "um", "A": "uA", "V": "V", "F": "fF", "ohm": "kohm", "Hz": "MHz"}
+
+
+def show(value, unit):
+    """A number in SI units written in the unit an engineer reads it in."""
+    try:
+        return f"{Quantity(value, unit).to(SHOWN.get(unit, unit)):~g}"
+    except (TypeError, ValueError, pint.PintError):
+        return repr(value)
+
+
+def quantity(unit, low=None, high=None, default=dataclasses.MISSING):
+    """A dataclass field holding a number in the SI unit given, checked against low and high.
+
+    low and high are numbers in that unit, or callables of the object that give one (a limit of its kit).
+    low is exclusive when it is 0, so that a zero width is refused as well as a negative one.
+    """
+    return dataclasses.field(default=default, metadata={"unit": unit, "low": low, "high": high})
+
+
+def magnitude(owner, field, value, unit):
+    if isinstance(value, Quantity):
+        try:
+            # Round off the last bits of the conversion, so that 0.42 um equals the plain 0.42e-6.
+            return float(f"{float(value.to(unit).magnitude):.12g}")
+        except pint.DimensionalityError:
+            raise ValueError(f"{owner}.{field} = {value:~g} is not in {unit}: it has the dimension {value.dimensionality}") from None
+    if isinstance(value, str):
+        try:
+            parsed = registry.parse_expression(value)
+        except (pint.PintError, SyntaxError, ValueError, TypeError, AttributeError):
+            raise ValueError(f"{owner}.{field} = {value!r} is not a quantity in {unit}") from None
+        return magnitude(owner, field, parsed, unit)
+    if isinstance(value, bool) or not isinstance(value, numbers.Real):
+        raise ValueError(f"{owner}.{field} = {value!r} is not a number in {unit}")
+    if value != value or value in (float("inf"), float("-inf")):
+        raise ValueError(f"{owner}.{field} = {value!r} is not a finite number in {unit}")
+    return float(value)
+
+
+def limit(bound, obj):
+    return bound(obj) if callable(bound) else bound
+
+
+def check_fields(obj):
+    """Turn every quantity field of a frozen dataclass into a plain SI float, or raise ValueError naming it."""
+    owner = type(obj).__name__
+    for field in dataclasses.fields(obj):
+        unit = field.metadata.get("unit")
+        if unit is None:
+            continue
+        value = magnitude(owner, field.name, getattr(obj, field.name), unit)
+        low, high = limit(field.metadata["low"], obj), limit(field.metadata["high"], obj)
+        if low is not None and (value < low or (low == 0 and value == 0)):
+            raise ValueError(f"{owner}.{field.name} = {show(value, unit)} is below its limit {show(low, unit)} (allowed {span(low, high, unit)})")
+        if high is not None and value > high:
+            raise ValueError(f"{owner}.{field.name} = {show(value, unit)} is above its limit {show(high, unit)} (allowed {span(low, high, unit)})")
+        object.__setattr__(obj, field.name, value)
+
+
+def span(low, high, unit):
+    return f"{show(low, unit) if low is not None else '-inf'} to {show(high, unit) if high is not None else 'inf'}"

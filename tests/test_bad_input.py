@@ -1,0 +1,129 @@
+import pytest
+
+from jalquad import build, kit
+from jalquad.blocks import SquaringLoop
+from jalquad.prim import GuardRing, Mirror, Mos, Pocket, TLPair
+
+KIT = kit.load("sky130")
+PAIR = {"wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
+LOOP = {"ib": 10e-6, **PAIR}
+
+
+def refusal(make):
+    with pytest.raises(ValueError) as error:
+        make()
+    return str(error.value)
+
+
+def assert_names(text, *parts):
+    assert [part for part in parts if part not in text] == [], text
+
+
+@pytest.mark.parametrize("make, parts", [
+    (lambda: Mos(KIT, "xmos", w=0.42e-6, l=1e-6), ("Mos.polarity", "'xmos'", "nmos, pmos")),
+    (lambda: Mirror(KIT, "xmos", w=4e-6, l=2e-6), ("Mirror.polarity", "'xmos'", "nmos, pmos")),
+], ids=["mos", "mirror"])
+def test_unknown_polarity_is_refused(make, parts):
+    assert_names(refusal(make), *parts)
+
+
+@pytest.mark.parametrize("fingers", [0, 65, 1.5])
+def test_finger_count_outside_range_is_refused(fingers):
+    assert_names(refusal(lambda: Mos(KIT, "nmos", w=26.88e-6, l=1e-6, fingers=fingers)), "Mos.fingers", repr(fingers), "1 to 64")
+
+
+@pytest.mark.parametrize("fingers", [1, 64])
+def test_finger_count_at_range_end_passes(fingers):
+    assert Mos(KIT, "nmos", w=26.88e-6, l=1e-6, fingers=fingers).fingers == fingers
+
+
+@pytest.mark.parametrize("units", [0, 65])
+def test_mirror_units_outside_range_are_refused(units):
+    assert_names(refusal(lambda: Mirror(KIT, "nmos", w=54.6e-6, l=2e-6, units=units)), "Mirror.units", repr(units), "1 to 64")
+
+
+@pytest.mark.parametrize("units", [1, 64])
+def test_mirror_units_at_range_end_pass(units):
+    assert Mirror(KIT, "nmos", w=53.76e-6, l=2e-6, units=units).units == units
+
+
+def test_pair_fingers_true_is_refused():
+    assert_names(refusal(lambda: TLPair(KIT, **PAIR, nfingers=True)), "TLPair.nfingers", "True", "1 to 64")
+
+
+def test_pair_isolated_yes_is_refused():
+    assert_names(refusal(lambda: TLPair(KIT, **PAIR, isolated="yes")), "TLPair.isolated", "'yes'", "True or False")
+
+
+@pytest.mark.parametrize("make, parts", [
+    pytest.param(lambda: Mos(KIT, "nmos", w=1.005e-6, l=1e-6, fingers=2), ("Mos.w", "1.005 µm", "2 fingers", "5 nm"), id="mos"),
+    pytest.param(lambda: Mirror(KIT, "nmos", w=4.005e-6, l=2e-6), ("Mirror.w", "4.005 µm", "2 fingers", "5 nm"), id="mirror"),
+    pytest.param(lambda: TLPair(KIT, **{**PAIR, "wp": 3.205e-6}), ("TLPair.wp", "3.205 µm", "2 fingers", "5 nm"), id="pair"),
+    pytest.param(lambda: SquaringLoop(KIT, **{**LOOP, "wp": 3.205e-6}), ("SquaringLoop.wp", "3.205 µm", "2 fingers", "5 nm"), id="loop"),
+])
+def test_width_not_splitting_into_fingers_is_refused(make, parts):
+    assert_names(refusal(make), *parts)
+
+
+def test_width_splitting_into_fingers_passes():
+    assert Mos(KIT, "nmos", w=1.01e-6, l=1e-6, fingers=2).finger_width() == 505
+
+
+@pytest.mark.parametrize("make, parts", [
+    pytest.param(lambda: Mos(KIT, "nmos", w=0.7013e-6, l=1e-6), ("Mos.w", "0.7013 µm", "5 nm"), id="mos"),
+    pytest.param(lambda: Mirror(KIT, "nmos", w=4.0013e-6, l=2e-6), ("Mirror.w", "4.0013 µm", "5 nm"), id="mirror"),
+    pytest.param(lambda: TLPair(KIT, **{**PAIR, "wn": 0.7013e-6}), ("TLPair.wn", "0.7013 µm", "5 nm"), id="pair"),
+    pytest.param(lambda: SquaringLoop(KIT, **{**LOOP, "wn": 0.7013e-6}), ("SquaringLoop.wn", "0.7013 µm", "5 nm"), id="loop"),
+    pytest.param(lambda: GuardRing(KIT, width=5.0013e-6, height=4e-6), ("GuardRing.width", "5.0013 µm", "5 nm"), id="guardring"),
+    pytest.param(lambda: Pocket(KIT, width=3.0013e-6, height=2e-6), ("Pocket.width", "3.0013 µm", "5 nm"), id="pocket"),
+])
+def test_width_off_grid_is_refused(make, parts):
+    assert_names(refusal(make), *parts)
+
+
+@pytest.mark.parametrize("make, parts", [
+    (lambda: GuardRing(KIT, width=0, height=4e-6), ("GuardRing.width", "0 µm", "1 µm")),
+    (lambda: GuardRing(KIT, width=-5e-6, height=4e-6), ("GuardRing.width", "-5 µm", "1 µm")),
+    (lambda: GuardRing(KIT, width=0.995e-6, height=4e-6), ("GuardRing.width", "0.995 µm", "1 µm")),
+    (lambda: Pocket(KIT, width=0, height=2e-6), ("Pocket.width", "0 µm", "0.26 µm")),
+    (lambda: Pocket(KIT, width=-3e-6, height=2e-6), ("Pocket.width", "-3 µm", "0.26 µm")),
+], ids=["ring_zero", "ring_negative", "ring_below", "pocket_zero", "pocket_negative"])
+def test_outline_below_least_is_refused(make, parts):
+    assert_names(refusal(make), *parts)
+
+
+def test_least_ring_passes():
+    assert GuardRing(KIT, width=1e-6, height=1e-6).width == 1e-6
+
+
+@pytest.mark.parametrize("make", [
+    lambda: Mos("sky130", "nmos", w=0.42e-6, l=1e-6),
+    lambda: Mirror("sky130", "nmos", w=4e-6, l=2e-6),
+    lambda: TLPair("sky130", **PAIR),
+    lambda: GuardRing("sky130", width=5e-6, height=4e-6),
+    lambda: Pocket("sky130", width=3e-6, height=2e-6),
+    lambda: SquaringLoop("sky130", **LOOP),
+], ids=["mos", "mirror", "pair", "guardring", "pocket", "loop"])
+def test_kit_name_for_kit_is_refused(make):
+    assert_names(refusal(make), ".kit", "'sky130'", "jalquad.kit.load")
+
+
+def test_unknown_kit_name_is_refused():
+    assert_names(refusal(lambda: kit.load("nokit")), "kit", "'nokit'", "sky130")
+
+
+def test_build_needs_ngspice(monkeypatch, tmp_path):
+    monkeypatch.setattr(build.shutil, "which", lambda tool: None if tool == "ngspice" else f"/usr/bin/{tool}")
+    with pytest.raises(SystemExit) as stop:
+        build.main(["--out", str(tmp_path / "out")])
+    assert "ngspice" in str(stop.value.code)
+    assert not (tmp_path / "out").exists()
+
+
+def test_build_needs_pdk_root(monkeypatch, tmp_path):
+    monkeypatch.setattr(build.shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        build.main(["--out", str(tmp_path / "out")])
+    assert "PDK_ROOT" in str(stop.value.code)
+    assert not (tmp_path / "out").exists()

@@ -1,0 +1,65 @@
+import dataclasses
+import os
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from jalquad import kit
+
+SIGNOFF = Path(__file__).parent.parent / "signoff"
+
+
+def test_load_gives_sky130():
+    sky130 = kit.load("sky130")
+    assert (sky130.name, sky130.pdk, sky130.grid) == ("sky130", "sky130A", 5)
+    assert sky130.layers["met1"] == (68, 20)
+    assert sky130.labels["met1"] == (68, 5)
+    assert sky130.rules["poly_width"] == 150
+    assert sky130.device("nmos").name == "sky130_fd_pr__nfet_01v8_lvt"
+    assert sky130.device("pmos").name == "sky130_fd_pr__pfet_01v8_lvt"
+
+
+def test_load_gives_one_kit_object():
+    assert kit.load("sky130") is kit.load("sky130")
+
+
+def test_models_lie_under_pdk_root():
+    models = kit.load("sky130").models
+    assert models == Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech/combined/sky130.lib.spice")
+    assert models.is_file()
+
+
+def test_unknown_kit_is_refused():
+    with pytest.raises(ValueError) as error:
+        kit.load("nokit")
+    assert "'nokit'" in str(error.value)
+    assert "sky130" in str(error.value)
+
+
+@pytest.mark.parametrize("limits", ["sqloop_sky130.limits.toml", "mul4q_sky130.limits.toml"])
+def test_corners_match_signoff(limits):
+    entries = tomllib.loads((SIGNOFF / limits).read_text())["corner"]
+    expected = [{"res": "typ", "cap": "typ", **entry} for entry in entries]
+    assert [dataclasses.asdict(corner) for corner in kit.load("sky130").corners] == expected
+
+
+def test_models_need_pdk_root(monkeypatch):
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(RuntimeError, match="PDK_ROOT"):
+        kit.load("sky130").models
+
+
+def test_models_need_kit_folder(monkeypatch, tmp_path):
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError) as error:
+        kit.load("sky130").models
+    assert "sky130A" in str(error.value)
+    assert str(tmp_path) in str(error.value)
+
+
+def test_models_need_model_library(monkeypatch, tmp_path):
+    (tmp_path / "sky130A").mkdir()
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    with pytest.raises(RuntimeError, match="sky130.lib.spice"):
+        kit.load("sky130").models

@@ -1,0 +1,107 @@
+import pytest
+
+from jalquad.blocks import SquaringLoop
+from jalquad.kit import load
+from jalquad.prim import TLPair
+from jalquad.units import Quantity
+
+KIT = load("sky130")
+PAIR = {"wn": 0.7e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
+LOOP = {"ib": 10e-6, "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
+
+
+def pair(**change):
+    return TLPair(KIT, **{**PAIR, **change})
+
+
+def loop(**change):
+    return SquaringLoop(KIT, **{**LOOP, **change})
+
+
+def refusal(make):
+    with pytest.raises(ValueError) as error:
+        make()
+    return str(error.value)
+
+
+def assert_names(text, *parts):
+    assert [part for part in parts if part not in text] == [], text
+
+
+@pytest.mark.parametrize("width", [Quantity(0.7, "um"), "0.7 um"], ids=["quantity", "string"])
+def test_width_quantity_equals_plain_number(width):
+    assert pair(wn=width) == pair()
+
+
+@pytest.mark.parametrize("current", [Quantity(10, "uA"), "10 uA"], ids=["quantity", "string"])
+def test_current_quantity_equals_plain_number(current):
+    assert loop(ib=current) == loop()
+
+
+def test_quantity_at_least_width_passes():
+    assert pair(wn=Quantity(0.42, "um")).wn == pytest.approx(0.42e-6)
+
+
+def test_plain_number_at_least_width_passes():
+    assert pair(wn=0.42e-6).wn == 0.42e-6
+
+
+def test_width_given_as_current_is_refused():
+    assert_names(refusal(lambda: pair(wn=Quantity(0.7, "uA"))), "TLPair.wn", "0.7 µA", "[current]")
+
+
+def test_current_given_as_length_is_refused():
+    assert_names(refusal(lambda: loop(ib=Quantity(10, "um"))), "SquaringLoop.ib", "10 µm", "[length]")
+
+
+def test_width_in_metres_is_refused():
+    assert_names(refusal(lambda: pair(wn=0.7)), "TLPair.wn", "700000 µm", "100 µm")
+
+
+def test_current_in_amperes_is_refused():
+    assert_names(refusal(lambda: loop(ib=10)), "SquaringLoop.ib", "1e+07 µA", "1000 µA")
+
+
+@pytest.mark.parametrize("width, shown", [(-0.7e-6, "-0.7 µm"), (0, "0 µm")], ids=["negative", "zero"])
+def test_width_not_above_zero_is_refused(width, shown):
+    assert_names(refusal(lambda: pair(wn=width)), "TLPair.wn", shown, "0.42 µm")
+
+
+def test_width_just_above_greatest_is_refused():
+    assert_names(refusal(lambda: pair(wn=100.005e-6)), "TLPair.wn", "100.005 µm", "100 µm")
+
+
+def test_greatest_width_passes():
+    assert pair(wn=100e-6).wn == 100e-6
+
+
+def test_length_just_below_least_is_refused():
+    assert_names(refusal(lambda: pair(ln=0.345e-6)), "TLPair.ln", "0.345 µm", "0.35 µm")
+
+
+def test_least_length_passes():
+    assert pair(ln=0.35e-6).ln == 0.35e-6
+
+
+@pytest.mark.parametrize("current, shown, bound", [(0.099e-6, "0.099 µA", "0.1 µA"), (1.001e-3, "1001 µA", "1000 µA")],
+                         ids=["below", "above"])
+def test_current_just_outside_range_is_refused(current, shown, bound):
+    assert_names(refusal(lambda: loop(ib=current)), "SquaringLoop.ib", shown, bound)
+
+
+@pytest.mark.parametrize("current", [0.1e-6, 1e-3], ids=["least", "greatest"])
+def test_current_at_range_end_passes(current):
+    assert loop(ib=current).ib == current
+
+
+@pytest.mark.parametrize("value, shown", [
+    (float("nan"), "nan"),
+    (float("inf"), "inf"),
+    (float("-inf"), "-inf"),
+    (True, "True"),
+    (None, "None"),
+    ("abc", "'abc'"),
+    ("0.7 furlongs", "1.40818e+08 µm"),
+], ids=["nan", "inf", "minus_inf", "true", "none", "abc", "furlongs"])
+def test_not_a_width_is_refused(value, shown):
+    assert_names(refusal(lambda: pair(wn=value)), "TLPair.wn", shown)

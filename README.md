@@ -1,0 +1,108 @@
+# jalquad
+
+jalquad is a Python library of typed layout primitives for current-mode analog design. Each
+primitive is one object that checks its sizes on construction and writes a SPICE subcircuit, a GDS
+cell and a LEF macro from a single pin list. The library is proved on mul4q, a translinear
+four-quadrant current multiplier after "A New Current Mode High Speed Four Quadrant CMOS Analog
+Multiplier" (Baharmast, Azhari and Mowlavi). Its first signed-off cell is `sqloop`, the translinear
+squaring loop of that paper's section II.A, on SKY130.
+
+## Set-up
+
+These two commands do all the set-up on a fresh machine. Each creates the Python environment in
+`.venv` on first use.
+
+| command | what it does |
+|---|---|
+| `make signoff` | builds the SKY130 views of sqloop under build/sky130 and signs them off |
+| `make test` | runs the tests (`.venv/bin/python -m pytest -q`) |
+
+`make build`, `make drc`, `make lvs`, `make pex`, `make sim` and `make closure` run the parts on
+their own. `KIT` and `BLOCK` choose the configuration, `signoff/$(BLOCK)_$(KIT).toml`. CI runs
+`bash .ci/run`, which runs the tests, builds every view from source, runs `signoff run` whole on
+every configuration under signoff/ and prints signoff/pending.
+
+### Required tools
+
+| tool | used for |
+|---|---|
+| `signoff` | the project's sign-off: DRC, LVS, extraction and the benches on the extracted netlist at every locked corner |
+| ngspice, Magic, Netgen, KLayout | run by signoff; the build stops with a message naming any that is missing |
+| `PDK_ROOT` holding sky130A | layers, rules and models of the kit |
+| Python 3.11 | gdstk, klayout, jinja2, sympy, numpy, scipy, pint and pytest, installed by `make setup` |
+
+Only the last line of `signoff run` decides. A block is signed off only when it reads SIGNOFF
+PASS. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason,
+and SIGNOFF FAIL or ERROR stops CI.
+
+## Use
+
+```python
+from jalquad import kit, blocks
+
+k = kit.load("sky130")
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.5e-6, ln=0.35e-6, wp=3.2e-6, lp=0.35e-6)
+sq.write("build/sky130")
+```
+
+`write` gives sqloop.spice, sqloop.gds and sqloop.lef. Values are plain SI numbers (metres and
+amperes). A pint quantity or a string such as `"0.5 um"` is accepted too. A value of the wrong
+dimension, outside its field's range, off the kit's 5 nm grid or below the kit's least width or
+length raises a ValueError that names the field, the value and the limit. `kit.load` knows
+`sky130` and raises for any other name.
+
+Units are checked with pint rather than with hand-written unit algebra. Constructing sqloop from
+plain numbers takes about 13 us, from pint quantities about 0.5 ms, and drawing it about 27 ms, so
+the library's time is spent drawing. Importing pint adds about 0.3 s once per process.
+
+## Primitives
+
+| primitive | pins | content |
+|---|---|---|
+| `Mos` | d g s | one nfet_01v8_lvt or pfet_01v8_lvt of one or more fingers, body on its source |
+| `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
+| `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end |
+| `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
+| `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
+
+The library draws its own transistors from the kit's rules. Every device carries its own body
+tap, so each row of devices has ties within the kit's latch-up reach. Blocks place primitives in
+rows and wire them in channels between the rows, metal1 down to each device, metal2 along the
+channels and metal3 between them. One guard ring closes around each block.
+
+## sqloop
+
+The bias pair takes IB from `iref` through an NMOS mirror and a PMOS mirror. Its PMOS diode
+returns to vss through a level device whose gate is on the pair's NMOS gate line, so V(gp) rises
+with the thresholds. The loop's source node is `iin` and its PMOS drain is `io`. Both translinear
+NMOS share one isolated p-well tied to the bias pair's source.
+
+| port | meaning |
+|---|---|
+| iin | input current into the loop's source node |
+| io | output, the loop PMOS current, held at 0.30 V by the load |
+| iref | bias reference, 10 uA into the pin |
+| vdd | 1.8 V |
+| vss | ground and substrate |
+
+The sizes live in jalquad/blocks/sizes.py.
+
+| device | W / L (um) |
+|---|---|
+| loop and bias pair NMOS | 0.5 / 0.35 |
+| loop and bias pair PMOS | 3.2 / 0.35, two fingers |
+| NMOS mirror, each side | 4 / 2, two fingers |
+| PMOS mirror, each side | 32 / 2, four fingers |
+| level device | 0.42 / 1 |
+
+## Own layout rule
+
+`python -m jalquad.rules.guardring FILE.gds [CELL ...]` checks that a closed p-tap ring on vss
+encloses every device of a cell. It names the cell and the first device outside the ring, and
+exits non-zero on a missing or open ring, a missing file or an unreadable GDS.
+
+## Open items
+
+signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
+with its reason. No release is cut while it holds any row but those out of reach after three
+recorded attempts.
