@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIG = signoff/$(BLOCK)_$(KIT).toml
 RUNS = build/signoff/$(BLOCK)_$(KIT)
 
-.PHONY: setup build test signoff drc lvs pex sim closure
+.PHONY: setup build test signoff drc lvs pex sim closure datasheet
 
 setup: .venv/installed
 
@@ -31,3 +31,8 @@ sim: build
 
 closure: build
 	$(PYTHON) -m jalquad.rules.guardring build/$(KIT)/$(BLOCK).gds $(BLOCK)
+
+# the latest whole run's figures, which make signoff leaves in $(RUNS)
+datasheet: setup
+	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) > doc/$(BLOCK)_$(KIT).md.new
+	mv doc/$(BLOCK)_$(KIT).md.new doc/$(BLOCK)_$(KIT).md

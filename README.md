@@ -18,7 +18,8 @@ These two commands do all the set-up on a fresh machine. Each creates the Python
 | `make test` | runs the tests (`.venv/bin/python -m pytest -q`) |
 
 `make build`, `make drc`, `make lvs`, `make pex`, `make sim` and `make closure` run the parts on
-their own. `KIT` and `BLOCK` choose the configuration, `signoff/$(BLOCK)_$(KIT).toml`. CI runs
+their own, each into its own run folder. `make datasheet` writes doc/$(BLOCK)_$(KIT).md from the
+latest whole run that `make signoff` left. `KIT` and `BLOCK` choose the configuration, `signoff/$(BLOCK)_$(KIT).toml`. CI runs
 `bash .ci/run`, which runs the tests, builds every view from source, runs `signoff run` whole on
 every configuration under signoff/ and prints signoff/pending.
 
@@ -51,9 +52,10 @@ dimension, outside its field's range, off the kit's 5 nm grid or below the kit's
 length raises a ValueError that names the field, the value and the limit. `kit.load` knows
 `sky130` and raises for any other name.
 
-Units are checked with pint rather than with hand-written unit algebra. Constructing sqloop from
-plain numbers takes about 13 us, from pint quantities about 0.5 ms, and drawing it about 27 ms, so
-the library's time is spent drawing. Importing pint adds about 0.3 s once per process.
+Units are checked with pint rather than with hand-written unit algebra, because it does not
+measurably slow generation. `python doc/units_cost.py` times it. Constructing sqloop takes about a
+millisecond from plain numbers or from pint quantities, and drawing it about 30 ms. Importing pint
+adds about 0.3 s once per process.
 
 ## Primitives
 
