@@ -150,3 +150,33 @@ def test_command_fails(tmp_path):
     done = command(cases.just_outside(tmp_path))
     assert done.returncode == 1
     assert done.stderr.startswith("FAIL block")
+
+
+def devices_in_netlist(text, top):
+    """The transistors under top, counted from the subcircuits of a SPICE file."""
+    bodies, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            name, bodies[words[1]] = words[1], []
+        elif words and words[0] == ".ends":
+            name = None
+        elif words and name:
+            bodies[name].append(words)
+
+    def count(cell):
+        return sum(1 if words[-3 if "=" in words[-1] else -1].startswith("sky130_fd_pr__") else count(words[-1]) for words in bodies[cell])
+
+    return count(top)
+
+
+def test_block_devices_agree_with_its_netlist(tmp_path):
+    from jalquad import blocks
+    from jalquad.blocks import sizes
+
+    table = sizes.SQLOOP["sky130"]
+    paths = blocks.SquaringLoop(load("sky130"), **{name: table[name] for name in ("ib", "wn", "ln", "wp", "lp")}).write(tmp_path)
+    layout = read(paths["gds"])
+    passed, message = check(layout.cell("sqloop"), load("sky130"))
+    assert passed, message
+    assert message == f"{devices_in_netlist(paths['spice'].read_text(), 'sqloop')} devices inside the vss ring"

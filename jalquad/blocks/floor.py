@@ -26,7 +26,6 @@ class Instance:
     nets: dict
     x: int = 0
     y: int = 0
-    flip: bool = False
 
     def __post_init__(self):
         pins = set(self.cell.pins)
@@ -37,14 +36,6 @@ class Instance:
 
     def element(self):
         return spice.Element(f"X{self.name}", tuple(self.nets[pin] for pin in self.cell.pins), self.cell.name)
-
-
-@dataclasses.dataclass
-class Wire:
-    net: str
-    x: int
-    end: int
-    channel: int
 
 
 class Floor:
@@ -64,12 +55,11 @@ class Floor:
         return [one for row in self.rows for one in row]
 
     def lay_out(self):
+        members = {name for _, _, names in self.pockets for name in names}
         for row in self.rows:
             x = 0
             for one in row:
-                if isinstance(one.cell, pocket.Pocket):
-                    continue
-                box = self.frame(one).box(one.cell.drawing.bbox())
+                box = self.frame(one).box(self.footprint(one, one.name in members))
                 one.x = x - box.x0
                 x += box.width + GAP
         for row, net, members in self.pockets:
@@ -81,6 +71,14 @@ class Floor:
         self.draw_ring()
         self.draw_labels()
         return self.drawing
+
+    def footprint(self, one, pocketed):
+        """The instance's extent, with the ring of its pocket where it has one."""
+        box = one.cell.drawing.bbox()
+        if pocketed and "pocket" in one.cell.drawing.regions:
+            outer = pocket.Pocket.margins_of(self.kit)[2]
+            box = box.union(one.cell.drawing.regions["pocket"].grown(outer))
+        return box
 
     def add_pocket(self, row, net, members):
         """One deep n-well pocket around the regions named pocket of the members, its ring tied to net."""
@@ -97,7 +95,7 @@ class Floor:
         self.rows[row].append(Instance(f"pocket{row}", cell, {"well": net}, clear.x0, clear.y0))
 
     def frame(self, one, dy=0):
-        return Place(one.x, one.y + dy, 1, -1) if one.flip else Place(one.x, one.y + dy)
+        return Place(one.x, one.y + dy)
 
     def terminals(self, one, dy=0):
         place = self.frame(one, dy)
@@ -127,7 +125,6 @@ class Floor:
             boxes = [self.frame(one).box(one.cell.drawing.bbox()) for one in self.rows[index]]
             self.row_y.append(y - min(box.y0 for box in boxes))
             y += max(box.y1 for box in boxes) - min(box.y0 for box in boxes)
-        self.height = y
         for index, row in enumerate(self.rows):
             for one in row:
                 self.drawing.place(one.cell.drawing, self.frame(one, self.row_y[index]))

@@ -54,10 +54,10 @@ class SquaringLoop(Primitive):
         level = mos.Mos(self.kit, "nmos", w=table["w_level"], l=table["l_level"])
         return [
             [Instance("bias", pair, {"dn": "gn", "gn": "gn", "s": "s", "gp": "gp", "dp": "gp", "b": "s"}),
-             Instance("loop", pair, {"dn": "vdd", "gn": "gn", "s": "iin", "gp": "gp", "dp": "io", "b": "s"})],
-            [Instance("sink", sink, {"in": "iref", "out": "nb", "rail": "vss"}),
-             Instance("level", level, {"d": "gp", "g": "gn", "s": "vss"}),
-             Instance("source", source, {"in": "nb", "out": "gn", "rail": "vdd"})],
+             Instance("loop", pair, {"dn": "vdd", "gn": "gn", "s": "iin", "gp": "gp", "dp": "io", "b": "s"}),
+             Instance("sink", sink, {"in": "iref", "out": "nb", "rail": "vss"}),
+             Instance("level", level, {"d": "gp", "g": "gn", "s": "vss"})],
+            [Instance("source", source, {"in": "nb", "out": "gn", "rail": "vdd"})],
         ]
 
     def children(self):

@@ -34,8 +34,12 @@ class Pocket(Primitive):
         return []
 
     def margins(self):
+        return self.margins_of(self.kit)
+
+    @staticmethod
+    def margins_of(kit):
         """The distances from the clear box to the ring's inner edge, the deep n-well's edge and the ring's outer edge."""
-        rules = self.kit.rules
+        rules = kit.rules
         inner = rules["nwell_ndiff_space"]
         edge = inner + rules["nwell_dnwell_inside"]
         return inner, edge, edge + rules["nwell_dnwell_outside"]
