@@ -14,7 +14,7 @@ def pattern(units):
 class Mirror(Primitive):
     """A simple mirror: a diode on in and one leg on out, sources and body on rail, interdigitated.
 
-    Each device has 2 units fingers; each drain column serves two fingers. A dummy finger at each
+    Each device has twice `units` fingers, and each drain column serves two of them. A dummy finger at each
     end has its source and drain on rail and its gate on the shared gate line.
     """
 

@@ -40,7 +40,10 @@ class Fingers:
 
 
 def stack(low, high, size, space, margin, grid=5):
-    """Centres of as many cuts of `size` at `space` as fit in [low + margin, high - margin], on the grid."""
+    """Centres of as many cuts of `size` at `space` as fit in [low + margin, high - margin].
+
+    The cuts start on the grid, which may move them by up to one grid step, so the margin keeps that step spare.
+    """
     room = high - low - 2 * margin - 2 * grid
     count = max(1, (room + space) // (size + space))
     used = count * size + (count - 1) * space
@@ -91,7 +94,6 @@ def draw(kit, spec, name):
     drawing.add("npc", pad.grown(rules["npc_enclosure"] - (PAD - rules["licon"]) // 2))
     drawing.add("li", pad)
     drawing.add("mcon", centred(pad_x, bar.cy, rules["mcon"], rules["mcon"]))
-    gate_strip_x = pad_x
     drawing.add(device.threshold, Box(SD, 0, SD + (nf - 1) * pitch + l, w).grown(rules["lvtn_enclosure"]))
     drawing.add(device.implant, diff.grown(rules["implant_enclosure"]))
 
@@ -132,7 +134,7 @@ def draw(kit, spec, name):
             drawing.add("mcon", centred(x, tap_y, rules["mcon"], rules["mcon"]))
         elif role == spec.tie:
             raise ValueError(f"{name}: the tap is tied to {role}, whose columns leave on the other side")
-    strip(spec.gate, gate_strip_x, pad.y0 - 30, pad.y1 + 30, 1)
+    strip(spec.gate, pad_x, pad.y0 - 30, pad.y1 + 30, 1)
     if own_strip:
         x = tap.x0 + rules["licon_tap_enclosure"] + rules["licon"] // 2
         drawing.add("mcon", centred(x, tap_y, rules["mcon"], rules["mcon"]))

@@ -71,7 +71,7 @@ class TLPair(Primitive):
             high = Place(0, n_top + JOIN - p_bottom)
         drawing.place(pmos, high)
         p_bottom += high.dy
-        middle = (n_top + p_bottom) // 2 // 5 * 5
+        middle = (n_top + p_bottom) // 2 // self.kit.grid * self.kit.grid
         bar = Box(min(box.x0 for box in n_sources + p_sources), middle - JOIN // 2,
                   max(box.x1 for box in n_sources + p_sources), middle + JOIN // 2)
         for box in n_sources:
