@@ -1,3 +1,5 @@
+import datetime
+
 import gdstk
 
 ROTATIONS = {(1, 1): (0.0, False), (1, -1): (0.0, True), (-1, -1): (3.141592653589793, False), (-1, 1): (3.141592653589793, True)}
@@ -24,5 +26,6 @@ def library(kit, top):
 
 
 def write(kit, top, path):
-    library(kit, top).write_gds(str(path))
+    # A fixed timestamp makes the same drawing give the same bytes, so a run can name its layout by hash.
+    library(kit, top).write_gds(str(path), timestamp=datetime.datetime(2000, 1, 1))
     return path

@@ -2,7 +2,7 @@
 
 # sqloop_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/sqloop.gds (sha256 fe86853d3178). Every figure is taken on the extracted netlist. Where a corner holds two values of a row, they are in the order that the bench prints them.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/sqloop.gds (sha256 7536e5599e83). Every figure is taken on the extracted netlist. Where a corner holds two values of a row, they are in the order that the bench prints them.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
