@@ -171,11 +171,9 @@ def devices_in_netlist(text, top):
 
 
 def test_block_devices_agree_with_its_netlist(tmp_path):
-    from jalquad import blocks
-    from jalquad.blocks import sizes
+    from jalquad import build
 
-    table = sizes.SQLOOP["sky130"]
-    paths = blocks.SquaringLoop(load("sky130"), **{name: table[name] for name in ("ib", "wn", "ln", "wp", "lp")}).write(tmp_path)
+    paths = build.blocks(load("sky130"))[0].write(tmp_path)
     layout = read(paths["gds"])
     passed, message = check(layout.cell("sqloop"), load("sky130"))
     assert passed, message

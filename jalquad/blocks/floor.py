@@ -76,7 +76,7 @@ class Floor:
         """The instance's extent, with the ring of its pocket where it has one."""
         box = one.cell.drawing.bbox()
         if pocketed and "pocket" in one.cell.drawing.regions:
-            outer = pocket.Pocket.margins_of(self.kit)[2]
+            outer = pocket.margins(self.kit)[2]
             box = box.union(one.cell.drawing.regions["pocket"].grown(outer))
         return box
 

@@ -7,10 +7,17 @@ from ..layout import Box, Drawing, Terminal, centred
 from ..units import quantity
 
 
+def margins(kit):
+    """The distances in nm from the clear box to the ring's inner edge, the deep n-well's edge and the ring's outer edge."""
+    rules = kit.rules
+    inner = rules["nwell_ndiff_space"]
+    edge = inner + rules["nwell_dnwell_inside"]
+    return inner, edge, edge + rules["nwell_dnwell_outside"]
+
+
 def least(kit):
     """The narrowest clear box, in metres, whose deep n-well still meets the kit's least width."""
-    rules = kit.rules
-    return (rules["dnwell_width"] - 2 * (rules["nwell_ndiff_space"] + rules["nwell_dnwell_inside"])) * 1e-9
+    return (kit.rules["dnwell_width"] - 2 * margins(kit)[1]) * 1e-9
 
 
 @dataclasses.dataclass(frozen=True)
@@ -33,21 +40,10 @@ class Pocket(Primitive):
     def elements(self):
         return []
 
-    def margins(self):
-        return self.margins_of(self.kit)
-
-    @staticmethod
-    def margins_of(kit):
-        """The distances from the clear box to the ring's inner edge, the deep n-well's edge and the ring's outer edge."""
-        rules = kit.rules
-        inner = rules["nwell_ndiff_space"]
-        edge = inner + rules["nwell_dnwell_inside"]
-        return inner, edge, edge + rules["nwell_dnwell_outside"]
-
     def draw(self):
         rules, drawing = self.kit.rules, Drawing(self.name)
         w, h = self.nm("width"), self.nm("height")
-        inner, edge, outer = self.margins()
+        inner, edge, outer = margins(self.kit)
         deep = drawing.add("dnwell", Box(-edge, -edge, w + edge, h + edge))
         if min(deep.width, deep.height) < rules["dnwell_width"]:
             raise ValueError(f"{self.name}: the deep n-well is narrower than {rules['dnwell_width']} nm")

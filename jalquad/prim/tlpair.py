@@ -1,6 +1,6 @@
 import dataclasses
 
-from . import Primitive, mos
+from . import Primitive, mos, pocket
 from ..kit import Kit
 from ..layout import Box, Drawing, Place, Terminal
 
@@ -62,9 +62,8 @@ class TLPair(Primitive):
         p_sources = [t.box for t in pmos.terminals if t.role == "s"]
         n_top, p_bottom = max(box.y1 for box in n_sources), min(box.y0 for box in p_sources)
         if self.isolated:
-            rules = self.kit.rules
             clear = low.box(nmos.bbox(("diff", "tap", "poly")))
-            room = rules["nwell_ndiff_space"] + rules["nwell_dnwell_inside"] + rules["dnwell_nwell_space"] + 100
+            room = pocket.margins(self.kit)[1] + self.kit.rules["dnwell_nwell_space"] + 100
             high = Place(0, clear.y1 + room - pmos.bbox(("nwell",)).y0)
             drawing.regions["pocket"] = clear
         else:

@@ -19,9 +19,10 @@ These two commands do all the set-up on a fresh machine. Each creates the Python
 
 `make build`, `make drc`, `make lvs`, `make pex`, `make sim` and `make closure` run the parts on
 their own, each into its own run folder. `make datasheet` writes doc/$(BLOCK)_$(KIT).md from the
-latest whole run that `make signoff` left. `KIT` and `BLOCK` choose the configuration, `signoff/$(BLOCK)_$(KIT).toml`. CI runs
-`bash .ci/run`, which runs the tests, builds every view from source, runs `signoff run` whole on
-every configuration under signoff/ and prints signoff/pending.
+latest whole run that `make signoff` left. `KIT` and `BLOCK` choose the configuration,
+`signoff/$(BLOCK)_$(KIT).toml`. CI runs `bash .ci/run`, which runs the tests, builds every view
+from source, runs `signoff run` whole on every configuration under signoff/ and prints
+signoff/pending.
 
 ### Required tools
 
