@@ -6,6 +6,10 @@ Quadrant CMOS Analog Multiplier". Each finding is kept here with the case that f
 what the design does about it and the test or run that covers it. A part that is not built yet is
 covered by a later issue.
 
+Findings 14 to 16 came from a second reading of the plan. No part of the multiplier is built yet to
+simulate them on, so their figures were recomputed from (4) with ideal loops and, for finding 15,
+by evaluating the transfer of the two paths numerically. All three held.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 36 20
@@ -101,3 +105,28 @@ covered by a later issue.
      - serious
      - rin in the dc deck, offset from an operating point, whole runs timed
      - the CI log's closing time; the mul4q benches in a later issue
+   * - 14
+     - Gain is signed off without mismatch
+     - ideal loops and an output mirror 3 % high: Iout(0, 0) is -0.6 uA and passes the offset row,
+       while the gain ratio at (-10, -10) uA is 0.73
+     - serious
+     - the mc bench prints gain_ratio at the four points from the same samples as offset_ua, and
+       the locked row gain_mismatch holds mean +- 3 sigma within 0.8 to 1.2 at every corner
+     - mul4q gain_mismatch on both kits, pending until the multiplier is built
+   * - 15
+     - The output mirror pole budget holds only for Iy = +10 uA
+     - with L1 and L2 driving iout directly, a single pole p in path B lifts the gain 3 dB at
+       0.38 p for Iy = +10 uA but at 0.21 p for Iy = -10 uA, so a 130 MHz mirror gives 27 MHz
+     - critical
+     - path B poles at 240 MHz or more for a direct path A, or matched paths; the structure is
+       chosen from operating points before layout
+     - mul4q bandwidth at both signs of the DC operand, pending until the multiplier is built;
+       the pole table of the sizing study in a later issue
+   * - 16
+     - Offset is held only at tt
+     - an output mirror 2 % high at ss_cold gives Iout(0, 0) = -0.4 uA and 1.3 uA of
+       \|mean\| + 3 sigma there, while the gain rows read 1.14 and 0.82 and pass
+     - serious
+     - the locked offset row runs its 30 samples at every corner, and the mc bench prints
+       Iout(0, 0) at each
+     - mul4q offset at seven corners, pending until the multiplier is built
