@@ -34,5 +34,4 @@ closure: build
 
 # the latest whole run's figures, which make signoff leaves in $(RUNS)
 datasheet: setup
-	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) > doc/$(BLOCK)_$(KIT).md.new
-	mv doc/$(BLOCK)_$(KIT).md.new doc/$(BLOCK)_$(KIT).md
+	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --out doc/$(BLOCK)_$(KIT).md

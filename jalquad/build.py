@@ -1,13 +1,12 @@
 import argparse
 import shutil
 import sys
-from pathlib import Path
 
 from . import kit
 from .blocks import sizes
 from .blocks.squaring import SquaringLoop
 
-TOOLS = ("ngspice", "magic", "netgen", "klayout")
+TOOLS = ("signoff", "ngspice", "magic", "netgen", "klayout")
 
 
 def blocks(k):
@@ -22,15 +21,21 @@ def main(argv=None):
     args = parser.parse_args(argv)
     missing = [tool for tool in TOOLS if shutil.which(tool) is None]
     if missing:
-        sys.exit(f"build: {', '.join(missing)} not found on PATH; the views are checked and simulated with them")
+        sys.exit(f"build: {', '.join(missing)} not found on PATH; the views are signed off, checked and simulated with them")
     try:
         chosen = kit.load(args.kit)
         chosen.models
     except (ValueError, RuntimeError) as error:
         sys.exit(f"build: {error}")
-    out = Path(args.out or f"build/{chosen.name}")
+    out = args.out if args.out is not None else f"build/{chosen.name}"
     for block in blocks(chosen):
-        for kind, path in block.write(out).items():
+        try:
+            written = block.write(out)
+        except ValueError as error:
+            sys.exit(f"build: {error}")
+        except OSError as error:
+            sys.exit(f"build: cannot write {error.filename or out}: {error.strerror or error}")
+        for kind, path in written.items():
             print(f"{block.name}: {kind} {path}")
 
 

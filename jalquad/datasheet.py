@@ -5,6 +5,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .emit import files
+
 
 def read_run(folder):
     """The report and the spec values of one whole signoff run."""
@@ -17,8 +19,11 @@ def read_run(folder):
         raise ValueError(f"{folder}: {Path(error.filename).name} is missing") from None
     except json.JSONDecodeError as error:
         raise ValueError(f"{folder}: report.json is unreadable ({error})") from None
-    if not isinstance(report, dict) or report.get("verdict") not in ("PASS", "OPEN", "FAIL"):
+    if not isinstance(report, dict) or report.get("verdict") not in ("PASS", "OPEN", "FAIL", "ERROR"):
         raise ValueError(f"{folder}: report.json gives no verdict of a whole run")
+    if report["verdict"] in ("FAIL", "ERROR"):
+        raise ValueError(f"{folder}: the run ended SIGNOFF {report['verdict']}, and a datasheet is written only from a run "
+                         "that ended SIGNOFF PASS or OPEN")
     if report.get("not_run"):
         raise ValueError(f"{folder}: the run left out {', '.join(report['not_run'])}, so it is no whole run")
     for line, row in enumerate(values, 2):
@@ -59,6 +64,8 @@ def render(report, values, corners, limits, command):
 
 
 def limits_of(config):
+    if not Path(config).is_file():
+        raise ValueError(f"there is no configuration {config}")
     text = Path(config).read_text()
     table = tomllib.loads(text)
     if "include" in table:
@@ -74,11 +81,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jalquad.datasheet", description="Write the datasheet of one whole signoff run.")
     parser.add_argument("config", help="the signoff configuration, such as signoff/sqloop_sky130.toml")
     parser.add_argument("run", help="the run's folder, such as build/signoff/sqloop_sky130")
+    parser.add_argument("--out", help="the datasheet to write, which is left alone when anything fails (default: standard output)")
     args = parser.parse_args(argv)
+    command = f"python -m jalquad.datasheet {args.config} {args.run}"
     try:
-        report, values = read_run(args.run)
         corners, limits = limits_of(args.config)
-        sys.stdout.write(render(report, values, corners, limits, f"python -m jalquad.datasheet {args.config} {args.run}"))
+        report, values = read_run(args.run)
+        if args.out is None:
+            sys.stdout.write(render(report, values, corners, limits, command))
+        elif not args.out.strip():
+            raise ValueError(f"--out {args.out!r} names no file")
+        else:
+            text = render(report, values, corners, limits, f"{command} --out {args.out}")
+            files.write_all({Path(args.out): lambda path: path.write_text(text)})
     except (ValueError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -1,5 +1,7 @@
 import dataclasses
+import math
 import numbers
+import re
 
 import pint
 
@@ -7,6 +9,9 @@ registry = pint.UnitRegistry()
 Quantity = registry.Quantity
 
 SHOWN = {"m": "um", "A": "uA", "V": "V", "F": "fF", "ohm": "kohm", "Hz": "MHz"}
+
+# one plain decimal number and one unit name; pint's own parser evaluates whole expressions
+NUMBER_AND_UNIT = re.compile(r"\s*([+-]?(?:\d+(?:\.\d*)?|\.\d+)(?:[eE][+-]?\d+)?)\s*([^\W\d_]+)\s*")
 
 
 def show(value, unit):
@@ -27,23 +32,45 @@ def quantity(unit, low=None, high=None, default=dataclasses.MISSING):
 
 
 def magnitude(owner, field, value, unit):
-    if isinstance(value, Quantity):
-        try:
-            # Round off the last bits of the conversion, so that 0.42 um equals the plain 0.42e-6.
-            return float(f"{float(value.to(unit).magnitude):.12g}")
-        except pint.DimensionalityError:
-            raise ValueError(f"{owner}.{field} = {value:~g} is not in {unit}: it has the dimension {value.dimensionality}") from None
+    typed = value
     if isinstance(value, str):
+        value = parsed(owner, field, value, unit)
+    if isinstance(value, pint.Quantity):
         try:
-            parsed = registry.parse_expression(value)
-        except (pint.PintError, SyntaxError, ValueError, TypeError, AttributeError):
-            raise ValueError(f"{owner}.{field} = {value!r} is not a quantity in {unit}") from None
-        return magnitude(owner, field, parsed, unit)
+            number = float(value.to(unit).magnitude)
+        except pint.DimensionalityError:
+            raise ValueError(f"{owner}.{field} = {shown(typed)} is not in {unit}: it has the dimension {value.dimensionality}") from None
+        except (pint.PintError, TypeError, ValueError):
+            raise ValueError(f"{owner}.{field} = {shown(typed)} is not one quantity in {unit}") from None
+        if not math.isfinite(number):
+            raise ValueError(f"{owner}.{field} = {shown(typed)} is not a finite quantity in {unit}")
+        # Round off the last bits of the conversion, so that 0.42 um equals the plain 0.42e-6.
+        return float(f"{number:.12g}")
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
         raise ValueError(f"{owner}.{field} = {value!r} is not a number in {unit}")
-    if value != value or value in (float("inf"), float("-inf")):
+    if not math.isfinite(value):
         raise ValueError(f"{owner}.{field} = {value!r} is not a finite number in {unit}")
     return float(value)
+
+
+def parsed(owner, field, text, unit):
+    """A quantity from a string of one number and one unit name, such as '0.5 um'."""
+    match = NUMBER_AND_UNIT.fullmatch(text)
+    if match:
+        try:
+            return Quantity(float(match[1]), registry.parse_units(match[2]))
+        except (pint.PintError, AttributeError, ValueError):
+            pass
+    raise ValueError(f"{owner}.{field} = {text!r} is not one number and one unit, such as '1 {SHOWN.get(unit, unit)}'")
+
+
+def shown(value):
+    if isinstance(value, str):
+        return repr(value)
+    try:
+        return f"{value:~g}"
+    except (TypeError, ValueError):
+        return repr(value)
 
 
 def limit(bound, obj):

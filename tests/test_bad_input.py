@@ -1,3 +1,4 @@
+import numpy
 import pytest
 
 from jalquad import build, kit
@@ -127,3 +128,21 @@ def test_build_needs_pdk_root(monkeypatch, tmp_path):
         build.main(["--out", str(tmp_path / "out")])
     assert "PDK_ROOT" in str(stop.value.code)
     assert not (tmp_path / "out").exists()
+
+
+@pytest.mark.parametrize("make, field", [
+    (lambda count: Mos(KIT, "nmos", w=26.88e-6, l=1e-6, fingers=count), "fingers"),
+    (lambda count: TLPair(KIT, **PAIR, pfingers=count), "pfingers"),
+    (lambda count: Mirror(KIT, "nmos", w=4e-6, l=2e-6, units=count), "units"),
+    (lambda count: SquaringLoop(KIT, **LOOP, pfingers=count), "pfingers"),
+], ids=["mos", "pair", "mirror", "loop"])
+def test_numpy_whole_number_passes_as_plain_int(make, field):
+    made = make(numpy.int64(2))
+    assert made == make(2)
+    assert type(getattr(made, field)) is int
+    assert "np." not in made.name + made.spice()
+
+
+@pytest.mark.parametrize("count", [numpy.float64(2.0), 2.0, numpy.bool_(True), False], ids=["numpy_float", "float", "numpy_bool", "bool"])
+def test_finger_count_of_other_type_is_refused(count):
+    assert_names(refusal(lambda: Mos(KIT, "nmos", w=26.88e-6, l=1e-6, fingers=count)), "Mos.fingers", repr(count), "1 to 64")

@@ -30,11 +30,13 @@ def test_models_lie_under_pdk_root():
     assert models.is_file()
 
 
-def test_unknown_kit_is_refused():
+@pytest.mark.parametrize("name, shown", [("nokit", "'nokit'"), (["sky130"], "['sky130']"), (None, "None"), ("", "''")],
+                         ids=["unknown", "list", "none", "empty"])
+def test_unknown_kit_is_refused(name, shown):
     with pytest.raises(ValueError) as error:
-        kit.load("nokit")
-    assert "'nokit'" in str(error.value)
-    assert "sky130" in str(error.value)
+        kit.load(name)
+    assert shown in str(error.value)
+    assert "the known kits are sky130" in str(error.value)
 
 
 @pytest.mark.parametrize("limits", ["sqloop_sky130.limits.toml", "mul4q_sky130.limits.toml"])

@@ -1,8 +1,16 @@
+import json
+import os
 import re
+import shutil
 import subprocess
+import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "datasheet"
+SHEET = "doc/sqloop_sky130.md"
 
 
 def test_goals_keep_their_own_runs():
@@ -10,3 +18,61 @@ def test_goals_keep_their_own_runs():
     runs = re.findall(r"^signoff run .* --out (\S+)$", done.stdout, re.M)
     assert len(runs) == 4
     assert len(set(runs)) == 4
+
+
+@pytest.fixture
+def project(tmp_path):
+    """A copy of the Makefile, the configurations and the datasheets, with the set-up taken as done."""
+    shutil.copy(ROOT / "Makefile", tmp_path)
+    shutil.copytree(ROOT / "signoff", tmp_path / "signoff")
+    shutil.copytree(ROOT / "doc", tmp_path / "doc")
+    return tmp_path
+
+
+def make(folder, *goals, path=None):
+    environment = dict(os.environ, PATH=path) if path is not None else None
+    return subprocess.run([shutil.which("make"), "-o", ".venv/installed", f"PYTHON={sys.executable}", *goals],
+                          cwd=folder, capture_output=True, text=True, env=environment)
+
+
+def whole_run(project, verdict):
+    run = project / "build" / "signoff" / "sqloop_sky130"
+    shutil.copytree(CASES / "good", run)
+    report = json.loads((run / "report.json").read_text())
+    (run / "report.json").write_text(json.dumps({**report, "verdict": verdict}))
+
+
+def test_datasheet_of_failed_run_leaves_the_committed_one(project):
+    committed = (project / SHEET).read_bytes()
+    whole_run(project, "FAIL")
+    done = make(project, "datasheet")
+    assert done.returncode != 0
+    assert "ended SIGNOFF FAIL" in done.stderr
+    assert (project / SHEET).read_bytes() == committed
+    assert sorted(path.name for path in (project / "doc").iterdir()) == sorted(path.name for path in (ROOT / "doc").iterdir())
+
+
+def test_datasheet_of_open_run_is_written(project):
+    whole_run(project, "OPEN")
+    done = make(project, "datasheet")
+    assert done.returncode == 0, done.stderr
+    assert "| square_law |" in (project / SHEET).read_text()
+
+
+@pytest.mark.parametrize("kit", ["nokit", "sg13g2"])
+def test_datasheet_without_configuration_or_run_leaves_no_file(project, kit):
+    done = make(project, "datasheet", f"KIT={kit}")
+    assert done.returncode != 0
+    expected = "no configuration signoff/sqloop_nokit.toml" if kit == "nokit" else "build/signoff/sqloop_sg13g2: report.json is missing"
+    assert expected in done.stderr
+    assert not list((project / "doc").glob(f"sqloop_{kit}*"))
+
+
+def test_signoff_without_signoff_on_path_is_named(project, tmp_path_factory):
+    tools = tmp_path_factory.mktemp("tools")
+    for tool in ("ngspice", "magic", "netgen", "klayout"):
+        (tools / tool).symlink_to(shutil.which(tool))
+    done = make(project, "signoff", path=str(tools))
+    assert done.returncode != 0
+    assert "build: signoff not found on PATH" in done.stderr
+    assert "No such file or directory" not in done.stderr

@@ -1,3 +1,5 @@
+import numpy
+import pint
 import pytest
 
 from jalquad.blocks import SquaringLoop
@@ -105,3 +107,43 @@ def test_current_at_range_end_passes(current):
 ], ids=["nan", "inf", "minus_inf", "true", "none", "abc", "furlongs"])
 def test_not_a_width_is_refused(value, shown):
     assert_names(refusal(lambda: pair(wn=value)), "TLPair.wn", shown)
+
+
+@pytest.mark.parametrize("text", [
+    "um", "0.5 um 3", "2 0.25 um", "__import__('os')", "(0.5 um", "1/0 um", "nan um", "", "0.5", "0.5 u m", "0.5 xyz",
+], ids=["unit_only", "trailing_number", "leading_number", "expression", "open_bracket", "division", "nan", "empty",
+        "number_only", "two_units", "unknown_unit"])
+def test_string_not_one_number_and_one_unit_is_refused(text):
+    assert_names(refusal(lambda: pair(wn=text)), "TLPair.wn", repr(text), "one number and one unit")
+
+
+@pytest.mark.parametrize("text", ["0.7um", " 0.7 um ", "+0.7 um", ".7e0 um", "0.7 µm", "700 nm", "0.7 micrometer"])
+def test_string_of_one_number_and_one_unit_passes(text):
+    assert pair(wn=text) == pair()
+
+
+def test_string_of_infinite_width_is_refused():
+    assert_names(refusal(lambda: pair(wn="1e999 um")), "TLPair.wn", "'1e999 um'", "finite")
+
+
+def test_string_of_wrong_dimension_shows_it_as_typed():
+    assert_names(refusal(lambda: pair(wn="0.7 uA")), "TLPair.wn", "'0.7 uA'", "[current]")
+
+
+def test_quantity_of_users_own_registry_passes():
+    own = pint.UnitRegistry()
+    assert pair(wn=own.Quantity(0.7, "um")) == pair()
+    assert loop(ib=own.Quantity(10, "uA")) == loop()
+
+
+def test_quantity_of_users_own_registry_with_wrong_dimension_is_refused():
+    own = pint.UnitRegistry()
+    assert_names(refusal(lambda: pair(wn=own.Quantity(0.7, "uA"))), "TLPair.wn", "0.7 µA", "[current]")
+
+
+@pytest.mark.parametrize("value, words", [
+    (Quantity(float("nan"), "um"), "finite"),
+    (Quantity(numpy.array([0.7, 0.8]), "um"), "one quantity"),
+], ids=["nan", "array"])
+def test_quantity_not_one_finite_width_is_refused(value, words):
+    assert_names(refusal(lambda: pair(wn=value)), "TLPair.wn", words)

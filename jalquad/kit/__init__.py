@@ -80,6 +80,6 @@ def known():
 
 def load(name):
     kits = known()
-    if name not in kits:
+    if not isinstance(name, str) or name not in kits:
         raise ValueError(f"kit = {name!r} is not a known kit; the known kits are {', '.join(sorted(kits))}")
     return kits[name]()

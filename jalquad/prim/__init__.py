@@ -1,9 +1,8 @@
 import dataclasses
 import functools
-from pathlib import Path
 
 from .. import units
-from ..emit import gds, lef, spice
+from ..emit import files, gds, lef, spice
 from ..kit import Kit
 
 
@@ -75,12 +74,15 @@ class Primitive:
         return gds.write(self.kit, self.drawing, path)
 
     def write(self, folder):
-        folder = Path(folder)
-        folder.mkdir(parents=True, exist_ok=True)
+        """Write the SPICE, GDS and LEF views into folder, all of them or, on an OSError naming the path, none."""
+        folder = files.folder_of(f"{type(self).__name__}.write", folder, f"build/{self.kit.name}")
         paths = {kind: folder / f"{self.name}.{kind}" for kind in ("spice", "gds", "lef")}
-        paths["spice"].write_text(self.spice())
-        self.gds(paths["gds"])
-        paths["lef"].write_text(self.lef())
+        netlist, macro = self.spice(), self.lef()
+        files.write_all({
+            paths["spice"]: lambda path: path.write_text(netlist),
+            paths["gds"]: self.gds,
+            paths["lef"]: lambda path: path.write_text(macro),
+        })
         return paths
 
 

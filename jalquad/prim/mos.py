@@ -1,4 +1,5 @@
 import dataclasses
+import numbers
 
 from . import Primitive
 from ..emit import spice
@@ -195,8 +196,10 @@ class Mos(Primitive):
 
 def finger_count(obj, field):
     value = getattr(obj, field)
-    if isinstance(value, bool) or not isinstance(value, int) or not 1 <= value <= 64:
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 1 <= value <= 64:
         raise ValueError(f"{type(obj).__name__}.{field} = {value!r} is not a whole number from 1 to 64")
+    # A numpy integer would print as np.int64(2) in cell names and netlists, so keep a plain int.
+    object.__setattr__(obj, field, int(value))
 
 
 def finger_width(obj, field, fingers, polarity=None):

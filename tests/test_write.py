@@ -1,0 +1,84 @@
+import errno
+import tempfile
+
+import pytest
+
+from jalquad import build, kit
+from jalquad.blocks import SquaringLoop
+from jalquad.prim import Mos
+
+KIT = kit.load("sky130")
+LOOP = {"ib": 10e-6, "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
+VIEWS = ("sqloop.spice", "sqloop.gds", "sqloop.lef")
+
+
+def loop(**change):
+    return SquaringLoop(KIT, **{**LOOP, **change})
+
+
+def stopped(monkeypatch, out):
+    monkeypatch.setattr(build.shutil, "which", lambda tool: f"/usr/bin/{tool}")
+    with pytest.raises(SystemExit) as stop:
+        build.main(["--out", str(out)])
+    return str(stop.value.code)
+
+
+def test_views_are_written(tmp_path):
+    paths = loop().write(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(VIEWS)
+    assert all(path.stat().st_size > 0 for path in paths.values())
+
+
+def test_gds_path_that_is_a_folder_leaves_no_view(tmp_path):
+    (tmp_path / "sqloop.gds").mkdir()
+    with pytest.raises(OSError) as error:
+        loop().write(tmp_path)
+    assert error.value.filename == str(tmp_path / "sqloop.gds")
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["sqloop.gds"]
+
+
+def test_failed_write_keeps_the_views_before_it(tmp_path):
+    loop(wn=0.6e-6).write(tmp_path)
+    before = {name: (tmp_path / name).read_bytes() for name in VIEWS}
+    (tmp_path / "sqloop.lef").unlink()
+    (tmp_path / "sqloop.lef").mkdir()
+    with pytest.raises(OSError):
+        loop().write(tmp_path)
+    assert [(tmp_path / name).read_bytes() for name in VIEWS[:2]] == [before[name] for name in VIEWS[:2]]
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(VIEWS)
+
+
+@pytest.mark.parametrize("folder", ["", "  ", None, 3], ids=["empty", "blank", "none", "number"])
+def test_write_without_folder_is_refused(folder):
+    with pytest.raises(ValueError) as error:
+        Mos(KIT, "nmos", w=0.42e-6, l=1e-6).write(folder)
+    assert "Mos.write" in str(error.value) and repr(folder) in str(error.value)
+
+
+def test_build_into_gds_folder_names_it(monkeypatch, tmp_path):
+    (tmp_path / "sqloop.gds").mkdir()
+    message = stopped(monkeypatch, tmp_path)
+    assert message == f"build: cannot write {tmp_path / 'sqloop.gds'}: Is a directory"
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["sqloop.gds"]
+
+
+def test_build_under_a_file_names_the_folder(monkeypatch, tmp_path):
+    (tmp_path / "plain").write_text("")
+    message = stopped(monkeypatch, tmp_path / "plain" / "out")
+    assert message.startswith(f"build: cannot write {tmp_path / 'plain' / 'out'}: ")
+    assert "\n" not in message
+
+
+def test_build_into_read_only_folder_names_it(monkeypatch, tmp_path):
+    # Tests run as root in CI, where a folder of mode 0555 stays writable, so the kernel's answer
+    # for a read-only folder is given here at the point where the views are first written.
+    def refused(prefix, dir):
+        raise PermissionError(errno.EACCES, "Permission denied", f"{dir}/{prefix}x")
+    monkeypatch.setattr(tempfile, "mkdtemp", refused)
+    message = stopped(monkeypatch, tmp_path)
+    assert message == f"build: cannot write {tmp_path}: Permission denied"
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_build_into_empty_folder_name_is_refused(monkeypatch):
+    assert "names no folder" in stopped(monkeypatch, "")

@@ -19,8 +19,9 @@ These two commands do all the set-up on a fresh machine. Each creates the Python
 
 `make build`, `make drc`, `make lvs`, `make pex`, `make sim` and `make closure` run the parts on
 their own, each into its own run folder. `make datasheet` writes doc/$(BLOCK)_$(KIT).md from the
-latest whole run that `make signoff` left. `KIT` and `BLOCK` choose the configuration,
-`signoff/$(BLOCK)_$(KIT).toml`. CI runs `bash .ci/run`, which runs the tests, builds every view
+latest whole run that `make signoff` left. It refuses a run that ended SIGNOFF FAIL or ERROR, a
+missing configuration or a missing run, and then leaves the committed datasheet as it was. `KIT`
+and `BLOCK` choose the configuration, `signoff/$(BLOCK)_$(KIT).toml`. CI runs `bash .ci/run`, which runs the tests, builds every view
 from source, runs `signoff run` whole on every configuration under signoff/ and prints
 signoff/pending.
 
@@ -29,15 +30,21 @@ signoff/pending.
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches on the extracted netlist at every locked corner |
-| ngspice, Magic, Netgen, KLayout | run by signoff; the build stops with a message naming any that is missing |
+| ngspice, Magic, Netgen, KLayout | run by signoff |
 | `PDK_ROOT` holding sky130A | layers, rules and models of the kit |
-| Python 3.11 | gdstk, klayout, jinja2, sympy, numpy, scipy, pint and pytest, installed by `make setup` |
+| Python 3.11 | gdstk, klayout, jinja2, sympy, numpy, scipy, pint and pytest, installed by `make setup` into `.venv` |
+
+The build stops with a message naming each of these tools that is not on PATH, and names a missing
+`PDK_ROOT` or kit folder.
 
 Only the last line of `signoff run` decides. A block is signed off only when it reads SIGNOFF
 PASS. SIGNOFF OPEN means that every item that failed is listed in signoff/pending with its reason,
 and SIGNOFF FAIL or ERROR stops CI.
 
 ## Use
+
+The library runs in the set-up's environment. After `make setup` (or either command above), start
+`.venv/bin/python` and type
 
 ```python
 from jalquad import kit, blocks
@@ -47,16 +54,20 @@ sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.5e-6, ln=0.35e-6, wp=3.2e-6, lp=0.35e
 sq.write("build/sky130")
 ```
 
-`write` gives sqloop.spice, sqloop.gds and sqloop.lef. Values are plain SI numbers (metres and
-amperes). A pint quantity or a string such as `"0.5 um"` is accepted too. A value of the wrong
-dimension, outside its field's range, off the kit's 5 nm grid or below the kit's least width or
-length raises a ValueError that names the field, the value and the limit. `kit.load` knows
-`sky130` and raises for any other name.
+`write` gives sqloop.spice, sqloop.gds and sqloop.lef. It writes all three or, when one cannot be
+written, none, and the OSError names the path. An empty folder name raises a ValueError. Values are
+plain SI numbers (metres and amperes). A pint quantity, from jalquad's registry or the user's own, is
+accepted too, and so is a string of one number and one unit, such as `"0.5 um"` or `"10 uA"`. A
+string is never evaluated as an expression, so `"2 0.25 um"` or `"1/0 um"` is refused. A value of
+the wrong dimension, outside its field's range, off the kit's 5 nm grid or below the kit's least
+width or length raises a ValueError that names the field, the value as typed and the limit. Finger
+and unit counts are whole numbers from 1 to 64, Python's or numpy's. `kit.load` knows `sky130` and
+raises a ValueError listing the known kits for any other name or value.
 
 Units are checked with pint rather than with hand-written unit algebra, because it does not
-measurably slow generation. `python doc/units_cost.py` times it. Constructing sqloop takes about a
-millisecond from plain numbers or from pint quantities, and drawing it about 30 ms. Importing pint
-adds about 0.3 s once per process.
+measurably slow generation. `.venv/bin/python doc/units_cost.py` times it. Constructing sqloop takes
+about a millisecond from plain numbers or from pint quantities, and drawing it about 30 ms. Importing
+pint adds about 0.3 s once per process.
 
 ## Primitives
 
@@ -100,12 +111,13 @@ The sizes live in jalquad/blocks/sizes.py.
 
 ## Own layout rule
 
-`python -m jalquad.rules.guardring FILE.gds [CELL ...]` checks that a closed p-tap ring on vss
+`.venv/bin/python -m jalquad.rules.guardring FILE.gds [CELL ...]` checks that a closed p-tap ring on vss
 encloses every device of a cell. It names the cell and the first device outside the ring, and
 exits non-zero on a missing or open ring, a missing file or an unreadable GDS.
 
 ## Open items
 
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
-with its reason. No release is cut while it holds any row but those out of reach after three
+with its reason. The configurations sqloop_sg13g2, mul4q_sky130 and mul4q_sg13g2 name no layout
+yet, and CI runs them so that each of their rows prints with its pending reason. No release is cut while it holds any row but those out of reach after three
 recorded attempts.
