@@ -84,12 +84,16 @@ def check_fields(obj):
         unit = field.metadata.get("unit")
         if unit is None:
             continue
-        value = magnitude(owner, field.name, getattr(obj, field.name), unit)
+        typed = getattr(obj, field.name)
+        value = magnitude(owner, field.name, typed, unit)
+        given = show(value, unit)
+        if isinstance(typed, (str, pint.Quantity)) and shown(typed) != given:
+            given = f"{shown(typed)}, that is {given},"
         low, high = limit(field.metadata["low"], obj), limit(field.metadata["high"], obj)
         if low is not None and (value < low or (low == 0 and value == 0)):
-            raise ValueError(f"{owner}.{field.name} = {show(value, unit)} is below its limit {show(low, unit)} (allowed {span(low, high, unit)})")
+            raise ValueError(f"{owner}.{field.name} = {given} is below its limit {show(low, unit)} (allowed {span(low, high, unit)})")
         if high is not None and value > high:
-            raise ValueError(f"{owner}.{field.name} = {show(value, unit)} is above its limit {show(high, unit)} (allowed {span(low, high, unit)})")
+            raise ValueError(f"{owner}.{field.name} = {given} is above its limit {show(high, unit)} (allowed {span(low, high, unit)})")
         object.__setattr__(obj, field.name, value)
 
 

@@ -147,3 +147,7 @@ def test_quantity_of_users_own_registry_with_wrong_dimension_is_refused():
 ], ids=["nan", "array"])
 def test_quantity_not_one_finite_width_is_refused(value, words):
     assert_names(refusal(lambda: pair(wn=value)), "TLPair.wn", words)
+
+
+def test_string_outside_range_shows_it_as_typed():
+    assert_names(refusal(lambda: pair(wn="0.7 mm")), "TLPair.wn = '0.7 mm', that is 700 µm,", "100 µm")

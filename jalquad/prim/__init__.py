@@ -74,7 +74,7 @@ class Primitive:
         return gds.write(self.kit, self.drawing, path)
 
     def write(self, folder):
-        """Write the SPICE, GDS and LEF views into folder, all of them or, on an OSError naming the path, none."""
+        """Write the SPICE, GDS and LEF views into folder: all three, or none with an OSError naming the path."""
         folder = files.folder_of(f"{type(self).__name__}.write", folder, f"build/{self.kit.name}")
         paths = {kind: folder / f"{self.name}.{kind}" for kind in ("spice", "gds", "lef")}
         netlist, macro = self.spice(), self.lef()
