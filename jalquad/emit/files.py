@@ -5,12 +5,6 @@ import tempfile
 from pathlib import Path
 
 
-def folder_of(owner, folder, example):
-    if not isinstance(folder, (str, os.PathLike)) or not str(folder).strip():
-        raise ValueError(f"{owner}: folder = {folder!r} names no folder; give one such as {example!r}")
-    return Path(folder)
-
-
 def failure(error, path):
     """The error again, naming the path that was meant rather than a staging file."""
     return OSError(error.errno or errno.EIO, error.strerror or str(error), str(path))

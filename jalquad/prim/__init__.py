@@ -1,5 +1,7 @@
 import dataclasses
 import functools
+import os
+from pathlib import Path
 
 from .. import units
 from ..emit import files, gds, lef, spice
@@ -75,7 +77,9 @@ class Primitive:
 
     def write(self, folder):
         """Write the SPICE, GDS and LEF views into folder: all three, or none with an OSError naming the path."""
-        folder = files.folder_of(f"{type(self).__name__}.write", folder, f"build/{self.kit.name}")
+        if not isinstance(folder, (str, os.PathLike)) or not str(folder).strip():
+            raise ValueError(f"{type(self).__name__}.write: folder = {folder!r} names no folder; give one such as 'build/{self.kit.name}'")
+        folder = Path(folder)
         paths = {kind: folder / f"{self.name}.{kind}" for kind in ("spice", "gds", "lef")}
         netlist, macro = self.spice(), self.lef()
         files.write_all({
