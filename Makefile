@@ -4,7 +4,7 @@ PYTHON ?= .venv/bin/python
 CONFIG = signoff/$(BLOCK)_$(KIT).toml
 RUNS = build/signoff/$(BLOCK)_$(KIT)
 
-.PHONY: setup build test signoff drc lvs pex sim closure datasheet
+.PHONY: setup build test signoff drc lvs pex sim closure datasheet proof analysis
 
 setup: .venv/installed
 
@@ -35,3 +35,11 @@ closure: build
 # the latest whole run's figures, which make signoff leaves in $(RUNS)
 datasheet: setup
 	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --out doc/$(BLOCK)_$(KIT).md
+
+# the extracted squaring loop against the numpy model at tt, and doc/analysis.md from that run
+proof: build
+	signoff extract signoff/sqloop_$(KIT).toml sqloop
+	$(PYTHON) -m jalquad.analysis.proof sqloop --kit $(KIT)
+
+analysis: proof
+	$(PYTHON) -m jalquad.analysis.document build/analysis/sqloop_$(KIT).json --out doc/analysis.md

@@ -37,6 +37,7 @@ class Kit:
     devices: dict
     corners: tuple
     vdd: float
+    output_level: float
     model_library: str
     spiceinit: tuple = ()
 

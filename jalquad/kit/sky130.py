@@ -111,6 +111,7 @@ def kit():
         devices=DEVICES,
         corners=CORNERS,
         vdd=1.8,
+        output_level=0.30,
         model_library="libs.tech/combined/sky130.lib.spice",
         spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"),
     )

@@ -1,0 +1,267 @@
+import argparse
+import datetime
+import hashlib
+import json
+import math
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit as kits
+from ..blocks.squaring import SquaringLoop
+from . import hand, model
+
+IB = 10e-6
+STEP = 2.5e-6
+POINTS = np.round(np.arange(-15, 16) * STEP, 12)
+CORNER = "tt"
+
+# Measured Rin over (13) must lie inside this band, which a factor of two in either direction leaves.
+RIN_BAND = (0.75, 1.33)
+
+
+class ProofError(Exception):
+    pass
+
+
+def devices(netlist, kit):
+    """The loop NMOS and PMOS on iin, each as (instance, probe prefix), from a flat netlist of sqloop."""
+    text = netlist.read_text()
+    lines = text.replace("\n+", " ").splitlines()
+    polarity = {device.name.lower(): device.polarity for device in kit.devices.values()}
+    for line in lines:
+        words = line.split()
+        if len(words) >= 3 and words[0].lower() == ".model" and words[2].lower() in ("nmos", "pmos"):
+            polarity[words[1].lower()] = words[2][0].lower()
+
+    inside, ports, found = False, None, {"n": [], "p": []}
+    for line in lines:
+        words = line.lower().split()
+        if not words:
+            continue
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == "sqloop":
+            inside, ports = True, [word for word in words[2:] if "=" not in word]
+            continue
+        if words[0] == ".ends":
+            inside = False
+        if not inside or words[0][0] not in "xm" or len(words) < 6:
+            continue
+        drain, gate, source, _body, device = words[1:6]
+        kind = polarity.get(device)
+        if kind is None or "iin" not in (drain, source):
+            continue
+        if (kind, gate) in (("n", "gn"), ("p", "gp")):
+            # each of the kit's device subcircuits holds one MOSFET named after it
+            prefix = f"@m.xdut.{words[0]}.m{device}" if words[0][0] == "x" else f"@m.xdut.{words[0]}"
+            found[kind].append((words[0], prefix))
+    if ports is None:
+        raise ProofError(f"{netlist} holds no subcircuit sqloop")
+    if ports != list(SquaringLoop.pins):
+        raise ProofError(f"{netlist}: sqloop's ports are {' '.join(ports)}, not {' '.join(SquaringLoop.pins)}")
+    for kind, gate in (("n", "gn"), ("p", "gp")):
+        if not found[kind]:
+            raise ProofError(f"{netlist}: no {'NMOS' if kind == 'n' else 'PMOS'} of the loop has a terminal on iin and its gate on {gate}")
+    return found
+
+
+def deck(kit, netlist, probes):
+    corner = kit.corner(CORNER)
+    lines = [
+        "proof of sqloop against the squaring law",
+        f".lib {kit.models} {corner.process}",
+        f".include {netlist.resolve()}",
+        f".temp {corner.temp:g}",
+        f"Vdd vdd 0 {corner.vdd:g}",
+        f"Iref vdd iref {IB:g}",
+        "Iin 0 iin dc 0",
+        f"Vio io 0 {kit.output_level:g}",
+        "Xdut iin io iref vdd 0 sqloop",
+        ".control",
+        "op",
+    ]
+    lines += [f"print {probe}[{name}]" for probe in probes for name in ("gm", "id")]
+    lines += [
+        f"dc Iin {POINTS[0]:g} {POINTS[-1]:g} {STEP:g}",
+        "set wr_singlescale",
+        "wrdata sweep.txt i(vio) v(iin)",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run(kit, netlist, work):
+    if not netlist.is_file():
+        raise ProofError(f"the extracted netlist {netlist} is missing: run signoff extract signoff/sqloop_{kit.name}.toml sqloop")
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise ProofError("ngspice is not on PATH")
+    found = devices(netlist, kit)
+    probes = [prefix for kind in ("n", "p") for _, prefix in found[kind]]
+
+    if work.exists():
+        shutil.rmtree(work)
+    work.mkdir(parents=True)
+    (work / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
+    (work / "proof.sp").write_text(deck(kit, netlist, probes))
+    # ngspice stops on its own iteration counts, so the run needs no clock limit
+    done = subprocess.run([ngspice, "-b", "proof.sp"], cwd=work, capture_output=True, text=True)
+    (work / "proof.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise ProofError(f"ngspice exited {done.returncode}; see {work / 'proof.log'}")
+
+    printed = dict(re.findall(r"^(@\S+) = (\S+)\s*$", done.stdout, re.M))
+    values = {}
+    for probe in probes:
+        for name in ("gm", "id"):
+            key = f"{probe}[{name}]"
+            values[key] = number(printed.get(key), key, work)
+    sweep = read_sweep(work / "sweep.txt")
+    return found, values, sweep, version(ngspice)
+
+
+def number(text, name, work):
+    if text is None:
+        raise ProofError(f"ngspice printed no {name}; see {work / 'proof.log'}")
+    try:
+        value = float(text)
+    except ValueError:
+        raise ProofError(f"ngspice printed {name} = {text!r}, which is no number") from None
+    if not math.isfinite(value):
+        raise ProofError(f"ngspice printed {name} = {text}")
+    return value
+
+
+def read_sweep(path):
+    if not path.is_file():
+        raise ProofError(f"ngspice wrote no {path.name}")
+    rows = []
+    for line_number, line in enumerate(path.read_text().splitlines(), 1):
+        if not line.strip():
+            continue
+        try:
+            row = [float(word) for word in line.split()]
+        except ValueError:
+            raise ProofError(f"{path.name} line {line_number} is not three numbers: {line.strip()!r}") from None
+        if len(row) != 3 or not all(math.isfinite(value) for value in row):
+            raise ProofError(f"{path.name} line {line_number} is not three finite numbers: {line.strip()!r}")
+        rows.append(row)
+    table = np.array(rows) if rows else np.zeros((0, 3))
+    if table.shape[0] != len(POINTS) or not np.allclose(table[:, 0], POINTS, rtol=0, atol=1e-12):
+        raise ProofError(f"{path.name} holds {table.shape[0]} points, not the {len(POINTS)} of the sweep from "
+                         f"{POINTS[0] * 1e6:g} to {POINTS[-1] * 1e6:g} uA")
+    return table
+
+
+def version(ngspice):
+    done = subprocess.run([ngspice, "-v"], capture_output=True, text=True)
+    found = re.search(r"ngspice-\S+", done.stdout)
+    return found[0] if found else "ngspice of unknown version"
+
+
+def largest(residuals, points):
+    """The residual of greatest magnitude and the input it lies at."""
+    residuals = np.asarray(residuals, dtype=float)
+    if residuals.size == 0 or residuals.shape != np.shape(points):
+        raise ProofError("no residuals to judge")
+    index = int(np.argmax(np.abs(residuals)))
+    return float(residuals[index]), float(points[index])
+
+
+def rin_verdict(measured, predicted):
+    if not (math.isfinite(measured) and math.isfinite(predicted)) or predicted <= 0:
+        raise ProofError(f"Rin cannot be compared: measured {measured}, predicted {predicted}")
+    ratio = measured / predicted
+    return ratio, RIN_BAND[0] <= ratio <= RIN_BAND[1]
+
+
+def analyse(found, values, sweep):
+    points, io, vin = sweep[:, 0], sweep[:, 1], sweep[:, 2]
+    zero = int(np.argmin(np.abs(points)))
+    own = float(io[zero])
+    if own <= 0:
+        raise ProofError(f"Io(0) = {own:g} A: the loop carries no bias current")
+    nominal = model.loop_io(points, IB)
+    at_own = model.loop_io(points, own)
+    residual = model.residual_percent(io, nominal)
+    residual_own = model.residual_percent(io, at_own)
+
+    gm = {kind: sum(values[f"{prefix}[gm]"] for _, prefix in found[kind]) for kind in ("n", "p")}
+    current = {kind: sum(abs(values[f"{prefix}[id]"]) for _, prefix in found[kind]) for kind in ("n", "p")}
+    if min(current.values()) <= 0 or min(gm.values()) <= 0:
+        raise ProofError(f"the loop devices are off at Iin = 0: gm {gm}, id {current}")
+    k = {kind: gm[kind] ** 2 / (4 * current[kind]) for kind in ("n", "p")}
+    k_loop = ((math.sqrt(k["n"]) + math.sqrt(k["p"])) / 2) ** 2
+    predicted = float(hand.input_resistance().subs({hand.K: k_loop, hand.IB: current["p"]}))
+    measured = float((vin[zero + 1] - vin[zero - 1]) / (points[zero + 1] - points[zero - 1]))
+    ratio, inside = rin_verdict(measured, predicted)
+    return {
+        "points": [{"iin": float(p), "io": float(i), "v_in": float(v), "model": float(m), "residual_pct": float(r),
+                    "model_own": float(o), "residual_own_pct": float(q)}
+                   for p, i, v, m, r, o, q in zip(points, io, vin, nominal, residual, at_own, residual_own)],
+        "ib_own": own,
+        "largest": largest(residual, points),
+        "largest_own": largest(residual_own, points),
+        "rin": {"measured": measured, "predicted": predicted, "ratio": ratio, "inside": inside, "band": list(RIN_BAND),
+                "k_n": k["n"], "k_p": k["p"], "k": k_loop, "ib": current["p"],
+                "devices": {kind: [name for name, _ in found[kind]] for kind in ("n", "p")}},
+    }
+
+
+def report(record):
+    ua = lambda value: f"{value * 1e6:.3f}"
+    lines = [f"proof sqloop: {record['netlist']} at {record['corner']} ({record['kit']}, {record['vdd']:g} V, "
+             f"{record['temp']:g} C), io held at {record['output_level']:.2f} V, {record['ngspice']}",
+             f"| Iin (uA) | Io (uA) | model at IB = 10 uA (uA) | residual (% of 40 uA) | "
+             f"model at IB = {ua(record['ib_own'])} uA (uA) | residual (% of 40 uA) |",
+             "|---|---|---|---|---|---|"]
+    for point in record["points"]:
+        lines.append(f"| {point['iin'] * 1e6:+.1f} | {ua(point['io'])} | {ua(point['model'])} | {point['residual_pct']:+.3f} | "
+                     f"{ua(point['model_own'])} | {point['residual_own_pct']:+.3f} |")
+    (value, where), (value_own, where_own) = record["largest"], record["largest_own"]
+    lines.append(f"largest residual: {value:+.3f} % at Iin = {where * 1e6:+.1f} uA against the model at IB = 10 uA, "
+                 f"{value_own:+.3f} % at Iin = {where_own * 1e6:+.1f} uA against the model at the loop's own IB")
+    rin = record["rin"]
+    lines.append(f"Rin at Iin = 0: {rin['measured']:.0f} ohm from V(iin); (13) with K = {rin['k'] * 1e6:.1f} uA/V^2 and "
+                 f"IB = {ua(rin['ib'])} uA from the operating point gives {rin['predicted']:.0f} ohm; ratio {rin['ratio']:.3f}, "
+                 f"{'inside' if rin['inside'] else 'outside'} {rin['band'][0]} to {rin['band'][1]}")
+    lines.append(f"proof sqloop: {'PASS' if rin['inside'] else 'FAIL'}")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jalquad.analysis.proof")
+    parser.add_argument("block", choices=["sqloop"])
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--netlist", type=Path, default=Path("build/extracted/sqloop.spice"))
+    parser.add_argument("--work", type=Path)
+    parser.add_argument("--record", type=Path)
+    options = parser.parse_args(argv)
+    try:
+        kit = kits.load(options.kit)
+        work = options.work or Path("build/analysis") / f"sqloop_{kit.name}"
+        record_path = options.record or Path("build/analysis") / f"sqloop_{kit.name}.json"
+        found, values, sweep, ngspice = run(kit, options.netlist, work)
+        record = analyse(found, values, sweep)
+    except (ProofError, ValueError, RuntimeError) as error:
+        print(f"proof sqloop: {error}", file=sys.stderr)
+        return 1
+    corner = kit.corner(CORNER)
+    record = {"block": "sqloop", "kit": kit.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "output_level": kit.output_level, "netlist": str(options.netlist),
+              "netlist_sha256": hashlib.sha256(options.netlist.read_bytes()).hexdigest(),
+              "ngspice": ngspice, "made": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
+              "command": "python -m jalquad.analysis.proof " + " ".join(argv if argv is not None else sys.argv[1:]),
+              **record}
+    record_path.parent.mkdir(parents=True, exist_ok=True)
+    record_path.write_text(json.dumps(record, indent=1) + "\n")
+    print(report(record))
+    return 0 if record["rin"]["inside"] else 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

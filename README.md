@@ -115,6 +115,22 @@ The sizes live in jalquad/blocks/sizes.py.
 encloses every device of a cell. It names the cell and the first device outside the ring, and
 exits non-zero on a missing or open ring, a missing file or an unreadable GDS.
 
+## Analysis
+
+jalquad/analysis/hand.py recomputes sections II and III of the paper in sympy, each result from the
+equations before it, and jalquad/analysis/model.py is a numpy model of one loop and of the
+multiplier, written apart from the sympy code. doc/analysis.md lists their results, where the paper
+as printed disagrees with them, and the proof's residuals. `make analysis` writes it from the latest
+proof run.
+
+`make proof` extracts sqloop with `signoff extract` and runs `.venv/bin/python -m jalquad.analysis.proof sqloop`.
+The proof simulates the extracted netlist with ngspice at tt, with io held at 0.30 V and Iin from
+-37.5 to +37.5 uA in 2.5 uA steps, and prints the residual of the model at each point as a
+percentage of the loop's 40 uA full scale. The residual is reported and not judged. The proof
+then compares Rin at Iin = 0, from the slope of V(iin), with (13) at the K and IB of the operating
+point, and fails when their ratio leaves 0.75 to 1.33. It fails as well when the netlist, ngspice
+or any value it reads is missing. CI runs it after the build.
+
 ## Open items
 
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
