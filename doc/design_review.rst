@@ -10,6 +10,10 @@ Findings 14 to 16 came from a second reading of the plan. No part of the multipl
 simulate them on, so their figures were recomputed from (4) with ideal loops and, for finding 15,
 by evaluating the transfer of the two paths numerically. All three held.
 
+Findings 17 and 21 came from ngspice runs on the first signed-off sqloop and on copies of its pair
+at 30 times the gate area. The bias direction study in jalquad/analysis/bias.py answers both with
+the real bias source of each direction at every corner.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 36 20
@@ -32,9 +36,9 @@ by evaluating the transfer of the two paths numerically. All three held.
      - The SKY130 bias stack does not fit at ss, -40 C, 1.71 V
      - V(gn) 1.81 V with W 1 um and 6 um at L 0.5 um, before the bias source's headroom
      - critical
-     - L 0.35 um; the loop NMOS share one isolated p-well tied to the bias pair's source; the level
-       device's gate is on gn, so V(gp) follows the thresholds. The ss_cold rows of sqloop remain
-       short and are listed in signoff/pending with their figures
+     - the loop NMOS share one isolated p-well tied to the bias pair's source, and the pair is fed
+       from the bottom (findings 17 and 21), so that no current source sits above gn. The ss_cold
+       square ratio of sqloop remains short and is listed in signoff/pending with its figure
      - sqloop_sky130 spec rows at ss_cold; the headroom table in a later issue
    * - 3
      - Output compliance at VDD/3
@@ -130,3 +134,19 @@ by evaluating the transfer of the two paths numerically. All three held.
      - the locked offset row runs its 30 samples at every corner, and the mc bench prints
        Iout(0, 0) at each
      - mul4q offset at seven corners, pending until the multiplier is built
+   * - 17
+     - The sqloop misses at ss_cold through its bias, not its loop
+     - the first signed-off sqloop misses its square and quiescent rows at ss_cold, while an ideal
+       10 uA into gn meets them at all seven corners and leaves 89 mV for the source that feeds gn
+     - critical
+     - the study compares a pair fed from the top, with a level device that drops less when cold
+       and a wider source, against a pair fed from the bottom, each with one current source in
+       series with the pair; sqloop is fed from the bottom
+     - sqloop_sky130 spec rows at ss_cold; tests/test_bias.py
+   * - 21
+     - The offset remedy takes the headroom
+     - at 30 times the gate area with the same W/L, V(gn) rises to 1.672 V at ss_cold with an ideal
+       source, leaving 38 mV
+     - serious
+     - the direction is chosen at the loop sizes that the offset row needs, which sqloop now has
+     - sqloop_sky130 spec rows at ss_cold

@@ -16,11 +16,11 @@ def each(make, repeats=REPEATS):
 
 def main():
     k = kit.load("sky130")
-    plain = dict(ib=10e-6, wn=0.5e-6, ln=0.35e-6, wp=3.2e-6, lp=0.35e-6)
+    plain = dict(ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6)
     quantities = {name: units.Quantity(value * 1e6, "uA" if name == "ib" else "um") for name, value in plain.items()}
-    numbers, _ = each(lambda: blocks.SquaringLoop(k, **plain))
-    typed, _ = each(lambda: blocks.SquaringLoop(k, **quantities))
-    drawn, _ = each(lambda: blocks.SquaringLoop(k, **plain).drawing, 20)
+    numbers, _ = each(lambda: blocks.SquaringLoop(k, **plain, pfingers=4))
+    typed, _ = each(lambda: blocks.SquaringLoop(k, **quantities, pfingers=4))
+    drawn, _ = each(lambda: blocks.SquaringLoop(k, **plain, pfingers=4).drawing, 20)
     print(f"construct from plain numbers   {numbers * 1e6:8.1f} us")
     print(f"construct from pint quantities {typed * 1e6:8.1f} us")
     print(f"construct and draw             {drawn * 1e3:8.1f} ms")

@@ -11,7 +11,7 @@ TOOLS = ("signoff", "ngspice", "magic", "netgen", "klayout")
 
 def blocks(k):
     table = sizes.SQLOOP[k.name]
-    return [SquaringLoop(k, ib=table["ib"], wn=table["wn"], ln=table["ln"], wp=table["wp"], lp=table["lp"])]
+    return [SquaringLoop(k, **{name: table[name] for name in ("ib", "wn", "ln", "wp", "lp", "nfingers", "pfingers")})]
 
 
 def main(argv=None):

@@ -23,6 +23,9 @@ CORNER = "tt"
 # Measured Rin over (13) must lie inside this band, which a factor of two in either direction leaves.
 RIN_BAND = (0.75, 1.33)
 
+# The loop NMOS's gate is gn, or vdd where the bias pair is fed from the bottom and its NMOS gate is on vdd.
+GATES = {"n": ("gn", "vdd"), "p": ("gp",)}
+
 
 class ProofError(Exception):
     pass
@@ -54,7 +57,7 @@ def devices(netlist, kit):
         kind = polarity.get(device)
         if kind is None or "iin" not in (drain, source):
             continue
-        if (kind, gate) in (("n", "gn"), ("p", "gp")):
+        if gate in GATES[kind]:
             # each of the kit's device subcircuits holds one MOSFET named after it
             prefix = f"@m.xdut.{words[0]}.m{device}" if words[0][0] == "x" else f"@m.xdut.{words[0]}"
             found[kind].append((words[0], prefix))
@@ -62,9 +65,9 @@ def devices(netlist, kit):
         raise ProofError(f"{netlist} holds no subcircuit sqloop")
     if ports != list(SquaringLoop.pins):
         raise ProofError(f"{netlist}: sqloop's ports are {' '.join(ports)}, not {' '.join(SquaringLoop.pins)}")
-    for kind, gate in (("n", "gn"), ("p", "gp")):
+    for kind, gates in GATES.items():
         if not found[kind]:
-            raise ProofError(f"{netlist}: no {'NMOS' if kind == 'n' else 'PMOS'} of the loop has a terminal on iin and its gate on {gate}")
+            raise ProofError(f"{netlist}: no {'NMOS' if kind == 'n' else 'PMOS'} of the loop has a terminal on iin and its gate on {' or '.join(gates)}")
     return found
 
 

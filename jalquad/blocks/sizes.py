@@ -1,9 +1,22 @@
 SQLOOP = {
     "sky130": {
         "ib": 10e-6,
-        "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6,
-        "w_mirror_n": 4e-6, "l_mirror_n": 2e-6, "units_mirror_n": 1,
-        "w_mirror_p": 32e-6, "l_mirror_p": 2e-6, "units_mirror_p": 2,
-        "w_level": 0.42e-6, "l_level": 1e-6,
+        "wn": 2.74e-6, "ln": 1.92e-6, "nfingers": 1,
+        "wp": 17.5e-6, "lp": 1.92e-6, "pfingers": 4,
+        "w_sink": 24e-6, "l_sink": 4e-6, "units_sink": 1,
+    },
+}
+
+# mul4q's sizes as doc/sizing_sky130.md chose them: each device entry is one (polarity, W, L) unit in metres, and
+# each count a number of such units.
+MUL4Q = {
+    "sky130": {
+        "ib": 10e-6, "pair_units": 4, "loop_units": 2, "conveyor_units": 2, "input_scale": 0.7071,
+        "loop_n": ("nmos", 1e-6, 2.8e-6), "loop_p": ("pmos", 6.2e-6, 2.8e-6), "loop_body": "pocket",
+        "sink": ("nmos", 8e-6, 2e-6), "sink_units": 4,
+        "copy_p": ("pmos", 4e-6, 2e-6), "copy_n": ("nmos", 2e-6, 2e-6), "trim": 0.937,
+        "path_b": ("nmos", 12e-6, 2e-6), "path_b_units": 2, "path_b_input": "tracking",
+        "cascode": ("nmos", 4e-6, 0.5e-6), "cascode_units": 4,
+        "replica_sink": ("nmos", 2e-6, 2e-6), "replica_source": ("pmos", 4e-6, 2e-6),
     },
 }

@@ -17,9 +17,9 @@ def sized(name):
 class SquaringLoop(Primitive):
     """The translinear squaring loop: Io = Iin^2 / (16 IB) + IB + Iin / 2 at io, for Iin into iin.
 
-    iref sinks IB into an NMOS mirror, whose leg feeds a PMOS mirror, whose leg feeds the bias pair at gn.
-    The pair's PMOS diode returns to vss at gp through a level device whose gate is on gn. The loop's
-    NMOS share one isolated p-well tied to the bias pair's source s.
+    The bias pair is fed from the bottom. Its NMOS has gate and drain on vdd, and the leg of an NMOS
+    mirror whose diode takes iref sinks IB from the pair's PMOS diode at gp, so that one current source sets
+    the pair's current. The loop's NMOS share one isolated p-well tied to the bias pair's source s.
     """
 
     pins = ("iin", "io", "iref", "vdd", "vss")
@@ -49,15 +49,11 @@ class SquaringLoop(Primitive):
     def parts(self):
         table = self.sizes()
         pair = TLPair(self.kit, wn=self.wn, ln=self.ln, wp=self.wp, lp=self.lp, nfingers=self.nfingers, pfingers=self.pfingers, isolated=True)
-        sink = Mirror(self.kit, "nmos", w=table["w_mirror_n"], l=table["l_mirror_n"], units=table["units_mirror_n"])
-        source = Mirror(self.kit, "pmos", w=table["w_mirror_p"], l=table["l_mirror_p"], units=table["units_mirror_p"])
-        level = mos.Mos(self.kit, "nmos", w=table["w_level"], l=table["l_level"])
+        sink = Mirror(self.kit, "nmos", w=table["w_sink"], l=table["l_sink"], units=table["units_sink"])
         return [
-            [Instance("bias", pair, {"dn": "gn", "gn": "gn", "s": "s", "gp": "gp", "dp": "gp", "b": "s"}),
-             Instance("loop", pair, {"dn": "vdd", "gn": "gn", "s": "iin", "gp": "gp", "dp": "io", "b": "s"}),
-             Instance("sink", sink, {"in": "iref", "out": "nb", "rail": "vss"}),
-             Instance("level", level, {"d": "gp", "g": "gn", "s": "vss"})],
-            [Instance("source", source, {"in": "nb", "out": "gn", "rail": "vdd"})],
+            [Instance("bias", pair, {"dn": "vdd", "gn": "vdd", "s": "s", "gp": "gp", "dp": "gp", "b": "s"}),
+             Instance("loop", pair, {"dn": "vdd", "gn": "vdd", "s": "iin", "gp": "gp", "dp": "io", "b": "s"}),
+             Instance("sink", sink, {"in": "iref", "out": "gp", "rail": "vss"})],
         ]
 
     def children(self):

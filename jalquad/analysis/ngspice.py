@@ -1,0 +1,69 @@
+import concurrent.futures
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*(\S+)\s*$", re.M)
+
+
+class SimulationError(Exception):
+    pass
+
+
+def header(kit, corner, mismatch=False, seed=None):
+    """The kit's models at a corner, with the kit's mismatch models when asked and a fixed seed."""
+    lines = [f".lib {kit.models} {corner.process}{'_mm' if mismatch else ''}", f".temp {corner.temp:g}"]
+    if mismatch:
+        if seed is None:
+            raise ValueError("a mismatch run needs a seed")
+        lines.append(f".option seed={seed}")
+    return lines
+
+
+def run(kit, deck, folder):
+    """Run one deck in its own folder, one thread, and return what it printed as name = number, each name a list."""
+    ngspice = shutil.which("ngspice")
+    if ngspice is None:
+        raise SimulationError("ngspice is not on PATH")
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    folder.mkdir(parents=True)
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
+    (folder / "run.sp").write_text(deck)
+    # ngspice stops on its own iteration counts, so the run needs no clock limit
+    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
+                          env=dict(os.environ, OMP_NUM_THREADS="1"))
+    (folder / "run.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        raise SimulationError(f"ngspice exited {done.returncode} in {folder}")
+    if failed := re.search(r"^(?:Error|.*\berror\b).*$", done.stdout + done.stderr, re.M | re.I):
+        raise SimulationError(f"ngspice reported '{failed[0].strip()}' in {folder}")
+    found = {}
+    for name, text in FIGURE.findall(done.stdout):
+        try:
+            value = float(text)
+        except ValueError:
+            raise SimulationError(f"{folder}: {name} = {text!r} is no number") from None
+        if not math.isfinite(value):
+            raise SimulationError(f"{folder}: {name} = {text}")
+        found.setdefault(name, []).append(value)
+    return found
+
+
+def run_all(kit, decks, root, workers=2):
+    """Run decks, a mapping of run name to deck text, each in root/NAME, workers at a time."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        futures = {name: pool.submit(run, kit, deck, Path(root) / name) for name, deck in decks.items()}
+        return {name: future.result() for name, future in futures.items()}
+
+
+def expect(found, name, count=1):
+    """The values printed under name, which must number count."""
+    values = found.get(name, [])
+    if len(values) != count:
+        raise SimulationError(f"the run printed {len(values)} values of {name}, not {count}")
+    return values if count > 1 else values[0]

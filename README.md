@@ -50,7 +50,7 @@ The library runs in the set-up's environment. After `make setup` (or either comm
 from jalquad import kit, blocks
 
 k = kit.load("sky130")
-sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.5e-6, ln=0.35e-6, wp=3.2e-6, lp=0.35e-6)
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6, pfingers=4)
 sq.write("build/sky130")
 ```
 
@@ -66,7 +66,7 @@ raises a ValueError listing the known kits for any other name or value.
 
 Units are checked with pint rather than with hand-written unit algebra, because it does not
 measurably slow generation. `.venv/bin/python doc/units_cost.py` times it. Constructing sqloop takes
-about a millisecond from plain numbers or from pint quantities, and drawing it about 30 ms. Importing
+about a millisecond from plain numbers or from pint quantities, and drawing it about 15 ms. Importing
 pint adds about 0.3 s once per process.
 
 ## Primitives
@@ -86,10 +86,11 @@ channels and metal3 between them. One guard ring closes around each block.
 
 ## sqloop
 
-The bias pair takes IB from `iref` through an NMOS mirror and a PMOS mirror. Its PMOS diode
-returns to vss through a level device whose gate is on the pair's NMOS gate line, so V(gp) rises
-with the thresholds. The loop's source node is `iin` and its PMOS drain is `io`. Both translinear
-NMOS share one isolated p-well tied to the bias pair's source.
+The bias pair is fed from the bottom. Its NMOS has gate and drain on vdd, and the leg of an NMOS
+mirror whose diode takes `iref` sinks IB from the pair's PMOS diode at gp. That leg is the only
+current source in series with the pair. The loop's NMOS has gate and drain on vdd as well. The
+loop's source node is `iin` and its PMOS drain is `io`. Both translinear NMOS share one isolated
+p-well tied to the bias pair's source, and each PMOS sits in an n-well tied to its own source.
 
 | port | meaning |
 |---|---|
@@ -103,11 +104,9 @@ The sizes live in jalquad/blocks/sizes.py.
 
 | device | W / L (um) |
 |---|---|
-| loop and bias pair NMOS | 0.5 / 0.35 |
-| loop and bias pair PMOS | 3.2 / 0.35, two fingers |
-| NMOS mirror, each side | 4 / 2, two fingers |
-| PMOS mirror, each side | 32 / 2, four fingers |
-| level device | 0.42 / 1 |
+| loop and bias pair NMOS | 2.74 / 1.92 |
+| loop and bias pair PMOS | 17.5 / 1.92, four fingers |
+| iref mirror, each side | 24 / 4, two fingers |
 
 ## Own layout rule
 

@@ -86,42 +86,42 @@ The printed value is (34) with THD taken as 1 % (18.83). The input range is the 
 
 ## The extracted squaring loop against the model
 
-These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-24 05:35 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 733dfff98155) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
+These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-24 06:05 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 81f6ee600695) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
 
-| Iin (uA) | Io (uA) | model at 10 uA | residual (%) | model at 9.716 uA | residual (%) |
+| Iin (uA) | Io (uA) | model at 10 uA | residual (%) | model at 9.987 uA | residual (%) |
 |---|---|---|---|---|---|
-| -37.5 | 0.404 | 0.039 | +0.912 | 0.012 | +0.979 |
-| -35.0 | 0.560 | 0.156 | +1.009 | 0.096 | +1.159 |
-| -32.5 | 0.759 | 0.352 | +1.019 | 0.261 | +1.247 |
-| -30.0 | 1.010 | 0.625 | +0.961 | 0.505 | +1.260 |
-| -27.5 | 1.318 | 0.977 | +0.853 | 0.831 | +1.217 |
-| -25.0 | 1.690 | 1.406 | +0.710 | 1.237 | +1.135 |
-| -22.5 | 2.133 | 1.914 | +0.547 | 1.723 | +1.026 |
-| -20.0 | 2.650 | 2.500 | +0.375 | 2.289 | +0.902 |
-| -17.5 | 3.245 | 3.164 | +0.201 | 2.936 | +0.771 |
-| -15.0 | 3.920 | 3.906 | +0.033 | 3.663 | +0.640 |
-| -12.5 | 4.677 | 4.727 | -0.125 | 4.471 | +0.513 |
-| -10.0 | 5.516 | 5.625 | -0.272 | 5.359 | +0.392 |
-| -7.5 | 6.440 | 6.602 | -0.405 | 6.328 | +0.279 |
-| -5.0 | 7.447 | 7.656 | -0.523 | 7.377 | +0.175 |
-| -2.5 | 8.539 | 8.789 | -0.625 | 8.506 | +0.082 |
-| +0.0 | 9.716 | 10.000 | -0.710 | 9.716 | +0.000 |
-| +2.5 | 10.979 | 11.289 | -0.775 | 11.006 | -0.068 |
-| +5.0 | 12.329 | 12.656 | -0.818 | 12.377 | -0.120 |
-| +7.5 | 13.767 | 14.102 | -0.836 | 13.828 | -0.152 |
-| +10.0 | 15.295 | 15.625 | -0.824 | 15.359 | -0.160 |
-| +12.5 | 16.915 | 17.227 | -0.779 | 16.971 | -0.140 |
-| +15.0 | 18.628 | 18.906 | -0.697 | 18.663 | -0.090 |
-| +17.5 | 20.434 | 20.664 | -0.576 | 20.436 | -0.006 |
-| +20.0 | 22.333 | 22.500 | -0.416 | 22.289 | +0.111 |
-| +22.5 | 24.324 | 24.414 | -0.224 | 24.223 | +0.255 |
-| +25.0 | 26.403 | 26.406 | -0.009 | 26.237 | +0.415 |
-| +27.5 | 28.561 | 28.477 | +0.212 | 28.331 | +0.576 |
-| +30.0 | 30.792 | 30.625 | +0.417 | 30.505 | +0.716 |
-| +32.5 | 33.084 | 32.852 | +0.581 | 32.761 | +0.809 |
-| +35.0 | 35.427 | 35.156 | +0.677 | 35.096 | +0.827 |
-| +37.5 | 37.810 | 37.539 | +0.678 | 37.512 | +0.745 |
+| -37.5 | 0.883 | 0.039 | +2.109 | 0.038 | +2.113 |
+| -35.0 | 1.077 | 0.156 | +2.303 | 0.153 | +2.310 |
+| -32.5 | 1.311 | 0.352 | +2.398 | 0.347 | +2.409 |
+| -30.0 | 1.588 | 0.625 | +2.407 | 0.619 | +2.420 |
+| -27.5 | 1.914 | 0.977 | +2.343 | 0.970 | +2.359 |
+| -25.0 | 2.294 | 1.406 | +2.219 | 1.399 | +2.238 |
+| -22.5 | 2.733 | 1.914 | +2.048 | 1.905 | +2.070 |
+| -20.0 | 3.237 | 2.500 | +1.842 | 2.490 | +1.865 |
+| -17.5 | 3.808 | 3.164 | +1.610 | 3.154 | +1.636 |
+| -15.0 | 4.452 | 3.906 | +1.363 | 3.895 | +1.390 |
+| -12.5 | 5.170 | 4.727 | +1.109 | 4.715 | +1.138 |
+| -10.0 | 5.967 | 5.625 | +0.856 | 5.613 | +0.886 |
+| -7.5 | 6.845 | 6.602 | +0.609 | 6.589 | +0.640 |
+| -5.0 | 7.807 | 7.656 | +0.376 | 7.644 | +0.407 |
+| -2.5 | 8.853 | 8.789 | +0.161 | 8.776 | +0.192 |
+| +0.0 | 9.987 | 10.000 | -0.032 | 9.987 | +0.000 |
+| +2.5 | 11.210 | 11.289 | -0.197 | 11.276 | -0.165 |
+| +5.0 | 12.524 | 12.656 | -0.330 | 12.644 | -0.299 |
+| +7.5 | 13.931 | 14.102 | -0.427 | 14.089 | -0.396 |
+| +10.0 | 15.431 | 15.625 | -0.485 | 15.613 | -0.455 |
+| +12.5 | 17.027 | 17.227 | -0.499 | 17.215 | -0.471 |
+| +15.0 | 18.719 | 18.906 | -0.468 | 18.895 | -0.441 |
+| +17.5 | 20.508 | 20.664 | -0.391 | 20.654 | -0.366 |
+| +20.0 | 22.392 | 22.500 | -0.271 | 22.490 | -0.247 |
+| +22.5 | 24.369 | 24.414 | -0.112 | 24.405 | -0.090 |
+| +25.0 | 26.436 | 26.406 | +0.074 | 26.399 | +0.093 |
+| +27.5 | 28.585 | 28.477 | +0.270 | 28.470 | +0.287 |
+| +30.0 | 30.807 | 30.625 | +0.456 | 30.619 | +0.469 |
+| +32.5 | 33.093 | 32.852 | +0.604 | 32.847 | +0.615 |
+| +35.0 | 35.432 | 35.156 | +0.689 | 35.153 | +0.696 |
+| +37.5 | 37.812 | 37.539 | +0.682 | 37.538 | +0.686 |
 
-The largest residual is +1.019 % at Iin = -32.5 uA against the model at 10 uA, and +1.260 % at Iin = -30.0 uA against the model at the loop's own IB.
+The largest residual is +2.407 % at Iin = -30.0 uA against the model at 10 uA, and +2.420 % at Iin = -30.0 uA against the model at the loop's own IB.
 
-Rin at Iin = 0 is 5906 ohm from the slope of V(iin) between -2.5 and +2.5 uA. (13) with K = 139.2 uA/V^2 (gm^2 / (4 ID) of the loop NMOS and PMOS, 141.3 and 137.2 uA/V^2) and IB = 9.716 uA from the operating point gives 6798 ohm. The ratio is 0.869, and the proof passes when it lies within 0.75 to 1.33. The loop NMOS has its body on the bias pair's source, so its body transconductance lowers the measured value.
+Rin at Iin = 0 is 5607 ohm from the slope of V(iin) between -2.5 and +2.5 uA. (13) with K = 167.5 uA/V^2 (gm^2 / (4 ID) of the loop NMOS and PMOS, 160.2 and 174.9 uA/V^2) and IB = 9.987 uA from the operating point gives 6113 ohm. The ratio is 0.917, and the proof passes when it lies within 0.75 to 1.33. The loop NMOS has its body on the bias pair's source, so its body transconductance lowers the measured value.

@@ -2,15 +2,15 @@
 
 # sqloop_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/sqloop.gds (sha256 7536e5599e83). Every figure is taken on the extracted netlist. Where a corner holds two values of a row, they are in the order that the bench prints them.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/sqloop.gds (sha256 cbf608b73c0c). Every figure is taken on the extracted netlist. Where a corner holds two values of a row, they are in the order that the bench prints them.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| square_law | at least 0.8 and at most 1.2 | 1.104, 1.110 | 1.132, 1.146 | 1.389, 1.378 | 1.116, 1.128 | 1.050, 1.065 | 1.153, 1.154 | 1.069, 1.084 |
-| linear_term | at least 0.9 and at most 1.1 | 0.978, 0.984 | 1.035, 1.024 | 1.010, 1.004 | 0.923, 0.945 | 0.962, 0.979 | 1.007, 1.004 | 0.957, 0.973 |
-| quiescent | at least 0.9 and at most 1.1 | 0.972 | 0.931 | 0.802 | 0.972 | 0.971 | 0.952 | 0.961 |
+| square_law | at least 0.8 and at most 1.2 | 1.139, 1.131 | 1.134, 1.127 | 1.211, 1.197 | 1.128, 1.126 | 1.101, 1.101 | 1.156, 1.144 | 1.116, 1.116 |
+| linear_term | at least 0.9 and at most 1.1 | 0.946, 0.958 | 0.975, 0.979 | 0.965, 0.973 | 0.912, 0.933 | 0.931, 0.946 | 0.976, 0.979 | 0.909, 0.930 |
+| quiescent | at least 0.9 and at most 1.1 | 0.999 | 0.990 | 0.947 | 1.006 | 1.013 | 0.990 | 1.008 |
 
 | figure | value |
 |---|---|
-| sqloop.area_um2 | 1249 |
-| sqloop.wiring_fF | 100.7 |
+| sqloop.area_um2 | 1417 |
+| sqloop.wiring_fF | 89.69 |
