@@ -48,6 +48,25 @@ def test_mirror_units_at_range_end_pass(units):
     assert Mirror(KIT, "nmos", w=53.76e-6, l=2e-6, units=units).units == units
 
 
+@pytest.mark.parametrize("trim, parts", [
+    ({"trim": 1}, ("Mirror.w_trim", "0 µm", "0.42 µm")),
+    ({"w_trim": 0.8e-6}, ("Mirror.w_trim", "0.8 µm", "without trim fingers")),
+    ({"trim": 1, "w_trim": 12.5e-6}, ("Mirror.w_trim", "12.5 µm", "12 µm")),
+    ({"trim": 1, "w_trim": 0.8013e-6}, ("Mirror.w_trim", "0.8013 µm", "5 nm")),
+    ({"trim": -1, "w_trim": 0.8e-6}, ("Mirror.trim", "-1", "0 to 64")),
+    ({"trim": 1.0, "w_trim": 0.8e-6}, ("Mirror.trim", "1.0", "0 to 64")),
+], ids=["no_width", "no_fingers", "wider_than_leg", "off_grid", "negative", "float"])
+def test_mirror_trim_out_of_range_is_refused(trim, parts):
+    assert_names(refusal(lambda: Mirror(KIT, "nmos", w=24e-6, l=4e-6, **trim)), *parts)
+
+
+def test_mirror_trim_adds_leg_fingers():
+    mirror = Mirror(KIT, "nmos", w=24e-6, l=4e-6, trim=numpy.int64(1), w_trim="1.45 um")
+    legs = [line.split() for line in mirror.spice().splitlines() if line.split()[1:2] == ["out"]]
+    assert [words[-2:] for words in legs] == [["w=12", "l=4"], ["w=12", "l=4"], ["w=1.45", "l=4"]]
+    assert type(mirror.trim) is int and mirror.name == "mirror_nmos_w24_l4_u1_t1w1p45"
+
+
 def test_pair_fingers_true_is_refused():
     assert_names(refusal(lambda: TLPair(KIT, **PAIR, nfingers=True)), "TLPair.nfingers", "True", "1 to 64")
 

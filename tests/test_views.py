@@ -22,6 +22,8 @@ CELLS = {
     "tlpair_isolated": lambda: TLPair(KIT, wn=0.5e-6, ln=0.35e-6, wp=3.2e-6, lp=0.35e-6, isolated=True),
     "mirror_nmos": lambda: Mirror(KIT, "nmos", w=4e-6, l=2e-6, units=1),
     "mirror_pmos": lambda: Mirror(KIT, "pmos", w=32e-6, l=2e-6, units=2),
+    "mirror_nmos_trim": lambda: Mirror(KIT, "nmos", w=24e-6, l=4e-6, units=1, trim=1, w_trim=1.45e-6),
+    "mirror_pmos_trim": lambda: Mirror(KIT, "pmos", w=32e-6, l=2e-6, units=2, trim=2, w_trim=0.8e-6),
     "guardring": lambda: GuardRing(KIT, width=5e-6, height=4e-6),
     "pocket": lambda: Pocket(KIT, width=3e-6, height=2e-6),
     "sqloop": lambda: SquaringLoop(KIT, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6, pfingers=4),

@@ -3,7 +3,7 @@ SQLOOP = {
         "ib": 10e-6,
         "wn": 2.74e-6, "ln": 1.92e-6, "nfingers": 1,
         "wp": 17.5e-6, "lp": 1.92e-6, "pfingers": 4,
-        "w_sink": 24e-6, "l_sink": 4e-6, "units_sink": 1,
+        "w_sink": 24e-6, "l_sink": 4e-6, "units_sink": 1, "trim_sink": 1, "w_trim_sink": 1.45e-6,
     },
 }
 
@@ -12,9 +12,9 @@ SQLOOP = {
 MUL4Q = {
     "sky130": {
         "ib": 10e-6, "pair_units": 4, "loop_units": 2, "conveyor_units": 2, "input_scale": 0.7071,
-        "loop_n": ("nmos", 1e-6, 2.8e-6), "loop_p": ("pmos", 6.2e-6, 2.8e-6), "loop_body": "pocket",
-        "sink": ("nmos", 8e-6, 2e-6), "sink_units": 4,
-        "copy_p": ("pmos", 4e-6, 2e-6), "copy_n": ("nmos", 2e-6, 2e-6), "trim": 0.937,
+        "loop_n": ("nmos", 1e-6, 2.8e-6), "loop_p": ("pmos", 7.8e-6, 2.8e-6), "loop_body": "pocket",
+        "sink": ("nmos", 12e-6, 4e-6), "sink_units": 2, "sink_trim": ("nmos", 1.45e-6, 4e-6),
+        "copy_p": ("pmos", 8e-6, 4e-6), "copy_n": ("nmos", 4e-6, 4e-6), "trim": 1.009,
         "path_b": ("nmos", 12e-6, 2e-6), "path_b_units": 2, "path_b_input": "tracking",
         "cascode": ("nmos", 4e-6, 0.5e-6), "cascode_units": 4,
         "replica_sink": ("nmos", 2e-6, 2e-6), "replica_source": ("pmos", 4e-6, 2e-6),

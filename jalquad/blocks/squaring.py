@@ -49,7 +49,8 @@ class SquaringLoop(Primitive):
     def parts(self):
         table = self.sizes()
         pair = TLPair(self.kit, wn=self.wn, ln=self.ln, wp=self.wp, lp=self.lp, nfingers=self.nfingers, pfingers=self.pfingers, isolated=True)
-        sink = Mirror(self.kit, "nmos", w=table["w_sink"], l=table["l_sink"], units=table["units_sink"])
+        sink = Mirror(self.kit, "nmos", w=table["w_sink"], l=table["l_sink"], units=table["units_sink"],
+                      trim=table["trim_sink"], w_trim=table["w_trim_sink"])
         return [
             [Instance("bias", pair, {"dn": "vdd", "gn": "vdd", "s": "s", "gp": "gp", "dp": "gp", "b": "s"}),
              Instance("loop", pair, {"dn": "vdd", "gn": "vdd", "s": "iin", "gp": "gp", "dp": "io", "b": "s"}),

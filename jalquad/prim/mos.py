@@ -194,10 +194,10 @@ class Mos(Primitive):
         return drawing
 
 
-def finger_count(obj, field):
+def finger_count(obj, field, least=1):
     value = getattr(obj, field)
-    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not 1 <= value <= 64:
-        raise ValueError(f"{type(obj).__name__}.{field} = {value!r} is not a whole number from 1 to 64")
+    if isinstance(value, bool) or not isinstance(value, numbers.Integral) or not least <= value <= 64:
+        raise ValueError(f"{type(obj).__name__}.{field} = {value!r} is not a whole number from {least} to 64")
     # A numpy integer would print as np.int64(2) in cell names and netlists, so keep a plain int.
     object.__setattr__(obj, field, int(value))
 

@@ -86,42 +86,42 @@ The printed value is (34) with THD taken as 1 % (18.83). The input range is the 
 
 ## The extracted squaring loop against the model
 
-These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-24 06:05 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 81f6ee600695) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
+These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-24 06:20 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 d379af518507) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
 
-| Iin (uA) | Io (uA) | model at 10 uA | residual (%) | model at 9.987 uA | residual (%) |
+| Iin (uA) | Io (uA) | model at 10 uA | residual (%) | model at 10.432 uA | residual (%) |
 |---|---|---|---|---|---|
-| -37.5 | 0.883 | 0.039 | +2.109 | 0.038 | +2.113 |
-| -35.0 | 1.077 | 0.156 | +2.303 | 0.153 | +2.310 |
-| -32.5 | 1.311 | 0.352 | +2.398 | 0.347 | +2.409 |
-| -30.0 | 1.588 | 0.625 | +2.407 | 0.619 | +2.420 |
-| -27.5 | 1.914 | 0.977 | +2.343 | 0.970 | +2.359 |
-| -25.0 | 2.294 | 1.406 | +2.219 | 1.399 | +2.238 |
-| -22.5 | 2.733 | 1.914 | +2.048 | 1.905 | +2.070 |
-| -20.0 | 3.237 | 2.500 | +1.842 | 2.490 | +1.865 |
-| -17.5 | 3.808 | 3.164 | +1.610 | 3.154 | +1.636 |
-| -15.0 | 4.452 | 3.906 | +1.363 | 3.895 | +1.390 |
-| -12.5 | 5.170 | 4.727 | +1.109 | 4.715 | +1.138 |
-| -10.0 | 5.967 | 5.625 | +0.856 | 5.613 | +0.886 |
-| -7.5 | 6.845 | 6.602 | +0.609 | 6.589 | +0.640 |
-| -5.0 | 7.807 | 7.656 | +0.376 | 7.644 | +0.407 |
-| -2.5 | 8.853 | 8.789 | +0.161 | 8.776 | +0.192 |
-| +0.0 | 9.987 | 10.000 | -0.032 | 9.987 | +0.000 |
-| +2.5 | 11.210 | 11.289 | -0.197 | 11.276 | -0.165 |
-| +5.0 | 12.524 | 12.656 | -0.330 | 12.644 | -0.299 |
-| +7.5 | 13.931 | 14.102 | -0.427 | 14.089 | -0.396 |
-| +10.0 | 15.431 | 15.625 | -0.485 | 15.613 | -0.455 |
-| +12.5 | 17.027 | 17.227 | -0.499 | 17.215 | -0.471 |
-| +15.0 | 18.719 | 18.906 | -0.468 | 18.895 | -0.441 |
-| +17.5 | 20.508 | 20.664 | -0.391 | 20.654 | -0.366 |
-| +20.0 | 22.392 | 22.500 | -0.271 | 22.490 | -0.247 |
-| +22.5 | 24.369 | 24.414 | -0.112 | 24.405 | -0.090 |
-| +25.0 | 26.436 | 26.406 | +0.074 | 26.399 | +0.093 |
-| +27.5 | 28.585 | 28.477 | +0.270 | 28.470 | +0.287 |
-| +30.0 | 30.807 | 30.625 | +0.456 | 30.619 | +0.469 |
-| +32.5 | 33.093 | 32.852 | +0.604 | 32.847 | +0.615 |
-| +35.0 | 35.432 | 35.156 | +0.689 | 35.153 | +0.696 |
-| +37.5 | 37.812 | 37.539 | +0.682 | 37.538 | +0.686 |
+| -37.5 | 1.018 | 0.039 | +2.448 | 0.107 | +2.278 |
+| -35.0 | 1.235 | 0.156 | +2.696 | 0.271 | +2.409 |
+| -32.5 | 1.492 | 0.352 | +2.850 | 0.510 | +2.453 |
+| -30.0 | 1.793 | 0.625 | +2.921 | 0.824 | +2.423 |
+| -27.5 | 2.145 | 0.977 | +2.922 | 1.213 | +2.331 |
+| -25.0 | 2.552 | 1.406 | +2.865 | 1.677 | +2.189 |
+| -22.5 | 3.018 | 1.914 | +2.761 | 2.215 | +2.007 |
+| -20.0 | 3.548 | 2.500 | +2.619 | 2.829 | +1.797 |
+| -17.5 | 4.144 | 3.164 | +2.451 | 3.517 | +1.568 |
+| -15.0 | 4.811 | 3.906 | +2.263 | 4.280 | +1.327 |
+| -12.5 | 5.552 | 4.727 | +2.062 | 5.118 | +1.083 |
+| -10.0 | 6.368 | 5.625 | +1.857 | 6.031 | +0.841 |
+| -7.5 | 7.262 | 6.602 | +1.651 | 7.019 | +0.606 |
+| -5.0 | 8.236 | 7.656 | +1.450 | 8.082 | +0.385 |
+| -2.5 | 9.293 | 8.789 | +1.259 | 9.220 | +0.182 |
+| +0.0 | 10.432 | 10.000 | +1.081 | 10.432 | +0.000 |
+| +2.5 | 11.657 | 11.289 | +0.920 | 11.720 | -0.157 |
+| +5.0 | 12.968 | 12.656 | +0.781 | 13.082 | -0.284 |
+| +7.5 | 14.368 | 14.102 | +0.665 | 14.519 | -0.379 |
+| +10.0 | 15.856 | 15.625 | +0.577 | 16.031 | -0.439 |
+| +12.5 | 17.434 | 17.227 | +0.520 | 17.618 | -0.460 |
+| +15.0 | 19.104 | 18.906 | +0.495 | 19.280 | -0.440 |
+| +17.5 | 20.866 | 20.664 | +0.504 | 21.017 | -0.379 |
+| +20.0 | 22.718 | 22.500 | +0.546 | 22.829 | -0.276 |
+| +22.5 | 24.661 | 24.414 | +0.616 | 24.715 | -0.137 |
+| +25.0 | 26.689 | 26.406 | +0.708 | 26.677 | +0.032 |
+| +27.5 | 28.800 | 28.477 | +0.809 | 28.713 | +0.217 |
+| +30.0 | 30.985 | 30.625 | +0.901 | 30.824 | +0.403 |
+| +32.5 | 33.237 | 32.852 | +0.963 | 33.010 | +0.567 |
+| +35.0 | 35.545 | 35.156 | +0.972 | 35.271 | +0.684 |
+| +37.5 | 37.900 | 37.539 | +0.902 | 37.607 | +0.732 |
 
-The largest residual is +2.407 % at Iin = -30.0 uA against the model at 10 uA, and +2.420 % at Iin = -30.0 uA against the model at the loop's own IB.
+The largest residual is +2.922 % at Iin = -27.5 uA against the model at 10 uA, and +2.453 % at Iin = -32.5 uA against the model at the loop's own IB.
 
-Rin at Iin = 0 is 5607 ohm from the slope of V(iin) between -2.5 and +2.5 uA. (13) with K = 167.5 uA/V^2 (gm^2 / (4 ID) of the loop NMOS and PMOS, 160.2 and 174.9 uA/V^2) and IB = 9.987 uA from the operating point gives 6113 ohm. The ratio is 0.917, and the proof passes when it lies within 0.75 to 1.33. The loop NMOS has its body on the bias pair's source, so its body transconductance lowers the measured value.
+Rin at Iin = 0 is 5469 ohm from the slope of V(iin) between -2.5 and +2.5 uA. (13) with K = 168.7 uA/V^2 (gm^2 / (4 ID) of the loop NMOS and PMOS, 160.4 and 177.1 uA/V^2) and IB = 10.432 uA from the operating point gives 5960 ohm. The ratio is 0.918, and the proof passes when it lies within 0.75 to 1.33. The loop NMOS has its body on the bias pair's source, so its body transconductance lowers the measured value.

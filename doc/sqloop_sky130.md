@@ -2,15 +2,15 @@
 
 # sqloop_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/sqloop.gds (sha256 cbf608b73c0c). Every figure is taken on the extracted netlist. Where a corner holds two values of a row, they are in the order that the bench prints them.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 dbb4ffdbf52e). Every figure is taken on the extracted netlist. Where a corner holds two values of a row, they are in the order that the bench prints them.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| square_law | at least 0.8 and at most 1.2 | 1.139, 1.131 | 1.134, 1.127 | 1.211, 1.197 | 1.128, 1.126 | 1.101, 1.101 | 1.156, 1.144 | 1.116, 1.116 |
-| linear_term | at least 0.9 and at most 1.1 | 0.946, 0.958 | 0.975, 0.979 | 0.965, 0.973 | 0.912, 0.933 | 0.931, 0.946 | 0.976, 0.979 | 0.909, 0.930 |
-| quiescent | at least 0.9 and at most 1.1 | 0.999 | 0.990 | 0.947 | 1.006 | 1.013 | 0.990 | 1.008 |
+| square_law | at least 0.8 and at most 1.2 | 1.087, 1.080 | 1.084, 1.079 | 1.162, 1.151 | 1.074, 1.073 | 1.049, 1.049 | 1.101, 1.091 | 1.067, 1.068 |
+| linear_term | at least 0.9 and at most 1.1 | 0.949, 0.959 | 0.978, 0.980 | 0.967, 0.974 | 0.914, 0.933 | 0.934, 0.947 | 0.978, 0.981 | 0.911, 0.930 |
+| quiescent | at least 0.9 and at most 1.1 | 1.043 | 1.032 | 0.983 | 1.053 | 1.061 | 1.036 | 1.051 |
 
 | figure | value |
 |---|---|
-| sqloop.area_um2 | 1417 |
-| sqloop.wiring_fF | 89.69 |
+| sqloop.area_um2 | 1558 |
+| sqloop.wiring_fF | 99.07 |
