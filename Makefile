@@ -1,10 +1,11 @@
 KIT ?= sky130
+WORKERS ?= 2
 BLOCK ?= sqloop
 PYTHON ?= .venv/bin/python
 CONFIG = signoff/$(BLOCK)_$(KIT).toml
 RUNS = build/signoff/$(BLOCK)_$(KIT)
 
-.PHONY: setup build test signoff drc lvs pex sim closure datasheet proof analysis
+.PHONY: setup build test signoff drc lvs pex sim closure datasheet proof analysis sizing
 
 setup: .venv/installed
 
@@ -43,3 +44,7 @@ proof: build
 
 analysis: proof
 	$(PYTHON) -m jalquad.analysis.document build/analysis/sqloop_$(KIT).json --out doc/analysis.md
+
+# the sizing study of mul4q, from ngspice runs at every corner
+sizing: setup
+	$(PYTHON) -m jalquad.analysis.sizing --kit $(KIT) --workers $(WORKERS) --out doc/sizing_$(KIT).md

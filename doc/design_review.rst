@@ -14,6 +14,9 @@ Findings 17 and 21 came from ngspice runs on the first signed-off sqloop and on 
 at 30 times the gate area. The bias direction study in jalquad/analysis/bias.py answers both with
 the real bias source of each direction at every corner.
 
+Findings 27 to 30 came from the sizing study of mul4q on SKY130, on the study's schematic at the
+chosen sizes, without wiring.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 36 20
@@ -37,8 +40,8 @@ the real bias source of each direction at every corner.
      - V(gn) 1.81 V with W 1 um and 6 um at L 0.5 um, before the bias source's headroom
      - critical
      - the loop NMOS share one isolated p-well tied to the bias pair's source, and the pair is fed
-       from the bottom (findings 17 and 21), so that no current source sits above gn. The ss_cold
-       square ratio of sqloop remains short and is listed in signoff/pending with its figure
+       from the bottom (findings 17 and 21), so that no current source sits above gn. A trim finger
+       on the sink's leg makes up the current that the leg loses at ss_cold (finding 17)
      - sqloop_sky130 spec rows at ss_cold; the headroom table in a later issue
    * - 3
      - Output compliance at VDD/3
@@ -141,7 +144,9 @@ the real bias source of each direction at every corner.
      - critical
      - the study compares a pair fed from the top, with a level device that drops less when cold
        and a wider source, against a pair fed from the bottom, each with one current source in
-       series with the pair; sqloop is fed from the bottom
+       series with the pair; sqloop is fed from the bottom. At ss_cold the sink's leg sits 0.43 V
+       below its diode and an equal leg sinks only 0.95 of iref, so the leg is made 6 % wider than
+       the diode by one trim finger
      - sqloop_sky130 spec rows at ss_cold; tests/test_bias.py
    * - 21
      - The offset remedy takes the headroom
@@ -150,3 +155,36 @@ the real bias source of each direction at every corner.
      - serious
      - the direction is chosen at the loop sizes that the offset row needs, which sqloop now has
      - sqloop_sky130 spec rows at ss_cold
+   * - 27
+     - L2 leaves strong inversion at the ends of the specified input range
+     - at \|Ix + Iy\| = 20 uA one device of L2 carries about 0.4 uA by (4), so the gain ratios of
+       the four points spread by up to 0.30 at one corner (0.843 to 1.142 at ss_hot), and the THD
+       from the static transfer reaches 4.05 % at ff_cold
+     - serious
+     - the pfet to nfet width ratio of the loop unit and a common copy trim centre the gain ratio
+       within 0.8 to 1.2 at all seven corners; the THD row stays predicted to miss
+     - mul4q gain and thd, pending until the multiplier is built
+   * - 28
+     - The copies' PMOS diode node is the slowest pole, and both paths share it
+     - with the copies sized for the gain spread, that node's pole lies at 11 to 14 MHz, and the
+       predicted bandwidth is 15 MHz at sf against the 50 MHz row
+     - critical
+     - none within the area row; the study tabulates bandwidth against the gain spread over the
+       areas of path B and the copies, and the bandwidth row is predicted to miss
+     - mul4q bandwidth, pending until the multiplier is built
+   * - 29
+     - Path B's replica adds a systematic offset
+     - the replica that holds path B's input drain at iout's voltage passes its current through
+       iout and takes it out again through a second sink, and the two legs differ by their drain
+       voltages, so Iout(0, 0) is +0.15 to +0.24 uA before mismatch
+     - serious
+     - listed with the offset row, which is predicted to reach 1.21 uA at ff_cold
+     - mul4q offset, pending until the multiplier is built
+   * - 30
+     - The conveyors' NMOS run in triode under GN = vdd
+     - the conveyor's NMOS has its gate on vdd and its drain on a PMOS diode from vdd, so its VDS
+       falls 164 to 431 mV short of Vdsat, and Rin at ix over Ix from -20 to +20 uA at Iy = 20 uA
+       runs from 0.376 to 1.303 of its value at zero input
+     - minor
+     - none; the copies stay exact by Kirchhoff's current law, and rin_flatness is a stretch row
+     - rin_flatness, printed and not gating

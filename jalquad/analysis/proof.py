@@ -4,8 +4,6 @@ import hashlib
 import json
 import math
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
@@ -13,7 +11,7 @@ import numpy as np
 
 from .. import kit as kits
 from ..blocks.squaring import SquaringLoop
-from . import hand, model
+from . import hand, model, ngspice
 
 IB = 10e-6
 STEP = 2.5e-6
@@ -100,70 +98,39 @@ def deck(kit, netlist, probes):
 def run(kit, netlist, work):
     if not netlist.is_file():
         raise ProofError(f"the extracted netlist {netlist} is missing: run signoff extract signoff/sqloop_{kit.name}.toml sqloop")
-    ngspice = shutil.which("ngspice")
-    if ngspice is None:
-        raise ProofError("ngspice is not on PATH")
     found = devices(netlist, kit)
     probes = [prefix for kind in ("n", "p") for _, prefix in found[kind]]
+    try:
+        ngspice.run(kit, deck(kit, netlist, probes), work)
+        version = ngspice.version()
+    except ngspice.SimulationError as error:
+        raise ProofError(str(error)) from None
 
-    if work.exists():
-        shutil.rmtree(work)
-    work.mkdir(parents=True)
-    (work / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
-    (work / "proof.sp").write_text(deck(kit, netlist, probes))
-    # ngspice stops on its own iteration counts, so the run needs no clock limit
-    done = subprocess.run([ngspice, "-b", "proof.sp"], cwd=work, capture_output=True, text=True)
-    (work / "proof.log").write_text(done.stdout + done.stderr)
-    if done.returncode != 0:
-        raise ProofError(f"ngspice exited {done.returncode}; see {work / 'proof.log'}")
-
-    printed = dict(re.findall(r"^(@\S+) = (\S+)\s*$", done.stdout, re.M))
+    printed = dict(re.findall(r"^(@\S+) = (\S+)\s*$", (work / "run.log").read_text(), re.M))
     values = {}
     for probe in probes:
         for name in ("gm", "id"):
             key = f"{probe}[{name}]"
             values[key] = number(printed.get(key), key, work)
-    sweep = read_sweep(work / "sweep.txt")
-    return found, values, sweep, version(ngspice)
+    return found, values, read_sweep(work / "sweep.txt"), version
 
 
 def number(text, name, work):
-    if text is None:
-        raise ProofError(f"ngspice printed no {name}; see {work / 'proof.log'}")
     try:
-        value = float(text)
-    except ValueError:
-        raise ProofError(f"ngspice printed {name} = {text!r}, which is no number") from None
-    if not math.isfinite(value):
-        raise ProofError(f"ngspice printed {name} = {text}")
-    return value
+        return ngspice.number(text, name, work)
+    except ngspice.SimulationError as error:
+        raise ProofError(str(error)) from None
 
 
 def read_sweep(path):
-    if not path.is_file():
-        raise ProofError(f"ngspice wrote no {path.name}")
-    rows = []
-    for line_number, line in enumerate(path.read_text().splitlines(), 1):
-        if not line.strip():
-            continue
-        try:
-            row = [float(word) for word in line.split()]
-        except ValueError:
-            raise ProofError(f"{path.name} line {line_number} is not three numbers: {line.strip()!r}") from None
-        if len(row) != 3 or not all(math.isfinite(value) for value in row):
-            raise ProofError(f"{path.name} line {line_number} is not three finite numbers: {line.strip()!r}")
-        rows.append(row)
-    table = np.array(rows) if rows else np.zeros((0, 3))
+    try:
+        table = ngspice.read_table(path, 3)
+    except ngspice.SimulationError as error:
+        raise ProofError(str(error)) from None
     if table.shape[0] != len(POINTS) or not np.allclose(table[:, 0], POINTS, rtol=0, atol=1e-12):
         raise ProofError(f"{path.name} holds {table.shape[0]} points, not the {len(POINTS)} of the sweep from "
                          f"{POINTS[0] * 1e6:g} to {POINTS[-1] * 1e6:g} uA")
     return table
-
-
-def version(ngspice):
-    done = subprocess.run([ngspice, "-v"], capture_output=True, text=True)
-    found = re.search(r"ngspice-\S+", done.stdout)
-    return found[0] if found else "ngspice of unknown version"
 
 
 def largest(residuals, points):

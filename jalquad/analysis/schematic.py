@@ -1,0 +1,116 @@
+import dataclasses
+
+PINS = ("ix", "iy", "iout", "iref", "vdd", "vss")
+
+
+@dataclasses.dataclass(frozen=True)
+class Unit:
+    polarity: str
+    w: float
+    l: float
+
+    @property
+    def area(self):
+        return self.w * self.l
+
+
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    name: str
+    group: str
+    unit: Unit
+    drain: str
+    gate: str
+    source: str
+    body: str
+
+
+class Netlist:
+    def __init__(self, kit, probes=False):
+        self.kit = kit
+        self.probes = probes
+        self.instances = []
+
+    def device(self, group, unit, units, drain, gate, source, body):
+        """units parallel instances of one unit, each its own line, because ngspice may drop m= on a subcircuit."""
+        for _ in range(units):
+            name = f"{group}{sum(one.group == group for one in self.instances) + 1}"
+            self.instances.append(Instance(name, group, unit, drain, gate, source, body))
+
+    def lines(self):
+        found = []
+        for one in self.instances:
+            gate = one.gate
+            if self.probes:
+                # a 0 V source in each gate, whose sensitivity is the output's sensitivity to that device's threshold
+                gate = f"g_{one.name}"
+                found.append(f"Vg_{one.name} {one.gate} {gate} 0")
+            device = self.kit.device(one.unit.polarity).name
+            found.append(f"X{one.name} {one.drain} {gate} {one.source} {one.body} {device} w={one.unit.w * 1e6:.4g} l={one.unit.l * 1e6:.4g}")
+        return found
+
+
+def units(table):
+    return {name: Unit(*value) for name, value in table.items() if isinstance(value, tuple)}
+
+
+def multiplier(kit, table, name="mul4q", probes=False):
+    """The study's schematic of mul4q, as a subcircuit and the list of its instances."""
+    sizes = units(table)
+    # copies at input_scale times ratio 1, trimmed together
+    scale = table["input_scale"] * table["trim"]
+    trimmed = {kind: dataclasses.replace(sizes[kind], w=sizes[kind].w * scale) for kind in ("copy_p", "copy_n")}
+    pair, full, conveyor = table["pair_units"], table["loop_units"], table["conveyor_units"]
+    if full % 2:
+        raise ValueError(f"a full-scale loop of {full} units has no half")
+    cell = Netlist(kit, probes)
+    shared = "s"
+
+    def body(node):
+        return node if table["loop_body"] == "source" else shared
+
+    # bias: iref diode, a leg at gp sets the pair, whose NMOS has gate and drain on vdd
+    cell.device("mref", sizes["sink"], table["sink_units"], "iref", "iref", "vss", "vss")
+    cell.device("msink", sizes["sink"], table["sink_units"], "gp", "iref", "vss", "vss")
+    # one narrow finger more on the leg makes up what the leg loses at the low V(gp) of ss_cold, as in sqloop
+    cell.device("msinktrim", sizes["sink_trim"], 1, "gp", "iref", "vss", "vss")
+    cell.device("mpairn", sizes["loop_n"], pair, "vdd", "vdd", "s", shared)
+    cell.device("mpairp", sizes["loop_p"], pair, "gp", "gp", "s", "s")
+
+    for operand in ("x", "y"):
+        # conveyor at half scale: its NMOS current through a PMOS diode, its PMOS current into an NMOS diode
+        cell.device(f"mc{operand}n", sizes["loop_n"], conveyor, f"cp{operand}", "vdd", f"i{operand}", body(f"i{operand}"))
+        cell.device(f"mc{operand}p", sizes["loop_p"], conveyor, f"cn{operand}", "gp", f"i{operand}", f"i{operand}")
+        cell.device(f"md{operand}p", sizes["copy_p"], 2, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"md{operand}n", sizes["copy_n"], 2, f"cn{operand}", f"cn{operand}", "vss", "vss")
+
+        # copies: the operand negated into L2's source node at ratio 1, and at ratio 1/2 into L3 or L4
+        half = "s3" if operand == "x" else "s4"
+        cell.device(f"mk{operand}p", trimmed["copy_p"], 2, "s2", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mk{operand}n", trimmed["copy_n"], 2, "s2", f"cn{operand}", "vss", "vss")
+        cell.device(f"mh{operand}p", trimmed["copy_p"], 1, half, f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mh{operand}n", trimmed["copy_n"], 1, half, f"cn{operand}", "vss", "vss")
+
+    # loops: L1 and L2 at full scale into iout, L3 and L4 at half scale into path B
+    for loop, scale, drain in (("1", full, "iout"), ("2", full, "iout"), ("3", full // 2, "b"), ("4", full // 2, "b")):
+        cell.device(f"ml{loop}n", sizes["loop_n"], scale, "vdd", "vdd", f"s{loop}", body(f"s{loop}"))
+        cell.device(f"ml{loop}p", sizes["loop_p"], scale, drain, "gp", f"s{loop}", f"s{loop}")
+
+    # path B: an NMOS mirror at twice its input, sinking from iout
+    if table["path_b_input"] == "diode":
+        cell.device("mbin", sizes["path_b"], table["path_b_units"], "b", "b", "vss", "vss")
+    else:
+        # The input device's drain x is held at iout's own voltage, so that both sides of the mirror see the same
+        # VDS: the cascode gate vc sits one VGS above iout on a replica that passes a small current through iout,
+        # which a matched sink takes out again.
+        cell.device("mbin", sizes["path_b"], table["path_b_units"], "x", "b", "vss", "vss")
+        cell.device("mcas", sizes["cascode"], table["cascode_units"], "b", "vc", "x", "vss")
+        cell.device("mrep", sizes["cascode"], 1, "vc", "vc", "iout", "vss")
+        cell.device("mrsk", sizes["replica_sink"], 1, "pr", "iref", "vss", "vss")
+        cell.device("mrsd", sizes["replica_source"], 1, "pr", "pr", "vdd", "vdd")
+        cell.device("mrsl", sizes["replica_source"], 1, "vc", "pr", "vdd", "vdd")
+        cell.device("mrso", sizes["replica_sink"], 1, "iout", "iref", "vss", "vss")
+    cell.device("mbout", sizes["path_b"], 2 * table["path_b_units"], "iout", "b", "vss", "vss")
+
+    text = "\n".join([f".subckt {name} {' '.join(PINS)}", *cell.lines(), f".ends {name}"]) + "\n"
+    return text, cell.instances

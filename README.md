@@ -61,8 +61,9 @@ accepted too, and so is a string of one number and one unit, such as `"0.5 um"` 
 string is never evaluated as an expression, so `"2 0.25 um"` or `"1/0 um"` is refused. A value of
 the wrong dimension, outside its field's range, off the kit's 5 nm grid or below the kit's least
 width or length raises a ValueError that names the field, the value as typed and the limit. Finger
-and unit counts are whole numbers from 1 to 64, Python's or numpy's. `kit.load` knows `sky130` and
-raises a ValueError listing the known kits for any other name or value.
+and unit counts are whole numbers from 1 to 64, and a mirror's count of trim fingers is a whole
+number from 0 to 64, Python's or numpy's. `kit.load` knows `sky130` and raises a ValueError listing
+the known kits for any other name or value.
 
 Units are checked with pint rather than with hand-written unit algebra, because it does not
 measurably slow generation. `.venv/bin/python doc/units_cost.py` times it. Constructing sqloop takes
@@ -75,7 +76,7 @@ pint adds about 0.3 s once per process.
 |---|---|---|
 | `Mos` | d g s | one nfet_01v8_lvt or pfet_01v8_lvt of one or more fingers, body on its source |
 | `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
-| `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end |
+| `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
 | `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
 
@@ -92,6 +93,12 @@ current source in series with the pair. The loop's NMOS has gate and drain on vd
 loop's source node is `iin` and its PMOS drain is `io`. Both translinear NMOS share one isolated
 p-well tied to the bias pair's source, and each PMOS sits in an n-well tied to its own source.
 
+The sink's leg is 6 % wider than its diode, by one trim finger beside its own two. At 1.71 V and
+-40 C the leg's drain sits at 0.15 V against 0.59 V on its diode, so that a leg equal to the diode
+sinks only 0.95 of iref there and the square row misses at ss_cold. With the trim finger, IB lies
+between 0.99 and 1.05 of iref over the locked corners, and the square and quiescent rows keep about
+equal margins at their worst corners, ss_cold and ff_hot_low.
+
 | port | meaning |
 |---|---|
 | iin | input current into the loop's source node |
@@ -107,6 +114,7 @@ The sizes live in jalquad/blocks/sizes.py.
 | loop and bias pair NMOS | 2.74 / 1.92 |
 | loop and bias pair PMOS | 17.5 / 1.92, four fingers |
 | iref mirror, each side | 24 / 4, two fingers |
+| iref mirror, trim finger of the leg | 1.45 / 4 |
 
 ## Own layout rule
 
@@ -129,6 +137,15 @@ percentage of the loop's 40 uA full scale. The residual is reported and not judg
 then compares Rin at Iin = 0, from the slope of V(iin), with (13) at the K and IB of the operating
 point, and fails when their ratio leaves 0.75 to 1.33. It fails as well when the netlist, ngspice
 or any value it reads is missing. CI runs it after the build.
+
+## Sizing study
+
+`make sizing` runs `.venv/bin/python -m jalquad.analysis.sizing`, which sizes mul4q on SKY130 from
+ngspice runs of the study's schematic (jalquad/analysis/schematic.py) at every locked corner and
+over the kit's mismatch, and writes doc/sizing_sky130.md. The chosen sizes are the MUL4Q entry of
+jalquad/blocks/sizes.py. The runs go under build/sizing, one folder each, two at a time unless
+`WORKERS` says otherwise. A whole run with two workers took about eight and a half minutes. The
+study is not part of CI. `--reuse` renders the document again from the last run's saved figures.
 
 ## Open items
 
