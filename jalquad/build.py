@@ -4,14 +4,27 @@ import sys
 
 from . import kit
 from .blocks import sizes
+from .blocks.bias import BiasTree
+from .blocks.multiplier import Multiplier4Q
 from .blocks.squaring import SquaringLoop
 
 TOOLS = ("signoff", "ngspice", "magic", "netgen", "klayout")
 
 
+def multiplier(k):
+    """mul4q at the sizes of the sizing study: its loop is one unit pair."""
+    table = sizes.MUL4Q[k.name]
+    (_, wn, ln), (_, wp, lp) = table["loop_n"], table["loop_p"]
+    loop = SquaringLoop(k, ib=table["ib"], wn=wn, ln=ln, wp=wp, lp=lp, nfingers=1, pfingers=1)
+    return Multiplier4Q(k, loop=loop, bias=BiasTree(k, outputs=5))
+
+
 def blocks(k):
     table = sizes.SQLOOP[k.name]
-    return [SquaringLoop(k, **{name: table[name] for name in ("ib", "wn", "ln", "wp", "lp", "nfingers", "pfingers")})]
+    found = [SquaringLoop(k, **{name: table[name] for name in ("ib", "wn", "ln", "wp", "lp", "nfingers", "pfingers")})]
+    if k.name in sizes.MUL4Q:
+        found.append(multiplier(k))
+    return found
 
 
 def main(argv=None):

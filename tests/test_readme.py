@@ -18,3 +18,11 @@ def test_python_example_runs_in_the_set_ups_interpreter(tmp_path):
 def test_commands_name_the_set_ups_interpreter():
     assert "`.venv/bin/python doc/units_cost.py`" in README
     assert re.findall(r"(?<![/\w])python3? (?:-m |doc/)", README) == []
+
+
+def test_multiplier_example_writes_its_netlist(tmp_path):
+    example = re.search(r"## mul4q\n.*?```python\n(.*?)```", README, re.S)
+    assert example, "the README's mul4q part holds no Python example"
+    done = subprocess.run([sys.executable, "-c", example[1]], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == ["mul4q.spice"]

@@ -105,7 +105,7 @@ def multiplier(kit, table, name="mul4q", probes=False):
         # which a matched sink takes out again.
         cell.device("mbin", sizes["path_b"], table["path_b_units"], "x", "b", "vss", "vss")
         cell.device("mcas", sizes["cascode"], table["cascode_units"], "b", "vc", "x", "vss")
-        cell.device("mrep", sizes["cascode"], 1, "vc", "vc", "iout", "vss")
+        cell.device("mrep", sizes["cascode"], table["replica_units"], "vc", "vc", "iout", "vss")
         cell.device("mrsk", sizes["replica_sink"], 1, "pr", "iref", "vss", "vss")
         cell.device("mrsd", sizes["replica_source"], 1, "pr", "pr", "vdd", "vdd")
         cell.device("mrsl", sizes["replica_source"], 1, "vc", "pr", "vdd", "vdd")

@@ -1,3 +1,5 @@
+from .bias import BiasTree
+from .multiplier import Multiplier4Q
 from .squaring import SquaringLoop
 
-__all__ = ["SquaringLoop"]
+__all__ = ["BiasTree", "Multiplier4Q", "SquaringLoop"]

@@ -17,6 +17,6 @@ MUL4Q = {
         "copy_p": ("pmos", 8e-6, 4e-6), "copy_n": ("nmos", 4e-6, 4e-6), "trim": 1.009,
         "path_b": ("nmos", 12e-6, 2e-6), "path_b_units": 2, "path_b_input": "tracking",
         "cascode": ("nmos", 4e-6, 0.5e-6), "cascode_units": 4,
-        "replica_sink": ("nmos", 2e-6, 2e-6), "replica_source": ("pmos", 4e-6, 2e-6),
+        "replica_sink": ("nmos", 6e-6, 4e-6), "replica_source": ("pmos", 4e-6, 2e-6), "replica_units": 2,
     },
 }

@@ -1,0 +1,40 @@
+mul4q mc: Iout(0, 0) and the gain ratio at the four points, from operating points of one mismatch sample
+.param ib=10u
+Vdd vdd 0 {vdd}
+Vref ref 0 {vdd}
+Iref ref iref {ib}
+Ix 0 ix dc 0
+Iy 0 iy dc 0
+Vout iout 0 0.3
+Xdut ix iy iout iref vdd 0 mul4q
+
+.control
+* Ix runs inside Iy: point k is Ix = -10 + 10 (k mod 3), Iy = -10 + 10 floor(k / 3) uA
+dc Ix -10u 10u 10u Iy -10u 10u 10u
+let io = i(vout)
+let product = 8 * 10u / (10u * 10u)
+let offset = io[4] * 1e6
+let gain_pp = (io[8] - io[4]) * product
+let gain_pm = (io[2] - io[4]) * (-product)
+let gain_mp = (io[6] - io[4]) * (-product)
+let gain_mm = (io[0] - io[4]) * product
+echo "offset_ua = $&offset"
+echo "gain_pp = $&gain_pp"
+echo "gain_pm = $&gain_pm"
+echo "gain_mp = $&gain_mp"
+echo "gain_mm = $&gain_mm"
+
+* The statistic takes one gain ratio a sample, so gain_ratio is the point farthest from 1 in this sample.
+let worst = gain_pp
+if abs(gain_pm - 1) > abs(worst - 1)
+  let worst = gain_pm
+end
+if abs(gain_mp - 1) > abs(worst - 1)
+  let worst = gain_mp
+end
+if abs(gain_mm - 1) > abs(worst - 1)
+  let worst = gain_mm
+end
+echo "gain_ratio = $&worst"
+.endc
+.end

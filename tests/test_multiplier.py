@@ -1,0 +1,120 @@
+import collections
+import re
+
+import pytest
+
+from jalquad import kit
+from jalquad.analysis import schematic
+from jalquad.blocks import sizes
+from jalquad.blocks.bias import BiasTree
+from jalquad.blocks.multiplier import Multiplier4Q
+from jalquad.blocks.squaring import SquaringLoop
+from jalquad.build import multiplier
+from jalquad.prim.multimirror import MultiMirror
+from jalquad.prim.tracking import TrackingMirror
+
+
+@pytest.fixture(scope="module")
+def sky130():
+    return kit.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def loop(sky130):
+    table = sizes.MUL4Q["sky130"]
+    return SquaringLoop(sky130, ib=10e-6, wn=table["loop_n"][1], ln=table["loop_n"][2], wp=table["loop_p"][1],
+                        lp=table["loop_p"][2], nfingers=1, pfingers=1)
+
+
+def flat(text, cell="mul4q"):
+    """Every transistor of cell as (model, w, l), through the subcircuits, with each instance's nets mapped to the
+    top's, dummies and spare legs with drain and source on one net left out."""
+    ports, bodies, lines = {}, {}, []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0] == ".subckt":
+            ports[words[1]] = words[2:]
+            lines = bodies.setdefault(words[1], [])
+        elif words and words[0] != ".ends":
+            lines.append(words)
+    found = collections.Counter()
+
+    def walk(name, nets):
+        for words in bodies[name]:
+            if words[-1] in bodies:
+                inner = ports[words[-1]]
+                walk(words[-1], {port: nets.get(net, net) for port, net in zip(inner, words[1:-1])})
+                continue
+            drain, _, source = (nets.get(net, net) for net in words[1:4])
+            if drain != source:
+                sizes = dict(word.split("=") for word in words[6:])
+                found[(words[5], float(sizes["w"]), float(sizes["l"]))] += 1
+    walk(cell, {})
+    return found
+
+
+def test_the_users_lines_give_mul4q(sky130, loop, tmp_path):
+    mul = Multiplier4Q(sky130, loop=loop, bias=BiasTree(sky130, outputs=5))
+    written = mul.write(tmp_path)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["mul4q.spice"] and written["spice"].is_file()
+    text = written["spice"].read_text()
+    assert ".subckt mul4q ix iy iout iref vdd vss" in text
+    assert not re.search(r"\bm\s*=", text)
+
+
+def test_a_tree_too_small_names_the_count(sky130, loop):
+    with pytest.raises(ValueError, match="at least 2 outputs"):
+        Multiplier4Q(sky130, loop=loop, bias=BiasTree(sky130, outputs=1))
+    Multiplier4Q(sky130, loop=loop, bias=BiasTree(sky130, outputs=2))
+
+
+@pytest.mark.parametrize("outputs", [0, 65, 2.0, True, "5"], ids=["zero", "too_many", "float", "bool", "string"])
+def test_tree_refuses_an_unusable_count(sky130, outputs):
+    with pytest.raises(ValueError, match="BiasTree.outputs"):
+        BiasTree(sky130, outputs=outputs)
+
+
+def test_spare_outputs_stand_on_vss(sky130, loop):
+    text = Multiplier4Q(sky130, loop=loop, bias=BiasTree(sky130, outputs=5)).spice()
+    assert "Xbias iref gp feed iout vss vss vss vss biastree_o5" in text
+
+
+def test_no_ideal_element_inside(sky130):
+    text = multiplier(sky130).spice()
+    devices = {line.split()[0][0].upper() for line in text.splitlines() if line and not line.startswith(".")}
+    assert devices == {"X"}
+
+
+def test_the_block_holds_the_sizing_schematics_devices(sky130):
+    block = flat(multiplier(sky130).spice())
+    study, _ = schematic.multiplier(sky130, sizes.MUL4Q["sky130"])
+    expected = flat(study)
+    # the block's copy legs are snapped to the kit's grid, where the study's carry the exact trim
+    rounded = lambda counter: collections.Counter({(model, round(w, 2), l): count for (model, w, l), count in counter.items()})
+    assert rounded(block) == rounded(expected)
+
+
+def test_multimirror_legs(sky130):
+    mirror = MultiMirror(sky130, "pmos", w=8e-6, l=4e-6, diode=2, legs=(2, 1), w_leg=5.71e-6)
+    assert mirror.pins == ("in", "out1", "out2", "rail")
+    drains = collections.Counter(element.nodes[0] for element in mirror.elements())
+    assert drains == {"in": 2, "out1": 2, "out2": 1, "rail": 2}
+
+
+@pytest.mark.parametrize("changes, message", [
+    ({"legs": ()}, "legs"), ({"legs": (0,)}, r"legs\[0\]"), ({"legs": [1]}, "legs"), ({"diode": 0}, "diode"),
+    ({"w_leg": 5.713e-6}, "grid"), ({"w_leg": 0.3e-6}, "w_leg"), ({"polarity": "nokit"}, "polarity"),
+], ids=["no_legs", "zero_leg", "list", "no_diode", "off_grid", "narrow", "polarity"])
+def test_multimirror_refuses(sky130, changes, message):
+    arguments = dict(polarity="nmos", w=4e-6, l=4e-6, diode=2, legs=(2, 1)) | changes
+    with pytest.raises(ValueError, match=message):
+        MultiMirror(sky130, **arguments)
+
+
+def test_tracking_mirror_holds_twice_its_input(sky130):
+    mirror = TrackingMirror(sky130, w=12e-6, l=2e-6, w_cascode=4e-6, l_cascode=0.5e-6, w_source=4e-6, l_source=2e-6,
+                            units=2, cascode_units=4, replica_units=2)
+    drains = collections.Counter(element.nodes[0] for element in mirror.elements())
+    assert drains["x"] == 2 and drains["out"] == 2 * drains["x"]
+    gates = {element.name: element.nodes[1] for element in mirror.elements()}
+    assert gates["XIN0"] == gates["XOUT0"] == "in" and gates["XCAS0"] == "vc"

@@ -78,6 +78,8 @@ pint adds about 0.3 s once per process.
 | `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
 | `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
+| `MultiMirror` | in out1 ... outN rail | one diode and several legs of given finger counts, with end dummies; SPICE only so far |
+| `TrackingMirror` | in out feed vdd vss | NMOS mirror at twice its input, its input drain held at out's voltage; SPICE only so far |
 | `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
 
 The library draws its own transistors from the kit's rules. Every device carries its own body
@@ -115,6 +117,56 @@ The sizes live in jalquad/blocks/sizes.py.
 | loop and bias pair PMOS | 17.5 / 1.92, four fingers |
 | iref mirror, each side | 24 / 4, two fingers |
 | iref mirror, trim finger of the leg | 1.45 / 4 |
+
+## mul4q
+
+mul4q is the four-quadrant multiplier, Iout = Ix Iy / (8 IB). It is built as a schematic from the
+library's blocks at the sizes of the sizing study, and its layout views come later. In the set-up's
+environment, `.venv/bin/python`,
+
+```python
+from jalquad import kit, blocks
+
+k = kit.load("sky130")
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=1e-6, ln=2.8e-6, wp=7.8e-6, lp=2.8e-6, nfingers=1, pfingers=1)
+mul = blocks.Multiplier4Q(k, loop=sq, bias=blocks.BiasTree(k, outputs=5))
+mul.write("build/sky130")
+```
+
+writes mul4q.spice. The loop gives the sizes of the unit pair from which the bias pair, the four
+loops and the two conveyors are built. The bias tree's first leg, with its trim finger, sinks IB
+at gp, and its outputs sink a quarter of IB each. mul4q uses two of them for path B's replica and
+ties the others to vss. A tree of fewer than two outputs raises a ValueError naming that count.
+
+| port | meaning |
+|---|---|
+| ix, iy | operands, positive into the pin, +-10 uA specified |
+| iout | product, positive out of the pin, held at 0.30 V by the load |
+| iref | bias reference, 10 uA into the pin |
+| vdd | 1.8 V |
+| vss | ground and substrate |
+
+| part | structure |
+|---|---|
+| bias | the pair fed from the bottom, its NMOS with gate and drain on vdd |
+| conveyors | one pair of two units for each operand, whose currents a PMOS and an NMOS `MultiMirror` copy |
+| L1, L2 | two units each, at half of IB, their PMOS drains on iout (path A) |
+| L3, L4 | one unit each, their PMOS drains into path B |
+| path B | a `TrackingMirror` at twice its input, whose input drain is held at iout's voltage |
+
+The copies give L2 the operands' negated sum and L3 and L4 a negated half of one operand each, all
+scaled by 0.7071 and by the common trim of the sizing study. The benches print the figures that
+the locked rows name.
+
+| bench | prints |
+|---|---|
+| benches/dc.sp | gain_ratio at the four points, idd_ua over the grid, rin_ratio over Ix at Iy = 20 uA, iout0_ua |
+| benches/ac.sp | bw_mhz for X at Iy = +10 and -10 uA and for Y at Ix = +10 and -10 uA, and feedthrough at Iy = 0 |
+| benches/thd.sp | thd_pct, from `.venv/bin/python -m jalquad.measure.thd` on 31 periods in 1024 samples |
+| benches/mc.sp | offset_ua, each point's gain ratio, and as gain_ratio the point farthest from 1 |
+
+signoff's statistic takes one value from each mismatch sample, so the mc bench gives the gain_mismatch
+row the point farthest from 1 in each sample and prints the four points under their own names.
 
 ## Own layout rule
 
