@@ -42,51 +42,52 @@ chosen sizes, without wiring.
      - the loop NMOS share one isolated p-well tied to the bias pair's source, and the pair is fed
        from the bottom (findings 17 and 21), so that no current source sits above gn. A trim finger
        on the sink's leg makes up the current that the leg loses at ss_cold (finding 17)
-     - sqloop_sky130 spec rows at ss_cold; the headroom table in a later issue
+     - sqloop_sky130 spec rows at ss_cold; the headroom table of the sizing study
    * - 3
      - Output compliance at VDD/3
      - SKY130 tt with the output at 0.6 V: the loop PMOS leaves saturation and Io(0) collapses
      - critical
      - The output is held at 0.30 V on SKY130 and 0.60 V on SG13G2, as the locked rows state
-     - the law bench holds io at 0.30 V; the compliance window in a later issue
+     - the law bench holds io at 0.30 V; the compliance window of the sizing study
    * - 4
      - The supply budget does not close with margin
      - moderate inversion gives 97.6 uA at (-10, -10) uA
      - serious
-     - the bias tree's inner branch at 1/4; the budget recomputed from operating points
-     - later issue
+     - the pair fed from the bottom needs no second branch from vdd; the budget recomputed from
+       operating points
+     - the supply table of the sizing study; mul4q supply_current, which the SKY130 schematic meets
    * - 5
      - Offset misses by about four times
      - 3 sigma of 2.4 to 4.2 uA against 1.0 uA
      - critical
      - a per-device offset table from operating points and the kit's mismatch slopes; the output
        mirror's VDS matched to its input
-     - later issue
+     - the offset table of the sizing study; mul4q offset, which the SKY130 schematic misses
    * - 6
      - Offset, area and bandwidth collide
      - about 1370 um2 of matched gate area for 1.0 uA
      - critical
      - one optimisation over offset, node capacitance and area
-     - later issue
+     - decision 3 of the sizing study; mul4q offset, bandwidth and area, listed as missed
    * - 7
      - A -3 dB search misses peaking
      - the direct and mirrored paths of X leave a zero that lifts the gain by 3 dB
      - serious
      - bandwidth is where the gain leaves a 3 dB window around its 1 MHz value, as the locked row
        states
-     - later issue
+     - benches/ac.sp, at both signs of the DC operand
    * - 8
      - (33) as printed disagrees with (31)
      - delta 0.2: (31) gives 1.078, 0.998 and 0.928, (33) gives 0.725, 0.800 and 0.875
      - serious
      - the mismatch law is derived from (31) and (33) is evaluated beside it
-     - later issue
+     - tests/test_hand.py and the analysis of the squaring loop and the multiplier
    * - 9
      - A bias tree with five outputs is refused
      - ``BiasTree(k, outputs=5)`` raised
      - serious
-     - spare outputs drawn with source and drain on vdd
-     - later issue
+     - the tree's spare outputs are tied to vss, where they stand as dummies
+     - tests/test_multiplier.py
    * - 10
      - Make goals wipe each other's runs
      - every signoff run empties its output folder
@@ -98,7 +99,7 @@ chosen sizes, without wiring.
      - on L1 the gain subtracts Iout(0, 0); on L4 the THD bench holds Iy at DC
      - serious
      - the fault is planted on L3's PMOS
-     - later issue
+     - the fault entries, which come with mul4q's layout
    * - 12
      - A missing guard ring is invisible to the latch-up rules
      - with ties inside, removing the ring changes nothing that LU.2 sees
@@ -111,7 +112,7 @@ chosen sizes, without wiring.
      - 55 to 100 minutes estimated against 60
      - serious
      - rin in the dc deck, offset from an operating point, whole runs timed
-     - the CI log's closing time; the mul4q benches in a later issue
+     - the CI log's closing time, with mul4q's benches on its schematic
    * - 14
      - Gain is signed off without mismatch
      - ideal loops and an output mirror 3 % high: Iout(0, 0) is -0.6 uA and passes the offset row,
@@ -119,7 +120,7 @@ chosen sizes, without wiring.
      - serious
      - the mc bench prints gain_ratio at the four points from the same samples as offset_ua, and
        the locked row gain_mismatch holds mean +- 3 sigma within 0.8 to 1.2 at every corner
-     - mul4q gain_mismatch on both kits, pending until the multiplier is built
+     - mul4q gain_mismatch on both kits; the SKY130 schematic misses it at every corner
    * - 15
      - The output mirror pole budget holds only for Iy = +10 uA
      - with L1 and L2 driving iout directly, a single pole p in path B lifts the gain 3 dB at
@@ -127,8 +128,8 @@ chosen sizes, without wiring.
      - critical
      - path B poles at 240 MHz or more for a direct path A, or matched paths; the structure is
        chosen from operating points before layout
-     - mul4q bandwidth at both signs of the DC operand, pending until the multiplier is built;
-       the pole table of the sizing study in a later issue
+     - mul4q bandwidth at both signs of the DC operand, which the SKY130 schematic misses;
+       the pole table of the sizing study
    * - 16
      - Offset is held only at tt
      - an output mirror 2 % high at ss_cold gives Iout(0, 0) = -0.4 uA and 1.3 uA of
@@ -136,7 +137,7 @@ chosen sizes, without wiring.
      - serious
      - the locked offset row runs its 30 samples at every corner, and the mc bench prints
        Iout(0, 0) at each
-     - mul4q offset at seven corners, pending until the multiplier is built
+     - mul4q offset at seven corners; the SKY130 schematic misses it at ff_cold and at tt
    * - 17
      - The sqloop misses at ss_cold through its bias, not its loop
      - the first signed-off sqloop misses its square and quiescent rows at ss_cold, while an ideal
@@ -163,7 +164,7 @@ chosen sizes, without wiring.
      - serious
      - the pfet to nfet width ratio of the loop unit and a common copy trim centre the gain ratio
        within 0.8 to 1.2 at all seven corners; the THD row stays predicted to miss
-     - mul4q gain and thd, pending until the multiplier is built
+     - mul4q gain and thd; the SKY130 schematic meets gain and misses thd
    * - 28
      - The copies' PMOS diode node is the slowest pole, and both paths share it
      - with the copies sized for the gain spread, that node's pole lies at 11 to 14 MHz, and the
@@ -171,15 +172,15 @@ chosen sizes, without wiring.
      - critical
      - none within the area row; the study tabulates bandwidth against the gain spread over the
        areas of path B and the copies, and the bandwidth row is predicted to miss
-     - mul4q bandwidth, pending until the multiplier is built
+     - mul4q bandwidth; the SKY130 schematic misses it
    * - 29
      - Path B's replica adds a systematic offset
      - the replica that holds path B's input drain at iout's voltage passes its current through
        iout and takes it out again through a second sink, and the two legs differ by their drain
-       voltages, so Iout(0, 0) is +0.15 to +0.24 uA before mismatch
+       voltages, so Iout(0, 0) is +0.17 to +0.28 uA before mismatch
      - serious
-     - listed with the offset row, which is predicted to reach 1.21 uA at ff_cold
-     - mul4q offset, pending until the multiplier is built
+     - listed with the offset row, which is predicted to reach 1.29 uA at ff_cold
+     - mul4q offset; the SKY130 schematic misses it
    * - 30
      - The conveyors' NMOS run in triode under GN = vdd
      - the conveyor's NMOS has its gate on vdd and its drain on a PMOS diode from vdd, so its VDS

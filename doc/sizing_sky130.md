@@ -15,7 +15,7 @@ The study sizes the schematic of mul4q that jalquad/analysis/schematic.py writes
 | copy NMOS | nmos | 4 | 4 | 2 a diode or a ratio 1 leg, 1 a ratio 1/2 leg |
 | path B mirror | nmos | 12 | 2 | 2 in, 4 out |
 | path B cascode | nmos | 4 | 0.5 | 4, 1 in the replica |
-| replica sinks | nmos | 2 | 2 | 1 each |
+| replica sinks | nmos | 6 | 4 | 1 each |
 | replica source | pmos | 4 | 2 | 1 each |
 
 These figures come from one run of the study on 2026-12-24 with ngspice-45, whose runs are under build/sizing.
@@ -88,7 +88,7 @@ sqloop carries one trim finger of W 1.45 um, the width of those studied at which
 
 ## Copy trim
 
-With the copies at their plain ratios the gain ratio runs from 0.829 to 1.163 over the four points and seven corners. The product goes with the square of a common copy ratio, so a factor of 1.009 centres these extremes on 1. jalquad/blocks/sizes.py carries 1.009, and every figure below is taken with it.
+With the copies at their plain ratios the gain ratio runs from 0.832 to 1.161 over the four points and seven corners. The product goes with the square of a common copy ratio, so a factor of 1.009 centres these extremes on 1. jalquad/blocks/sizes.py carries 1.009, and every figure below is taken with it.
 
 ## Headroom
 
@@ -106,8 +106,8 @@ Each entry is the least VDS - Vdsat of the group over Iout(0, 0) and the four po
 | conveyor PMOS | +296 | +166 | +179 | +422 | +243 | +378 | +214 |
 | copy PMOS legs | +281 | +264 | +398 | +313 | +165 | +281 | +265 |
 | copy NMOS legs | +764 | +600 | +702 | +935 | +665 | +801 | +729 |
-| path B input | +190 | +170 | +205 | +211 | +177 | +190 | +190 |
-| path B cascode | +68 | +34 | +150 | +116 | +0 | +36 | +102 |
+| path B input | +192 | +172 | +211 | +214 | +175 | +191 | +193 |
+| path B cascode | +66 | +32 | +143 | +113 | +1 | +35 | +99 |
 | path B output leg | +220 | +205 | +237 | +238 | +206 | +220 | +220 |
 
 The bias pair's sum is VDD = VGS(N) + VSG(P) + V(GP). At ss_cold the device tables give VGS(N) = 0.701 V and VSG(P) = 0.835 V at 10 uA, so V(GP) = 0.174 V, against 0.140 V in the full cell's operating point. The tables take the NMOS body on its source and VDS at 0.6 V, where the pair's NMOS has VDS = VGS.
@@ -118,13 +118,13 @@ The window of V(iout) over which Iout(0, 0) and Iout(-10, -10) stay within 0.25 
 
 | corner | low (V) | high (V) |
 | --- | --- | --- |
-| tt | 0.16 | 0.52 |
-| ss_hot | 0.18 | 0.52 |
-| ss_cold | 0.14 | 0.56 |
-| ff_cold | 0.12 | 0.54 |
-| ff_hot_low | 0.16 | 0.50 |
+| tt | 0.14 | 0.52 |
+| ss_hot | 0.16 | 0.52 |
+| ss_cold | 0.12 | 0.54 |
+| ff_cold | 0.12 | 0.52 |
+| ff_hot_low | 0.16 | 0.48 |
 | sf | 0.14 | 0.50 |
-| fs | 0.16 | 0.56 |
+| fs | 0.14 | 0.54 |
 
 ## Supply
 
@@ -132,13 +132,13 @@ Current into vdd over the Ix, Iy grid from -10 to +10 uA in 5 uA steps, without 
 
 | corner | at (0, 0) (uA) | greatest (uA) | at Ix, Iy (uA) |
 | --- | --- | --- | --- |
-| tt | 43.2 | 63.5 | -10, -10 |
-| ss_hot | 43.2 | 63.4 | -10, -10 |
-| ss_cold | 34.2 | 61.2 | -10, -10 |
-| ff_cold | 42.3 | 63.3 | -10, -10 |
-| ff_hot_low | 48.0 | 65.7 | -10, -10 |
-| sf | 36.3 | 62.7 | -10, -10 |
-| fs | 48.4 | 66.2 | -10, -10 |
+| tt | 45.8 | 66.2 | -10, -10 |
+| ss_hot | 45.8 | 66.0 | -10, -10 |
+| ss_cold | 37.1 | 64.1 | -10, -10 |
+| ff_cold | 45.1 | 66.1 | -10, -10 |
+| ff_hot_low | 50.4 | 68.2 | -10, -10 |
+| sf | 38.9 | 65.3 | -10, -10 |
+| fs | 51.1 | 69.0 | -10, -10 |
 
 ## Offset
 
@@ -147,22 +147,22 @@ Each group's share is the root sum of squares over its instances of dIout/dVTH, 
 | group, sigma (uA) | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | bias sink | 0.001 | 0.001 | 0.001 | 0.002 | 0.001 | 0.001 | 0.001 |
-| bias pair | 0.000 | 0.000 | 0.000 | 0.001 | 0.000 | 0.000 | 0.000 |
+| bias pair | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | conveyors | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | copy diodes | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | copies to L2 | 0.039 | 0.038 | 0.031 | 0.041 | 0.040 | 0.027 | 0.044 |
 | copies to L3 and L4 | 0.056 | 0.053 | 0.044 | 0.059 | 0.057 | 0.039 | 0.063 |
 | L1 | 0.060 | 0.053 | 0.069 | 0.071 | 0.054 | 0.062 | 0.058 |
 | L2 | 0.060 | 0.054 | 0.069 | 0.071 | 0.054 | 0.062 | 0.058 |
-| L3 | 0.085 | 0.076 | 0.098 | 0.101 | 0.077 | 0.088 | 0.082 |
-| L4 | 0.085 | 0.076 | 0.098 | 0.101 | 0.077 | 0.088 | 0.082 |
-| path B mirror | 0.207 | 0.184 | 0.226 | 0.240 | 0.188 | 0.205 | 0.208 |
-| path B cascode and replica | 0.101 | 0.091 | 0.105 | 0.115 | 0.096 | 0.106 | 0.095 |
-| Iout(0, 0) (uA) | +0.189 | +0.154 | +0.149 | +0.236 | +0.200 | +0.163 | +0.218 |
-| 3 sigma (uA) | 0.845 | 0.757 | 0.920 | 0.977 | 0.776 | 0.841 | 0.840 |
-| |mean| + 3 sigma (uA) | 1.034 | 0.911 | 1.069 | 1.213 | 0.977 | 1.004 | 1.058 |
+| L3 | 0.085 | 0.076 | 0.098 | 0.100 | 0.077 | 0.088 | 0.082 |
+| L4 | 0.085 | 0.076 | 0.098 | 0.100 | 0.077 | 0.088 | 0.082 |
+| path B mirror | 0.206 | 0.184 | 0.226 | 0.240 | 0.188 | 0.205 | 0.208 |
+| path B cascode and replica | 0.125 | 0.114 | 0.149 | 0.144 | 0.110 | 0.132 | 0.117 |
+| Iout(0, 0) (uA) | +0.216 | +0.173 | +0.178 | +0.283 | +0.218 | +0.177 | +0.261 |
+| 3 sigma (uA) | 0.873 | 0.784 | 0.971 | 1.011 | 0.793 | 0.873 | 0.864 |
+| |mean| + 3 sigma (uA) | 1.089 | 0.956 | 1.150 | 1.294 | 1.012 | 1.049 | 1.126 |
 
-A 30-sample Monte Carlo of the whole cell at tt, seeds 1 to 30, gives Iout(0, 0) of +0.229 uA mean and 0.280 uA sigma, against 0.282 uA from the shares.
+A 30-sample Monte Carlo of the whole cell at tt, seeds 1 to 30, gives Iout(0, 0) of +0.220 uA mean and 0.263 uA sigma, against 0.291 uA from the shares.
 
 ## Gain over mismatch
 
@@ -170,39 +170,39 @@ The nominal gain ratio and its 3 sigma spread at the four points. The row holds 
 
 | corner | +10, +10 | +10, -10 | -10, +10 | -10, -10 |
 | --- | --- | --- | --- | --- |
-| tt | 1.066 +- 0.284 | 1.123 +- 0.180 | 1.123 +- 0.180 | 0.924 +- 0.391 |
-| ss_hot | 1.142 +- 0.269 | 1.109 +- 0.164 | 1.109 +- 0.164 | 0.843 +- 0.353 |
-| ss_cold | 1.126 +- 0.335 | 1.184 +- 0.245 | 1.184 +- 0.245 | 0.922 +- 0.504 |
-| ff_cold | 0.973 +- 0.311 | 1.123 +- 0.208 | 1.123 +- 0.208 | 1.027 +- 0.459 |
-| ff_hot_low | 1.017 +- 0.253 | 1.090 +- 0.149 | 1.090 +- 0.149 | 0.938 +- 0.334 |
-| sf | 1.162 +- 0.293 | 1.151 +- 0.205 | 1.151 +- 0.205 | 0.870 +- 0.419 |
-| fs | 0.966 +- 0.273 | 1.095 +- 0.161 | 1.095 +- 0.161 | 0.995 +- 0.367 |
+| tt | 1.064 +- 0.284 | 1.122 +- 0.180 | 1.122 +- 0.180 | 0.926 +- 0.390 |
+| ss_hot | 1.140 +- 0.269 | 1.109 +- 0.164 | 1.109 +- 0.164 | 0.846 +- 0.353 |
+| ss_cold | 1.119 +- 0.334 | 1.183 +- 0.245 | 1.183 +- 0.245 | 0.932 +- 0.504 |
+| ff_cold | 0.971 +- 0.311 | 1.123 +- 0.208 | 1.123 +- 0.208 | 1.031 +- 0.459 |
+| ff_hot_low | 1.018 +- 0.253 | 1.091 +- 0.149 | 1.091 +- 0.149 | 0.936 +- 0.334 |
+| sf | 1.162 +- 0.293 | 1.151 +- 0.204 | 1.151 +- 0.204 | 0.871 +- 0.418 |
+| fs | 0.963 +- 0.273 | 1.095 +- 0.161 | 1.095 +- 0.161 | 0.999 +- 0.367 |
 
 Each group's sigma of the gain ratio at tt:
 
 | group | +10, +10 | +10, -10 | -10, +10 | -10, -10 |
 | --- | --- | --- | --- | --- |
-| bias sink | 0.0076 | 0.0131 | 0.0131 | 0.0106 |
+| bias sink | 0.0076 | 0.0131 | 0.0131 | 0.0107 |
 | bias pair | 0.0054 | 0.0094 | 0.0094 | 0.0079 |
 | conveyors | 0.0001 | 0.0001 | 0.0001 | 0.0001 |
 | copy diodes | 0.0126 | 0.0143 | 0.0143 | 0.0103 |
 | copies to L2 | 0.0215 | 0.0268 | 0.0268 | 0.0513 |
-| copies to L3 and L4 | 0.0231 | 0.0436 | 0.0436 | 0.0575 |
+| copies to L3 and L4 | 0.0231 | 0.0436 | 0.0436 | 0.0574 |
 | L1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
 | L2 | 0.0253 | 0.0001 | 0.0001 | 0.0209 |
-| L3 | 0.0128 | 0.0125 | 0.0067 | 0.0065 |
-| L4 | 0.0128 | 0.0067 | 0.0125 | 0.0065 |
+| L3 | 0.0128 | 0.0124 | 0.0067 | 0.0066 |
+| L4 | 0.0128 | 0.0067 | 0.0124 | 0.0066 |
 | path B mirror | 0.0820 | 0.0179 | 0.0179 | 0.1009 |
-| path B cascode and replica | 0.0040 | 0.0009 | 0.0009 | 0.0057 |
+| path B cascode and replica | 0.0029 | 0.0007 | 0.0007 | 0.0042 |
 
-The 30-sample Monte Carlo at tt gives a gain ratio at (-10, -10) of 0.940 mean and 0.1131 sigma, against 0.1302 from the shares.
+The 30-sample Monte Carlo at tt gives a gain ratio at (-10, -10) of 0.946 mean and 0.1166 sigma, against 0.1301 from the shares.
 
 The path B entries against path B alone: a Monte Carlo of its mirror, cascode and replica over 30 samples at tt, fed with the 5.24 uA and 9.47 uA that L3 and L4 give at (0, 0) and at (-10, -10), with iout held as in the cell.
 
 | entry | from the shares | path B alone |
 | --- | --- | --- |
-| offset sigma (uA) | 0.230 | 0.224 |
-| gain ratio sigma at (-10, -10) | 0.1010 | 0.1037 |
+| offset sigma (uA) | 0.241 | 0.230 |
+| gain ratio sigma at (-10, -10) | 0.1010 | 0.1021 |
 
 ## Poles
 
@@ -216,16 +216,16 @@ Each signal node's own pole is where the impedance that a small current into it 
 | s2 | 151 | 139 | 169 | 172 | 133 | 162 | 139 |
 | s3 | 118 | 108 | 139 | 136 | 104 | 127 | 109 |
 | b | 27 | 25 | 29 | 31 | 25 | 27 | 28 |
-| x | 50106 | 36124 | 66155 | 69083 | 25329 | 44408 | 53290 |
+| x | 46337 | 33401 | 60980 | 63380 | 24117 | 41031 | 49423 |
 
 Predicted bandwidth from ngspice AC of the whole cell, as the bandwidth row defines it, in MHz (a value of 10000 did not leave the window below 10 GHz):
 
 | case | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | X at Iy = +10 uA | 10000 | 10000 | 27 | 10000 | 10000 | 38 | 10000 |
-| X at Iy = -10 uA | 22 | 23 | 20 | 21 | 21 | 15 | 21 |
+| X at Iy = -10 uA | 21 | 23 | 20 | 21 | 21 | 15 | 21 |
 | Y at Ix = +10 uA | 10000 | 10000 | 27 | 10000 | 10000 | 38 | 10000 |
-| Y at Ix = -10 uA | 22 | 23 | 20 | 21 | 21 | 15 | 21 |
+| Y at Ix = -10 uA | 21 | 23 | 20 | 21 | 21 | 15 | 21 |
 
 At tt the mirror's gate node b has gm = 107.4 uS of the input devices and 687.0 fF of gate and drain capacitance from the operating point, so its pole is 25 MHz, against 27 MHz from the AC run. The schematic carries no junction or wiring capacitance, so every pole here is high.
 
@@ -235,16 +235,16 @@ An estimate from the devices alone: gate area, diffusion with its contacts, and 
 
 | part | um^2 |
 | --- | --- |
-| gate | 1118 |
-| diffusion | 1434 |
+| gate | 1160 |
+| diffusion | 1486 |
 | translinear PMOS wells | 457 |
-| two times the diffusion | 2868 |
-| four times the diffusion | 5736 |
+| two times the diffusion | 2972 |
+| four times the diffusion | 5945 |
 | limit | 2500 |
 
 ## Decision 2: path A
 
-Path A stays direct, as in the paper. Its own NMOS mirror would add about 20 uA at zero input and needs positive copies of Y, while the direct cell already draws up to 66.2 uA of the 100 uA limit. A PMOS common-gate stage would have to match path B's NMOS mirror pole within 25 % at all seven corners by added capacitance, which slows both paths. With path A direct, path B has one pole more than path A, at the mirror's gate node b. At tt the lowest pole is cpx at 13 MHz, and b lies at 27 MHz.
+Path A stays direct, as in the paper. Its own NMOS mirror would add about 20 uA at zero input and needs positive copies of Y, while the direct cell already draws up to 69.0 uA of the 100 uA limit. A PMOS common-gate stage would have to match path B's NMOS mirror pole within 25 % at all seven corners by added capacitance, which slows both paths. With path A direct, path B has one pole more than path A, at the mirror's gate node b. At tt the lowest pole is cpx at 13 MHz, and b lies at 27 MHz.
 
 ## Decision 3: mismatch against bandwidth
 
@@ -252,17 +252,17 @@ Path B's mirror and the copies at several multiples of their present gate area, 
 
 | path B area | copy area | gain 3 sigma | gain reach | offset (uA) | bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- |
-| 1x | 1x | 0.391 | 0.533 to 1.350 | 1.03 | 22 |
-| 1x | 4x | 0.336 | 0.594 to 1.350 | 1.01 | 5 |
-| 1x | 16x | 0.324 | 0.605 to 1.406 | 1.00 | 2 |
-| 4x | 1x | 0.287 | 0.671 to 1.291 | 0.84 | 3 |
-| 4x | 4x | 0.206 | 0.758 to 1.231 | 0.81 | 6 |
-| 4x | 16x | 0.180 | 0.782 to 1.284 | 0.81 | 2 |
-| 16x | 1x | 0.257 | 0.704 to 1.289 | 0.78 | 2 |
-| 16x | 4x | 0.162 | 0.806 to 1.228 | 0.75 | 5 |
-| 16x | 16x | 0.125 | 0.840 to 1.244 | 0.75 | 2 |
+| 1x | 1x | 0.390 | 0.536 to 1.348 | 1.09 | 21 |
+| 1x | 4x | 0.336 | 0.597 to 1.348 | 1.07 | 5 |
+| 1x | 16x | 0.324 | 0.607 to 1.404 | 1.06 | 2 |
+| 4x | 1x | 0.287 | 0.673 to 1.291 | 0.90 | 3 |
+| 4x | 4x | 0.206 | 0.760 to 1.230 | 0.88 | 6 |
+| 4x | 16x | 0.180 | 0.784 to 1.283 | 0.87 | 2 |
+| 16x | 1x | 0.256 | 0.705 to 1.289 | 0.85 | 2 |
+| 16x | 4x | 0.161 | 0.807 to 1.227 | 0.82 | 5 |
+| 16x | 16x | 0.125 | 0.842 to 1.243 | 0.81 | 2 |
 
-The design point is the first row. Even at 16 times path B's area and 16 times the copies' the gain reaches 0.840 to 1.244 at 2 MHz, with 7.0 times the diffusion, so neither lever closes gain_mismatch within the area row, and each one costs bandwidth. The row it predicts to miss, and by how much, is in the next part.
+The design point is the first row. Even at 16 times path B's area and 16 times the copies' the gain reaches 0.842 to 1.243 at 2 MHz, with 6.8 times the diffusion, so neither lever closes gain_mismatch within the area row, and each one costs bandwidth. The row it predicts to miss, and by how much, is in the next part.
 
 The loops' own share of the offset stays whatever path B and the copies cost: at tt L1 to L4 give 0.44 uA of 3 sigma. Loop bias below IB with unscaled inputs would raise the product against the linear terms, but a direct path A cannot scale its output back, so the gain would move by 1/a. With the inputs scaled by sqrt(a) as well, the gain stays, the product rises by 1/sqrt(a) against the linear terms, and each path carries a times its DC current. The design takes a = 0.5, which halves path B's 20 uA. L2 then reaches its input limit (10) at |Ix + Iy| = 4 sqrt(a) IB, 28 uA, which covers the specified 20 uA.
 
@@ -272,14 +272,14 @@ The design point is the one in the Design table. Each row's figure at its worst 
 
 | row | limit | predicted | worst corner | verdict |
 | --- | --- | --- | --- | --- |
-| gain | 0.8 to 1.2 | 0.843 and 1.184 | ss_hot and ss_cold | meets |
-| gain_mismatch | 0.8 to 1.2 | 0.418 and 1.486 | ss_cold and ff_cold | misses |
-| offset | 1.0 uA | 1.21 uA | ff_cold | misses |
+| gain | 0.8 to 1.2 | 0.846 and 1.183 | ss_hot and ss_cold | meets |
+| gain_mismatch | 0.8 to 1.2 | 0.428 and 1.490 | ss_cold and ff_cold | misses |
+| offset | 1.0 uA | 1.29 uA | ff_cold | misses |
 | bandwidth | 50 MHz | 15 MHz | sf | misses |
 | thd | 3 % | 4.05 % (static) | ff_cold | misses |
-| supply_current | 100 uA | 66.2 uA | fs | meets |
-| offset_stretch (stretch) | 0.25 uA | 1.21 uA | ff_cold | misses |
+| supply_current | 100 uA | 69.0 uA | fs | meets |
+| offset_stretch (stretch) | 0.25 uA | 1.29 uA | ff_cold | misses |
 | thd_stretch (stretch) | 1 % | 4.05 % (static) | ff_cold | misses |
 | rin_flatness (stretch) | 0.8 to 1.2 | 0.376 and 1.303 | ss_cold and ss_hot | misses |
-| area | 2500 um^2 | 2868 to 5736 um^2 (two to four times the diffusion) | all | misses |
+| area | 2500 um^2 | 2972 to 5945 um^2 (two to four times the diffusion) | all | misses |
 
