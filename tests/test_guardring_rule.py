@@ -178,3 +178,31 @@ def test_block_devices_agree_with_its_netlist(tmp_path):
     passed, message = check(layout.cell("sqloop"), load("sky130"))
     assert passed, message
     assert message == f"{devices_in_netlist(paths['spice'].read_text(), 'sqloop')} devices inside the vss ring"
+
+
+@pytest.fixture(scope="module")
+def sg13g2_loop(tmp_path_factory):
+    from jalquad import blocks
+    folder = tmp_path_factory.mktemp("sg13g2")
+    blocks.SquaringLoop(load("sg13g2"), ib=10e-6, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6, pfingers=2).write(folder)
+    return folder / "sqloop.gds"
+
+
+def test_sg13g2_loop_passes(capsys, sg13g2_loop):
+    code, out, err = run(capsys, sg13g2_loop, "sqloop", "--kit", "sg13g2")
+    assert (code, err) == (0, "")
+    assert out.startswith("PASS sqloop: ")
+
+
+def test_sg13g2_loop_without_ring_is_missing_not_open(capsys, sg13g2_loop, tmp_path):
+    # Its PMOS diffusions are p-type Activ as well, so they must not pass for pieces of a ring.
+    layout = read(sg13g2_loop)
+    top = layout.cell("sqloop")
+    for instance in list(top.each_inst()):
+        if instance.cell.name.startswith("guardring"):
+            instance.delete()
+    path = tmp_path / "without_ring.gds"
+    layout.write(str(path))
+    code, out, err = run(capsys, path, "sqloop", "--kit", "sg13g2")
+    assert code == 1
+    assert err.startswith("FAIL sqloop: missing ring")

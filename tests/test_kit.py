@@ -20,6 +20,26 @@ def test_load_gives_sky130():
     assert sky130.device("pmos").name == "sky130_fd_pr__pfet_01v8_lvt"
 
 
+def test_load_gives_sg13g2():
+    sg13g2 = kit.load("sg13g2")
+    assert (sg13g2.name, sg13g2.pdk, sg13g2.grid, sg13g2.vdd, sg13g2.output_level) == ("sg13g2", "ihp-sg13g2", 5, 3.3, 0.60)
+    assert sg13g2.layers["met1"] == (8, 0)
+    assert sg13g2.labels["met1"] == (8, 25)
+    assert sg13g2.device("nmos").name == "sg13_hv_nmos"
+    assert sg13g2.device("pmos").name == "sg13_hv_pmos"
+    assert sg13g2.device("nmos").lmin == 0.45e-6
+    assert sg13g2.section("ss") == "mos_ss"
+    assert sg13g2.section("ss", mismatch=True) == "mos_ss_mismatch"
+    assert sg13g2.models == Path(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech/ngspice/models/cornerMOShv.lib")
+    assert sg13g2.models.is_file()
+
+
+def test_sg13g2_spiceinit_names_the_kit_folder():
+    lines = kit.load("sg13g2").spiceinit_lines()
+    osdi = [line for line in lines if line.startswith("osdi")]
+    assert osdi and all(str(Path(os.environ["PDK_ROOT"], "ihp-sg13g2")) in line for line in osdi)
+
+
 def test_load_gives_one_kit_object():
     assert kit.load("sky130") is kit.load("sky130")
 
@@ -36,14 +56,15 @@ def test_unknown_kit_is_refused(name, shown):
     with pytest.raises(ValueError) as error:
         kit.load(name)
     assert shown in str(error.value)
-    assert "the known kits are sky130" in str(error.value)
+    assert "the known kits are sg13g2, sky130" in str(error.value)
 
 
-@pytest.mark.parametrize("limits", ["sqloop_sky130.limits.toml", "mul4q_sky130.limits.toml"])
-def test_corners_match_signoff(limits):
+@pytest.mark.parametrize("name, limits", [("sky130", "sqloop_sky130.limits.toml"), ("sky130", "mul4q_sky130.limits.toml"),
+                                          ("sg13g2", "sqloop_sg13g2.limits.toml"), ("sg13g2", "mul4q_sg13g2.limits.toml")])
+def test_corners_match_signoff(name, limits):
     entries = tomllib.loads((SIGNOFF / limits).read_text())["corner"]
     expected = [{"res": "typ", "cap": "typ", **entry} for entry in entries]
-    assert [dataclasses.asdict(corner) for corner in kit.load("sky130").corners] == expected
+    assert [dataclasses.asdict(corner) for corner in kit.load(name).corners] == expected
 
 
 def test_models_need_pdk_root(monkeypatch):

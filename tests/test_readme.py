@@ -26,3 +26,11 @@ def test_multiplier_example_writes_its_netlist(tmp_path):
     done = subprocess.run([sys.executable, "-c", example[1]], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == ["mul4q.spice"]
+
+
+def test_sg13g2_example_writes_its_views(tmp_path):
+    example = re.search(r"## sqloop on SG13G2\n.*?```python\n(.*?)```", README, re.S)
+    assert example, "the README's SG13G2 part holds no Python example"
+    done = subprocess.run([sys.executable, "-c", example[1]], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    assert sorted(path.name for path in (tmp_path / "build" / "sg13g2").iterdir()) == ["sqloop.gds", "sqloop.lef", "sqloop.spice"]

@@ -11,9 +11,7 @@ from jalquad.layout import Box, Drawing
 from jalquad.prim import GuardRing, Mirror, Mos, Pocket, Primitive, TLPair
 
 KIT = load("sky130")
-METALS = {"li1": 67, "met1": 68, "met2": 69, "met3": 70}
-DRAWN = 20
-LABEL = 5
+SG13G2 = load("sg13g2")
 
 CELLS = {
     "nmos": lambda: Mos(KIT, "nmos", w=0.42e-6, l=1e-6),
@@ -27,6 +25,13 @@ CELLS = {
     "guardring": lambda: GuardRing(KIT, width=5e-6, height=4e-6),
     "pocket": lambda: Pocket(KIT, width=3e-6, height=2e-6),
     "sqloop": lambda: SquaringLoop(KIT, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6, pfingers=4),
+    "sg13g2_nmos": lambda: Mos(SG13G2, "nmos", w=3e-6, l=0.9e-6, fingers=2),
+    "sg13g2_pmos": lambda: Mos(SG13G2, "pmos", w=0.6e-6, l=0.45e-6),
+    "sg13g2_tlpair": lambda: TLPair(SG13G2, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6),
+    "sg13g2_mirror_nmos": lambda: Mirror(SG13G2, "nmos", w=4e-6, l=2e-6, units=1),
+    "sg13g2_mirror_pmos_trim": lambda: Mirror(SG13G2, "pmos", w=8e-6, l=2e-6, units=2, trim=1, w_trim=0.5e-6),
+    "sg13g2_guardring": lambda: GuardRing(SG13G2, width=5e-6, height=4e-6),
+    "sg13g2_sqloop": lambda: SquaringLoop(SG13G2, ib=10e-6, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6, pfingers=2),
 }
 
 
@@ -34,6 +39,11 @@ CELLS = {
 def views(request, tmp_path_factory):
     cell = CELLS[request.param]()
     return cell, cell.write(tmp_path_factory.mktemp(request.param))
+
+
+def metals(kit):
+    """Each LEF metal name of the kit with its GDS layer number, drawn datatype and label datatype."""
+    return {name: (kit.layers[layer][0], kit.layers[layer][1], kit.labels[layer][1]) for layer, name in kit.metals.items()}
 
 
 def nanometres(box, layout):
@@ -56,7 +66,7 @@ def read_lef(path):
     return layout
 
 
-def lef_pins(layout):
+def lef_pins(layout, kit):
     found = collections.defaultdict(set)
     top = layout.top_cell()
     for index in layout.layer_indexes():
@@ -65,25 +75,28 @@ def lef_pins(layout):
         if purpose != "PIN":
             continue
         for shape in top.shapes(index).each():
-            found[shape.property("pin")].add((METALS[metal], nanometres(shape.bbox(), layout)))
+            found[shape.property("pin")].add((metals(kit)[metal][0], nanometres(shape.bbox(), layout)))
     return found
 
 
-def gds_pins(layout):
+def gds_pins(layout, kit):
     """The drawn shapes under each label of the top cell, on the label's metal."""
     found = collections.defaultdict(set)
     top = layout.top_cell()
-    for number in METALS.values():
-        labels = layout.find_layer(number, LABEL)
-        drawn = layout.find_layer(number, DRAWN)
+    for number, drawn, label in metals(kit).values():
+        labels = layout.find_layer(number, label)
+        drawn = layout.find_layer(number, drawn)
         if labels is None:
             continue
         shapes = list(db.Region(top.begin_shapes_rec(drawn)).each()) if drawn is not None else []
         for text in top.shapes(labels).each():
             point = text.text_pos
-            for shape in shapes:
-                if shape.bbox().contains(point):
-                    found[text.text_string].add((number, nanometres(shape.bbox(), layout)))
+            under = [shape.bbox() for shape in shapes if shape.bbox().contains(point)]
+
+            # A PCell's own metal under a wider strip is part of the same pin, so keep the outermost boxes.
+            for box in under:
+                if not any(other != box and other.contains(box.p1) and other.contains(box.p2) for other in under):
+                    found[text.text_string].add((number, nanometres(box, layout)))
     return found
 
 
@@ -96,7 +109,7 @@ def test_lef_has_one_pin_per_name(views):
 
 
 def assert_pins_agree(cell, paths, names):
-    lef, gds = lef_pins(read_lef(paths["lef"])), gds_pins(read_gds(paths["gds"]))
+    lef, gds = lef_pins(read_lef(paths["lef"]), cell.kit), gds_pins(read_gds(paths["gds"]), cell.kit)
     assert set(lef) == set(cell.pins)
     for name in names:
         assert gds[name], f"{cell.name}: the GDS top cell labels no drawn metal {name}"
@@ -122,9 +135,9 @@ def test_subckt_lists_pins_in_order(views):
 
 
 def test_gds_shapes_lie_on_grid(views):
-    _, paths = views
+    cell, paths = views
     layout = read_gds(paths["gds"])
-    grid = round(KIT.grid / (layout.dbu * 1000))
+    grid = round(cell.kit.grid / (layout.dbu * 1000))
     off = [(cell.name, str(layout.get_info(index)))
            for cell in layout.each_cell() for index in layout.layer_indexes()
            if not db.Region(cell.begin_shapes_rec(index)).grid_check(grid, grid).is_empty()]

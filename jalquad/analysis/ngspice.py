@@ -17,7 +17,7 @@ class SimulationError(Exception):
 
 def header(kit, corner, mismatch=False, seed=None):
     """The kit's models at a corner, with the kit's mismatch models when asked and a fixed seed."""
-    lines = [f".lib {kit.models} {corner.process}{'_mm' if mismatch else ''}", f".temp {corner.temp:g}"]
+    lines = [f".lib {kit.models} {kit.section(corner.process, mismatch)}", f".temp {corner.temp:g}"]
     if mismatch:
         if seed is None:
             raise ValueError("a mismatch run needs a seed")
@@ -34,7 +34,7 @@ def run(kit, deck, folder):
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
-    (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit))
+    (folder / ".spiceinit").write_text("".join(line + "\n" for line in kit.spiceinit_lines()))
     (folder / "run.sp").write_text(deck)
     # ngspice stops on its own iteration counts, so the run needs no clock limit
     done = subprocess.run([ngspice, "-b", "run.sp"], cwd=folder, capture_output=True, text=True,

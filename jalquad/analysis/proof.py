@@ -73,7 +73,7 @@ def deck(kit, netlist, probes):
     corner = kit.corner(CORNER)
     lines = [
         "proof of sqloop against the squaring law",
-        f".lib {kit.models} {corner.process}",
+        f".lib {kit.models} {kit.section(corner.process)}",
         f".include {netlist.resolve()}",
         f".temp {corner.temp:g}",
         f"Vdd vdd 0 {corner.vdd:g}",

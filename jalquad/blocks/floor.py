@@ -7,11 +7,9 @@ from ..prim import guardring, pocket
 TRACK = 300
 TRACK_PITCH = 480
 CHANNEL_MARGIN = 400
-VIA = 150
 VIA_REACH = 160
 SPINE = 400
 SPINE_PITCH = 800
-VIA2 = 200
 GAP = 1300
 RING_CLEARANCE = 1000
 PAD = 400
@@ -50,6 +48,11 @@ class Floor:
         self.kit, self.name, self.rows, self.ports, self.pockets = kit, name, rows, ports, pockets
         self.drawing = Drawing(name)
         self.wires, self.pads, self.tracks, self.spines = [], [], {}, {}
+        self.via, self.via2 = kit.rules["via"], kit.rules["via2"]
+
+        # Wells of different nets in neighbouring instances must keep the kit's well spacing.
+        self.gap = max(GAP, kit.rules["nwell_space"])
+        self.pitch = max(TRACK_PITCH, TRACK + kit.rules["met2_space"])
 
     def instances(self):
         return [one for row in self.rows for one in row]
@@ -61,7 +64,7 @@ class Floor:
             for one in row:
                 box = self.frame(one).box(self.footprint(one, one.name in members))
                 one.x = x - box.x0
-                x += box.width + GAP
+                x += box.width + self.gap
         for row, net, members in self.pockets:
             self.add_pocket(row, net, members)
         self.plan_channels()
@@ -118,8 +121,8 @@ class Floor:
         y, self.channel_y, self.row_y = 0, [], []
         for index in range(len(self.rows) + 1):
             count = len(self.channel_nets[index])
-            self.channel_y.append([y + CHANNEL_MARGIN + TRACK_PITCH * k + TRACK // 2 for k in range(count)])
-            y += 2 * CHANNEL_MARGIN + TRACK_PITCH * max(count - 1, 0) + TRACK
+            self.channel_y.append([y + CHANNEL_MARGIN + self.pitch * k + TRACK // 2 for k in range(count)])
+            y += 2 * CHANNEL_MARGIN + self.pitch * max(count - 1, 0) + TRACK
             if index == len(self.rows):
                 break
             boxes = [self.frame(one).box(one.cell.drawing.bbox()) for one in self.rows[index]]
@@ -146,7 +149,7 @@ class Floor:
         else:
             extension = Box(box.x0, y - VIA_REACH, box.x1, box.y0)
         self.drawing.add("met1", extension)
-        self.drawing.add("via", centred(box.cx, y, VIA, VIA))
+        self.drawing.add("via", centred(box.cx, y, self.via, self.via))
         self.wires.append((net, channel, extension))
         self.tracks.setdefault((channel, net), []).append(box.cx)
 
@@ -161,7 +164,7 @@ class Floor:
         channels = {}
         for channel, net in self.tracks:
             channels.setdefault(net, set()).add(channel)
-        right = max(self.frame(one).box(one.cell.drawing.bbox()).x1 for one in self.instances()) + GAP
+        right = max(self.frame(one).box(one.cell.drawing.bbox()).x1 for one in self.instances()) + self.gap
         pad_nets = {net for net, _ in self.pads}
         for net in sorted(set(channels) | pad_nets):
             if net == "vss":
@@ -186,7 +189,7 @@ class Floor:
             box = self.drawing.add("met2", Box(min(xs) - 250, y - TRACK // 2, max(xs) + 250, y + TRACK // 2))
             self.tracks[(channel, net)] = box
             if net == "vss":
-                self.drawing.add("via", centred(self.left - guardring.RING // 2, y, VIA, VIA))
+                self.drawing.add("via", centred(self.left - guardring.RING // 2, y, self.via, self.via))
 
     def draw_spines(self):
         for net, spine in self.spines.items():
@@ -197,14 +200,14 @@ class Floor:
             x = spine["x"]
             self.drawing.add("met3", Box(x - SPINE // 2, min(ys) - SPINE // 2, x + SPINE // 2, max(ys) + SPINE // 2))
             for y in ys:
-                self.drawing.add("via2", centred(x, y, VIA2, VIA2))
+                self.drawing.add("via2", centred(x, y, self.via2, self.via2))
         for net, box in self.pads:
             if net not in self.spines:
                 self.pad(box)
 
     def pad(self, box):
         """A metal2 landing on a metal1 terminal between the rows, with its via."""
-        self.drawing.add("via", centred(box.cx, box.cy, VIA, VIA))
+        self.drawing.add("via", centred(box.cx, box.cy, self.via, self.via))
         self.drawing.add("met2", centred(box.cx, box.cy, PAD, PAD))
 
     def draw_ring(self):
@@ -214,6 +217,10 @@ class Floor:
         self.ring = guardring.GuardRing(self.kit, width=(right - self.left) * 1e-9, height=(top - bottom) * 1e-9)
         self.ring_place = Place(self.left, bottom)
         self.drawing.place(self.ring.drawing, self.ring_place)
+
+        # one thick-oxide region over the whole block, so that no edge of it crosses a diffusion
+        if "tgo" in self.kit.layers:
+            self.drawing.add("tgo", self.ring_place.box(self.ring.drawing.bbox()).grown(self.kit.rules["tgo_enclosure"]))
 
     def draw_labels(self):
         for net in self.ports:

@@ -4,6 +4,14 @@ SQLOOP = {
         "wn": 2.74e-6, "ln": 1.92e-6, "nfingers": 1,
         "wp": 17.5e-6, "lp": 1.92e-6, "pfingers": 4,
         "w_sink": 24e-6, "l_sink": 4e-6, "units_sink": 1, "trim_sink": 1, "w_trim_sink": 1.45e-6,
+        "body": "pocket",
+    },
+    "sg13g2": {
+        "ib": 10e-6,
+        "wn": 1.5e-6, "ln": 0.9e-6, "nfingers": 1,
+        "wp": 9e-6, "lp": 0.9e-6, "pfingers": 2,
+        "w_sink": 4e-6, "l_sink": 2e-6, "units_sink": 1, "trim_sink": 0, "w_trim_sink": 0.0,
+        "body": "substrate",
     },
 }
 

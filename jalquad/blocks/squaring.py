@@ -19,7 +19,8 @@ class SquaringLoop(Primitive):
 
     The bias pair is fed from the bottom. Its NMOS has gate and drain on vdd, and the leg of an NMOS
     mirror whose diode takes iref sinks IB from the pair's PMOS diode at gp, so that one current source sets
-    the pair's current. The loop's NMOS share one isolated p-well tied to the bias pair's source s.
+    the pair's current. Where the kit's sizes put the loop's NMOS in a pocket, they share one isolated p-well
+    tied to the bias pair's source s. Elsewhere their bodies are the substrate.
     """
 
     pins = ("iin", "io", "iref", "vdd", "vss")
@@ -48,12 +49,14 @@ class SquaringLoop(Primitive):
 
     def parts(self):
         table = self.sizes()
-        pair = TLPair(self.kit, wn=self.wn, ln=self.ln, wp=self.wp, lp=self.lp, nfingers=self.nfingers, pfingers=self.pfingers, isolated=True)
+        isolated = table["body"] == "pocket"
+        body = "s" if isolated else "vss"
+        pair = TLPair(self.kit, wn=self.wn, ln=self.ln, wp=self.wp, lp=self.lp, nfingers=self.nfingers, pfingers=self.pfingers, isolated=isolated)
         sink = Mirror(self.kit, "nmos", w=table["w_sink"], l=table["l_sink"], units=table["units_sink"],
                       trim=table["trim_sink"], w_trim=table["w_trim_sink"])
         return [
-            [Instance("bias", pair, {"dn": "vdd", "gn": "vdd", "s": "s", "gp": "gp", "dp": "gp", "b": "s"}),
-             Instance("loop", pair, {"dn": "vdd", "gn": "vdd", "s": "iin", "gp": "gp", "dp": "io", "b": "s"}),
+            [Instance("bias", pair, {"dn": "vdd", "gn": "vdd", "s": "s", "gp": "gp", "dp": "gp", "b": body}),
+             Instance("loop", pair, {"dn": "vdd", "gn": "vdd", "s": "iin", "gp": "gp", "dp": "io", "b": body}),
              Instance("sink", sink, {"in": "iref", "out": "gp", "rail": "vss"})],
         ]
 
@@ -64,5 +67,6 @@ class SquaringLoop(Primitive):
         return [one.element() for row in self.parts() for one in row]
 
     def draw(self):
-        return Floor(self.kit, self.name, self.parts(), self.pins, pockets=[(0, "vdd", ("bias", "loop"))]).lay_out()
+        pockets = [(0, "vdd", ("bias", "loop"))] if self.sizes()["body"] == "pocket" else []
+        return Floor(self.kit, self.name, self.parts(), self.pins, pockets=pockets).lay_out()
 

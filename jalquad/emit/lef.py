@@ -1,6 +1,5 @@
 from . import spice
 
-LEF_LAYERS = {"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"}
 USES = {"vdd": "POWER", "vss": "GROUND"}
 
 
@@ -8,21 +7,22 @@ def microns(box):
     return [f"{value / 1000:.3f}" for value in (box.x0, box.y0, box.x1, box.y1)]
 
 
-def macro(drawing, pins, directions=None):
+def macro(kit, drawing, pins, directions=None):
     """A LEF macro of the drawing: a PIN for each name in pins, from its labelled shapes, and an OBS over each metal."""
     directions = directions or {}
+    metal_names = kit.metals
     box = drawing.bbox()
     found = []
     for name in pins:
-        shapes = [(LEF_LAYERS[layer], microns(shape)) for layer, shape in drawing.pins.get(name, []) if layer in LEF_LAYERS]
+        shapes = [(metal_names[layer], microns(shape)) for layer, shape in drawing.pins.get(name, []) if layer in metal_names]
         if not shapes:
             raise ValueError(f"{drawing.name}: the pin {name} has no labelled metal")
         found.append({"name": name, "direction": directions.get(name, "INOUT"), "use": USES.get(name, "SIGNAL"), "shapes": shapes})
     metals = {}
     for layer, shape in drawing.flat():
-        if layer in LEF_LAYERS:
+        if layer in metal_names:
             metals[layer] = metals[layer].union(shape) if layer in metals else shape
-    obstructions = [(LEF_LAYERS[layer], microns(metals[layer])) for layer in LEF_LAYERS if layer in metals]
+    obstructions = [(metal_names[layer], microns(metals[layer])) for layer in metal_names if layer in metals]
     return spice.environment.get_template("lef.j2").render(
         name=drawing.name, origin=(f"{-box.x0 / 1000:.3f}", f"{-box.y0 / 1000:.3f}"),
         size=(f"{box.width / 1000:.3f}", f"{box.height / 1000:.3f}"), pins=found, obstructions=obstructions)

@@ -39,7 +39,11 @@ class Kit:
     vdd: float
     output_level: float
     model_library: str
+    model_sections: tuple = ("{process}", "{process}_mm")
     spiceinit: tuple = ()
+    metals: dict = dataclasses.field(default_factory=dict)
+    pcells: str = ""
+    length_suffix: str = ""
 
     @property
     def pdk_root(self):
@@ -58,6 +62,14 @@ class Kit:
             raise RuntimeError(f"the model library {path} is missing")
         return path
 
+    def section(self, process, mismatch=False):
+        """The section of the model library for a process corner, with or without the kit's mismatch."""
+        return self.model_sections[bool(mismatch)].format(process=process)
+
+    def spiceinit_lines(self):
+        """The .spiceinit lines, with the kit's folder filled in where a line names it."""
+        return [line.format(pdk=self.pdk_root) for line in self.spiceinit]
+
     def corner(self, name):
         for corner in self.corners:
             if corner.name == name:
@@ -75,8 +87,8 @@ class Kit:
 
 
 def known():
-    from . import sky130
-    return {"sky130": sky130.kit}
+    from . import sg13g2, sky130
+    return {"sky130": sky130.kit, "sg13g2": sg13g2.kit}
 
 
 def load(name):

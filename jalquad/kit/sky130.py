@@ -114,4 +114,5 @@ def kit():
         output_level=0.30,
         model_library="libs.tech/combined/sky130.lib.spice",
         spiceinit=("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1"),
+        metals={"li": "li1", "met1": "met1", "met2": "met2", "met3": "met3"},
     )

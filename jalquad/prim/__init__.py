@@ -70,7 +70,7 @@ class Primitive:
         return "".join(self.subckts().values())
 
     def lef(self):
-        return lef.macro(self.drawing, self.pins, self.directions)
+        return lef.macro(self.kit, self.drawing, self.pins, self.directions)
 
     def gds(self, path):
         return gds.write(self.kit, self.drawing, path)

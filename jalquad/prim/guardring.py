@@ -38,12 +38,17 @@ class GuardRing(Primitive):
         for box in ring(w, h, middle, RING // 2):
             drawing.add("tap", box)
             drawing.add("psdm", box.grown(rules["implant_enclosure"]))
-        for box in ring(w, h, middle, rules["licon"] // 2 + rules["li_licon_enclosure"]):
-            drawing.add("li", box)
+        cuts = [("licon", rules["licon"], rules["licon_space"])]
+
+        # Where the kit has local interconnect, the contacts land on it and a second cut joins it to metal1.
+        if "li" in self.kit.layers:
+            for box in ring(w, h, middle, rules["licon"] // 2 + rules["li_licon_enclosure"]):
+                drawing.add("li", box)
+            cuts.append(("mcon", rules["mcon"], rules["mcon_space"]))
         metal = [drawing.add("met1", box) for box in ring(w, h, middle, METAL // 2)]
 
         # contacts along the centre line, the corners on the horizontal sides only
-        for layer, cut, space in (("licon", rules["licon"], rules["licon_space"]), ("mcon", rules["mcon"], rules["mcon_space"])):
+        for layer, cut, space in cuts:
             for y in (-middle, h + middle):
                 for x in mos.stack(-middle - 100, w + middle + 100, cut, space, 0):
                     drawing.add(layer, centred(x, y, cut, cut))

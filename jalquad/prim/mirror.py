@@ -133,5 +133,5 @@ class Mirror(Primitive):
     def join(self, drawing, role, low):
         strips = [t.box for t in drawing.terminals if t.role == role]
         for box in strips:
-            drawing.add("via", centred(box.cx, low + 150, 150, 150))
+            drawing.add("via", centred(box.cx, low + 150, self.kit.rules["via"], self.kit.rules["via"]))
         drawing.add("met2", Box(min(box.x0 for box in strips) - 50, low, max(box.x1 for box in strips) + 50, low + 300))

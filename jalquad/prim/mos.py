@@ -63,6 +63,9 @@ def draw(kit, spec, name):
         raise ValueError(f"{name}: W {spec.width} nm, L {spec.length} nm is below the kit's {device.name} minimum")
     if spec.width % kit.grid or spec.length % kit.grid:
         raise ValueError(f"{name}: W {spec.width} nm and L {spec.length} nm must lie on the {kit.grid} nm grid")
+    if kit.pcells:
+        from . import pcell
+        return pcell.draw(kit, spec, name)
     drawing = Drawing(name)
     w, l, nf = spec.width, spec.length, spec.fingers
     pitch = l + SD
@@ -148,7 +151,8 @@ def columns(fingers):
 
 
 def element(kit, name, nodes, polarity, width, length):
-    return spice.Element(name, tuple(nodes), kit.device(polarity).name, (("w", spice.microns(width)), ("l", spice.microns(length))))
+    unit = kit.length_suffix
+    return spice.Element(name, tuple(nodes), kit.device(polarity).name, (("w", spice.microns(width) + unit), ("l", spice.microns(length) + unit)))
 
 
 def device_field(polarity, size):

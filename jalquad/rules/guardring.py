@@ -8,8 +8,14 @@ import klayout.db as db
 from ..kit import load
 
 GDS_HEADER = b"\x00\x06\x00\x02"
-LAYERS = ("poly", "diff", "tap", "psdm", "licon", "li", "mcon", "met1")
-CONDUCTORS = ("ptap", "licon", "li", "mcon", "met1")
+LAYERS = ("poly", "diff", "tap", "psdm", "nwell", "licon", "met1")
+
+# Local interconnect and its contact lie between licon and metal1 on kits that have them.
+STACK = ("ptap", "licon", "li", "mcon", "met1")
+
+
+def conductors(kit):
+    return tuple(name for name in STACK if name == "ptap" or name in kit.layers)
 
 
 def polygons(cell, layer):
@@ -32,7 +38,7 @@ def trace(conductors, net):
     grown = True
     while grown:
         grown = False
-        for lower, upper in pairwise(CONDUCTORS):
+        for lower, upper in pairwise(conductors):
             for source, target in ((lower, upper), (upper, lower)):
                 found = conductors[target].interacting(net[source]) - net[target]
                 if not found.is_empty():
@@ -48,14 +54,16 @@ def microns(point, dbu):
 def check(cell, kit):
     layers, labels = kit.layers, kit.labels
     dbu = cell.layout().dbu
-    shapes = {name: polygons(cell, layers[name]) for name in LAYERS}
+    stack = conductors(kit)
+    shapes = {name: polygons(cell, layers[name]) for name in LAYERS + stack[1:]}
 
     gates = (shapes["poly"] & shapes["diff"]).merged()
     if gates.is_empty():
         return False, "no devices (poly over diff) to check"
 
     # closed p-tap rings
-    shapes["ptap"] = (shapes["tap"] & shapes["psdm"]).merged()
+    # A p-type diffusion inside an n-well is a device or an n-well's own, never a tie to the substrate.
+    shapes["ptap"] = ((shapes["tap"] & shapes["psdm"]) - shapes["nwell"]).merged()
     rings = shapes["ptap"].with_holes(1, None, False)
     if rings.is_empty():
         if shapes["ptap"].is_empty():
@@ -67,14 +75,15 @@ def check(cell, kit):
         return False, f"missing ring, none of the {shapes['ptap'].count()} p-tap pieces reaches around a device"
 
     # rings joined to a vss label
-    conductors = {name: shapes[name].merged() for name in CONDUCTORS}
-    net = {name: db.Region() for name in CONDUCTORS}
-    net["li"] = conductors["li"].interacting(vss_texts(cell, labels["li"]))
-    net["met1"] = conductors["met1"].interacting(vss_texts(cell, labels["met1"]) + vss_texts(cell, layers["met1"]))
-    trace(conductors, net)
+    metal = {name: shapes[name].merged() for name in stack}
+    net = {name: db.Region() for name in stack}
+    for name in stack:
+        if name in labels:
+            net[name] = metal[name].interacting(vss_texts(cell, labels[name]) + vss_texts(cell, layers[name]))
+    trace(metal, net)
     on_vss = rings.interacting(net["ptap"])
     if on_vss.is_empty():
-        return False, f"ring not on vss, none of its {rings.count()} closed p-tap rings is joined to a vss label on li or met1"
+        return False, f"ring not on vss, none of its {rings.count()} closed p-tap rings is joined to a vss label on {' or '.join(name for name in stack if name in labels)}"
 
     # devices outside every hole
     outside = gates.not_inside(on_vss.holes())
@@ -114,7 +123,7 @@ def main(argv=None):
 
     try:
         kit = load(args.kit)
-        if missing := [name for name in LAYERS if name not in kit.layers] + [name for name in ("li", "met1") if name not in kit.labels]:
+        if missing := [name for name in LAYERS if name not in kit.layers] + [name for name in ("met1",) if name not in kit.labels]:
             raise ValueError(f"kit {kit.name} names no layer {', '.join(missing)}")
         layout = read(args.gds)
     except ValueError as error:

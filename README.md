@@ -5,7 +5,7 @@ primitive is one object that checks its sizes on construction and writes a SPICE
 cell and a LEF macro from a single pin list. The library is proved on mul4q, a translinear
 four-quadrant current multiplier after "A New Current Mode High Speed Four Quadrant CMOS Analog
 Multiplier" (Baharmast, Azhari and Mowlavi). Its first signed-off cell is `sqloop`, the translinear
-squaring loop of that paper's section II.A, on SKY130.
+squaring loop of that paper's section II.A, on SKY130 and on IHP SG13G2.
 
 ## Set-up
 
@@ -31,7 +31,7 @@ signoff/pending.
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches on the extracted netlist at every locked corner |
 | ngspice, Magic, Netgen, KLayout | run by signoff |
-| `PDK_ROOT` holding sky130A | layers, rules and models of the kit |
+| `PDK_ROOT` holding sky130A and ihp-sg13g2 | layers, rules, models and, on SG13G2, the transistor PCells of each kit |
 | Python 3.11 | gdstk, klayout, jinja2, sympy, numpy, scipy, pint and pytest, installed by `make setup` into `.venv` |
 
 The build stops with a message naming each of these tools that is not on PATH, and names a missing
@@ -62,8 +62,8 @@ string is never evaluated as an expression, so `"2 0.25 um"` or `"1/0 um"` is re
 the wrong dimension, outside its field's range, off the kit's 5 nm grid or below the kit's least
 width or length raises a ValueError that names the field, the value as typed and the limit. Finger
 and unit counts are whole numbers from 1 to 64, and a mirror's count of trim fingers is a whole
-number from 0 to 64, Python's or numpy's. `kit.load` knows `sky130` and raises a ValueError listing
-the known kits for any other name or value.
+number from 0 to 64, Python's or numpy's. `kit.load` knows `sky130` and `sg13g2` and raises a
+ValueError listing the known kits for any other name or value.
 
 Units are checked with pint rather than with hand-written unit algebra, because it does not
 measurably slow generation. `.venv/bin/python doc/units_cost.py` times it. Constructing sqloop takes
@@ -74,7 +74,7 @@ pint adds about 0.3 s once per process.
 
 | primitive | pins | content |
 |---|---|---|
-| `Mos` | d g s | one nfet_01v8_lvt or pfet_01v8_lvt of one or more fingers, body on its source |
+| `Mos` | d g s | one transistor of one or more fingers with its body tap (nfet_01v8_lvt or pfet_01v8_lvt on SKY130, sg13_hv_nmos or sg13_hv_pmos on SG13G2) |
 | `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
 | `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
@@ -82,8 +82,14 @@ pint adds about 0.3 s once per process.
 | `TrackingMirror` | in out feed vdd vss | NMOS mirror at twice its input, its input drain held at out's voltage; SPICE only so far |
 | `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
 
-The library draws its own transistors from the kit's rules. Every device carries its own body
-tap, so each row of devices has ties within the kit's latch-up reach. Blocks place primitives in
+On SKY130 the library draws its own transistors from the kit's rules. On SG13G2 the transistor
+itself, its diffusion, gates, contacts and source and drain metal, comes from the kit's SG13_dev
+PCells (nmosHV and pmosHV) through a KLayout batch run, and the library adds the gate bar and its
+contact, the body tap, the n-well, the thick-oxide layer and the metal1 strips. The PCell layouts are
+kept under `$XDG_CACHE_HOME/jalquad/pcells` (or `~/.cache/jalquad/pcells`), one folder for each kit
+release, and a cached file that cannot be read raises an error naming it. Every device carries its
+own body tap, so each row of devices has ties within the kit's latch-up reach. On SG13G2 one
+thick-oxide region covers each block. Blocks place primitives in
 rows and wire them in channels between the rows, metal1 down to each device, metal2 along the
 channels and metal3 between them. One guard ring closes around each block.
 
@@ -117,6 +123,27 @@ The sizes live in jalquad/blocks/sizes.py.
 | loop and bias pair PMOS | 17.5 / 1.92, four fingers |
 | iref mirror, each side | 24 / 4, two fingers |
 | iref mirror, trim finger of the leg | 1.45 / 4 |
+
+## sqloop on SG13G2
+
+The SG13G2 loop is the same class at the sizes of the SG13G2 entry of jalquad/blocks/sizes.py,
+with sg13_hv_nmos and sg13_hv_pmos at 3.3 V. The bias pair is fed from the bottom as on SKY130.
+The translinear NMOS bodies are the substrate, because SG13G2 has no isolated p-well short of an
+n-buried layer, and each PMOS sits in an n-well tied to its own source. io is held at 0.60 V.
+
+```python
+from jalquad import kit, blocks
+
+k = kit.load("sg13g2")
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6, pfingers=2)
+sq.write("build/sg13g2")
+```
+
+| device | W / L (um) |
+|---|---|
+| loop and bias pair NMOS | 1.5 / 0.9 |
+| loop and bias pair PMOS | 9 / 0.9, two fingers |
+| iref mirror, each side | 4 / 2, two fingers |
 
 ## mul4q
 
@@ -202,6 +229,6 @@ study is not part of CI. `--reuse` renders the document again from the last run'
 ## Open items
 
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
-with its reason. The configurations sqloop_sg13g2, mul4q_sky130 and mul4q_sg13g2 name no layout
-yet, and CI runs them so that each of their rows prints with its pending reason. No release is cut while it holds any row but those out of reach after three
-recorded attempts.
+with its reason. The configurations mul4q_sky130 and mul4q_sg13g2 name no layout yet, and CI
+runs them so that each of their rows prints with its pending reason. No release is cut while it
+holds any row but those out of reach after three recorded attempts.
