@@ -5,7 +5,7 @@ PYTHON ?= .venv/bin/python
 CONFIG = signoff/$(BLOCK)_$(KIT).toml
 RUNS = build/signoff/$(BLOCK)_$(KIT)
 
-.PHONY: setup build test signoff drc lvs pex sim closure datasheet proof analysis sizing
+.PHONY: setup build test signoff drc lvs pex sim closure rules datasheet proof analysis sizing
 
 setup: .venv/installed
 
@@ -31,7 +31,12 @@ sim: build
 	signoff run $(CONFIG) --only spec --out $(RUNS).sim
 
 closure: build
-	$(PYTHON) -m jalquad.rules.guardring build/$(KIT)/$(BLOCK).gds $(BLOCK)
+	$(PYTHON) -m jalquad.rules.guardring build/$(KIT)/$(BLOCK).gds $(BLOCK) --kit $(KIT)
+
+# the project's own IHP rules, LU.b and the wide-metal spacing, on every SG13G2 layout
+rules: build
+	@test "$(KIT)" = sg13g2 || { echo "make rules: the project's own rules are IHP rules; use KIT=sg13g2" >&2; exit 2; }
+	for gds in build/$(KIT)/*.gds; do $(PYTHON) -m jalquad.rules.ihp $$gds || exit 1; done
 
 # the latest whole run's figures, which make signoff leaves in $(RUNS)
 datasheet: setup

@@ -61,11 +61,12 @@ def test_datasheet_of_open_run_is_written(project):
 
 @pytest.mark.parametrize("kit", ["nokit", "sg13g2"])
 def test_datasheet_without_configuration_or_run_leaves_no_file(project, kit):
+    committed = {path.name: path.read_bytes() for path in (project / "doc").glob(f"sqloop_{kit}*")}
     done = make(project, "datasheet", f"KIT={kit}")
     assert done.returncode != 0
     expected = "no configuration signoff/sqloop_nokit.toml" if kit == "nokit" else "build/signoff/sqloop_sg13g2: report.json is missing"
     assert expected in done.stderr
-    assert not list((project / "doc").glob(f"sqloop_{kit}*"))
+    assert {path.name: path.read_bytes() for path in (project / "doc").glob(f"sqloop_{kit}*")} == committed
 
 
 def test_signoff_without_signoff_on_path_is_named(project, tmp_path_factory):
@@ -76,3 +77,15 @@ def test_signoff_without_signoff_on_path_is_named(project, tmp_path_factory):
     assert done.returncode != 0
     assert "build: signoff not found on PATH" in done.stderr
     assert "No such file or directory" not in done.stderr
+
+
+def test_rules_refuse_another_kit(project):
+    done = make(project, "-o", "build", "rules", "KIT=sky130")
+    assert done.returncode != 0
+    assert "use KIT=sg13g2" in done.stderr
+
+
+def test_rules_fail_without_a_layout(project):
+    done = make(project, "-o", "build", "rules", "KIT=sg13g2")
+    assert done.returncode != 0
+    assert "no such file" in done.stderr

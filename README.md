@@ -195,11 +195,26 @@ the locked rows name.
 signoff's statistic takes one value from each mismatch sample, so the mc bench gives the gain_mismatch
 row the point farthest from 1 in each sample and prints the four points under their own names.
 
-## Own layout rule
+## Own layout rules
 
-`.venv/bin/python -m jalquad.rules.guardring FILE.gds [CELL ...]` checks that a closed p-tap ring on vss
+`.venv/bin/python -m jalquad.rules.guardring FILE.gds [CELL ...] [--kit KIT]` checks that a closed p-tap ring on vss
 encloses every device of a cell. It names the cell and the first device outside the ring, and
-exits non-zero on a missing or open ring, a missing file or an unreadable GDS.
+exits non-zero on a missing or open ring, a missing file or an unreadable GDS. `make closure`
+runs it on the chosen block and kit.
+
+`.venv/bin/python -m jalquad.rules.ihp FILE.gds [CELL ...]` checks the SG13G2 rules below on each
+cell with its subcells, and `make rules KIT=sg13g2` runs it on every SG13G2 layout, as CI does.
+It prints one PASS line for each clean cell and one FAIL line for each violation, naming the cell,
+the rule and the place in um. It exits 1 on a violation and 2 on a missing, garbled or empty file
+or a cell that is not in it.
+
+| rule | requirement |
+|---|---|
+| LU.b | every part of an N+ area outside an n-well lies within 20 um of a substrate tie, a contacted p+ area outside the n-wells |
+| M1.wide | 0.22 um beside a Metal1 line wider than 0.3 um, where the run exceeds 1 um |
+| Mx.wide | 0.24 um beside a Metal2 to Metal5 line wider than 0.39 um, where the run exceeds 1 um |
+| M1.wide10, Mx.wide10 | 0.6 um where the width and the run both pass 10 um |
+| TM2.wide | 5 um beside a TopMetal2 line wider than 5 um, where the run exceeds 50 um |
 
 ## Analysis
 
