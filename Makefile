@@ -5,7 +5,7 @@ PYTHON ?= .venv/bin/python
 CONFIG = signoff/$(BLOCK)_$(KIT).toml
 RUNS = build/signoff/$(BLOCK)_$(KIT)
 
-.PHONY: setup build test signoff drc lvs pex sim closure rules datasheet proof analysis sizing
+.PHONY: setup build test signoff drc lvs pex sim closure rules datasheet proof analysis sizing headroom
 
 setup: .venv/installed
 
@@ -50,6 +50,13 @@ proof: build
 analysis: proof
 	$(PYTHON) -m jalquad.analysis.document build/analysis/sqloop_$(KIT).json --out doc/analysis.md
 
-# the sizing study of mul4q, from ngspice runs at every corner
+# the sizing study, from ngspice runs at every corner: of mul4q on SKY130, of sqloop's bias direction on SG13G2
+SIZING = $(if $(filter sg13g2,$(KIT)),jalquad.analysis.bias,jalquad.analysis.sizing)
 sizing: setup
-	$(PYTHON) -m jalquad.analysis.sizing --kit $(KIT) --workers $(WORKERS) --out doc/sizing_$(KIT).md
+	$(PYTHON) -m $(SIZING) --kit $(KIT) --workers $(WORKERS) --out doc/sizing_$(KIT).md
+
+# the bias pair's headroom on both kits, from single devices and from the built sqloop
+headroom: setup
+	$(PYTHON) -m jalquad.build --kit sky130
+	$(PYTHON) -m jalquad.build --kit sg13g2
+	$(PYTHON) -m jalquad.analysis.headroom --out doc/headroom.md

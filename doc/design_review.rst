@@ -17,6 +17,9 @@ the real bias source of each direction at every corner.
 Findings 27 to 30 came from the sizing study of mul4q on SKY130, on the study's schematic at the
 chosen sizes, without wiring.
 
+Finding 31 came from the bias direction study of sqloop on SG13G2 in doc/sizing_sg13g2.md, on a
+schematic of one loop at the sqloop's loop sizes at every locked corner.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 36 20
@@ -189,3 +192,14 @@ chosen sizes, without wiring.
      - minor
      - none; the copies stay exact by Kirchhoff's current law, and rin_flatness is a stretch row
      - rin_flatness, printed and not gating
+   * - 31
+     - On SG13G2 the pair fed from the top through a PMOS mirror misses the law rows
+     - with a diode on gp as the level device, the mirror into gn keeps 23 to 42 mV at ss_cold and
+       the square ratio reaches 2.1 to 3.6 there. Gated on gn, the level device leaves the mirror
+       0.79 V, but the loop NMOS drain sits at vdd while the bias NMOS diode's does not, and the
+       quiescent ratio reaches 1.136 at ff_cold
+     - serious
+     - the pair is fed from the bottom as on SKY130, with GN on vdd, so that both NMOS drains sit
+       at vdd. The square ratio then runs from 1.048 to 1.110 and the sink keeps 432 mV above its
+       Vdsat
+     - sqloop_sg13g2 spec rows, signed off after extraction

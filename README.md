@@ -241,6 +241,19 @@ jalquad/blocks/sizes.py. The runs go under build/sizing, one folder each, two at
 `WORKERS` says otherwise. A whole run with two workers took about eight and a half minutes. The
 study is not part of CI. `--reuse` renders the document again from the last run's saved figures.
 
+On SG13G2, `make sizing KIT=sg13g2` runs `.venv/bin/python -m jalquad.analysis.bias --kit sg13g2`,
+which compares the squaring loop's bias pair fed from the top, through a PMOS mirror into gn with
+a level device on gp, against the pair fed from the bottom, at every locked corner, and writes
+doc/sizing_sg13g2.md. It takes a few seconds.
+
+## Headroom
+
+`make headroom` builds both kits' sqloop and runs `.venv/bin/python -m jalquad.analysis.headroom`,
+which writes doc/headroom.md. For each kit and corner it gives VGS(N) + VSG(P) of the bias pair and
+the saturation margin of the sink that feeds it, from single devices at IB, and it compares V(GP)
+at each kit's corner of least margin with an operating point of the built cell. It refuses to
+write the document when the two differ by more than 30 mV. A run takes about half a minute.
+
 ## Open items
 
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
