@@ -113,6 +113,14 @@ def read(path):
     return layout
 
 
+def chosen(layout, names, path):
+    """The cells named, or every top cell by name, each of which must be in the layout."""
+    names = names or sorted(cell.name for cell in layout.top_cells())
+    if missing := [name for name in names if layout.cell(name) is None]:
+        raise ValueError(f"{path}: no cell {', '.join(missing)}")
+    return names
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jalquad.rules.guardring",
                                      description="Check that a closed p-tap ring on vss encloses every device of each cell.")
@@ -126,12 +134,9 @@ def main(argv=None):
         if missing := [name for name in LAYERS if name not in kit.layers] + [name for name in ("met1",) if name not in kit.labels]:
             raise ValueError(f"kit {kit.name} names no layer {', '.join(missing)}")
         layout = read(args.gds)
+        names = chosen(layout, args.cells, args.gds)
     except ValueError as error:
         print(f"guardring: {error}", file=sys.stderr)
-        return 2
-    names = args.cells or sorted(cell.name for cell in layout.top_cells())
-    if missing := [name for name in names if layout.cell(name) is None]:
-        print(f"guardring: {args.gds}: no cell {', '.join(missing)}", file=sys.stderr)
         return 2
 
     failed = 0

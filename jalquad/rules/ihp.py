@@ -6,7 +6,7 @@ from typing import NamedTuple
 
 import klayout.db as db
 
-from .guardring import read
+from .guardring import chosen, read
 
 LAYERS = {
     "Activ": (1, 0),
@@ -169,12 +169,9 @@ def main(argv=None):
 
     try:
         layout = read(args.gds)
+        names = chosen(layout, args.cells, args.gds)
     except ValueError as error:
         print(f"ihp: {error}", file=sys.stderr)
-        return 2
-    names = args.cells or sorted(cell.name for cell in layout.top_cells())
-    if missing := [name for name in names if layout.cell(name) is None]:
-        print(f"ihp: {args.gds}: no cell {', '.join(missing)}", file=sys.stderr)
         return 2
     try:
         found = {name: check(layout.cell(name)) for name in names}

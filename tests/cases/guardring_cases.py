@@ -1,5 +1,3 @@
-import random
-
 import klayout.db as db
 
 from jalquad.emit import gds
@@ -7,6 +5,7 @@ from jalquad.kit import load
 from jalquad.layout import Drawing, Place
 from jalquad.prim.guardring import RING, GuardRing
 from jalquad.prim.mos import Mos
+from .streams import empty, garbled  # noqa: F401
 
 KIT = load("sky130")
 HOLE_WIDTH = 6000
@@ -153,18 +152,6 @@ def two_blocks(tmp_path, bad_first):
         if name == "bad":
             device(cell, *FIRST_OUTSIDE)
     return write(layout, tmp_path / f"two_blocks_{names[0]}_first.gds")
-
-
-def garbled(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(130).randbytes(4096))
-    return path
-
-
-def empty(tmp_path):
-    path = tmp_path / "empty.gds"
-    path.write_bytes(b"")
-    return path
 
 
 def truncated(tmp_path):

@@ -1,8 +1,7 @@
-import random
-
 import klayout.db as db
 
 from jalquad.rules.ihp import LAYERS, SPACINGS, TIE_REACH
+from .streams import empty, garbled  # noqa: F401
 
 DBU = 0.001
 TIE = 1000
@@ -172,18 +171,6 @@ def coarse_grid(tmp_path):
     layout = new_layout(0.01)
     add(layout, "Metal2", (0, 0, 100, 100))
     return write(layout, tmp_path / "coarse.gds")
-
-
-def garbled(tmp_path):
-    path = tmp_path / "garbled.gds"
-    path.write_bytes(random.Random(130).randbytes(4096))
-    return path
-
-
-def empty(tmp_path):
-    path = tmp_path / "empty.gds"
-    path.write_bytes(b"")
-    return path
 
 
 def truncated(tmp_path):
