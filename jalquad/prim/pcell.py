@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import json
 import os
@@ -109,8 +110,7 @@ def draw(kit, spec, name):
     core = generate(kit, spec.device, w * nf, l, nf)
     for layer, box in core:
         drawing.add(layer, box)
-    diff = Box(*(f(box.__getattribute__(edge) for layer, box in core if layer == "diff")
-                 for f, edge in ((min, "x0"), (min, "y0"), (max, "x1"), (max, "y1"))))
+    diff = functools.reduce(Box.union, (box for layer, box in core if layer == "diff"))
     gates = sorted((box for layer, box in core if layer == "poly"), key=lambda box: box.x0)
     column_x = sorted({box.cx for layer, box in core if layer == "met1"})
     if len(gates) != nf or len(column_x) != nf + 1:
@@ -135,7 +135,9 @@ def draw(kit, spec, name):
     if own_strip:
         tap = Box(tap.x0 - OWN_TAP, tap.y0, tap.x1, tap.y1)
     drawing.add("tap", tap)
-    if not device.implant:
+
+    # N+ is diffusion without pSD, so only the NMOS's substrate tap takes the implant
+    if spec.device == "nmos":
         drawing.add("psdm", tap.grown(rules["implant_enclosure"]))
     if device.well:
         drawing.add(device.well, diff.union(tap).grown(rules["nwell_pdiff_enclosure"]))
