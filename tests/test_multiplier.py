@@ -28,7 +28,8 @@ def loop(sky130):
 
 def flat(text, cell="mul4q"):
     """Every transistor of cell as (model, w, l), through the subcircuits, with each instance's nets mapped to the
-    top's, dummies and spare legs with drain and source on one net left out."""
+    top's, dummies and spare legs with drain and source on one net left out, and devices in parallel merged into
+    one of their summed width, as LVS merges them."""
     ports, bodies, lines = {}, {}, []
     for line in text.splitlines():
         words = line.split()
@@ -37,20 +38,20 @@ def flat(text, cell="mul4q"):
             lines = bodies.setdefault(words[1], [])
         elif words and words[0] != ".ends":
             lines.append(words)
-    found = collections.Counter()
+    widths = collections.Counter()
 
-    def walk(name, nets):
+    def walk(name, nets, path):
         for words in bodies[name]:
             if words[-1] in bodies:
                 inner = ports[words[-1]]
-                walk(words[-1], {port: nets.get(net, net) for port, net in zip(inner, words[1:-1])})
+                walk(words[-1], {port: nets.get(net, path + net) for port, net in zip(inner, words[1:-1])}, path + words[0] + "/")
                 continue
-            drain, _, source = (nets.get(net, net) for net in words[1:4])
+            drain, gate, source, body = (nets.get(net, path + net) for net in words[1:5])
             if drain != source:
                 sizes = dict(word.split("=") for word in words[6:])
-                found[(words[5], float(sizes["w"]), float(sizes["l"]))] += 1
-    walk(cell, {})
-    return found
+                widths[(words[5], float(sizes["l"]), frozenset((drain, source)), gate, body)] += float(sizes["w"])
+    walk(cell, {}, "")
+    return collections.Counter((model, width, length) for (model, length, *_), width in widths.items())
 
 
 def test_the_users_lines_give_mul4q(sky130, loop, tmp_path):

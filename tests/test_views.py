@@ -5,10 +5,10 @@ import re
 import klayout.db as db
 import pytest
 
-from jalquad.blocks import SquaringLoop
+from jalquad.blocks import BiasTree, SquaringLoop
 from jalquad.kit import Kit, load
 from jalquad.layout import Box, Drawing
-from jalquad.prim import GuardRing, Mirror, Mos, Pocket, Primitive, TLPair
+from jalquad.prim import CentroidArray, GuardRing, Mirror, Mos, Pocket, Primitive, TLPair
 
 KIT = load("sky130")
 SG13G2 = load("sg13g2")
@@ -23,6 +23,9 @@ CELLS = {
     "mirror_nmos_trim": lambda: Mirror(KIT, "nmos", w=24e-6, l=4e-6, units=1, trim=1, w_trim=1.45e-6),
     "mirror_pmos_trim": lambda: Mirror(KIT, "pmos", w=32e-6, l=2e-6, units=2, trim=2, w_trim=0.8e-6),
     "guardring": lambda: GuardRing(KIT, width=5e-6, height=4e-6),
+    "centroid_nmos": lambda: CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, counts=(2, 2)),
+    "centroid_pmos": lambda: CentroidArray(KIT, "pmos", w=2e-6, l=1e-6, counts=(4, 1, 2)),
+    "biastree": lambda: BiasTree(KIT, outputs=5),
     "pocket": lambda: Pocket(KIT, width=3e-6, height=2e-6),
     "sqloop": lambda: SquaringLoop(KIT, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6, pfingers=4),
     "sg13g2_nmos": lambda: Mos(SG13G2, "nmos", w=3e-6, l=0.9e-6, fingers=2),
@@ -31,6 +34,7 @@ CELLS = {
     "sg13g2_mirror_nmos": lambda: Mirror(SG13G2, "nmos", w=4e-6, l=2e-6, units=1),
     "sg13g2_mirror_pmos_trim": lambda: Mirror(SG13G2, "pmos", w=8e-6, l=2e-6, units=2, trim=1, w_trim=0.5e-6),
     "sg13g2_guardring": lambda: GuardRing(SG13G2, width=5e-6, height=4e-6),
+    "sg13g2_centroid": lambda: CentroidArray(SG13G2, "nmos", w=2e-6, l=1e-6, counts=(2, 2)),
     "sg13g2_sqloop": lambda: SquaringLoop(SG13G2, ib=10e-6, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6, pfingers=2),
 }
 

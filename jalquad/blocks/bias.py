@@ -2,7 +2,9 @@ import dataclasses
 
 from . import sizes
 from ..kit import Kit
-from ..prim import Primitive, mos
+from ..layout import Drawing
+from ..prim import CentroidArray, Primitive, mos
+from ..prim.mirror import add_trim, join
 
 
 @dataclasses.dataclass(frozen=True)
@@ -12,6 +14,9 @@ class BiasTree(Primitive):
     One leg, with the narrow trim finger that the sizing study chose, sinks IB from gp. Each of the outputs
     out1 to outN sinks a quarter of IB, for the block's other consumers. A block ties an output it does not use
     to vss, so that the leg still stands as a dummy in the array.
+
+    The drawing is one CentroidArray of fingers half an output's width: the diode and the pair's leg in
+    common-centroid order, the outputs in the middle, and the trim finger in its own diffusion beside it.
     """
 
     kit: Kit
@@ -34,18 +39,43 @@ class BiasTree(Primitive):
     def name(self):
         return f"biastree_o{self.outputs}"
 
+    def roles(self):
+        """The tree's pin for each pin of its array."""
+        outputs = {f"d{index + 2}": f"out{index}" for index in range(1, self.outputs + 1)}
+        return {"g": "iref", "rail": "vss", "d1": "iref", "d2": "gp", **outputs}
+
+    def trim(self):
+        _, width, length = self.sizes()["sink_trim"]
+        return mos.Fingers("nmos", round(width * 1e9), round(length * 1e9), ("vss", "gp"), {"iref": 1, "gp": 1, "vss": -1},
+                           gate="iref", tie="vss")
+
     def elements(self):
-        table = self.sizes()
-        found = []
-        device = lambda name, drain, unit: found.append(mos.element(self.kit, name, (drain, "iref", "vss", "vss"), unit[0],
-                                                                      round(unit[1] * 1e9), round(unit[2] * 1e9)))
-        device("XD0", "vss", table["sink"])
-        for index in range(table["sink_units"]):
-            device(f"XREF{index}", "iref", table["sink"])
-        for index in range(table["sink_units"]):
-            device(f"XPAIR{index}", "gp", table["sink"])
-        device("XTRIM", "gp", table["sink_trim"])
-        for index in range(1, self.outputs + 1):
-            device(f"XOUT{index}", f"out{index}", table["replica_sink"])
-        device("XD1", "vss", table["sink"])
+        roles, trim = self.roles(), self.trim()
+        found = [dataclasses.replace(element, nodes=tuple(roles[node] for node in element.nodes))
+                 for element in self.array().elements()]
+        found.append(mos.element(self.kit, "XTRIM", ("gp", "iref", "vss", "vss"), "nmos", trim.width, trim.length))
         return found
+
+    def array(self):
+        """The matched devices as one CentroidArray: the diode, the pair's leg, then each output, in units of one output."""
+        table = self.sizes()
+        (_, sink_width, sink_length), (_, output_width, output_length) = table["sink"], table["replica_sink"]
+        if output_length != sink_length or round(sink_width * 1e9) % round(output_width * 1e9):
+            raise ValueError(f"BiasTree: the sink ({sink_width:g} m by {sink_length:g} m) is no whole number of outputs "
+                             f"({output_width:g} m by {output_length:g} m), so the two cannot share one array")
+        units = round(sink_width / output_width) * table["sink_units"]
+        return CentroidArray(self.kit, "nmos", w=output_width / 2, l=sink_length, counts=(units, units, *[1] * self.outputs))
+
+    def draw(self):
+        array, roles = self.array(), self.roles()
+        drawing = Drawing(self.name)
+        drawing.place(array.drawing)
+        drawing.terminals += [dataclasses.replace(terminal, role=roles[terminal.role]) for terminal in array.drawing.terminals]
+        top = max(terminal.box.y1 for terminal in drawing.terminals if terminal.side > 0)
+
+        # the trim finger of the pair's leg, and the joins of the diode and of the leg to it
+        add_trim(self.kit, drawing, self.trim(), self.name + "_trim", top)
+        join(self.kit, drawing, "iref", top - 400)
+        join(self.kit, drawing, "gp", top - 850)
+        mos.label_terminals(drawing, {pin: pin for pin in self.pins})
+        return drawing

@@ -90,6 +90,7 @@ class Primitive:
         return paths
 
 
+from .centroid import CentroidArray  # noqa: E402
 from .guardring import GuardRing  # noqa: E402
 from .mirror import Mirror  # noqa: E402
 from .mos import Mos  # noqa: E402

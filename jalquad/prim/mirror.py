@@ -94,44 +94,47 @@ class Mirror(Primitive):
         drawing = mos.draw(self.kit, spec, self.name)
         top = max(t.box.y1 for t in drawing.terminals if t.side > 0)
         if self.trim:
-            self.add_trim(drawing, sides, top)
+            trim = mos.Fingers(self.polarity, self.trim_width(), self.nm("l"), self.trim_columns(), sides, gate="in", tie="rail")
+            add_trim(self.kit, drawing, trim, self.name + "_trim", top)
 
         # the diode: every input column joined to the gate strips on metal2, over the output strips
-        self.join(drawing, "in", top - 400)
+        join(self.kit, drawing, "in", top - 400)
 
         # the trim fingers' drains joined to the leg's, below that
         if self.trim:
-            self.join(drawing, "out", top - 850)
+            join(self.kit, drawing, "out", top - 850)
         mos.label_terminals(drawing, {"in": "in", "out": "out", "rail": "rail"})
         return drawing
 
-    def add_trim(self, drawing, sides, top):
-        """The trim fingers right of the gate pad, their upward strips run on to the leg's top."""
-        spec = mos.Fingers(self.polarity, self.trim_width(), self.nm("l"), self.trim_columns(), sides, gate="in", tie="rail")
-        trim = mos.draw(self.kit, spec, self.name + "_trim")
-        place = Place(drawing.bbox().x1 + TRIM_GAP - trim.bbox().x0, 0)
-        drawing.place(trim, place)
-        for terminal in trim.terminals:
-            terminal = terminal.placed(place)
-            if terminal.side > 0 and terminal.box.y1 < top:
-                drawing.add("met1", Box(terminal.box.x0, terminal.box.y1, terminal.box.x1, top))
-                terminal = dataclasses.replace(terminal, box=Box(terminal.box.x0, terminal.box.y0, terminal.box.x1, top))
-            drawing.terminals.append(terminal)
 
-        # the trim fingers' sources joined to the leg's on metal1, along the bottom
-        rails = [t.box for t in drawing.terminals if t.role == "rail"]
-        low = min(box.y0 for box in rails)
-        drawing.add("met1", Box(min(box.x0 for box in rails), low, max(box.x1 for box in rails), low + mos.STRIP))
+def add_trim(kit, drawing, spec, name, top):
+    """Trim fingers right of the gate pad, their upward strips run on to the leg's top."""
+    trim = mos.draw(kit, spec, name)
+    place = Place(drawing.bbox().x1 + TRIM_GAP - trim.bbox().x0, 0)
+    drawing.place(trim, place)
+    for terminal in trim.terminals:
+        terminal = terminal.placed(place)
+        if terminal.side > 0 and terminal.box.y1 < top:
+            drawing.add("met1", Box(terminal.box.x0, terminal.box.y1, terminal.box.x1, top))
+            terminal = dataclasses.replace(terminal, box=Box(terminal.box.x0, terminal.box.y0, terminal.box.x1, top))
+        drawing.terminals.append(terminal)
 
-        # Two separate n-wells this close would break the well spacing, so one well covers both diffusions.
-        well = self.kit.device(self.polarity).well
-        if well:
-            wells = [box for layer, box in drawing.flat() if layer == well]
-            drawing.add(well, Box(min(box.x0 for box in wells), min(box.y0 for box in wells),
-                                  max(box.x1 for box in wells), max(box.y1 for box in wells)))
+    # the trim fingers' sources joined to the leg's on metal1, along the bottom
+    rails = [t.box for t in drawing.terminals if t.role == spec.tie]
+    low = min(box.y0 for box in rails)
+    drawing.add("met1", Box(min(box.x0 for box in rails), low, max(box.x1 for box in rails), low + mos.STRIP))
 
-    def join(self, drawing, role, low):
-        strips = [t.box for t in drawing.terminals if t.role == role]
-        for box in strips:
-            drawing.add("via", centred(box.cx, low + 150, self.kit.rules["via"], self.kit.rules["via"]))
-        drawing.add("met2", Box(min(box.x0 for box in strips) - 50, low, max(box.x1 for box in strips) + 50, low + 300))
+    # Two separate n-wells this close would break the well spacing, so one well covers both diffusions.
+    well = kit.device(spec.device).well
+    if well:
+        wells = [box for layer, box in drawing.flat() if layer == well]
+        drawing.add(well, Box(min(box.x0 for box in wells), min(box.y0 for box in wells),
+                              max(box.x1 for box in wells), max(box.y1 for box in wells)))
+
+
+def join(kit, drawing, role, low):
+    """Every strip of role joined by one metal2 bar from low, over the strips between them."""
+    strips = [t.box for t in drawing.terminals if t.role == role]
+    for box in strips:
+        drawing.add("via", centred(box.cx, low + 150, kit.rules["via"], kit.rules["via"]))
+    drawing.add("met2", Box(min(box.x0 for box in strips) - 50, low, max(box.x1 for box in strips) + 50, low + 300))

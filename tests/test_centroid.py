@@ -1,0 +1,75 @@
+import pytest
+
+from jalquad.blocks import BiasTree
+from jalquad.kit import load
+from jalquad.prim import CentroidArray
+from jalquad.prim.centroid import order
+
+KIT = load("sky130")
+
+
+def centroids(sequence):
+    found = {}
+    for position, index in enumerate(sequence):
+        found.setdefault(index, []).append(position)
+    return {index: sum(places) / len(places) for index, places in found.items()}
+
+
+def test_two_devices_give_abba():
+    assert order((2, 2)) == [0, 1, 1, 0]
+    assert order((4, 4)) == [0, 1, 0, 1, 1, 0, 1, 0]
+
+
+@pytest.mark.parametrize("counts", [(2, 2), (4, 4), (4, 2), (2, 4), (6, 2, 4), (4, 4, 1, 1, 1, 1, 1)])
+def test_even_counts_share_the_centre(counts):
+    sequence = order(counts)
+    assert sorted(sequence) == sorted(index for index, count in enumerate(counts) for _ in range(count))
+    if all(count % 2 == 0 for count in counts):
+        assert sequence == sequence[::-1]
+    centre = (len(sequence) - 1) / 2
+    for index, place in centroids(sequence).items():
+        if counts[index] % 2 == 0:
+            assert place == centre
+
+
+def test_one_odd_count_sits_in_the_middle():
+    sequence = order((2, 1, 2))
+    assert sequence[len(sequence) // 2] == 1
+
+
+def test_columns_put_a_dummy_at_each_end():
+    array = CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, counts=(2, 2))
+    assert array.columns() == ("rail", "rail", "d1", "rail", "d2", "rail", "d2", "rail", "d1", "rail", "rail")
+    drains = [element.nodes[0] for element in array.elements()]
+    assert drains.count("d1") == drains.count("d2") == 4
+    assert drains.count("rail") == 2
+    assert array.pins == ("g", "rail", "d1", "d2")
+
+
+@pytest.mark.parametrize("counts, message", [
+    ((), "not a tuple of 1 to 16"),
+    ([2, 2], "not a tuple of 1 to 16"),
+    ((2, 0), r"counts\[1\] = 0"),
+    ((2, 33), r"counts\[1\] = 33"),
+    ((2, 1.0), r"counts\[1\] = 1.0"),
+    ((True, 2), r"counts\[0\] = True"),
+])
+def test_bad_counts_are_refused(counts, message):
+    with pytest.raises(ValueError, match=message):
+        CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, counts=counts)
+
+
+def test_bad_polarity_is_refused():
+    with pytest.raises(ValueError, match="polarity = 'nokit'"):
+        CentroidArray(KIT, "nokit", w=3e-6, l=4e-6)
+
+
+def test_bias_tree_array_and_netlist_agree():
+    tree = BiasTree(KIT, outputs=5)
+    assert tree.array().counts == (4, 4, 1, 1, 1, 1, 1)
+    widths = {}
+    for element in tree.elements():
+        drain, gate, source, _ = element.nodes
+        assert gate == "iref" and source == "vss"
+        widths[drain] = widths.get(drain, 0) + float(dict(element.params)["w"])
+    assert widths == {"vss": 6.0, "iref": 24.0, "gp": 25.45, "out1": 6.0, "out2": 6.0, "out3": 6.0, "out4": 6.0, "out5": 6.0}

@@ -78,6 +78,7 @@ pint adds about 0.3 s once per process.
 | `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
 | `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
+| `CentroidArray` | g rail d1 ... dN | matched devices of one size on one gate and rail, each of a given number of two-finger units, in common-centroid order (ABBA) with a dummy finger at each end |
 | `MultiMirror` | in out1 ... outN rail | one diode and several legs of given finger counts, with end dummies; SPICE only so far |
 | `TrackingMirror` | in out feed vdd vss | NMOS mirror at twice its input, its input drain held at out's voltage; SPICE only so far |
 | `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
@@ -164,6 +165,9 @@ writes mul4q.spice. The loop gives the sizes of the unit pair from which the bia
 loops and the two conveyors are built. The bias tree's first leg, with its trim finger, sinks IB
 at gp, and its outputs sink a quarter of IB each. mul4q uses two of them for path B's replica and
 ties the others to vss. A tree of fewer than two outputs raises a ValueError naming that count.
+The tree is drawn as one `CentroidArray` in fingers of half an output's width, the diode and the
+pair's leg interleaved around the outputs, and the trim finger in its own diffusion beside it. Its
+netlist lists the same fingers, so the schematic and the layout hold the same devices.
 
 | port | meaning |
 |---|---|
