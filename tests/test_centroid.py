@@ -32,6 +32,35 @@ def test_even_counts_share_the_centre(counts):
             assert place == centre
 
 
+def test_second_row_swaps_the_halves():
+    assert order((2, 2), row=1) == [1, 0, 0, 1]
+
+
+@pytest.mark.parametrize("counts", [(2, 2), (4, 2), (2, 6, 4)])
+def test_two_rows_share_the_centre_both_ways(counts):
+    rows = [order(counts, row) for row in (0, 1)]
+    centre = (len(rows[0]) - 1) / 2
+    for index in range(len(counts)):
+        places = [(x, y) for y, row in enumerate(rows) for x, unit in enumerate(row) if unit == index]
+        assert sum(x for x, _ in places) / len(places) == centre
+        assert sum(y for _, y in places) / len(places) == 0.5
+
+
+def test_two_row_array_lists_both_rows():
+    array = CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, counts=(2, 2), rows=2)
+    assert array.columns(0)[0] == array.columns(1)[0] == "edge"
+    drains = [element.nodes[0] for element in array.elements()]
+    assert (drains.count("d1"), drains.count("d2"), drains.count("rail")) == (8, 8, 4)
+    sides = {(terminal.role, terminal.side) for terminal in array.drawing.terminals}
+    assert sides == {(role, side) for role in ("g", "rail", "d1", "d2") for side in (-1, 1)}
+
+
+@pytest.mark.parametrize("rows", [0, 3, True, 2.0])
+def test_bad_row_count_is_refused(rows):
+    with pytest.raises(ValueError, match="CentroidArray.rows"):
+        CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, rows=rows)
+
+
 def test_one_odd_count_sits_in_the_middle():
     sequence = order((2, 1, 2))
     assert sequence[len(sequence) // 2] == 1

@@ -25,6 +25,7 @@ CELLS = {
     "guardring": lambda: GuardRing(KIT, width=5e-6, height=4e-6),
     "centroid_nmos": lambda: CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, counts=(2, 2)),
     "centroid_pmos": lambda: CentroidArray(KIT, "pmos", w=2e-6, l=1e-6, counts=(4, 1, 2)),
+    "centroid_two_rows": lambda: CentroidArray(KIT, "pmos", w=2e-6, l=1e-6, counts=(2, 2), rows=2),
     "biastree": lambda: BiasTree(KIT, outputs=5),
     "pocket": lambda: Pocket(KIT, width=3e-6, height=2e-6),
     "sqloop": lambda: SquaringLoop(KIT, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6, pfingers=4),
@@ -35,6 +36,7 @@ CELLS = {
     "sg13g2_mirror_pmos_trim": lambda: Mirror(SG13G2, "pmos", w=8e-6, l=2e-6, units=2, trim=1, w_trim=0.5e-6),
     "sg13g2_guardring": lambda: GuardRing(SG13G2, width=5e-6, height=4e-6),
     "sg13g2_centroid": lambda: CentroidArray(SG13G2, "nmos", w=2e-6, l=1e-6, counts=(2, 2)),
+    "sg13g2_centroid_two_rows": lambda: CentroidArray(SG13G2, "pmos", w=2e-6, l=1e-6, counts=(2, 2), rows=2),
     "sg13g2_sqloop": lambda: SquaringLoop(SG13G2, ib=10e-6, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6, pfingers=2),
 }
 

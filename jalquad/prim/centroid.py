@@ -3,13 +3,15 @@ import numbers
 
 from . import Primitive, mos
 from ..kit import Kit
+from ..layout import Drawing, Place
 
 
-def order(counts):
+def order(counts, row=0):
     """The units of each device, named by index, as a palindrome whose halves interleave the devices (ABBA).
 
     Each device puts half its units in each half. The odd units left over sit in the middle, so that only
-    devices of even count share the array's centroid exactly.
+    devices of even count share the array's centroid exactly. The second row of a two-row array swaps the
+    halves (BAAB under ABBA), which makes it common-centroid in both directions.
     """
     remaining = [count // 2 for count in counts]
     half = []
@@ -26,6 +28,8 @@ def order(counts):
             centre.insert(0, index)
         else:
             centre.append(index)
+    if row:
+        return half[::-1] + centre + half
     return half + centre + half[::-1]
 
 
@@ -36,6 +40,11 @@ class CentroidArray(Primitive):
     Device k has counts[k - 1] units on its drain dk. A unit is two fingers of width w around one drain column,
     with rail on both sides, and the units run in the order that `order` gives, with one dummy finger at each
     end, its source and drain on rail. The body is tied to rail. A block joins a diode's drain to g.
+
+    With rows = 2 the second row lies below the first, mirrored so that the two share one body tap and their
+    rails meet between them. Each row's drains and gate then leave away from the other, up from the first
+    and down from the second, and the outer column of each row takes rail out the same way. The block joins
+    the two rows' terminals of each net.
     """
 
     kit: Kit
@@ -43,6 +52,7 @@ class CentroidArray(Primitive):
     w: float = mos.device_field(None, "w")
     l: float = mos.device_field(None, "l")
     counts: tuple = (1, 1)
+    rows: int = 1
 
     def __post_init__(self):
         if self.polarity not in ("nmos", "pmos"):
@@ -56,6 +66,8 @@ class CentroidArray(Primitive):
             if isinstance(count, bool) or not isinstance(count, numbers.Integral) or not 1 <= count <= 32:
                 raise ValueError(f"CentroidArray.counts[{index}] = {count!r} is not a whole number from 1 to 32")
         object.__setattr__(self, "counts", tuple(int(count) for count in self.counts))
+        if isinstance(self.rows, bool) or not isinstance(self.rows, numbers.Integral) or self.rows not in (1, 2):
+            raise ValueError(f"CentroidArray.rows = {self.rows!r} is not 1 or 2")
         mos.finger_width(self, "w", 1)
 
     @property
@@ -65,26 +77,43 @@ class CentroidArray(Primitive):
     @property
     def name(self):
         counts = "x".join(str(count) for count in self.counts)
-        return f"centroid_{self.polarity}_w{mos.spice.microns(self.nm('w'))}_l{mos.spice.microns(self.nm('l'))}_u{counts}".replace(".", "p")
+        rows = "_r2" if self.rows == 2 else ""
+        return f"centroid_{self.polarity}_w{mos.spice.microns(self.nm('w'))}_l{mos.spice.microns(self.nm('l'))}_u{counts}{rows}".replace(".", "p")
 
-    def columns(self):
-        found = ["rail", "rail"]
-        for index in order(self.counts):
+    def columns(self, row=0):
+        """Each column's role left to right. In a two-row array the outer column is the role edge, rail leaving outward."""
+        found = ["edge" if self.rows == 2 else "rail", "rail"]
+        for index in order(self.counts, row):
             found += [f"d{index + 1}", "rail"]
         return tuple(found + ["rail"])
 
     def elements(self):
-        columns, found = self.columns(), []
-        for i in range(len(columns) - 1):
-            drain = columns[i] if columns[i] != "rail" else columns[i + 1]
-            kind = "D" if drain == "rail" else drain.upper()
-            found.append(mos.element(self.kit, f"XM{kind}_{i}", (drain, "g", "rail", "rail"), self.polarity, self.nm("w"), self.nm("l")))
+        found = []
+        for row in range(self.rows):
+            columns = ["rail" if role == "edge" else role for role in self.columns(row)]
+            for i in range(len(columns) - 1):
+                drain = columns[i] if columns[i] != "rail" else columns[i + 1]
+                kind = "D" if drain == "rail" else drain.upper()
+                found.append(mos.element(self.kit, f"XM{kind}_{row}_{i}" if self.rows == 2 else f"XM{kind}_{i}",
+                                         (drain, "g", "rail", "rail"), self.polarity, self.nm("w"), self.nm("l")))
         return found
 
     def draw(self):
         sides = {pin: 1 for pin in self.pins}
-        sides["rail"] = -1
-        spec = mos.Fingers(self.polarity, self.nm("w"), self.nm("l"), self.columns(), sides, tie="rail")
-        drawing = mos.draw(self.kit, spec, self.name)
+        sides.update(rail=-1, edge=1)
+        specs = [mos.Fingers(self.polarity, self.nm("w"), self.nm("l"), self.columns(row), sides, tie="rail") for row in range(self.rows)]
+        if self.rows == 1:
+            drawing = mos.draw(self.kit, specs[0], self.name)
+        else:
+            drawing = Drawing(self.name)
+            rows = [mos.draw(self.kit, spec, f"{self.name}_row{index}") for index, spec in enumerate(specs)]
+
+            # mirrored about the centre line of the first row's tap, so that the two taps fall on one another
+            tap = next(box for layer, box in rows[0].shapes if layer == "tap")
+            for row, place in zip(rows, (Place(), Place(0, 2 * tap.cy, 1, -1))):
+                drawing.place(row, place)
+                drawing.terminals += [terminal.placed(place) for terminal in row.terminals]
+            drawing.terminals = [dataclasses.replace(terminal, role="rail") if terminal.role == "edge" else terminal
+                                 for terminal in drawing.terminals]
         mos.label_terminals(drawing, {pin: pin for pin in self.pins})
         return drawing

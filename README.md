@@ -78,7 +78,7 @@ pint adds about 0.3 s once per process.
 | `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
 | `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
-| `CentroidArray` | g rail d1 ... dN | matched devices of one size on one gate and rail, each of a given number of two-finger units, in common-centroid order (ABBA) with a dummy finger at each end |
+| `CentroidArray` | g rail d1 ... dN | matched devices of one size on one gate and rail, each of a given number of two-finger units, in common-centroid order (ABBA) with a dummy finger at each end, or in two rows mirrored about one shared tap (ABBA over BAAB) |
 | `MultiMirror` | in out1 ... outN rail | one diode and several legs of given finger counts, with end dummies; SPICE only so far |
 | `TrackingMirror` | in out feed vdd vss | NMOS mirror at twice its input, its input drain held at out's voltage; SPICE only so far |
 | `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
