@@ -55,8 +55,7 @@ class CentroidArray(Primitive):
     rows: int = 1
 
     def __post_init__(self):
-        if self.polarity not in ("nmos", "pmos"):
-            raise ValueError(f"CentroidArray.polarity = {self.polarity!r} is not one of nmos, pmos")
+        mos.check_polarity(self)
         super().__post_init__()
 
     def validate(self):

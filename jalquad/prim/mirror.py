@@ -38,8 +38,7 @@ class Mirror(Primitive):
     w_trim: float = quantity("m", low=trim_width_low, high=lambda obj: obj.kit.device(obj.polarity).wmax, default=0.0)
 
     def __post_init__(self):
-        if self.polarity not in ("nmos", "pmos"):
-            raise ValueError(f"Mirror.polarity = {self.polarity!r} is not one of nmos, pmos")
+        mos.check_polarity(self)
         super().__post_init__()
 
     def validate(self):

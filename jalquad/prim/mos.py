@@ -173,8 +173,7 @@ class Mos(Primitive):
     fingers: int = 1
 
     def __post_init__(self):
-        if self.polarity not in ("nmos", "pmos"):
-            raise ValueError(f"Mos.polarity = {self.polarity!r} is not one of nmos, pmos")
+        check_polarity(self)
         super().__post_init__()
 
     def validate(self):
@@ -196,6 +195,11 @@ class Mos(Primitive):
         drawing = draw(self.kit, spec, self.name)
         label_terminals(drawing, {"d": "d", "g": "g", "s": "s"})
         return drawing
+
+
+def check_polarity(obj):
+    if obj.polarity not in ("nmos", "pmos"):
+        raise ValueError(f"{type(obj).__name__}.polarity = {obj.polarity!r} is not one of nmos, pmos")
 
 
 def finger_count(obj, field, least=1):

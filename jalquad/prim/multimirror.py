@@ -24,8 +24,7 @@ class MultiMirror(Primitive):
                             high=lambda obj: obj.kit.device(obj.polarity).wmax, default=0.0)
 
     def __post_init__(self):
-        if self.polarity not in ("nmos", "pmos"):
-            raise ValueError(f"MultiMirror.polarity = {self.polarity!r} is not one of nmos, pmos")
+        mos.check_polarity(self)
         if not self.w_leg:
             object.__setattr__(self, "w_leg", self.w)
         super().__post_init__()
