@@ -42,17 +42,23 @@ rules: build
 datasheet: setup
 	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --out doc/$(BLOCK)_$(KIT).md
 
-# the extracted squaring loop against the numpy model at tt, and doc/analysis.md from that run
+# the extracted squaring loop, and the extracted multiplier where it is laid out, against the numpy model at tt
+PROOF = sqloop $(if $(filter sky130,$(KIT)),mul4q)
 proof: build
-	signoff extract signoff/sqloop_$(KIT).toml sqloop
-	$(PYTHON) -m jalquad.analysis.proof sqloop --kit $(KIT)
+	for block in $(PROOF); do \
+	    signoff extract signoff/$${block}_$(KIT).toml $$block && \
+	    $(PYTHON) -m jalquad.analysis.proof $$block --kit $(KIT) || exit 1; \
+	done
 
+# doc/analysis.md from the squaring loop's proof
 analysis: proof
 	$(PYTHON) -m jalquad.analysis.document build/analysis/sqloop_$(KIT).json --out doc/analysis.md
 
 # the sizing study, from ngspice runs at every corner: of mul4q on SKY130, of sqloop's bias direction on SG13G2
 SIZING = $(if $(filter sg13g2,$(KIT)),jalquad.analysis.bias,jalquad.analysis.sizing)
-sizing: setup
+# on SKY130 the study adds the extracted layout's wiring to its poles
+sizing: $(if $(filter sky130,$(KIT)),build,setup)
+	$(if $(filter sky130,$(KIT)),signoff extract signoff/mul4q_sky130.toml mul4q)
 	$(PYTHON) -m $(SIZING) --kit $(KIT) --workers $(WORKERS) --out doc/sizing_$(KIT).md
 
 # the bias pair's headroom on both kits, from single devices and from the built sqloop

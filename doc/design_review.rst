@@ -20,6 +20,9 @@ chosen sizes, without wiring.
 Finding 31 came from the bias direction study of sqloop on SG13G2 in doc/sizing_sg13g2.md, on a
 schematic of one loop at the sqloop's loop sizes at every locked corner.
 
+Finding 32 came from the dc bench on the netlist of the first drawn mul4q at every locked corner,
+and from the whole signoff run of its layout.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 36 20
@@ -123,7 +126,7 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
      - serious
      - the mc bench prints gain_ratio at the four points from the same samples as offset_ua, and
        the locked row gain_mismatch holds mean +- 3 sigma within 0.8 to 1.2 at every corner
-     - mul4q gain_mismatch on both kits; the SKY130 schematic misses it at every corner
+     - mul4q gain_mismatch on both kits; the SKY130 layout misses it after extraction
    * - 15
      - The output mirror pole budget holds only for Iy = +10 uA
      - with L1 and L2 driving iout directly, a single pole p in path B lifts the gain 3 dB at
@@ -131,8 +134,8 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
      - critical
      - path B poles at 240 MHz or more for a direct path A, or matched paths; the structure is
        chosen from operating points before layout
-     - mul4q bandwidth at both signs of the DC operand, which the SKY130 schematic misses;
-       the pole table of the sizing study
+     - mul4q bandwidth at both signs of the DC operand, which the SKY130 layout misses after
+       extraction; the pole tables of the sizing study, with and without the extracted wiring
    * - 16
      - Offset is held only at tt
      - an output mirror 2 % high at ss_cold gives Iout(0, 0) = -0.4 uA and 1.3 uA of
@@ -140,7 +143,7 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
      - serious
      - the locked offset row runs its 30 samples at every corner, and the mc bench prints
        Iout(0, 0) at each
-     - mul4q offset at seven corners; the SKY130 schematic misses it at ff_cold and at tt
+     - mul4q offset at seven corners; the SKY130 layout misses it after extraction at ff_cold
    * - 17
      - The sqloop misses at ss_cold through its bias, not its loop
      - the first signed-off sqloop misses its square and quiescent rows at ss_cold, while an ideal
@@ -167,7 +170,7 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
      - serious
      - the pfet to nfet width ratio of the loop unit and a common copy trim centre the gain ratio
        within 0.8 to 1.2 at all seven corners; the THD row stays predicted to miss
-     - mul4q gain and thd; the SKY130 schematic meets gain and misses thd
+     - mul4q gain and thd; the SKY130 layout meets gain and misses thd after extraction
    * - 28
      - The copies' PMOS diode node is the slowest pole, and both paths share it
      - with the copies sized for the gain spread, that node's pole lies at 11 to 14 MHz, and the
@@ -175,7 +178,7 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
      - critical
      - none within the area row; the study tabulates bandwidth against the gain spread over the
        areas of path B and the copies, and the bandwidth row is predicted to miss
-     - mul4q bandwidth; the SKY130 schematic misses it
+     - mul4q bandwidth; the SKY130 layout misses it after extraction
    * - 29
      - Path B's replica adds a systematic offset
      - the replica that holds path B's input drain at iout's voltage passes its current through
@@ -183,7 +186,7 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
        voltages, so Iout(0, 0) is +0.17 to +0.28 uA before mismatch
      - serious
      - listed with the offset row, which is predicted to reach 1.29 uA at ff_cold
-     - mul4q offset; the SKY130 schematic misses it
+     - mul4q offset; the SKY130 layout misses it after extraction
    * - 30
      - The conveyors' NMOS run in triode under GN = vdd
      - the conveyor's NMOS has its gate on vdd and its drain on a PMOS diode from vdd, so its VDS
@@ -203,3 +206,14 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
        at vdd. The square ratio then runs from 1.048 to 1.110 and the sink keeps 432 mV above its
        Vdsat
      - sqloop_sg13g2 spec rows, signed off after extraction
+   * - 32
+     - A copy ratio set by finger width carries the narrow-width effect
+     - the study set the copies' ratio by width, 8 um diode fingers against 5.71 um legs. Drawn in
+       one common-centroid array, every finger has one width, and at that width and the same trim
+       the gain ratio at ss_cold rose from 0.845 to 1.188 on the study's schematic to 0.930 to
+       1.257, against 1.2
+     - serious
+     - the copies keep one finger width, and two longer trim fingers in the diode set the ratio;
+       the study's schematic now holds the same fingers, and the trim centres the gain ratio on the
+       gain row's geometric middle, 0.980
+     - mul4q gain, met after extraction from 0.804 at ss_hot to 1.197 at ss_cold

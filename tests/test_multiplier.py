@@ -27,9 +27,9 @@ def loop(sky130):
 
 
 def flat(text, cell="mul4q"):
-    """Every transistor of cell as (model, w, l), through the subcircuits, with each instance's nets mapped to the
-    top's, dummies and spare legs with drain and source on one net left out, and devices in parallel merged into
-    one of their summed width, as LVS merges them."""
+    """The summed W / L of the transistors of cell between each pair of nets, through the subcircuits, keyed by model,
+    drain and source, gate and body, with each instance's nets mapped to the top's. Dummies and spare legs with drain
+    and source on one net are left out, and devices in parallel add, as LVS merges them."""
     ports, bodies, lines = {}, {}, []
     for line in text.splitlines():
         words = line.split()
@@ -38,7 +38,7 @@ def flat(text, cell="mul4q"):
             lines = bodies.setdefault(words[1], [])
         elif words and words[0] != ".ends":
             lines.append(words)
-    widths = collections.Counter()
+    ratios = collections.Counter()
 
     def walk(name, nets, path):
         for words in bodies[name]:
@@ -49,15 +49,16 @@ def flat(text, cell="mul4q"):
             drain, gate, source, body = (nets.get(net, path + net) for net in words[1:5])
             if drain != source:
                 sizes = dict(word.split("=") for word in words[6:])
-                widths[(words[5], float(sizes["l"]), frozenset((drain, source)), gate, body)] += float(sizes["w"])
+                ratios[(words[5], frozenset((drain, source)), gate, body)] += float(sizes["w"]) / float(sizes["l"])
     walk(cell, {}, "")
-    return collections.Counter((model, width, length) for (model, length, *_), width in widths.items())
+    return ratios
 
 
 def test_the_users_lines_give_mul4q(sky130, loop, tmp_path):
     mul = Multiplier4Q(sky130, loop=loop, bias=BiasTree(sky130, outputs=5))
     written = mul.write(tmp_path)
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["mul4q.spice"] and written["spice"].is_file()
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["mul4q.gds", "mul4q.lef", "mul4q.spice"]
+    assert all(path.is_file() for path in written.values())
     text = written["spice"].read_text()
     assert ".subckt mul4q ix iy iout iref vdd vss" in text
     assert not re.search(r"\bm\s*=", text)
@@ -89,23 +90,33 @@ def test_no_ideal_element_inside(sky130):
 def test_the_block_holds_the_sizing_schematics_devices(sky130):
     block = flat(multiplier(sky130).spice())
     study, _ = schematic.multiplier(sky130, sizes.MUL4Q["sky130"])
-    expected = flat(study)
-    # the block's copy legs are snapped to the kit's grid, where the study's carry the exact trim
-    rounded = lambda counter: collections.Counter({(model, round(w, 2), l): count for (model, w, l), count in counter.items()})
-    assert rounded(block) == rounded(expected)
+    # the study names path B's feed pr
+    expected = flat(re.sub(r"\bpr\b", "feed", study))
+
+    # The block's copies are fingers on the kit's grid with a diode trimmed by length, where the study's carry the
+    # exact ratio in their widths, so W / L agrees to within 0.5 % between each pair of nets.
+    assert set(block) == set(expected)
+    for key, ratio in expected.items():
+        assert block[key] == pytest.approx(ratio, rel=5e-3), key
 
 
 def test_multimirror_legs(sky130):
-    mirror = MultiMirror(sky130, "pmos", w=8e-6, l=4e-6, diode=2, legs=(2, 1), w_leg=5.71e-6)
+    mirror = MultiMirror(sky130, "pmos", w=2.785e-6, l=4e-6, diode=2, legs=(2, 1), l_trim=4.575e-6)
     assert mirror.pins == ("in", "out1", "out2", "rail")
-    drains = collections.Counter(element.nodes[0] for element in mirror.elements())
-    assert drains == {"in": 2, "out1": 2, "out2": 1, "rail": 2}
+
+    # W / L of each drain, in units of one finger's: 4 + 2 x 4 / 4.575 in the diode, 4 and 2 in the legs
+    ratios = collections.Counter()
+    for element in mirror.elements():
+        size = dict(element.params)
+        ratios[element.nodes[0]] += float(size["w"]) / float(size["l"]) / (2.785 / 4)
+    assert ratios["in"] == pytest.approx(4 + 8 / 4.575) and ratios["out1"] == pytest.approx(4) and ratios["out2"] == pytest.approx(2)
 
 
 @pytest.mark.parametrize("changes, message", [
     ({"legs": ()}, "legs"), ({"legs": (0,)}, r"legs\[0\]"), ({"legs": [1]}, "legs"), ({"diode": 0}, "diode"),
-    ({"w_leg": 5.713e-6}, "grid"), ({"w_leg": 0.3e-6}, "w_leg"), ({"polarity": "nokit"}, "polarity"),
-], ids=["no_legs", "zero_leg", "list", "no_diode", "off_grid", "narrow", "polarity"])
+    ({"diode": 33}, "diode"), ({"l_trim": 4.5713e-6}, "grid"), ({"l_trim": 3.99e-6}, "l_trim"),
+    ({"polarity": "nokit"}, "polarity"),
+], ids=["no_legs", "zero_leg", "list", "no_diode", "too_many", "off_grid", "narrow", "polarity"])
 def test_multimirror_refuses(sky130, changes, message):
     arguments = dict(polarity="nmos", w=4e-6, l=4e-6, diode=2, legs=(2, 1)) | changes
     with pytest.raises(ValueError, match=message):
@@ -115,7 +126,9 @@ def test_multimirror_refuses(sky130, changes, message):
 def test_tracking_mirror_holds_twice_its_input(sky130):
     mirror = TrackingMirror(sky130, w=12e-6, l=2e-6, w_cascode=4e-6, l_cascode=0.5e-6, w_source=4e-6, l_source=2e-6,
                             units=2, cascode_units=4, replica_units=2)
-    drains = collections.Counter(element.nodes[0] for element in mirror.elements())
-    assert drains["x"] == 2 and drains["out"] == 2 * drains["x"]
-    gates = {element.name: element.nodes[1] for element in mirror.elements()}
-    assert gates["XIN0"] == gates["XOUT0"] == "in" and gates["XCAS0"] == "vc"
+    cells = {name: (cell, nets) for name, cell, nets in mirror.cells()}
+    array, nets = cells["mirror"]
+    assert nets["d1"] == "x" and nets["d2"] == "out" and nets["g"] == "in"
+    assert array.counts == (2, 4) and array.w == pytest.approx(6e-6)
+    assert cells["cascode"][1] == {"d": "in", "g": "vc", "s": "x", "b": "vss"}
+    assert cells["replica"][1] == {"d": "vc", "g": "vc", "s": "out", "b": "vss"}

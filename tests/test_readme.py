@@ -20,12 +20,12 @@ def test_commands_name_the_set_ups_interpreter():
     assert re.findall(r"(?<![/\w])python3? (?:-m |doc/)", README) == []
 
 
-def test_multiplier_example_writes_its_netlist(tmp_path):
+def test_multiplier_example_writes_its_views(tmp_path):
     example = re.search(r"## mul4q\n.*?```python\n(.*?)```", README, re.S)
     assert example, "the README's mul4q part holds no Python example"
     done = subprocess.run([sys.executable, "-c", example[1]], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == ["mul4q.spice"]
+    assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == ["mul4q.gds", "mul4q.lef", "mul4q.spice"]
 
 
 def test_sg13g2_example_writes_its_views(tmp_path):

@@ -51,11 +51,15 @@ def test_a_full_loop_needs_an_even_unit_count(sky130):
 
 def test_copy_legs_carry_the_input_scale_and_trim(sky130):
     _, instances = schematic.multiplier(sky130, design(input_scale=0.5, trim=0.9))
-    unit = sizes.MUL4Q["sky130"]["copy_p"][1]
-    legs = [one.unit.w for one in instances if one.name.startswith(("mkxp", "mhxp"))]
-    diodes = [one.unit.w for one in instances if one.name.startswith("mdxp")]
-    assert legs == pytest.approx([unit * 0.45] * len(legs))
-    assert diodes == pytest.approx([unit] * len(diodes))
+    _, unit, length = sizes.MUL4Q["sky130"]["copy_p"]
+
+    # W / L of each drain against the study's diode of two unit fingers: 0.45 in the leg to L2, 0.225 to L3
+    total = lambda prefixes: sum(one.unit.w / one.unit.l for one in instances if one.name.startswith(prefixes))
+    diode = 2 * unit / length
+    assert total(("mdxp", "mtxp")) == pytest.approx(diode)
+    assert total("mkxp") == pytest.approx(0.45 * diode) and total("mhxp") == pytest.approx(0.225 * diode)
+    widths = [one.unit.w for one in instances if one.name.startswith(("mdxp", "mtxp", "mkxp", "mhxp"))]
+    assert widths == pytest.approx([2 * unit * 0.45 / 4] * len(widths))
 
 
 def test_probes_put_one_source_in_each_gate(sky130):

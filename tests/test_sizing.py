@@ -453,10 +453,12 @@ def test_resistance_ratios_need_a_positive_resistance():
         sizing.resistance_ratios(currents, -1000 * currents)
 
 
-def test_trim_factor_centres_the_extremes():
+def test_trim_factor_centres_the_extremes_on_the_rows_middle():
     factor = sizing.trim_factor({"tt": [0.81, 1.0], "ss": [1.21, 1.1]})
-    assert factor == pytest.approx((0.81 * 1.21) ** -0.25)
-    assert 0.81 * factor ** 2 == pytest.approx(1 / (1.21 * factor ** 2))
+    assert factor == pytest.approx((0.96 / (0.81 * 1.21)) ** 0.25)
+
+    # equal room to each limit in proportion: 0.81 f^2 / 0.8 = 1.2 / (1.21 f^2)
+    assert 0.81 * factor ** 2 / 0.8 == pytest.approx(1.2 / (1.21 * factor ** 2))
 
 
 @pytest.mark.parametrize("gains", [{}, {"tt": []}, {"tt": [1.0, -0.1]}], ids=["empty", "no_values", "negative"])
@@ -483,3 +485,40 @@ def test_scaled_keeps_the_ratio_and_grows_the_area():
         assert new_width / new_length == pytest.approx(width / length)
         assert new_width * new_length == pytest.approx(factor * width * length)
     assert bigger["loop_p"] == design["loop_p"]
+
+
+def extracted(tmp_path, text):
+    path = tmp_path / "mul4q.spice"
+    path.write_text(".subckt mul4q ix iy iout iref vdd vss\n" + text + ".ends\n")
+    return path
+
+
+def test_wiring_reads_capacitors_in_the_studys_names(tmp_path):
+    path = extracted(tmp_path, "X0 gp gp s s sky130_fd_pr__pfet_01v8_lvt w=7.8 l=2.8\nCw0 b iout 1.2e-14\nCw1 feed vdd 3e-16\n")
+    found = sizing.wiring(path)
+    assert found == [("b", "iout", pytest.approx(1.2e-14)), ("pr", "vdd", pytest.approx(3e-16))]
+    assert sizing.node_wiring(found, ["b", "pr", "x"]) == {"b": pytest.approx(1.2e-14), "pr": pytest.approx(3e-16), "x": 0}
+
+
+def test_node_wiring_sums_both_ends():
+    found = sizing.node_wiring([("b", "iout", 2e-15), ("x", "b", 1e-15)], ["b", "iout"])
+    assert found == {"b": pytest.approx(3e-15), "iout": pytest.approx(2e-15)}
+
+
+@pytest.mark.parametrize("text, message", [
+    ("Cw0 b iout\n", "line 2"), ("Cw0 b iout ten\n", "line 2"), ("Cw0 b iout -1e-15\n", "line 2"),
+    ("Cw0 b iout nan\n", "line 2"), ("X0 gp gp s s sky130_fd_pr__pfet_01v8_lvt w=7.8 l=2.8\n", "no capacitors"),
+], ids=["no_value", "word", "negative", "nan", "none"])
+def test_wiring_refuses_what_it_cannot_read(tmp_path, text, message):
+    with pytest.raises(sizing.StudyError, match=message):
+        sizing.wiring(extracted(tmp_path, text))
+
+
+def test_wiring_of_a_missing_netlist_fails(tmp_path):
+    with pytest.raises(sizing.StudyError, match="is missing"):
+        sizing.wiring(tmp_path / "absent.spice")
+
+
+def test_poles_refuse_wiring_to_a_net_the_study_lacks(tmp_path):
+    with pytest.raises(sizing.StudyError, match="nowhere"):
+        sizing.node_poles(kit.load("sky130"), sizing.table(), tmp_path, capacitors=[("b", "nowhere", 1e-15)])

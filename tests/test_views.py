@@ -6,8 +6,10 @@ import klayout.db as db
 import pytest
 
 from jalquad.blocks import BiasTree, SquaringLoop
+from jalquad.build import multiplier
 from jalquad.kit import Kit, load
 from jalquad.layout import Box, Drawing
+from jalquad.prim.multimirror import MultiMirror
 from jalquad.prim import CentroidArray, GuardRing, Mirror, Mos, Pocket, Primitive, TLPair
 
 KIT = load("sky130")
@@ -16,6 +18,7 @@ SG13G2 = load("sg13g2")
 CELLS = {
     "nmos": lambda: Mos(KIT, "nmos", w=0.42e-6, l=1e-6),
     "pmos": lambda: Mos(KIT, "pmos", w=0.42e-6, l=1e-6),
+    "nmos_own_body": lambda: Mos(KIT, "nmos", w=16e-6, l=0.5e-6, fingers=4, tied=False),
     "tlpair": lambda: TLPair(KIT, wn=0.5e-6, ln=0.35e-6, wp=3.2e-6, lp=0.35e-6),
     "tlpair_isolated": lambda: TLPair(KIT, wn=0.5e-6, ln=0.35e-6, wp=3.2e-6, lp=0.35e-6, isolated=True),
     "mirror_nmos": lambda: Mirror(KIT, "nmos", w=4e-6, l=2e-6, units=1),
@@ -27,6 +30,9 @@ CELLS = {
     "centroid_pmos": lambda: CentroidArray(KIT, "pmos", w=2e-6, l=1e-6, counts=(4, 1, 2)),
     "centroid_two_rows": lambda: CentroidArray(KIT, "pmos", w=2e-6, l=1e-6, counts=(2, 2), rows=2),
     "biastree": lambda: BiasTree(KIT, outputs=5),
+    "multimirror_pmos": lambda: MultiMirror(KIT, "pmos", w=2.785e-6, l=4e-6, diode=2, legs=(2, 1), l_trim=4.575e-6),
+    "multimirror_nmos": lambda: MultiMirror(KIT, "nmos", w=1e-6, l=1e-6, diode=1, legs=(1, 2)),
+    "mul4q": lambda: multiplier(KIT),
     "pocket": lambda: Pocket(KIT, width=3e-6, height=2e-6),
     "sqloop": lambda: SquaringLoop(KIT, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6, pfingers=4),
     "sg13g2_nmos": lambda: Mos(SG13G2, "nmos", w=3e-6, l=0.9e-6, fingers=2),

@@ -205,32 +205,42 @@ def report(record):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jalquad.analysis.proof")
-    parser.add_argument("block", choices=["sqloop"])
+    parser.add_argument("block", choices=["sqloop", "mul4q"])
     parser.add_argument("--kit", default="sky130")
-    parser.add_argument("--netlist", type=Path, default=Path("build/extracted/sqloop.spice"))
+    parser.add_argument("--netlist", type=Path)
     parser.add_argument("--work", type=Path)
     parser.add_argument("--record", type=Path)
     options = parser.parse_args(argv)
+    block = options.block
+    netlist = options.netlist or Path("build/extracted") / f"{block}.spice"
     try:
         kit = kits.load(options.kit)
-        work = options.work or Path("build/analysis") / f"sqloop_{kit.name}"
-        record_path = options.record or Path("build/analysis") / f"sqloop_{kit.name}.json"
-        found, values, sweep, ngspice = run(kit, options.netlist, work)
-        record = analyse(found, values, sweep)
+        work = options.work or Path("build/analysis") / f"{block}_{kit.name}"
+        record_path = options.record or Path("build/analysis") / f"{block}_{kit.name}.json"
+        if block == "sqloop":
+            found, values, sweep, ngspice = run(kit, netlist, work)
+            record = analyse(found, values, sweep)
+        else:
+            from . import product
+            found, values, table, ngspice = product.run(kit, netlist, work)
+            record = product.analyse(found, values, table, product.loops(kit))
     except (ProofError, ValueError, RuntimeError) as error:
-        print(f"proof sqloop: {error}", file=sys.stderr)
+        print(f"proof {block}: {error}", file=sys.stderr)
         return 1
     corner = kit.corner(CORNER)
-    record = {"block": "sqloop", "kit": kit.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
-              "output_level": kit.output_level, "netlist": str(options.netlist),
-              "netlist_sha256": hashlib.sha256(options.netlist.read_bytes()).hexdigest(),
+    record = {"block": block, "kit": kit.name, "corner": corner.name, "vdd": corner.vdd, "temp": corner.temp,
+              "output_level": kit.output_level, "netlist": str(netlist),
+              "netlist_sha256": hashlib.sha256(netlist.read_bytes()).hexdigest(),
               "ngspice": ngspice, "made": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d %H:%M UTC"),
               "command": "python -m jalquad.analysis.proof " + " ".join(argv if argv is not None else sys.argv[1:]),
               **record}
     record_path.parent.mkdir(parents=True, exist_ok=True)
     record_path.write_text(json.dumps(record, indent=1) + "\n")
-    print(report(record))
-    return 0 if record["rin"]["inside"] else 1
+    if block == "sqloop":
+        print(report(record))
+        return 0 if record["rin"]["inside"] else 1
+    print(product.report(record))
+    return 0 if record["gain"]["inside"] else 1
 
 
 if __name__ == "__main__":

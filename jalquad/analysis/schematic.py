@@ -1,5 +1,7 @@
 import dataclasses
 
+from ..blocks.multiplier import copy_fingers
+
 PINS = ("ix", "iy", "iout", "iref", "vdd", "vss")
 
 
@@ -57,9 +59,14 @@ def units(table):
 def multiplier(kit, table, name="mul4q", probes=False):
     """The study's schematic of mul4q, as a subcircuit and the list of its instances."""
     sizes = units(table)
-    # copies at input_scale times ratio 1, trimmed together
-    scale = table["input_scale"] * table["trim"]
-    trimmed = {kind: dataclasses.replace(sizes[kind], w=sizes[kind].w * scale) for kind in ("copy_p", "copy_n")}
+
+    # copies at input_scale times ratio 1, trimmed together, in the block's fingers
+    ratio = table["input_scale"] * table["trim"]
+    fingers, trims = {}, {}
+    for kind in ("copy_p", "copy_n"):
+        width, length = copy_fingers(sizes[kind].w, sizes[kind].l, ratio)
+        fingers[kind] = dataclasses.replace(sizes[kind], w=width)
+        trims[kind] = dataclasses.replace(sizes[kind], w=width, l=length)
     pair, full, conveyor = table["pair_units"], table["loop_units"], table["conveyor_units"]
     if full % 2:
         raise ValueError(f"a full-scale loop of {full} units has no half")
@@ -81,15 +88,17 @@ def multiplier(kit, table, name="mul4q", probes=False):
         # conveyor at half scale: its NMOS current through a PMOS diode, its PMOS current into an NMOS diode
         cell.device(f"mc{operand}n", sizes["loop_n"], conveyor, f"cp{operand}", "vdd", f"i{operand}", body(f"i{operand}"))
         cell.device(f"mc{operand}p", sizes["loop_p"], conveyor, f"cn{operand}", "gp", f"i{operand}", f"i{operand}")
-        cell.device(f"md{operand}p", sizes["copy_p"], 2, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
-        cell.device(f"md{operand}n", sizes["copy_n"], 2, f"cn{operand}", f"cn{operand}", "vss", "vss")
+        cell.device(f"md{operand}p", fingers["copy_p"], 4, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mt{operand}p", trims["copy_p"], 2, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"md{operand}n", fingers["copy_n"], 4, f"cn{operand}", f"cn{operand}", "vss", "vss")
+        cell.device(f"mt{operand}n", trims["copy_n"], 2, f"cn{operand}", f"cn{operand}", "vss", "vss")
 
         # copies: the operand negated into L2's source node at ratio 1, and at ratio 1/2 into L3 or L4
         half = "s3" if operand == "x" else "s4"
-        cell.device(f"mk{operand}p", trimmed["copy_p"], 2, "s2", f"cp{operand}", "vdd", "vdd")
-        cell.device(f"mk{operand}n", trimmed["copy_n"], 2, "s2", f"cn{operand}", "vss", "vss")
-        cell.device(f"mh{operand}p", trimmed["copy_p"], 1, half, f"cp{operand}", "vdd", "vdd")
-        cell.device(f"mh{operand}n", trimmed["copy_n"], 1, half, f"cn{operand}", "vss", "vss")
+        cell.device(f"mk{operand}p", fingers["copy_p"], 4, "s2", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mk{operand}n", fingers["copy_n"], 4, "s2", f"cn{operand}", "vss", "vss")
+        cell.device(f"mh{operand}p", fingers["copy_p"], 2, half, f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mh{operand}n", fingers["copy_n"], 2, half, f"cn{operand}", "vss", "vss")
 
     # loops: L1 and L2 at full scale into iout, L3 and L4 at half scale into path B
     for loop, scale, drain in (("1", full, "iout"), ("2", full, "iout"), ("3", full // 2, "b"), ("4", full // 2, "b")):

@@ -28,7 +28,7 @@ MARK = re.compile(r"^point = (\d+)\s*$", re.M)
 # the groups of the offset and gain tables, by instance prefix
 GROUPS = {
     "L1": ("ml1",), "L2": ("ml2",), "L3": ("ml3",), "L4": ("ml4",), "bias pair": ("mpair",),
-    "conveyors": ("mcx", "mcy"), "copy diodes": ("mdx", "mdy"), "copies to L2": ("mkx", "mky"),
+    "conveyors": ("mcx", "mcy"), "copy diodes": ("mdx", "mdy", "mtx", "mty"), "copies to L2": ("mkx", "mky"),
     "copies to L3 and L4": ("mhx", "mhy"), "path B mirror": ("mbin", "mbout"), "path B cascode and replica": ("mcas", "mrep", "mrs"),
     "bias sink": ("mref", "msink"),
 }
@@ -366,15 +366,53 @@ def path_b_check(kit, design, currents, root, samples=SAMPLES, workers=2):
 NODES = ("ix", "cpx", "cnx", "s2", "s3", "b", "x")
 
 
-def node_poles(kit, design, root, workers=2):
-    """Each signal node's own pole: where the impedance seen by a small current into it falls 3 dB, at (0, 0)."""
+# the study's name for each net of the extracted layout that it names otherwise
+EXTRACTED_NAMES = {"feed": "pr"}
+
+
+def wiring(path):
+    """The capacitors of an extracted netlist of mul4q as (net, net, farads), in the study's net names."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"the extracted netlist {path} is missing: run signoff extract signoff/mul4q_sky130.toml mul4q")
+    found = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0][0] not in "cC":
+            continue
+        try:
+            value = float(words[3])
+        except (IndexError, ValueError):
+            raise StudyError(f"{path} line {number} is no capacitor of two nets and a value") from None
+        if not math.isfinite(value) or value < 0:
+            raise StudyError(f"{path} line {number} holds a capacitance that is no finite positive number")
+        found.append((EXTRACTED_NAMES.get(words[1], words[1]), EXTRACTED_NAMES.get(words[2], words[2]), value))
+    if not found:
+        raise StudyError(f"{path} holds no capacitors")
+    return found
+
+
+def node_wiring(capacitors, nodes):
+    """Each node's summed capacitance to every other net."""
+    return {node: sum(value for a, b, value in capacitors if node in (a, b)) for node in nodes}
+
+
+def node_poles(kit, design, root, workers=2, capacitors=()):
+    """Each signal node's own pole: where the impedance seen by a small current into it falls 3 dB, at (0, 0).
+
+    capacitors, as wiring gives them, are added between the study's nets, and a net the study lacks is an error.
+    """
     _, instances = schematic.multiplier(kit, design)
+    nets = {net for one in instances for net in (one.drain, one.gate, one.source, one.body)} | set(schematic.PINS)
+    if stray := sorted({net for a, b, _ in capacitors for net in (a, b)} - nets):
+        raise StudyError(f"the extracted wiring reaches nets the study does not have: {', '.join(stray)}")
+    added = "".join(f"Cwire{index} {a} {b} {value:.6g}\n" for index, (a, b, value) in enumerate(capacitors))
     nodes = [node for node in NODES if node == "ix" or any(node in (one.drain, one.gate, one.source) for one in instances)]
     decks = {}
     for corner in kit.corners:
         # inner nodes take their probe sources inside the cell
         cell, _ = schematic.multiplier(kit, design)
-        inner = "".join(f"Iprobe_{node} vss {node} dc 0 ac 0\n" for node in nodes if node != "ix")
+        inner = "".join(f"Iprobe_{node} vss {node} dc 0 ac 0\n" for node in nodes if node != "ix") + added
         cell = cell.replace(".ends mul4q", inner + ".ends mul4q")
         control = []
         for node in nodes:
@@ -386,7 +424,7 @@ def node_poles(kit, design, root, workers=2):
                  f"Iref ref iref {IB:g}", "Ix 0 ix dc 0", "Iy 0 iy dc 0", "Iprobe_ix 0 ix dc 0 ac 0",
                  f"Vout iout 0 {kit.output_level:g}", "Xdut ix iy iout iref vdd 0 mul4q", ".control", *control, ".endc", ".end"]
         decks[corner.name] = "\n".join(lines) + "\n"
-    runs = ngspice.run_all(kit, decks, Path(root) / "poles", workers)
+    runs = ngspice.run_all(kit, decks, Path(root) / ("poles_wired" if capacitors else "poles"), workers)
     return {name: {node: ngspice.expect(figures, f"pole_{node}") for node in nodes} for name, figures in runs.items()}
 
 
@@ -468,9 +506,10 @@ def heading(columns):
     return [row(columns), row(["---"] * len(columns))]
 
 
-def collect(kit, root, workers):
+def collect(kit, root, workers, extracted):
     """Every simulation of the study, into one mapping."""
     design = table(kit.name)
+    capacitors = wiring(extracted)
     op, instances = operating_points(kit, design, root, workers)
     sens, _ = sensitivities(kit, design, root, workers)
     offsets, gains = monte_carlo(kit, design, root, workers=workers)
@@ -479,7 +518,8 @@ def collect(kit, root, workers):
         "root": str(root), "design": design, "slopes": mismatch_slopes(kit), "measured": mismatch_check(kit, root, workers=workers),
         "tables": device_tables(kit, root, workers), "op": op, "instances": instances,
         "grid": supply(kit, design, root, workers), "windows": compliance(kit, design, root, workers), "sens": sens,
-        "poles": node_poles(kit, design, root, workers), "bands": path_bandwidths(kit, design, root, workers=workers),
+        "poles": node_poles(kit, design, root, workers), "extracted": str(extracted), "wiring": capacitors,
+        "poles_wired": node_poles(kit, design, root, workers, capacitors), "bands": path_bandwidths(kit, design, root, workers=workers),
         "offsets": offsets, "gains": gains, "thd": static_thd(kit, design, root, workers),
         "options": trade_off(kit, design, root, workers), "rin": input_resistance(kit, design, root, workers), "bias": bias.section(kit, Path(root) / "bias", workers),
         "untrimmed": untrimmed_gains(kit, design, root, workers),
@@ -507,6 +547,7 @@ def report(kit, data, command):
     lines += gain_section(op, gain_shares, data["gains"], corners)
     lines += path_b_section(data["path_b"], path_b_currents(op["tt"]["devices"]), offset_shares["tt"], gain_shares["tt"])
     lines += pole_section(op, data["poles"], data["bands"], corners)
+    lines += wiring_section(data["wiring"], data["poles"], data["poles_wired"], data["extracted"], corners)
     lines += area_section(kit, instances)
     lines += decision_sections(kit, data, offset_shares, gain_shares, corners)
     return "\n".join(lines) + "\n"
@@ -575,21 +616,29 @@ def untrimmed_gains(kit, design, root, workers=2):
     return {name: gain_ratios(ngspice.expect(figures, "iout", len(points))) for name, figures in runs.items()}
 
 
+# the gain row's limits, whose geometric middle the trim aims at
+GAIN_ROW = (0.8, 1.2)
+
+
 def trim_factor(gains):
-    """The common copy ratio that centres the gain ratios' extremes on 1, as the product goes with its square."""
+    """The common copy ratio that centres the gain ratios' extremes on the gain row's geometric middle, as the product
+    goes with the ratio's square. The middle leaves the extremes equal room to each limit in proportion."""
     values = [value for corner in gains.values() for value in corner]
     if not values or min(values) <= 0:
         raise StudyError("the untrimmed gain ratios cannot be centred")
-    return (min(values) * max(values)) ** -0.25
+    middle = (GAIN_ROW[0] * GAIN_ROW[1]) ** 0.5
+    return (middle ** 2 / (min(values) * max(values))) ** 0.25
+
 
 def trim_section(untrimmed, design):
     values = [value for corner in untrimmed.values() for value in corner]
     factor = trim_factor(untrimmed)
+    middle = (GAIN_ROW[0] * GAIN_ROW[1]) ** 0.5
     return ["## Copy trim", "",
             f"With the copies at their plain ratios the gain ratio runs from {min(values):.3f} to {max(values):.3f} over the "
             f"four points and seven corners. The product goes with the square of a common copy ratio, so a factor of "
-            f"{factor:.3f} centres these extremes on 1. jalquad/blocks/sizes.py carries {design['trim']:g}, and every "
-            "figure below is taken with it.", ""]
+            f"{factor:.3f} centres these extremes on {middle:.3f}, the geometric middle of the gain row. "
+            f"jalquad/blocks/sizes.py carries {design['trim']:g}, and every figure below is taken with it.", ""]
 
 
 def headroom_section(kit, op, tables, design, corners):
@@ -715,6 +764,21 @@ def pole_section(op, poles, bands, corners):
               f"{estimate / 1e6:.0f} MHz, against {poles['tt']['b'] / 1e6:.0f} MHz from the AC run. The schematic carries no "
               "junction or wiring capacitance, so every pole here is high.", ""]
     return lines
+
+
+def wiring_section(capacitors, poles, wired, extracted, corners):
+    nodes = list(wired[corners[0]])
+    own = node_wiring(capacitors, nodes)
+    lines = ["### Poles with the extracted wiring", "",
+             f"The layout's wiring, from {extracted} ({len(capacitors)} capacitors, {sum(c for _, _, c in capacitors) * 1e15:.1f} fF "
+             "in all, each between its two nets), is added to the schematic and each node's pole found again as above, in MHz. "
+             "The second column is each node's wiring capacitance to every other net, in fF, and the last the pole at tt "
+             "over its value without the wiring.", ""]
+    lines += heading(["node", "wiring (fF)", *corners, "tt ratio"])
+    for node in nodes:
+        lines.append(row([node, f"{own[node] * 1e15:.1f}", *(f"{wired[corner][node] / 1e6:.0f}" for corner in corners),
+                          f"{wired['tt'][node] / poles['tt'][node]:.2f}"]))
+    return lines + [""]
 
 
 def area_estimate(kit, instances):
@@ -910,6 +974,8 @@ def main(argv=None):
     parser.add_argument("--root", type=Path, default=Path("build/sizing"))
     parser.add_argument("--out", type=Path, default=Path("doc/sizing_sky130.md"))
     parser.add_argument("--workers", type=int, default=2)
+    parser.add_argument("--extracted", type=Path, default=Path("build/extracted/mul4q.spice"),
+                        help="the extracted netlist of mul4q, whose wiring the pole section adds")
     parser.add_argument("--reuse", action="store_true", help="render from the last run's simulations under --root")
     options = parser.parse_args(argv)
     saved = options.root / "study.pickle"
@@ -920,7 +986,7 @@ def main(argv=None):
                 raise StudyError(f"{saved} is missing: run the study without --reuse first")
             data = pickle.loads(saved.read_bytes())
         else:
-            data = collect(kit, options.root, options.workers)
+            data = collect(kit, options.root, options.workers, options.extracted)
             saved.write_bytes(pickle.dumps(data))
         text = report(kit, data, "python -m jalquad.analysis.sizing " + " ".join(argv if argv is not None else sys.argv[1:]))
     except (StudyError, ngspice.SimulationError, ValueError, RuntimeError) as error:

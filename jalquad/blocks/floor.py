@@ -17,13 +17,14 @@ PAD = 400
 
 @dataclasses.dataclass
 class Instance:
-    """A primitive placed in a row: nets maps each pin of the primitive to a net of the block."""
+    """A primitive placed in a row: nets maps each pin of the primitive to a net of the block, my = -1 turns it upside down."""
 
     name: str
     cell: object
     nets: dict
     x: int = 0
     y: int = 0
+    my: int = 1
 
     def __post_init__(self):
         pins = set(self.cell.pins)
@@ -47,7 +48,7 @@ class Floor:
     def __init__(self, kit, name, rows, ports, pockets=()):
         self.kit, self.name, self.rows, self.ports, self.pockets = kit, name, rows, ports, pockets
         self.drawing = Drawing(name)
-        self.wires, self.pads, self.tracks, self.spines = [], [], {}, {}
+        self.wires, self.pads, self.tracks, self.spines = [], [], {}, []
         self.via, self.via2 = kit.rules["via"], kit.rules["via2"]
 
         # Wells of different nets in neighbouring instances must keep the kit's well spacing.
@@ -98,7 +99,7 @@ class Floor:
         self.rows[row].append(Instance(f"pocket{row}", cell, {"well": net}, clear.x0, clear.y0))
 
     def frame(self, one, dy=0):
-        return Place(one.x, one.y + dy)
+        return Place(one.x, one.y + dy, 1, one.my)
 
     def terminals(self, one, dy=0):
         place = self.frame(one, dy)
@@ -106,15 +107,50 @@ class Floor:
             yield one.nets[terminal.role], terminal.placed(place)
 
     def plan_channels(self):
-        """Give each net a track in each channel it reaches, nets from below lowest."""
+        """Give each net a track in each channel it reaches, nets from below lowest.
+
+        Where a wire from below and one from above share a column, the lower one's net takes the lower track, so
+        that the two end before they meet.
+        """
         reach = [dict() for _ in range(len(self.rows) + 1)]
+        wires = [[] for _ in range(len(self.rows) + 1)]
+        pads = {}
         for index, row in enumerate(self.rows):
             for one in row:
                 for net, terminal in self.terminals(one):
                     if terminal.side:
-                        reach[index + (terminal.side > 0)].setdefault(net, set()).add(terminal.side)
+                        channel = index + (terminal.side > 0)
+                        reach[channel].setdefault(net, set()).add(terminal.side)
+                        wires[channel].append((net, terminal.side, terminal.box))
+                    else:
+                        pads.setdefault(net, []).append(index)
+
+        # pads of one net that reaches no channel meet on a track above the first of them
+        for net, rows in pads.items():
+            if len(rows) > 1 and not any(net in channel for channel in reach):
+                reach[rows[0] + 1][net] = {1}
         rank = {frozenset({1}): 0, frozenset({1, -1}): 1, frozenset({-1}): 2}
-        self.channel_nets = [sorted(channel, key=lambda net: (rank[frozenset(channel[net])], net)) for channel in reach]
+        self.channel_nets = []
+        for index, channel in enumerate(reach):
+            below = {}
+            space = self.kit.rules["met1_space"]
+            for net, side, box in wires[index]:
+                for other, other_side, other_box in wires[index]:
+                    near = box.x0 < other_box.x1 + space and other_box.x0 < box.x1 + space
+                    if side > 0 > other_side and net != other and near:
+                        below.setdefault(other, set()).add(net)
+            self.channel_nets.append(self.order(channel, below, lambda net: (rank[frozenset(channel[net])], net), index))
+
+    def order(self, nets, below, key, channel):
+        """The nets in order of key, each after every net that must lie below it."""
+        found, left = [], sorted(nets, key=key)
+        while left:
+            ready = [net for net in left if not below.get(net, set()) - set(found)]
+            if not ready:
+                raise ValueError(f"{self.name}: the wires of {', '.join(left)} cross in channel {channel} whatever their order")
+            found.append(ready[0])
+            left.remove(ready[0])
+        return found
 
     def place_rows(self):
         """Stack channel 0, row 0, channel 1 and so on from y = 0, then draw each row's instances and their wires."""
@@ -162,21 +198,27 @@ class Floor:
 
         # spines for nets in more than one channel or at a pad between rows
         channels = {}
-        for channel, net in self.tracks:
-            channels.setdefault(net, set()).add(channel)
+        for channel, nets in enumerate(self.channel_nets):
+            for net in nets:
+                channels.setdefault(net, set()).add(channel)
+                self.tracks.setdefault((channel, net), [])
         right = max(self.frame(one).box(one.cell.drawing.bbox()).x1 for one in self.instances()) + self.gap
         pad_nets = {net for net, _ in self.pads}
+        self.spines = []
         for net in sorted(set(channels) | pad_nets):
             if net == "vss":
                 continue
             pads = [box for other, box in self.pads if other == net]
             if len(channels.get(net, ())) + len(pads) < 2:
                 continue
-            x = pads[0].cx if pads else right + SPINE // 2 + SPINE_PITCH * len([s for s in self.spines.values() if s["x"] >= right])
-            self.spines[net] = {"x": x, "channels": sorted(channels.get(net, ())), "pads": pads}
-            for channel in channels.get(net, ()):
-                self.tracks[(channel, net)].append(x)
-        xs = sorted(spine["x"] for spine in self.spines.values())
+
+            # each pad has a spine of its own, and a net of no pad one right of everything
+            places = [(pad.cx, [pad]) for pad in pads] or [(right + SPINE // 2 + SPINE_PITCH * len([s for s in self.spines if s["x"] >= right]), [])]
+            for x, own in places:
+                self.spines.append({"net": net, "x": x, "channels": sorted(channels.get(net, ())), "pads": own})
+                for channel in channels.get(net, ()):
+                    self.tracks[(channel, net)].append(x)
+        xs = sorted(spine["x"] for spine in self.spines)
         for a, b in zip(xs, xs[1:]):
             if b - a < SPINE + self.kit.rules["met3_space"]:
                 raise ValueError(f"{self.name}: two spines lie {b - a} nm apart at x {a} nm")
@@ -192,8 +234,8 @@ class Floor:
                 self.drawing.add("via", centred(self.left - guardring.RING // 2, y, self.via, self.via))
 
     def draw_spines(self):
-        for net, spine in self.spines.items():
-            ys = [self.track_y(channel, net) for channel in spine["channels"]]
+        for spine in self.spines:
+            ys = [self.track_y(channel, spine["net"]) for channel in spine["channels"]]
             for pad in spine["pads"]:
                 ys.append(pad.cy)
                 self.pad(pad)
@@ -201,8 +243,9 @@ class Floor:
             self.drawing.add("met3", Box(x - SPINE // 2, min(ys) - SPINE // 2, x + SPINE // 2, max(ys) + SPINE // 2))
             for y in ys:
                 self.drawing.add("via2", centred(x, y, self.via2, self.via2))
+        spined = {spine["net"] for spine in self.spines}
         for net, box in self.pads:
-            if net not in self.spines:
+            if net not in spined:
                 self.pad(box)
 
     def pad(self, box):

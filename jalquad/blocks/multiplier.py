@@ -1,11 +1,9 @@
 import dataclasses
-import os
-from pathlib import Path
 
 from . import sizes
 from .bias import BiasTree
 from .squaring import SquaringLoop
-from ..emit import files, spice
+from .floor import Floor, Instance
 from ..kit import Kit
 from ..prim import Primitive
 from ..prim.multimirror import MultiMirror
@@ -18,6 +16,15 @@ OUTPUTS = 2
 
 def snapped(value, kit):
     return round(value * 1e9 / kit.grid) * kit.grid * 1e-9
+
+
+def copy_fingers(width, length, ratio):
+    """The finger width and the trim fingers' length of a copy whose diode the sizing study gives as two fingers of
+    width by length, and whose leg to L2 has ratio to it: four such fingers in the leg and in the diode, and two of
+    the trim length in the diode, with 4 / (4 + 2 length / trim) = ratio."""
+    if not 0 < ratio < 1:
+        raise ValueError(f"a copy ratio of {ratio:g} is not between 0 and 1, which the diode's trim fingers need")
+    return 2 * width * ratio / 4, 2 * length / (4 / ratio - 4)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -58,14 +65,18 @@ class Multiplier4Q(Primitive):
                       isolated=True)
 
     def copies(self):
-        """The copy mirrors of one operand, PMOS and NMOS, with legs to L2 at ratio 1 and to L3 or L4 at ratio 1/2."""
+        """The copy mirrors of one operand, PMOS and NMOS, with legs to L2 of two units and to L3 or L4 of one.
+
+        The fingers and the trim length are those of copy_fingers, on the kit's grid.
+        """
         table = self.sizes()
-        scale = table["input_scale"] * table["trim"]
+        ratio = table["input_scale"] * table["trim"]
         found = {}
         for key in ("copy_p", "copy_n"):
             polarity, width, length = table[key]
-            found[key] = MultiMirror(self.kit, polarity, w=width, l=length, diode=2, legs=(2, 1),
-                                     w_leg=snapped(width * scale, self.kit))
+            finger, trim = copy_fingers(width, length, ratio)
+            found[key] = MultiMirror(self.kit, polarity, w=snapped(finger, self.kit), l=length, diode=2, legs=(2, 1),
+                                     l_trim=snapped(trim, self.kit))
         return found
 
     def path_b(self):
@@ -77,48 +88,44 @@ class Multiplier4Q(Primitive):
                               l_cascode=cascode_length, cascode_units=table["cascode_units"],
                               replica_units=table["replica_units"], w_source=source_width, l_source=source_length)
 
+    def loops(self):
+        """Each pair as (name, nets), in the order of the middle row: the bias pair in the middle, L1 and L2 about it."""
+        table = self.sizes()
+        units = lambda name, count, nets: [(f"{name}{index}", nets) for index in range(count)]
+        pair = units("pair", table["pair_units"], ("vdd", "vdd", "s", "gp", "gp", "s"))
+        loop1 = units("loop1_", table["loop_units"], ("vdd", "vdd", "s1", "gp", "iout", "s"))
+        loop2 = units("loop2_", table["loop_units"], ("vdd", "vdd", "s2", "gp", "iout", "s"))
+        loop3 = units("loop3_", table["loop_units"] // 2, ("vdd", "vdd", "s3", "gp", "b", "s"))
+        loop4 = units("loop4_", table["loop_units"] // 2, ("vdd", "vdd", "s4", "gp", "b", "s"))
+        convey_x = units("conveyx", table["conveyor_units"], ("cpx", "vdd", "ix", "gp", "cnx", "s"))
+        convey_y = units("conveyy", table["conveyor_units"], ("cpy", "vdd", "iy", "gp", "cny", "s"))
+        half = lambda group: (group[: len(group) // 2], group[len(group) // 2:])
+        (pair_left, pair_right), (one_left, one_right), (two_left, two_right) = half(pair), half(loop1), half(loop2)
+        return (convey_x + loop3 + one_left + two_left + pair_left + pair_right + two_right[::-1] + one_right[::-1]
+                + loop4 + convey_y)
+
+    def parts(self):
+        """The floor's rows from the bottom: the PMOS copies and the bias tree, the pairs, the NMOS copies and path B."""
+        copies, pair = self.copies(), self.pair()
+        spare = {f"out{index}": "vss" for index in range(OUTPUTS + 1, self.bias.outputs + 1)}
+        bias = Instance("bias", self.bias, {"iref": "iref", "gp": "gp", "out1": "feed", "out2": "iout", **spare, "vss": "vss"})
+        bottom = [Instance("copyxp", copies["copy_p"], {"in": "cpx", "out1": "s2", "out2": "s3", "rail": "vdd"}),
+                  bias,
+                  Instance("copyyp", copies["copy_p"], {"in": "cpy", "out1": "s2", "out2": "s4", "rail": "vdd"})]
+        middle = [Instance(name, pair, dict(zip(TLPair.pins, nets))) for name, nets in self.loops()]
+        top = [Instance("copyxn", copies["copy_n"], {"in": "cnx", "out1": "s2", "out2": "s3", "rail": "vss"}, my=-1)]
+        nets = {"in": "b", "out": "iout", "feed": "feed", "vdd": "vdd", "vss": "vss", "x": "x", "vc": "vc"}
+        for name, cell, pins in self.path_b().cells():
+            top.append(Instance(f"pathb_{name}", cell, {pin: nets[net] for pin, net in pins.items()}, my=-1))
+        top.append(Instance("copyyn", copies["copy_n"], {"in": "cny", "out1": "s2", "out2": "s4", "rail": "vss"}, my=-1))
+        return [bottom, middle, top]
+
     def children(self):
-        copies = self.copies()
-        return [self.bias, self.pair(), copies["copy_p"], copies["copy_n"], self.path_b()]
+        return list({one.cell.name: one.cell for row in self.parts() for one in row}.values())
 
     def elements(self):
-        table = self.sizes()
-        pair, copies = self.pair(), self.copies()
-        found = []
+        return [one.element() for row in self.parts() for one in row]
 
-        def place(name, cell, nodes):
-            found.append(spice.Element(name, tuple(nodes), cell.name))
-
-        # bias tree: the pair's leg at gp, path B's feed, and the replica's current out of iout
-        spare = ["vss"] * (self.bias.outputs - OUTPUTS)
-        place("Xbias", self.bias, ["iref", "gp", "feed", "iout", *spare, "vss"])
-
-        # the pair, the loops and the conveyors, each a number of units
-        for prefix, count, nodes in (
-            ("Xpair", table["pair_units"], ("vdd", "vdd", "s", "gp", "gp", "s")),
-            ("Xloop1_", table["loop_units"], ("vdd", "vdd", "s1", "gp", "iout", "s")),
-            ("Xloop2_", table["loop_units"], ("vdd", "vdd", "s2", "gp", "iout", "s")),
-            ("Xloop3_", table["loop_units"] // 2, ("vdd", "vdd", "s3", "gp", "b", "s")),
-            ("Xloop4_", table["loop_units"] // 2, ("vdd", "vdd", "s4", "gp", "b", "s")),
-            ("Xconveyx", table["conveyor_units"], ("cpx", "vdd", "ix", "gp", "cnx", "s")),
-            ("Xconveyy", table["conveyor_units"], ("cpy", "vdd", "iy", "gp", "cny", "s")),
-        ):
-            for index in range(count):
-                place(f"{prefix}{index}", pair, nodes)
-
-        # copies of each operand into L2 and into L3 or L4
-        for operand, half in (("x", "s3"), ("y", "s4")):
-            place(f"Xcopy{operand}p", copies["copy_p"], (f"cp{operand}", "s2", half, "vdd"))
-            place(f"Xcopy{operand}n", copies["copy_n"], (f"cn{operand}", "s2", half, "vss"))
-
-        place("Xpathb", self.path_b(), ("b", "iout", "feed", "vdd", "vss"))
-        return found
-
-    def write(self, folder):
-        """Write the SPICE view into folder; the layout views come with the layout."""
-        if not isinstance(folder, (str, os.PathLike)) or not str(folder).strip():
-            raise ValueError(f"Multiplier4Q.write: folder = {folder!r} names no folder; give one such as 'build/{self.kit.name}'")
-        path = Path(folder) / f"{self.name}.spice"
-        netlist = self.spice()
-        files.write_all({path: lambda target: target.write_text(netlist)})
-        return {"spice": path}
+    def draw(self):
+        members = tuple(name for name, _ in self.loops())
+        return Floor(self.kit, self.name, self.parts(), self.pins, pockets=[(1, "vdd", members)]).lay_out()

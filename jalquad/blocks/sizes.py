@@ -22,7 +22,7 @@ MUL4Q = {
         "ib": 10e-6, "pair_units": 4, "loop_units": 2, "conveyor_units": 2, "input_scale": 0.7071,
         "loop_n": ("nmos", 1e-6, 2.8e-6), "loop_p": ("pmos", 7.8e-6, 2.8e-6), "loop_body": "pocket",
         "sink": ("nmos", 12e-6, 4e-6), "sink_units": 2, "sink_trim": ("nmos", 1.45e-6, 4e-6),
-        "copy_p": ("pmos", 8e-6, 4e-6), "copy_n": ("nmos", 4e-6, 4e-6), "trim": 1.009,
+        "copy_p": ("pmos", 8e-6, 4e-6), "copy_n": ("nmos", 4e-6, 4e-6), "trim": 0.984,
         "path_b": ("nmos", 12e-6, 2e-6), "path_b_units": 2, "path_b_input": "tracking",
         "cascode": ("nmos", 4e-6, 0.5e-6), "cascode_units": 4,
         "replica_sink": ("nmos", 6e-6, 4e-6), "replica_source": ("pmos", 4e-6, 2e-6), "replica_units": 2,

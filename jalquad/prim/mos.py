@@ -163,37 +163,46 @@ def device_field(polarity, size):
 
 @dataclasses.dataclass(frozen=True)
 class Mos(Primitive):
-    """One transistor of one or more fingers, its body tied to its source."""
+    """One transistor of one or more fingers, its body tied to its source, or with tied = False on its own pin b."""
 
-    pins = ("d", "g", "s")
     kit: Kit
     polarity: str
     w: float = device_field(None, "w")
     l: float = device_field(None, "l")
     fingers: int = 1
+    tied: bool = True
 
     def __post_init__(self):
         check_polarity(self)
         super().__post_init__()
 
     def validate(self):
+        if not isinstance(self.tied, bool):
+            raise ValueError(f"Mos.tied = {self.tied!r} is not True or False")
         finger_count(self, "fingers")
         self.finger_width()
 
     @property
+    def pins(self):
+        return ("d", "g", "s") if self.tied else ("d", "g", "s", "b")
+
+    @property
     def name(self):
-        return f"{self.polarity}_w{spice.microns(self.nm('w'))}_l{spice.microns(self.nm('l'))}_f{self.fingers}".replace(".", "p")
+        body = "" if self.tied else "_b"
+        return f"{self.polarity}_w{spice.microns(self.nm('w'))}_l{spice.microns(self.nm('l'))}_f{self.fingers}{body}".replace(".", "p")
 
     def finger_width(self):
         return finger_width(self, "w", self.fingers)
 
     def elements(self):
-        return [element(self.kit, f"XM{i}", ("d", "g", "s", "s"), self.polarity, self.finger_width(), self.nm("l")) for i in range(self.fingers)]
+        nodes = ("d", "g", "s", "s" if self.tied else "b")
+        return [element(self.kit, f"XM{i}", nodes, self.polarity, self.finger_width(), self.nm("l")) for i in range(self.fingers)]
 
     def draw(self):
-        spec = Fingers(self.polarity, self.finger_width(), self.nm("l"), columns(self.fingers), {"s": -1, "d": 1}, tie="s")
+        spec = Fingers(self.polarity, self.finger_width(), self.nm("l"), columns(self.fingers), {"s": -1, "d": 1},
+                       tie="s" if self.tied else "")
         drawing = draw(self.kit, spec, self.name)
-        label_terminals(drawing, {"d": "d", "g": "g", "s": "s"})
+        label_terminals(drawing, {pin: pin for pin in self.pins})
         return drawing
 
 

@@ -1,7 +1,9 @@
 import dataclasses
 
-from . import Primitive, mos
+from . import CentroidArray, Primitive, mos
 from ..kit import Kit
+from ..layout import Drawing
+from .mirror import add_trim, join
 from ..units import quantity
 
 
@@ -9,9 +11,12 @@ from ..units import quantity
 class MultiMirror(Primitive):
     """A mirror whose diode on in drives several legs, out1 to outN, sources and body on rail.
 
-    The diode has `diode` fingers of width w, and leg k has legs[k - 1] fingers of width w_leg, which is w unless
-    given, so that a leg's ratio to the diode is its finger count times w_leg over the diode's times w. The fingers
-    are interleaved from the middle out, with one dummy finger at each end on rail.
+    The diode has `diode` units and leg k has legs[k - 1], each unit two fingers of width w around one drain
+    column, all in one CentroidArray in common-centroid order with a dummy finger at each end. A leg's ratio to
+    the diode is its unit count over the diode's. Where that ratio is no ratio of whole units, the diode carries
+    two more fingers of width w and the longer length l_trim, in their own diffusion beside the array, which lower
+    every leg's ratio by the factor diode l_trim / (diode l_trim + l). They keep the units' width, because a
+    narrower finger draws less current for its W/L and would move the ratio by several percent.
     """
 
     kit: Kit
@@ -20,24 +25,22 @@ class MultiMirror(Primitive):
     l: float = mos.device_field(None, "l")
     diode: int = 1
     legs: tuple = (1,)
-    w_leg: float = quantity("m", low=lambda obj: obj.kit.device(obj.polarity).wmin,
-                            high=lambda obj: obj.kit.device(obj.polarity).wmax, default=0.0)
+    l_trim: float = quantity("m", low=lambda obj: obj.l if obj.l_trim else None, high=lambda obj: obj.kit.device(obj.polarity).lmax,
+                             default=0.0)
 
     def __post_init__(self):
         mos.check_polarity(self)
-        if not self.w_leg:
-            object.__setattr__(self, "w_leg", self.w)
         super().__post_init__()
 
     def validate(self):
-        mos.finger_count(self, "diode")
-        if not isinstance(self.legs, tuple) or not 1 <= len(self.legs) <= 16:
-            raise ValueError(f"MultiMirror.legs = {self.legs!r} is not a tuple of 1 to 16 finger counts")
+        mos.finger_count(self, "diode", least=1)
+        if not isinstance(self.legs, tuple) or not 1 <= len(self.legs) <= 15:
+            raise ValueError(f"MultiMirror.legs = {self.legs!r} is not a tuple of 1 to 15 unit counts")
         for index, count in enumerate(self.legs):
-            if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 64:
-                raise ValueError(f"MultiMirror.legs[{index}] = {count!r} is not a whole number from 1 to 64")
+            if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 32:
+                raise ValueError(f"MultiMirror.legs[{index}] = {count!r} is not a whole number from 1 to 32")
         mos.finger_width(self, "w", 1)
-        mos.finger_width(self, "w_leg", 1)
+        self.array()
 
     @property
     def pins(self):
@@ -46,27 +49,44 @@ class MultiMirror(Primitive):
     @property
     def name(self):
         legs = "x".join(str(count) for count in self.legs)
-        width = f"_wl{mos.spice.microns(self.nm('w_leg'))}" if self.w_leg != self.w else ""
+        trim = f"_t{mos.spice.microns(self.nm('l_trim'))}" if self.l_trim else ""
         return (f"multimirror_{self.polarity}_w{mos.spice.microns(self.nm('w'))}_l{mos.spice.microns(self.nm('l'))}"
-                f"_d{self.diode}_o{legs}{width}").replace(".", "p")
+                f"_d{self.diode}_o{legs}{trim}").replace(".", "p")
 
-    def fingers(self):
-        """The drain of each finger from left to right, the diode's fingers in the middle and the legs' around them."""
-        groups = [["in"] * self.diode] + [[f"out{index}"] * count for index, count in enumerate(self.legs, 1)]
-        order = []
-        for group in groups:
-            for drain in group:
-                # alternate sides, so that every group straddles the middle
-                if len(order) % 2:
-                    order.insert(0, drain)
-                else:
-                    order.append(drain)
-        return ["rail", *order, "rail"]
+    def array(self):
+        if self.diode > 32:
+            raise ValueError(f"MultiMirror.diode = {self.diode} is more than the 32 units of one array")
+        return CentroidArray(self.kit, self.polarity, w=self.w, l=self.l, counts=(self.diode, *self.legs))
+
+    def roles(self):
+        """The mirror's pin for each pin of its array."""
+        legs = {f"d{index + 1}": f"out{index}" for index in range(1, len(self.legs) + 1)}
+        return {"g": "in", "rail": "rail", "d1": "in", **legs}
+
+    def trim(self):
+        return mos.Fingers(self.polarity, self.nm("w"), self.nm("l_trim"), ("rail", "in", "rail"), {"in": 1, "rail": -1},
+                           gate="in", tie="rail")
 
     def elements(self):
-        found = []
-        for index, drain in enumerate(self.fingers()):
-            width = self.nm("w") if drain in ("in", "rail") else self.nm("w_leg")
-            kind = {"in": "A", "rail": "D"}.get(drain, "B")
-            found.append(mos.element(self.kit, f"XM{kind}{index}", (drain, "in", "rail", "rail"), self.polarity, width, self.nm("l")))
+        roles = self.roles()
+        found = [dataclasses.replace(element, nodes=tuple(roles[node] for node in element.nodes))
+                 for element in self.array().elements()]
+        if self.l_trim:
+            trim = self.trim()
+            found += [mos.element(self.kit, f"XT{index}", ("in", "in", "rail", "rail"), self.polarity, trim.width, trim.length)
+                      for index in range(2)]
         return found
+
+    def draw(self):
+        array, roles = self.array(), self.roles()
+        drawing = Drawing(self.name)
+        drawing.place(array.drawing)
+        drawing.terminals += [dataclasses.replace(terminal, role=roles[terminal.role]) for terminal in array.drawing.terminals]
+        top = max(terminal.box.y1 for terminal in drawing.terminals if terminal.side > 0)
+        if self.l_trim:
+            add_trim(self.kit, drawing, self.trim(), self.name + "_trim", top)
+
+        # the diode: its drains and the trim's joined to the gate strips on metal2, over the legs' strips
+        join(self.kit, drawing, "in", top - 400)
+        mos.label_terminals(drawing, {pin: pin for pin in self.pins})
+        return drawing

@@ -74,13 +74,13 @@ pint adds about 0.3 s once per process.
 
 | primitive | pins | content |
 |---|---|---|
-| `Mos` | d g s | one transistor of one or more fingers with its body tap (nfet_01v8_lvt or pfet_01v8_lvt on SKY130, sg13_hv_nmos or sg13_hv_pmos on SG13G2) |
+| `Mos` | d g s, or d g s b | one transistor of one or more fingers with its body tap (nfet_01v8_lvt or pfet_01v8_lvt on SKY130, sg13_hv_nmos or sg13_hv_pmos on SG13G2), its body on s, or on its own pin b with `tied=False` |
 | `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
 | `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
 | `CentroidArray` | g rail d1 ... dN | matched devices of one size on one gate and rail, each of a given number of two-finger units, in common-centroid order (ABBA) with a dummy finger at each end, or in two rows mirrored about one shared tap (ABBA over BAAB) |
-| `MultiMirror` | in out1 ... outN rail | one diode and several legs of given finger counts, with end dummies; SPICE only so far |
-| `TrackingMirror` | in out feed vdd vss | NMOS mirror at twice its input, its input drain held at out's voltage; SPICE only so far |
+| `MultiMirror` | in out1 ... outN rail | one diode and several legs of given unit counts in one `CentroidArray`, and where the ratio needs it two longer trim fingers of the diode in their own diffusion |
+| `TrackingMirror` | in out feed vdd vss | NMOS mirror at twice its input, its input drain held at out's voltage; four cells that a block places, with SPICE of its own |
 | `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
 
 On SKY130 the library draws its own transistors from the kit's rules. On SG13G2 the transistor
@@ -148,9 +148,9 @@ sq.write("build/sg13g2")
 
 ## mul4q
 
-mul4q is the four-quadrant multiplier, Iout = Ix Iy / (8 IB). It is built as a schematic from the
-library's blocks at the sizes of the sizing study, and its layout views come later. In the set-up's
-environment, `.venv/bin/python`,
+mul4q is the four-quadrant multiplier, Iout = Ix Iy / (8 IB), built from the library's blocks at
+the sizes of the sizing study and laid out as one cell. In the set-up's environment,
+`.venv/bin/python`,
 
 ```python
 from jalquad import kit, blocks
@@ -161,7 +161,7 @@ mul = blocks.Multiplier4Q(k, loop=sq, bias=blocks.BiasTree(k, outputs=5))
 mul.write("build/sky130")
 ```
 
-writes mul4q.spice. The loop gives the sizes of the unit pair from which the bias pair, the four
+writes mul4q.spice, mul4q.gds and mul4q.lef from one pin list. The loop gives the sizes of the unit pair from which the bias pair, the four
 loops and the two conveyors are built. The bias tree's first leg, with its trim finger, sinks IB
 at gp, and its outputs sink a quarter of IB each. mul4q uses two of them for path B's replica and
 ties the others to vss. A tree of fewer than two outputs raises a ValueError naming that count.
@@ -186,8 +186,22 @@ netlist lists the same fingers, so the schematic and the layout hold the same de
 | path B | a `TrackingMirror` at twice its input, whose input drain is held at iout's voltage |
 
 The copies give L2 the operands' negated sum and L3 and L4 a negated half of one operand each, all
-scaled by 0.7071 and by the common trim of the sizing study. The benches print the figures that
-the locked rows name.
+scaled by 0.7071 and by the common trim. Each copy is a `MultiMirror` of two-finger units, two in
+the diode, two in the leg to L2 and one in the leg to L3 or L4, in one common-centroid array. Two
+trim fingers of the units' width and a longer length (4.575 um against 4 um) join the diode, which
+sets the ratio to 0.6958 while every finger keeps one width. The trim, 0.984, centres the gain
+ratio's extremes over the seven corners on the middle of the gain row, from dc bench runs of the
+built netlist.
+
+The layout is three rows with wiring channels between them, inside one guard ring.
+
+| row | content |
+|---|---|
+| bottom | the PMOS copies of x and y, and the bias tree between them |
+| middle | the fourteen unit pairs, the conveyors at the ends, then L3 and L4, then L1 and L2 on both sides of the bias pair, all NMOS in one pocket |
+| top, upside down | the NMOS copies of x and y, and path B: its mirror array, cascode, replica and PMOS source |
+
+The benches print the figures that the locked rows name.
 
 | bench | prints |
 |---|---|
@@ -236,6 +250,14 @@ then compares Rin at Iin = 0, from the slope of V(iin), with (13) at the K and I
 point, and fails when their ratio leaves 0.75 to 1.33. It fails as well when the netlist, ngspice
 or any value it reads is missing. CI runs it after the build.
 
+On SKY130 `make proof` then extracts mul4q and runs `.venv/bin/python -m jalquad.analysis.proof mul4q`.
+It simulates the extracted netlist at tt, with iout held at 0.30 V, over Ix and Iy from -10 to
++10 uA in 2.5 uA steps, and prints at each point the residual of two models as a percentage of the
+1.25 uA product at 10 uA by 10 uA. The first model has IB at 10 uA and equal K, the second the
+bias pair's K mismatch and current from the operating point. Both use the block's loop scales and
+copy ratio. The residuals are reported and not judged. The proof fails when the gain ratio at any
+of the four points (+-10, +-10) uA, after Iout(0, 0), leaves 0.75 to 1.33 of the second model's.
+
 ## Sizing study
 
 `make sizing` runs `.venv/bin/python -m jalquad.analysis.sizing`, which sizes mul4q on SKY130 from
@@ -261,6 +283,6 @@ write the document when the two differ by more than 30 mV. A run takes about hal
 ## Open items
 
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
-with its reason. The configurations mul4q_sky130 and mul4q_sg13g2 name no layout yet, and CI
-runs them so that each of their rows prints with its pending reason. No release is cut while it
+with its reason. The configuration mul4q_sg13g2 names no layout yet, and CI runs it so that each
+of its rows prints with its pending reason. No release is cut while it
 holds any row but those out of reach after three recorded attempts.
