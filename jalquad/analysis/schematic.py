@@ -119,6 +119,8 @@ def multiplier(kit, table, name="mul4q", probes=False):
         cell.device("mrsd", sizes["replica_source"], 1, "pr", "pr", "vdd", "vdd")
         cell.device("mrsl", sizes["replica_source"], 1, "vc", "pr", "vdd", "vdd")
         cell.device("mrso", sizes["replica_sink"], 1, "iout", "iref", "vss", "vss")
+        # a narrow sink more from iout takes out the replica's systematic excess over its sink
+        cell.device("mrst", sizes["offset_trim"], 1, "iout", "iref", "vss", "vss")
     cell.device("mbout", sizes["path_b"], 2 * table["path_b_units"], "iout", "b", "vss", "vss")
 
     text = "\n".join([f".subckt {name} {' '.join(PINS)}", *cell.lines(), f".ends {name}"]) + "\n"

@@ -5,7 +5,7 @@ from .bias import BiasTree
 from .squaring import SquaringLoop
 from .floor import Floor, Instance
 from ..kit import Kit
-from ..prim import Primitive
+from ..prim import Mos, Primitive
 from ..prim.multimirror import MultiMirror
 from ..prim.tlpair import TLPair
 from ..prim.tracking import TrackingMirror
@@ -105,20 +105,24 @@ class Multiplier4Q(Primitive):
                 + loop4 + convey_y)
 
     def parts(self):
-        """The floor's rows from the bottom: the PMOS copies and the bias tree, the pairs, the NMOS copies and path B."""
+        """The floor's rows from the bottom: the PMOS copies, the bias tree, the pairs, the NMOS copies and path B.
+
+        The rows above the pairs lie upside down, so that every row's drains face the pairs.
+        """
         copies, pair = self.copies(), self.pair()
         spare = {f"out{index}": "vss" for index in range(OUTPUTS + 1, self.bias.outputs + 1)}
-        bias = Instance("bias", self.bias, {"iref": "iref", "gp": "gp", "out1": "feed", "out2": "iout", **spare, "vss": "vss"})
-        bottom = [Instance("copyxp", copies["copy_p"], {"in": "cpx", "out1": "s2", "out2": "s3", "rail": "vdd"}),
-                  bias,
-                  Instance("copyyp", copies["copy_p"], {"in": "cpy", "out1": "s2", "out2": "s4", "rail": "vdd"})]
-        middle = [Instance(name, pair, dict(zip(TLPair.pins, nets))) for name, nets in self.loops()]
-        top = [Instance("copyxn", copies["copy_n"], {"in": "cnx", "out1": "s2", "out2": "s3", "rail": "vss"}, my=-1)]
+        polarity, width, length = self.sizes()["offset_trim"]
+        copies_p = [Instance("copyxp", copies["copy_p"], {"in": "cpx", "out1": "s2", "out2": "s3", "rail": "vdd"}),
+                    Instance("copyyp", copies["copy_p"], {"in": "cpy", "out1": "s2", "out2": "s4", "rail": "vdd"})]
+        bias = [Instance("bias", self.bias, {"iref": "iref", "gp": "gp", "out1": "feed", "out2": "iout", **spare, "vss": "vss"}),
+                Instance("offsettrim", Mos(self.kit, polarity, w=width, l=length), {"d": "iout", "g": "iref", "s": "vss"})]
+        pairs = [Instance(name, pair, dict(zip(TLPair.pins, nets))) for name, nets in self.loops()]
+        copies_n = [Instance("copyxn", copies["copy_n"], {"in": "cnx", "out1": "s2", "out2": "s3", "rail": "vss"}, my=-1),
+                    Instance("copyyn", copies["copy_n"], {"in": "cny", "out1": "s2", "out2": "s4", "rail": "vss"}, my=-1)]
         nets = {"in": "b", "out": "iout", "feed": "feed", "vdd": "vdd", "vss": "vss", "x": "x", "vc": "vc"}
-        for name, cell, pins in self.path_b().cells():
-            top.append(Instance(f"pathb_{name}", cell, {pin: nets[net] for pin, net in pins.items()}, my=-1))
-        top.append(Instance("copyyn", copies["copy_n"], {"in": "cny", "out1": "s2", "out2": "s4", "rail": "vss"}, my=-1))
-        return [bottom, middle, top]
+        path_b = [Instance(f"pathb_{name}", cell, {pin: nets[net] for pin, net in pins.items()}, my=-1)
+                  for name, cell, pins in self.path_b().cells()]
+        return [copies_p, bias, pairs, copies_n, path_b]
 
     def children(self):
         return list({one.cell.name: one.cell for row in self.parts() for one in row}.values())
@@ -128,4 +132,4 @@ class Multiplier4Q(Primitive):
 
     def draw(self):
         members = tuple(name for name, _ in self.loops())
-        return Floor(self.kit, self.name, self.parts(), self.pins, pockets=[(1, "vdd", members)]).lay_out()
+        return Floor(self.kit, self.name, self.parts(), self.pins, pockets=[(2, "vdd", members)]).lay_out()

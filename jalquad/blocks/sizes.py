@@ -26,5 +26,6 @@ MUL4Q = {
         "path_b": ("nmos", 12e-6, 2e-6), "path_b_units": 2, "path_b_input": "tracking",
         "cascode": ("nmos", 4e-6, 0.5e-6), "cascode_units": 4,
         "replica_sink": ("nmos", 6e-6, 4e-6), "replica_source": ("pmos", 4e-6, 2e-6), "replica_units": 2,
+        "offset_trim": ("nmos", 0.85e-6, 4e-6),
     },
 }

@@ -193,13 +193,18 @@ sets the ratio to 0.6958 while every finger keeps one width. The trim, 0.984, ce
 ratio's extremes over the seven corners on the middle of the gain row, from dc bench runs of the
 built netlist.
 
-The layout is three rows with wiring channels between them, inside one guard ring.
+The layout is five rows with wiring channels between them, inside one guard ring. The rows above
+the pairs lie upside down, so that every row's drains face the pairs. A narrow sink from iout
+beside the bias tree, W 0.85 um and L 4 um on iref, takes out the systematic excess of path B's
+replica over its sink (design review, finding 29).
 
 | row | content |
 |---|---|
-| bottom | the PMOS copies of x and y, and the bias tree between them |
-| middle | the fourteen unit pairs, the conveyors at the ends, then L3 and L4, then L1 and L2 on both sides of the bias pair, all NMOS in one pocket |
-| top, upside down | the NMOS copies of x and y, and path B: its mirror array, cascode, replica and PMOS source |
+| 1, the bottom | the PMOS copies of x and y |
+| 2 | the bias tree and the narrow sink from iout |
+| 3 | the fourteen unit pairs, the conveyors at the ends, then L3 and L4, then L1 and L2 on both sides of the bias pair, all NMOS in one pocket |
+| 4 | the NMOS copies of x and y |
+| 5, the top | path B: its mirror array, cascode, replica and PMOS source |
 
 The benches print the figures that the locked rows name.
 
