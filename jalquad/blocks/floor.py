@@ -59,11 +59,15 @@ class Floor:
         return [one for row in self.rows for one in row]
 
     def lay_out(self):
-        members = {name for _, _, names in self.pockets for name in names}
+        pocket_of = {name: index for index, (_, _, names) in enumerate(self.pockets) for name in names}
         for row in self.rows:
             x = 0
-            for one in row:
-                box = self.frame(one).box(self.footprint(one, one.name in members))
+            for index, one in enumerate(row):
+                # neighbours in one pocket share its ring, so only the pocket's outer sides take the ring's room
+                mine = pocket_of.get(one.name)
+                left = mine is not None and (index == 0 or pocket_of.get(row[index - 1].name) != mine)
+                right = mine is not None and (index == len(row) - 1 or pocket_of.get(row[index + 1].name) != mine)
+                box = self.frame(one).box(self.footprint(one, mine is not None, left, right))
                 one.x = x - box.x0
                 x += box.width + self.gap
         for row, net, members in self.pockets:
@@ -76,12 +80,13 @@ class Floor:
         self.draw_labels()
         return self.drawing
 
-    def footprint(self, one, pocketed):
-        """The instance's extent, with the ring of its pocket where it has one."""
+    def footprint(self, one, pocketed, left=True, right=True):
+        """The instance's extent, with the ring of its pocket above and below it, and on the sides named."""
         box = one.cell.drawing.bbox()
         if pocketed and "pocket" in one.cell.drawing.regions:
             outer = pocket.margins(self.kit)[2]
-            box = box.union(one.cell.drawing.regions["pocket"].grown(outer))
+            region = one.cell.drawing.regions["pocket"]
+            box = box.union(Box(region.x0 - outer * left, region.y0 - outer, region.x1 + outer * right, region.y1 + outer))
         return box
 
     def add_pocket(self, row, net, members):

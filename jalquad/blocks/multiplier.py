@@ -89,7 +89,7 @@ class Multiplier4Q(Primitive):
                               replica_units=table["replica_units"], w_source=source_width, l_source=source_length)
 
     def loops(self):
-        """Each pair as (name, nets), in the order of the middle row: the bias pair in the middle, L1 and L2 about it."""
+        """Each pair as (name, nets), in the order of the pairs' row: the bias pair in the middle, L1 and L2 about it."""
         table = self.sizes()
         units = lambda name, count, nets: [(f"{name}{index}", nets) for index in range(count)]
         pair = units("pair", table["pair_units"], ("vdd", "vdd", "s", "gp", "gp", "s"))
@@ -101,8 +101,11 @@ class Multiplier4Q(Primitive):
         convey_y = units("conveyy", table["conveyor_units"], ("cpy", "vdd", "iy", "gp", "cny", "s"))
         half = lambda group: (group[: len(group) // 2], group[len(group) // 2:])
         (pair_left, pair_right), (one_left, one_right), (two_left, two_right) = half(pair), half(loop1), half(loop2)
-        return (convey_x + loop3 + one_left + two_left + pair_left + pair_right + two_right[::-1] + one_right[::-1]
-                + loop4 + convey_y)
+        # A dummy pair at each end, off with every drain and source on vdd, gives the conveyors the neighbours
+        # that the inner pairs have.
+        dummy = ("vdd", "s", "vdd", "vdd", "vdd", "s")
+        return ([("dummy0", dummy)] + convey_x + loop3 + one_left + two_left + pair_left + pair_right + two_right[::-1]
+                + one_right[::-1] + loop4 + convey_y + [("dummy1", dummy)])
 
     def parts(self):
         """The floor's rows from the bottom: the PMOS copies, the bias tree, the pairs, the NMOS copies and path B.

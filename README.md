@@ -202,7 +202,7 @@ replica over its sink (design review, finding 29).
 |---|---|
 | 1, the bottom | the PMOS copies of x and y |
 | 2 | the bias tree and the narrow sink from iout |
-| 3 | the fourteen unit pairs, the conveyors at the ends, then L3 and L4, then L1 and L2 on both sides of the bias pair, all NMOS in one pocket |
+| 3 | the fourteen unit pairs, the conveyors at the ends, then L3 and L4, then L1 and L2 on both sides of the bias pair, and a dummy pair at each end, all NMOS in one pocket |
 | 4 | the NMOS copies of x and y |
 | 5, the top | path B: its mirror array, cascode, replica and PMOS source |
 

@@ -2,7 +2,7 @@
 
 # sqloop_sg13g2
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sg13g2/sqloop.gds (sha256 d28c569c2b2f). Every figure is taken on the extracted netlist. Where a corner holds two values of a row, they are in the order that the bench prints them.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sg13g2/sqloop.gds (sha256 d28c569c2b2f). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
