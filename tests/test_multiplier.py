@@ -10,6 +10,7 @@ from jalquad.blocks.bias import BiasTree
 from jalquad.blocks.multiplier import Multiplier4Q
 from jalquad.blocks.squaring import SquaringLoop
 from jalquad.build import multiplier
+from jalquad.prim import Mos
 from jalquad.prim.multimirror import MultiMirror
 from jalquad.prim.tracking import TrackingMirror
 
@@ -132,3 +133,16 @@ def test_tracking_mirror_holds_twice_its_input(sky130):
     assert array.counts == (2, 4) and array.w == pytest.approx(6e-6)
     assert cells["cascode"][1] == {"d": "in", "g": "vc", "s": "x", "b": "vss"}
     assert cells["replica"][1] == {"d": "vc", "g": "vc", "s": "out", "b": "vss"}
+
+
+@pytest.mark.parametrize("tied, pins", [(True, ("d", "g", "s")), (False, ("d", "g", "s", "b"))])
+def test_mos_takes_its_body_on_s_or_on_b(sky130, tied, pins):
+    device = Mos(sky130, "nmos", w=8e-6, l=1e-6, fingers=2, tied=tied)
+    assert device.pins == pins
+    assert {element.nodes[3] for element in device.elements()} == {pins[-1]}
+
+
+@pytest.mark.parametrize("tied", ["no", 0, None])
+def test_mos_refuses_a_body_flag_that_is_no_bool(sky130, tied):
+    with pytest.raises(ValueError, match="Mos.tied"):
+        Mos(sky130, "nmos", w=8e-6, l=1e-6, tied=tied)

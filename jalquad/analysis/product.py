@@ -5,7 +5,7 @@ import numpy as np
 from ..blocks import sizes
 from ..build import multiplier
 from . import model, ngspice
-from .proof import CORNER, ProofError, largest, number
+from .proof import CORNER, ProofError, largest, number, transistors
 
 IB = 10e-6
 STEP = 2.5e-6
@@ -33,35 +33,10 @@ def loops(kit):
 
 def devices(netlist, kit):
     """The bias pair's NMOS and PMOS, each as (instance, probe prefix): gate on drain and source on s."""
-    lines = netlist.read_text().replace("\n+", " ").splitlines()
-    polarity = {device.name.lower(): device.polarity for device in kit.devices.values()}
-    for line in lines:
-        words = line.split()
-        if len(words) >= 3 and words[0].lower() == ".model" and words[2].lower() in ("nmos", "pmos"):
-            polarity[words[1].lower()] = words[2][0].lower()
-
-    inside, ports, found = False, None, {"n": [], "p": []}
-    for line in lines:
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == "mul4q":
-            inside, ports = True, [word for word in words[2:] if "=" not in word]
-            continue
-        if words[0] == ".ends":
-            inside = False
-        if not inside or words[0][0] not in "xm" or len(words) < 6:
-            continue
-        drain, gate, source, _body, device = words[1:6]
-        kind = polarity.get(device)
-        if kind is not None and drain == gate and source == "s":
-            # each of the kit's device subcircuits holds one MOSFET named after it
-            prefix = f"@m.xdut.{words[0]}.m{device}" if words[0][0] == "x" else f"@m.xdut.{words[0]}"
-            found[kind].append((words[0], prefix))
-    if ports is None:
-        raise ProofError(f"{netlist} holds no subcircuit mul4q")
-    if ports != PORTS:
-        raise ProofError(f"{netlist}: mul4q's ports are {' '.join(ports)}, not {' '.join(PORTS)}")
+    found = {"n": [], "p": []}
+    for name, drain, gate, source, kind, prefix in transistors(netlist, kit, "mul4q", PORTS):
+        if drain == gate and source == "s":
+            found[kind].append((name, prefix))
     for kind in ("n", "p"):
         if not found[kind]:
             raise ProofError(f"{netlist}: no {'NMOS' if kind == 'n' else 'PMOS'} of the bias pair has its gate on its drain "

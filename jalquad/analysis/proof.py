@@ -29,8 +29,9 @@ class ProofError(Exception):
     pass
 
 
-def devices(netlist, kit):
-    """The loop NMOS and PMOS on iin, each as (instance, probe prefix), from a flat netlist of sqloop."""
+def transistors(netlist, kit, cell, pins):
+    """Each transistor of cell in a flat netlist as (instance, drain, gate, source, kind n or p, probe prefix),
+    after its ports are checked against pins."""
     text = netlist.read_text()
     lines = text.replace("\n+", " ").splitlines()
     polarity = {device.name.lower(): device.polarity for device in kit.devices.values()}
@@ -39,12 +40,12 @@ def devices(netlist, kit):
         if len(words) >= 3 and words[0].lower() == ".model" and words[2].lower() in ("nmos", "pmos"):
             polarity[words[1].lower()] = words[2][0].lower()
 
-    inside, ports, found = False, None, {"n": [], "p": []}
+    inside, ports, found = False, None, []
     for line in lines:
         words = line.lower().split()
         if not words:
             continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == "sqloop":
+        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
             inside, ports = True, [word for word in words[2:] if "=" not in word]
             continue
         if words[0] == ".ends":
@@ -53,16 +54,23 @@ def devices(netlist, kit):
             continue
         drain, gate, source, _body, device = words[1:6]
         kind = polarity.get(device)
-        if kind is None or "iin" not in (drain, source):
-            continue
-        if gate in GATES[kind]:
+        if kind is not None:
             # each of the kit's device subcircuits holds one MOSFET named after it
             prefix = f"@m.xdut.{words[0]}.m{device}" if words[0][0] == "x" else f"@m.xdut.{words[0]}"
-            found[kind].append((words[0], prefix))
+            found.append((words[0], drain, gate, source, kind, prefix))
     if ports is None:
-        raise ProofError(f"{netlist} holds no subcircuit sqloop")
-    if ports != list(SquaringLoop.pins):
-        raise ProofError(f"{netlist}: sqloop's ports are {' '.join(ports)}, not {' '.join(SquaringLoop.pins)}")
+        raise ProofError(f"{netlist} holds no subcircuit {cell}")
+    if ports != list(pins):
+        raise ProofError(f"{netlist}: {cell}'s ports are {' '.join(ports)}, not {' '.join(pins)}")
+    return found
+
+
+def devices(netlist, kit):
+    """The loop NMOS and PMOS on iin, each as (instance, probe prefix), from a flat netlist of sqloop."""
+    found = {"n": [], "p": []}
+    for name, drain, gate, source, kind, prefix in transistors(netlist, kit, "sqloop", SquaringLoop.pins):
+        if "iin" in (drain, source) and gate in GATES[kind]:
+            found[kind].append((name, prefix))
     for kind, gates in GATES.items():
         if not found[kind]:
             raise ProofError(f"{netlist}: no {'NMOS' if kind == 'n' else 'PMOS'} of the loop has a terminal on iin and its gate on {' or '.join(gates)}")

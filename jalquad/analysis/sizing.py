@@ -1,5 +1,6 @@
 import argparse
 import datetime
+import hashlib
 import math
 import pickle
 import re
@@ -518,7 +519,8 @@ def collect(kit, root, workers, extracted):
         "root": str(root), "design": design, "slopes": mismatch_slopes(kit), "measured": mismatch_check(kit, root, workers=workers),
         "tables": device_tables(kit, root, workers), "op": op, "instances": instances,
         "grid": supply(kit, design, root, workers), "windows": compliance(kit, design, root, workers), "sens": sens,
-        "poles": node_poles(kit, design, root, workers), "extracted": str(extracted), "wiring": capacitors,
+        "poles": node_poles(kit, design, root, workers), "wiring": capacitors,
+        "extracted": f"{extracted} (sha256 {hashlib.sha256(Path(extracted).read_bytes()).hexdigest()[:12]})",
         "poles_wired": node_poles(kit, design, root, workers, capacitors), "bands": path_bandwidths(kit, design, root, workers=workers),
         "offsets": offsets, "gains": gains, "thd": static_thd(kit, design, root, workers),
         "options": trade_off(kit, design, root, workers), "rin": input_resistance(kit, design, root, workers), "bias": bias.section(kit, Path(root) / "bias", workers),
@@ -547,7 +549,7 @@ def report(kit, data, command):
     lines += gain_section(op, gain_shares, data["gains"], corners)
     lines += path_b_section(data["path_b"], path_b_currents(op["tt"]["devices"]), offset_shares["tt"], gain_shares["tt"])
     lines += pole_section(op, data["poles"], data["bands"], corners)
-    lines += wiring_section(data["wiring"], data["poles"], data["poles_wired"], data["extracted"], corners)
+    lines += wiring_section(op, data["wiring"], data["poles"], data["poles_wired"], data["extracted"], corners)
     lines += area_section(kit, instances)
     lines += decision_sections(kit, data, offset_shares, gain_shares, corners)
     return "\n".join(lines) + "\n"
@@ -738,6 +740,15 @@ def path_b_section(samples, currents, offset_share, gain_share):
             row(["gain ratio sigma at (-10, -10)", f"{predicted_gain:.4f}", f"{gain:.4f}"]), ""]
 
 
+def node_b(op):
+    """The transconductance and the gate and drain capacitance at path B's mirror gate b, at tt and zero input."""
+    devices = op["tt"]["devices"][0]
+    gm = sum(bias["gm"] for name, bias in devices.items() if name.startswith("mbin"))
+    capacitance = (sum(bias["cgg"] for name, bias in devices.items() if name.startswith(("mbin", "mbout")))
+                   + sum(abs(bias["cdd"]) for name, bias in devices.items() if name.startswith(("mcas", "ml3p", "ml4p"))))
+    return gm, capacitance
+
+
 def pole_section(op, poles, bands, corners):
     nodes = list(poles[corners[0]])
     lines = ["## Poles", "",
@@ -754,10 +765,7 @@ def pole_section(op, poles, bands, corners):
     lines += heading(["case", *corners])
     for index, label in enumerate(("X at Iy = +10 uA", "X at Iy = -10 uA", "Y at Ix = +10 uA", "Y at Ix = -10 uA")):
         lines.append(row([label, *(f"{bands[corner][index] / 1e6:.0f}" for corner in corners)]))
-    devices = op["tt"]["devices"][0]
-    gm = sum(bias["gm"] for name, bias in devices.items() if name.startswith("mbin"))
-    capacitance = (sum(bias["cgg"] for name, bias in devices.items() if name.startswith(("mbin", "mbout")))
-                   + sum(abs(bias["cdd"]) for name, bias in devices.items() if name.startswith(("mcas", "ml3p", "ml4p"))))
+    gm, capacitance = node_b(op)
     estimate = gm / (2 * math.pi * capacitance)
     lines += ["", f"At tt the mirror's gate node b has gm = {gm * 1e6:.1f} uS of the input devices and "
               f"{capacitance * 1e15:.1f} fF of gate and drain capacitance from the operating point, so its pole is "
@@ -766,9 +774,11 @@ def pole_section(op, poles, bands, corners):
     return lines
 
 
-def wiring_section(capacitors, poles, wired, extracted, corners):
+def wiring_section(op, capacitors, poles, wired, extracted, corners):
     nodes = list(wired[corners[0]])
     own = node_wiring(capacitors, nodes)
+    gm, capacitance = node_b(op)
+    estimate = gm / (2 * math.pi * (capacitance + own["b"]))
     lines = ["### Poles with the extracted wiring", "",
              f"The layout's wiring, from {extracted} ({len(capacitors)} capacitors, {sum(c for _, _, c in capacitors) * 1e15:.1f} fF "
              "in all, each between its two nets), is added to the schematic and each node's pole found again as above, in MHz. "
@@ -778,6 +788,9 @@ def wiring_section(capacitors, poles, wired, extracted, corners):
     for node in nodes:
         lines.append(row([node, f"{own[node] * 1e15:.1f}", *(f"{wired[corner][node] / 1e6:.0f}" for corner in corners),
                           f"{wired['tt'][node] / poles['tt'][node]:.2f}"]))
+    lines += ["", f"With its {own['b'] * 1e15:.1f} fF of wiring added to the {capacitance * 1e15:.1f} fF of the operating point, "
+              f"gm / (2 pi C) puts node b's pole at tt at {estimate / 1e6:.0f} MHz, against {wired['tt']['b'] / 1e6:.0f} MHz from "
+              "the AC run."]
     return lines + [""]
 
 

@@ -2,7 +2,6 @@ import dataclasses
 
 from . import sizes
 from ..kit import Kit
-from ..layout import Drawing
 from ..prim import CentroidArray, Primitive, mos
 from ..prim.mirror import add_trim, join
 
@@ -50,9 +49,8 @@ class BiasTree(Primitive):
                            gate="iref", tie="vss")
 
     def elements(self):
-        roles, trim = self.roles(), self.trim()
-        found = [dataclasses.replace(element, nodes=tuple(roles[node] for node in element.nodes))
-                 for element in self.array().elements()]
+        trim = self.trim()
+        found = self.array().elements_as(self.roles())
         found.append(mos.element(self.kit, "XTRIM", ("gp", "iref", "vss", "vss"), "nmos", trim.width, trim.length))
         return found
 
@@ -67,11 +65,7 @@ class BiasTree(Primitive):
         return CentroidArray(self.kit, "nmos", w=output_width / 2, l=sink_length, counts=(units, units, *[1] * self.outputs))
 
     def draw(self):
-        array, roles = self.array(), self.roles()
-        drawing = Drawing(self.name)
-        drawing.place(array.drawing)
-        drawing.terminals += [dataclasses.replace(terminal, role=roles[terminal.role]) for terminal in array.drawing.terminals]
-        top = max(terminal.box.y1 for terminal in drawing.terminals if terminal.side > 0)
+        drawing, top = self.array().drawing_as(self.name, self.roles())
 
         # the trim finger of the pair's leg, and the joins of the diode and of the leg to it
         add_trim(self.kit, drawing, self.trim(), self.name + "_trim", top)

@@ -116,3 +116,14 @@ class CentroidArray(Primitive):
                                  for terminal in drawing.terminals]
         mos.label_terminals(drawing, {pin: pin for pin in self.pins})
         return drawing
+
+    def elements_as(self, roles):
+        """The elements with each pin of the array named by roles, for a primitive built on the array."""
+        return [dataclasses.replace(element, nodes=tuple(roles[node] for node in element.nodes)) for element in self.elements()]
+
+    def drawing_as(self, name, roles):
+        """A drawing named name that holds the array, its terminals named by roles, and the top of its upward strips."""
+        drawing = Drawing(name)
+        drawing.place(self.drawing)
+        drawing.terminals += [dataclasses.replace(terminal, role=roles[terminal.role]) for terminal in self.drawing.terminals]
+        return drawing, max(terminal.box.y1 for terminal in drawing.terminals if terminal.side > 0)

@@ -2,7 +2,6 @@ import dataclasses
 
 from . import CentroidArray, Primitive, mos
 from ..kit import Kit
-from ..layout import Drawing
 from .mirror import add_trim, join
 from ..units import quantity
 
@@ -68,9 +67,7 @@ class MultiMirror(Primitive):
                            gate="in", tie="rail")
 
     def elements(self):
-        roles = self.roles()
-        found = [dataclasses.replace(element, nodes=tuple(roles[node] for node in element.nodes))
-                 for element in self.array().elements()]
+        found = self.array().elements_as(self.roles())
         if self.l_trim:
             trim = self.trim()
             found += [mos.element(self.kit, f"XT{index}", ("in", "in", "rail", "rail"), self.polarity, trim.width, trim.length)
@@ -78,11 +75,7 @@ class MultiMirror(Primitive):
         return found
 
     def draw(self):
-        array, roles = self.array(), self.roles()
-        drawing = Drawing(self.name)
-        drawing.place(array.drawing)
-        drawing.terminals += [dataclasses.replace(terminal, role=roles[terminal.role]) for terminal in array.drawing.terminals]
-        top = max(terminal.box.y1 for terminal in drawing.terminals if terminal.side > 0)
+        drawing, top = self.array().drawing_as(self.name, self.roles())
         if self.l_trim:
             add_trim(self.kit, drawing, self.trim(), self.name + "_trim", top)
 

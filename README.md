@@ -190,8 +190,8 @@ scaled by 0.7071 and by the common trim. Each copy is a `MultiMirror` of two-fin
 the diode, two in the leg to L2 and one in the leg to L3 or L4, in one common-centroid array. Two
 trim fingers of the units' width and a longer length (4.575 um against 4 um) join the diode, which
 sets the ratio to 0.6958 while every finger keeps one width. The trim, 0.984, centres the gain
-ratio's extremes over the seven corners on the middle of the gain row, from dc bench runs of the
-built netlist.
+ratio's extremes over the seven corners on the geometric middle of the gain row, as the sizing
+study's copy trim section finds on its schematic, which holds the same fingers.
 
 The layout is five rows with wiring channels between them, inside one guard ring. The rows above
 the pairs lie upside down, so that every row's drains face the pairs. A narrow sink from iout
@@ -269,8 +269,10 @@ of the four points (+-10, +-10) uA, after Iout(0, 0), leaves 0.75 to 1.33 of the
 ngspice runs of the study's schematic (jalquad/analysis/schematic.py) at every locked corner and
 over the kit's mismatch, and writes doc/sizing_sky130.md. The chosen sizes are the MUL4Q entry of
 jalquad/blocks/sizes.py. The runs go under build/sizing, one folder each, two at a time unless
-`WORKERS` says otherwise. A whole run with two workers took about eight and a half minutes. The
-study is not part of CI. `--reuse` renders the document again from the last run's saved figures.
+`WORKERS` says otherwise. On SKY130 `make sizing` first builds and extracts mul4q, and the study
+adds the extracted layout's wiring capacitance to its pole table. A whole run with six workers took
+13 minutes while other runs shared the machine. The study is not part of CI. `--reuse` renders
+the document again from the last run's saved figures.
 
 On SG13G2, `make sizing KIT=sg13g2` runs `.venv/bin/python -m jalquad.analysis.bias --kit sg13g2`,
 which compares the squaring loop's bias pair fed from the top, through a PMOS mirror into gn with

@@ -2,27 +2,27 @@
 
 # mul4q_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 45194aef809a). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 c78e64cd10a1). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | gain | at least 0.8 and at most 1.2 | 1.087, 1.101, 0.870 | 1.155, 1.090, 0.804 | 1.194, 1.197, 0.886 | 1.015, 1.106, 0.954 | 1.006, 1.045, 0.867 | 1.173, 1.125, 0.824 | 0.990, 1.070, 0.927 |
-| thd | at most 3 | 2.559 | 2.432 | 3.155 | 3.866 | 2.797 | 3.422 | 3.588 |
-| thd_stretch | at most 1 | 2.559 | 2.432 | 3.155 | 3.866 | 2.797 | 3.422 | 3.588 |
-| bandwidth | at least 50 | 10000.000, 16.596, 17.378 | 10000.000, 18.197, 19.055 | 16.982, 14.125, 17.378, 15.136 | 10000.000, 15.849, 16.596 | 234.423, 16.596, 199.526, 17.783 | 21.380, 11.482, 21.878, 12.303 | 239.883, 15.849, 204.174, 16.596 |
+| thd | at most 3 | 2.581 | 2.468 | 3.199 | 3.873 | 2.803 | 3.477 | 3.590 |
+| thd_stretch | at most 1 | 2.581 | 2.468 | 3.199 | 3.873 | 2.803 | 3.477 | 3.590 |
+| bandwidth | at least 50 | 10000.000, 17.783, 18.621 | 10000.000, 20.417, 21.878 | 16.982, 14.791, 17.783, 15.849 | 10000.000, 16.596, 17.378 | 10000.000, 18.197, 19.498 | 20.417, 12.023, 20.893, 12.883 | 10000.000, 16.982, 18.197 |
 | supply_current | at most 100 | 46.402 to 66.275 | 46.147 to 66.096 | 37.792 to 63.760 | 46.058 to 66.117 | 49.879 to 68.455 | 39.708 to 65.158 | 49.822 to 69.302 |
-| offset | at least -1 and at most 1 | -0.811, 0.847 | -0.767, 0.734 | -0.923, 0.915 | -0.874, 1.032 | -0.758, 0.757 | -0.873, 0.787 | -0.738, 0.906 |
-| gain_mismatch | at least 0.8 and at most 1.2 | 0.399, 1.566 | 0.264, 1.590 | 0.515, 1.810 | 0.540, 1.554 | 0.504, 1.265 | 0.257, 1.716 | 0.534, 1.398 |
-| offset_stretch | at least -0.25 and at most 0.25 | -0.811, 0.847 |  |  |  |  |  |  |
+| offset | at least -1 and at most 1 | -0.971, 0.878 | -0.918, 0.765 | -1.106, 0.950 | -1.046, 1.062 | -0.896, 0.781 | -1.047, 0.822 | -0.879, 0.930 |
+| gain_mismatch | at least 0.8 and at most 1.2 | 0.342, 1.560 | 0.231, 1.523 | 0.412, 1.888 | 0.464, 1.629 | 0.484, 1.248 | 0.204, 1.735 | 0.478, 1.441 |
+| offset_stretch | at least -0.25 and at most 0.25 | -0.971, 0.878 |  |  |  |  |  |  |
 | rin_flatness | at least 0.8 and at most 1.2 | 0.549 to 1.272 | 0.564 to 1.328 | 0.384 to 1.205 | 0.537 to 1.228 | 0.675 to 1.281 | 0.384 to 1.196 | 0.736 to 1.269 |
 
 | row | limits | value | where |
 |---|---|---|---|
-| area | at most 2500 | 9086 um2 | the bounding box of mul4q |
+| area | at most 2500 | 9104 um2 | the bounding box of mul4q |
 
 | figure | value |
 |---|---|
-| mul4q.area_um2 | 9086 |
-| mul4q.wiring_fF | 860.6 |
+| mul4q.area_um2 | 9104 |
+| mul4q.wiring_fF | 840 |
