@@ -136,9 +136,9 @@ class Floor:
                 reach[rows[0] + 1][net] = {1}
         rank = {frozenset({1}): 0, frozenset({1, -1}): 1, frozenset({-1}): 2}
         self.channel_nets = []
+        space = self.kit.rules["met1_space"]
         for index, channel in enumerate(reach):
             below = {}
-            space = self.kit.rules["met1_space"]
             for net, side, box in wires[index]:
                 for other, other_side, other_box in wires[index]:
                     near = box.x0 < other_box.x1 + space and other_box.x0 < box.x1 + space
@@ -209,7 +209,6 @@ class Floor:
                 self.tracks.setdefault((channel, net), [])
         right = max(self.frame(one).box(one.cell.drawing.bbox()).x1 for one in self.instances()) + self.gap
         pad_nets = {net for net, _ in self.pads}
-        self.spines = []
         for net in sorted(set(channels) | pad_nets):
             if net == "vss":
                 continue
