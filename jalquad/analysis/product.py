@@ -1,16 +1,14 @@
-import re
-
 import numpy as np
 
 from ..blocks import sizes
+from ..blocks.multiplier import Multiplier4Q
 from ..build import multiplier
 from . import model, ngspice
-from .proof import CORNER, ProofError, largest, number, transistors
+from .proof import CORNER, ProofError, largest, simulate, transistors
 
 IB = 10e-6
 STEP = 2.5e-6
 GRID = np.round(np.arange(-4, 5) * STEP, 12)
-PORTS = ["ix", "iy", "iout", "iref", "vdd", "vss"]
 
 # The measured gain ratio at each corner point must lie within this band of the model's, which a factor of two
 # or a swapped sign leaves.
@@ -34,7 +32,7 @@ def loops(kit):
 def devices(netlist, kit):
     """The bias pair's NMOS and PMOS, each as (instance, probe prefix): gate on drain and source on s."""
     found = {"n": [], "p": []}
-    for name, drain, gate, source, kind, prefix in transistors(netlist, kit, "mul4q", PORTS):
+    for name, drain, gate, source, kind, prefix in transistors(netlist, kit, "mul4q", Multiplier4Q.pins):
         if drain == gate and source == "s":
             found[kind].append((name, prefix))
     for kind in ("n", "p"):
@@ -92,14 +90,7 @@ def run(kit, netlist, work):
         raise ProofError(f"the extracted netlist {netlist} is missing: run signoff extract signoff/mul4q_{kit.name}.toml mul4q")
     found = devices(netlist, kit)
     probes = [prefix for kind in ("n", "p") for _, prefix in found[kind]]
-    try:
-        ngspice.run(kit, deck(kit, netlist, probes), work)
-        version = ngspice.version()
-    except ngspice.SimulationError as error:
-        raise ProofError(str(error)) from None
-    printed = dict(re.findall(r"^(@\S+) = (\S+)\s*$", (work / "run.log").read_text(), re.M))
-    values = {f"{probe}[{name}]": number(printed.get(f"{probe}[{name}]"), f"{probe}[{name}]", work)
-              for probe in probes for name in ("gm", "id")}
+    values, version = simulate(kit, deck(kit, netlist, probes), work, probes)
     return found, values, read_grid(work / "sweep.txt"), version
 
 

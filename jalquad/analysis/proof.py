@@ -108,19 +108,24 @@ def run(kit, netlist, work):
         raise ProofError(f"the extracted netlist {netlist} is missing: run signoff extract signoff/sqloop_{kit.name}.toml sqloop")
     found = devices(netlist, kit)
     probes = [prefix for kind in ("n", "p") for _, prefix in found[kind]]
+    values, version = simulate(kit, deck(kit, netlist, probes), work, probes)
+    return found, values, read_sweep(work / "sweep.txt"), version
+
+
+def simulate(kit, text, work, probes):
+    """Run a proof's deck in work, and read the gm and id that it printed for each probe, with ngspice's version."""
     try:
-        ngspice.run(kit, deck(kit, netlist, probes), work)
+        ngspice.run(kit, text, work)
         version = ngspice.version()
     except ngspice.SimulationError as error:
         raise ProofError(str(error)) from None
-
     printed = dict(re.findall(r"^(@\S+) = (\S+)\s*$", (work / "run.log").read_text(), re.M))
     values = {}
     for probe in probes:
         for name in ("gm", "id"):
             key = f"{probe}[{name}]"
             values[key] = number(printed.get(key), key, work)
-    return found, values, read_sweep(work / "sweep.txt"), version
+    return values, version
 
 
 def number(text, name, work):
