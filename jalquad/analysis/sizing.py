@@ -618,8 +618,9 @@ def untrimmed_gains(kit, design, root, workers=2):
     return {name: gain_ratios(ngspice.expect(figures, "iout", len(points))) for name, figures in runs.items()}
 
 
-# the gain row's limits, whose geometric middle the trim aims at
+# the gain row's limits, and their geometric middle, at which the trim aims
 GAIN_ROW = (0.8, 1.2)
+GAIN_MIDDLE = (GAIN_ROW[0] * GAIN_ROW[1]) ** 0.5
 
 
 def trim_factor(gains):
@@ -628,18 +629,16 @@ def trim_factor(gains):
     values = [value for corner in gains.values() for value in corner]
     if not values or min(values) <= 0:
         raise StudyError("the untrimmed gain ratios cannot be centred")
-    middle = (GAIN_ROW[0] * GAIN_ROW[1]) ** 0.5
-    return (middle ** 2 / (min(values) * max(values))) ** 0.25
+    return (GAIN_MIDDLE ** 2 / (min(values) * max(values))) ** 0.25
 
 
 def trim_section(untrimmed, design):
     values = [value for corner in untrimmed.values() for value in corner]
     factor = trim_factor(untrimmed)
-    middle = (GAIN_ROW[0] * GAIN_ROW[1]) ** 0.5
     return ["## Copy trim", "",
             f"With the copies at their plain ratios the gain ratio runs from {min(values):.3f} to {max(values):.3f} over the "
             f"four points and seven corners. The product goes with the square of a common copy ratio, so a factor of "
-            f"{factor:.3f} centres these extremes on {middle:.3f}, the geometric middle of the gain row. "
+            f"{factor:.3f} centres these extremes on {GAIN_MIDDLE:.3f}, the geometric middle of the gain row. "
             f"jalquad/blocks/sizes.py carries {design['trim']:g}, and every figure below is taken with it.", ""]
 
 

@@ -32,7 +32,9 @@ class MultiMirror(Primitive):
         super().__post_init__()
 
     def validate(self):
-        mos.finger_count(self, "diode", least=1)
+        mos.finger_count(self, "diode")
+        if self.diode > 32:
+            raise ValueError(f"MultiMirror.diode = {self.diode} is more than the 32 units of one array")
         if not isinstance(self.legs, tuple) or not 1 <= len(self.legs) <= 15:
             raise ValueError(f"MultiMirror.legs = {self.legs!r} is not a tuple of 1 to 15 unit counts")
         for index, count in enumerate(self.legs):
@@ -53,8 +55,6 @@ class MultiMirror(Primitive):
                 f"_d{self.diode}_o{legs}{trim}").replace(".", "p")
 
     def array(self):
-        if self.diode > 32:
-            raise ValueError(f"MultiMirror.diode = {self.diode} is more than the 32 units of one array")
         return CentroidArray(self.kit, self.polarity, w=self.w, l=self.l, counts=(self.diode, *self.legs))
 
     def roles(self):
