@@ -23,18 +23,5 @@ echo "gain_pp = $&gain_pp"
 echo "gain_pm = $&gain_pm"
 echo "gain_mp = $&gain_mp"
 echo "gain_mm = $&gain_mm"
-
-* The statistic takes one gain ratio a sample, so gain_ratio is the point farthest from 1 in this sample.
-let worst = gain_pp
-if abs(gain_pm - 1) > abs(worst - 1)
-  let worst = gain_pm
-end
-if abs(gain_mp - 1) > abs(worst - 1)
-  let worst = gain_mp
-end
-if abs(gain_mm - 1) > abs(worst - 1)
-  let worst = gain_mm
-end
-echo "gain_ratio = $&worst"
 .endc
 .end

@@ -80,8 +80,10 @@ and from the whole signoff run of its layout.
      - the direct and mirrored paths of X leave a zero that lifts the gain by 3 dB
      - serious
      - bandwidth is where the gain leaves a 3 dB window around its 1 MHz value, as the locked row
-       states
-     - benches/ac.sp, at both signs of the DC operand
+       states, and is also taken on each input's product part, half the difference of its responses
+       at the two signs of the other input, which the input's feedthrough cannot fill in
+     - benches/ac.sp at both signs of the DC operand, the edge search of
+       ``jalquad.measure.bandwidth`` and its tests in tests/test_bandwidth.py
    * - 8
      - (33) as printed disagrees with (31)
      - delta 0.2: (31) gives 1.078, 0.998 and 0.928, (33) gives 0.725, 0.800 and 0.875
@@ -124,9 +126,11 @@ and from the whole signoff run of its layout.
      - ideal loops and an output mirror 3 % high: Iout(0, 0) is -0.6 uA and passes the offset row,
        while the gain ratio at (-10, -10) uA is 0.73
      - serious
-     - the mc bench prints gain_ratio at the four points from the same samples as offset_ua, and
-       the locked row gain_mismatch holds mean +- 3 sigma within 0.8 to 1.2 at every corner
-     - mul4q gain_mismatch on both kits; the SKY130 layout misses it after extraction
+     - the mc bench prints the gain ratio at each of the four points from the same samples as
+       offset_ua, and the four locked rows gain_mismatch_pp, _pm, _mp and _mm each hold one point's
+       mean +- 3 sigma within 0.8 to 1.2 at every corner
+     - mul4q gain_mismatch_pp to gain_mismatch_mm on both kits; the SKY130 layout misses all four
+       after extraction
    * - 15
      - The output mirror pole budget holds only for Iy = +10 uA
      - with L1 and L2 driving iout directly, a single pole p in path B lifts the gain 3 dB at

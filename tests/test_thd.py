@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,6 +8,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from cases import decks
 from jalquad.measure import thd
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -154,6 +154,39 @@ def test_fundamental_too_small_fails(tmp_path, capsys, currents):
     refused(capsys, path, "--periods", PERIODS, "--samples", SAMPLES, path, parts=("too small to measure",))
 
 
+# The measure refuses a fundamental not above a millionth of the record's peak (the floor in thd.py). These records
+# hold a DC level of 10 uA, a fundamental of amplitude A and a second harmonic of A / 10. sin x + cos(2 x) / 10 is
+# largest where cos x is zero, as its slope cos x (1 - 0.4 sin x) is nowhere else, so at x = pi / 2, where it is 0.9;
+# sample 768 lies there, 31 x 768 / 1024 = 23.25 periods in, so the peak is 10 uA + 0.9 A. The fundamental then meets
+# the floor at A = 1e-6 (10 uA + 0.9 A), which is A = 1e-11 / (1 - 0.9e-6) = 1.0000009e-11 A.
+# 1.000001e-11 A lies above that by 1e-7 of itself and 1.0000008e-11 A as far below, while the FFT's rounding moves
+# the fundamental by some 1e-11 of itself. Both lie above a millionth of the DC level alone, 1e-11 A, so the one below is
+# refused only for the peak that the signal itself adds.
+FLOOR_DC = 10e-6
+FLOOR_AT = 1e-6 * FLOOR_DC / (1 - 0.9e-6)
+JUST_ABOVE, JUST_BELOW = 1.000001e-11, 1.0000008e-11
+
+
+def near_the_floor(amplitude):
+    return FLOOR_DC + amplitude * np.sin(PHASE[:SAMPLES]) + 0.1 * amplitude * np.cos(2 * PHASE[:SAMPLES])
+
+
+def test_the_amplitudes_bracket_the_floor():
+    assert 1e-6 * FLOOR_DC < JUST_BELOW < FLOOR_AT < JUST_ABOVE
+    assert JUST_ABOVE / FLOOR_AT - 1 == pytest.approx(1e-7, rel=0.01)
+    assert 1 - JUST_BELOW / FLOOR_AT == pytest.approx(1e-7, rel=0.01)
+
+
+def test_fundamental_just_above_the_floor_gives_its_second_harmonic():
+    # the second harmonic at a tenth of the fundamental is 10 %
+    assert thd.thd_percent(near_the_floor(JUST_ABOVE), PERIODS) == pytest.approx(10.0, rel=1e-6)
+
+
+def test_fundamental_just_below_the_floor_is_refused():
+    with pytest.raises(thd.RecordError, match="too small to measure"):
+        thd.thd_percent(near_the_floor(JUST_BELOW), PERIODS)
+
+
 def fourier_table(text):
     """ngspice's THD and the normalized magnitude of each harmonic from its one fourier table."""
     found = re.findall(r"THD: (\S+) %", text)
@@ -164,11 +197,7 @@ def fourier_table(text):
 
 
 def test_agrees_with_ngspice_fourier(tmp_path):
-    ngspice = shutil.which("ngspice")
-    assert ngspice is not None, "ngspice is not on PATH"
-    shutil.copy(DECK, tmp_path / "run.sp")
-    done = subprocess.run([ngspice, "-b", "run.sp"], cwd=tmp_path, capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    done = decks.run(DECK, tmp_path)
     reference, magnitudes = fourier_table(done.stdout)
 
     measured = subprocess.run([sys.executable, "-m", "jalquad.measure.thd", "--periods", "31", "--samples", "1024"], cwd=ROOT,

@@ -7,6 +7,8 @@ from pathlib import Path
 
 import numpy as np
 
+from . import record
+
 HARMONICS = range(2, 10)
 FREQUENCY = 1e6
 
@@ -78,23 +80,8 @@ def read_record(path, samples, periods, frequency=FREQUENCY):
     check_plan(samples, periods)
     if not (math.isfinite(frequency) and frequency > 0):
         raise RecordError(f"the frequency {frequency!r} is not a positive number")
-    path = Path(path)
-    if not path.is_file():
-        raise RecordError("no such file")
-
     times, currents, digit = [], [], 0.0
-    for number, line in enumerate(path.read_text().splitlines(), 1):
-        words = line.split()
-        if not words:
-            continue
-        try:
-            values = [float(word) for word in words]
-        except ValueError:
-            values = []
-        if len(values) != 2:
-            raise RecordError(f"line {number} is not a time and a current: {line.strip()[:60]!r}")
-        if not all(math.isfinite(value) for value in values):
-            raise RecordError(f"line {number} holds {line.strip()!r}, which is not two finite numbers")
+    for words, values in record.lines(path, 2, "a time and a current", RecordError):
         times.append(values[0])
         currents.append(values[1])
         digit = max(digit, last_digit(words[0]))
