@@ -1,9 +1,11 @@
+import ast
 import dataclasses
+from pathlib import Path
 
 import pytest
 
 from jalquad.kit import load
-from jalquad.prim import Mos, pcell
+from jalquad.prim import Mos, fingers, mos, pcell
 
 KIT = load("sg13g2")
 
@@ -74,3 +76,21 @@ def test_mos_on_sg13g2_has_thick_oxide_and_a_tap(cache):
     assert {"tgo", "nwell", "psdm", "licon", "met1"} <= layers
     diff = [box for layer, box in drawing.shapes if layer == "diff"]
     assert len(diff) >= 2
+
+
+def prim_imports(name):
+    """The modules of jalquad.prim that one of its modules imports, at its top or inside a function."""
+    found = set()
+    for node in ast.walk(ast.parse(Path(fingers.__file__).with_name(f"{name}.py").read_text())):
+        if isinstance(node, ast.ImportFrom) and node.level == 1:
+            found |= {node.module} if node.module else {alias.name for alias in node.names}
+    return found
+
+
+def test_the_transistor_drawings_import_one_way():
+    # mos draws through pcell on a kit of PCells, so pcell and the finger spec they share must not import mos back
+    assert {"pcell", "fingers"} <= prim_imports("mos")
+    assert prim_imports("pcell") == {"fingers"}
+    assert prim_imports("fingers") == set()
+    # the other primitives and blocks reach the finger spec through mos
+    assert (mos.Fingers, mos.stack, mos.STRIP) == (fingers.Fingers, fingers.stack, fingers.STRIP)

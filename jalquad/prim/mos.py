@@ -1,59 +1,19 @@
 import dataclasses
 import numbers
 
-from . import Primitive
+from . import Primitive, pcell
+from .fingers import STRIP, Fingers, edges, stack, strip
 from ..emit import spice
 from ..kit import Kit
-from ..layout import Box, Drawing, Terminal, centred
+from ..layout import Box, Drawing, centred
 from .. import units
 from ..units import quantity
 
-STRIP = 290
 SD = 290
 BAR_GAP = 200
 PAD = 330
 TAP = 410
 TAP_GAP = 300
-
-
-@dataclasses.dataclass(frozen=True)
-class Fingers:
-    """One diffusion with poly fingers on one gate bar.
-
-    columns names the net role of each source or drain column, left to right, one more than the fingers.
-    sides gives the side (+1 up, -1 down) to which each role leaves; the gate leaves up.
-    The body tap lies on the down side, or on the up side beyond the gate bar, and is tied to the
-    columns of the role `tie`, or else leaves as role "b" on the tap's side.
-    """
-
-    device: str
-    width: int
-    length: int
-    columns: tuple
-    sides: dict
-    gate: str = "g"
-    tap: int = -1
-    tie: str = ""
-
-    @property
-    def fingers(self):
-        return len(self.columns) - 1
-
-
-def stack(low, high, size, space, margin, grid=5):
-    """Centres of as many cuts of `size` at `space` as fit in [low + margin, high - margin].
-
-    The cuts start on the grid, which may move them by up to one grid step, so the margin keeps that step spare.
-    """
-    room = high - low - 2 * margin - 2 * grid
-    count = max(1, (room + space) // (size + space))
-    used = count * size + (count - 1) * space
-    start = (low + (high - low - used) // 2) // grid * grid
-    return [start + size // 2 + i * (size + space) for i in range(count)]
-
-
-def snap(value, grid=5):
-    return -(-value // grid) * grid
 
 
 def draw(kit, spec, name):
@@ -64,7 +24,6 @@ def draw(kit, spec, name):
     if spec.width % kit.grid or spec.length % kit.grid:
         raise ValueError(f"{name}: W {spec.width} nm and L {spec.length} nm must lie on the {kit.grid} nm grid")
     if kit.pcells:
-        from . import pcell
         return pcell.draw(kit, spec, name)
     drawing = Drawing(name)
     w, l, nf = spec.width, spec.length, spec.fingers
@@ -120,29 +79,20 @@ def draw(kit, spec, name):
         drawing.add(device.well, diff.union(tap).grown(rules["nwell_pdiff_enclosure"]))
 
     # metal1 strips to the device's top and bottom edges
-    shapes = [box for _, box in drawing.shapes]
-    top = max(box.y1 for box in shapes) + 100
-    bottom = min(box.y0 for box in shapes) - 100
-    top, bottom = snap(top), -snap(-bottom)
-
-    def strip(role, x, low, high, side):
-        box = Box(x - STRIP // 2, bottom if side < 0 else low, x + STRIP // 2, top if side > 0 else high)
-        drawing.add("met1", box)
-        drawing.terminals.append(Terminal(role, box, side))
-
+    edge = edges(drawing)
     body_low, body_high = mcons[0] - rules["mcon"] // 2 - rules["met1_mcon_enclosure_end"], mcons[-1] + rules["mcon"] // 2 + rules["met1_mcon_enclosure_end"]
     for x, role in zip(column_x, spec.columns):
         side = spec.sides[role]
-        strip(role, x, body_low, body_high, side)
+        strip(drawing, role, x, body_low, body_high, side, edge)
         if role == spec.tie and side == spec.tap:
             drawing.add("mcon", centred(x, tap_y, rules["mcon"], rules["mcon"]))
         elif role == spec.tie:
             raise ValueError(f"{name}: the tap is tied to {role}, whose columns leave on the other side")
-    strip(spec.gate, pad_x, pad.y0 - 30, pad.y1 + 30, 1)
+    strip(drawing, spec.gate, pad_x, pad.y0 - 30, pad.y1 + 30, 1, edge)
     if own_strip:
         x = tap.x0 + rules["licon_tap_enclosure"] + rules["licon"] // 2
         drawing.add("mcon", centred(x, tap_y, rules["mcon"], rules["mcon"]))
-        strip("b", x, tap_y - 145, tap_y + 145, spec.tap)
+        strip(drawing, "b", x, tap_y - 145, tap_y + 145, spec.tap, edge)
     return drawing
 
 

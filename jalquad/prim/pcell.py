@@ -9,8 +9,8 @@ from pathlib import Path
 
 import klayout.db as db
 
-from ..layout import Box, Drawing, Terminal, centred
-from . import mos
+from ..layout import Box, Drawing, centred
+from .fingers import edges, strip
 
 PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 
@@ -144,26 +144,18 @@ def draw(kit, spec, name):
     drawing.add("tgo", diff.union(tap).union(bar).grown(rules["nwell_pdiff_enclosure"]))
 
     # metal1 strips to the device's top and bottom edges
-    shapes = [box for _, box in drawing.shapes]
-    top = mos.snap(max(box.y1 for box in shapes) + 100)
-    bottom = -mos.snap(-(min(box.y0 for box in shapes) - 100))
+    edge = edges(drawing)
     contact = rules["licon"]
-
-    def strip(role, x, low, high, side):
-        box = Box(x - mos.STRIP // 2, bottom if side < 0 else low, x + mos.STRIP // 2, top if side > 0 else high)
-        drawing.add("met1", box)
-        drawing.terminals.append(Terminal(role, box, side))
-
     for x, role in zip(column_x, spec.columns):
         side = spec.sides[role]
-        strip(role, x, diff.y0, diff.y1, side)
+        strip(drawing, role, x, diff.y0, diff.y1, side, edge)
         if role == spec.tie and side == spec.tap:
             drawing.add("licon", centred(x, tap.cy, contact, contact))
         elif role == spec.tie:
             raise ValueError(f"{name}: the tap is tied to {role}, whose columns leave on the other side")
-    strip(spec.gate, pad_x, pad.y0 - 60, pad.y1 + 60, 1)
+    strip(drawing, spec.gate, pad_x, pad.y0 - 60, pad.y1 + 60, 1, edge)
     if own_strip:
         x = tap.x0 + rules["licon_diff_enclosure"] + 60 + contact // 2
         drawing.add("licon", centred(x, tap.cy, contact, contact))
-        strip("b", x, tap.cy - 145, tap.cy + 145, spec.tap)
+        strip(drawing, "b", x, tap.cy - 145, tap.cy + 145, spec.tap, edge)
     return drawing
