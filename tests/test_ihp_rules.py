@@ -3,10 +3,11 @@ import sys
 
 import pytest
 
-from cases import ihp_rules_cases as cases
-from jalquad.rules.ihp import RULES, TIE_REACH, check, main, read
+from cases import ihp_drawings as cases
+from jalquad.rules.ihp import check, main, read
 
-PASS = f"PASS block: no violation of {', '.join(RULES)}\n"
+# Every limit and layer below comes from the kit's rule document through cases, never from the checker.
+PASS = "PASS block: no violation of LU.b, M1.wide, M1.wide10, Mx.wide, Mx.wide10, TM2.wide\n"
 DRAWN_ON = {"M1.wide": "Metal1", "M1.wide10": "Metal1", "Mx.wide": "Metal2", "Mx.wide10": "Metal5", "TM2.wide": "TopMetal2"}
 
 
@@ -21,7 +22,7 @@ def place(x0, y0, x1, y1):
 
 
 def too_far(x0, y0, x1, y1):
-    return f"FAIL block LU.b: N+ Activ farther than {TIE_REACH:g} um from every substrate tie, {place(x0, y0, x1, y1)}\n"
+    return f"FAIL block LU.b: N+ Activ farther than 20 um from every substrate tie, {place(x0, y0, x1, y1)}\n"
 
 
 def too_close(name, layer, space, length, box):
@@ -42,7 +43,7 @@ def test_nplus_at_the_reach_passes(capsys, tmp_path):
 
 
 def test_nplus_one_step_beyond_the_reach_fails(capsys, tmp_path):
-    reach = cases.units(TIE_REACH)
+    reach = cases.units(cases.TIE_REACH)
     assert run(capsys, cases.axis(tmp_path, 1)) == (1, "", too_far(reach, -cases.SIDE, reach + 1, 0))
 
 
@@ -102,6 +103,29 @@ def test_space_at_each_limit_passes(capsys, tmp_path, name, limit):
 @pytest.mark.parametrize("layer", ["Metal2", "Metal3", "Metal4", "Metal5"])
 def test_every_middle_metal_is_checked(capsys, tmp_path, layer):
     assert run(capsys, cases.pair(tmp_path, "Mx.wide", layer)) == (1, "", just_past("Mx.wide", layer))
+
+
+def test_metal2_on_its_gds_layer_just_past_mx_wide_fails(capsys, tmp_path):
+    # Metal2 is GDS layer 10, datatype 0, by the SG13G2 Layout Rules, Rev. 0.4, section 2 "Layer Table". Mn.e of
+    # section 5.17 "Metal(n=2-5)" asks 0.24 um beside a line wider than 0.39 um over a run of more than 1.0 um: the
+    # line is 1 nm, one database unit, wider than 0.39, the run 1 nm longer than 1.0 and the space 1 nm short of 0.24.
+    path = cases.drawn(tmp_path, (10, 0), space=239, width=391, run=1001)
+    expected = ("FAIL block Mx.wide: Metal2 space of 0.239 um beside a line wider than 0.39 um over a run of 1.001 um "
+                "is below 0.24 um, from (1.000, 0.391) to (2.001, 0.630) um\n")
+    assert run(capsys, path) == (1, "", expected)
+
+
+@pytest.mark.parametrize("width, expected", [
+    (10001, (1, "", "FAIL block M1.wide10: Metal1 space of 0.599 um beside a line wider than 10 um over a run of "
+                    "10.001 um is below 0.6 um, from (1.000, 10.001) to (11.001, 10.600) um\n")),
+    (10000, (0, PASS, "")),
+], ids=["wider_than_10", "at_10"])
+def test_metal1_beside_a_line_of_ten_microns(capsys, tmp_path, width, expected):
+    # M1.f of the SG13G2 Layout Rules, Rev. 0.4, section 5.16 "Metal1", asks 0.60 um beside a line wider than 10.0 um
+    # over a run of more than 10.0 um. The run is 1 nm, one database unit, longer than 10.0 and the space 1 nm short
+    # of 0.60, so the line's width alone decides: 1 nm wider than 10.0 fails, exactly 10.0 is not wider and passes.
+    # The space of 0.599 um is well above M1.e's 0.22 um, so only M1.wide10 can fire.
+    assert run(capsys, cases.drawn(tmp_path, (8, 0), space=599, width=width, run=10001)) == expected
 
 
 def test_notch_between_wide_arms_fails_once(capsys, tmp_path):

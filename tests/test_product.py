@@ -1,13 +1,16 @@
 import json
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
 from jalquad import kit
-from jalquad.analysis import product, proof
+from jalquad.analysis import product, proof, proof_simulation
 
-CASES = Path(__file__).resolve().parent / "cases"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
 SKY130 = kit.load("sky130")
 
 
@@ -37,6 +40,8 @@ def test_square_law_multiplier_meets_the_model(tmp_path, capsys):
     # Iout = s^2 Ix Iy / (4 IB) for the copies' ratio s, so the gain ratio is 2 s^2 = 0.9683
     assert found["gain"]["measured"] == pytest.approx([0.9683] * 4, abs=1e-4)
     assert out.rstrip().endswith("proof mul4q: PASS, every ratio inside 0.75 to 1.33")
+    # the bias pair fitted for K and the mismatch is named as the netlist names it, not by the nets it sits on
+    assert found["fit"]["devices"] == {"n": ["m1"], "p": ["m2"]}
 
 
 def test_path_b_at_its_input_fails(tmp_path, capsys):
@@ -57,6 +62,23 @@ def test_path_b_of_the_wrong_sign_fails(tmp_path, capsys):
 def test_missing_netlist_fails(tmp_path, capsys):
     code, _, err, record = run(tmp_path, tmp_path / "absent.spice", capsys)
     assert code == 1 and "absent.spice is missing" in err and not record.exists()
+
+
+def test_command_reports_a_missing_netlist_in_one_line(tmp_path):
+    # run as a script, the proof is __main__; mul4q's errors must still be the ones it catches
+    done = subprocess.run([sys.executable, "-m", "jalquad.analysis.proof", "mul4q", "--netlist", str(tmp_path / "absent.spice"),
+                           "--work", str(tmp_path / "work"), "--record", str(tmp_path / "record.json")],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert (done.returncode, done.stdout) == (1, "")
+    assert done.stderr == (f"proof mul4q: the extracted netlist {tmp_path / 'absent.spice'} is missing: "
+                           "run signoff extract signoff/mul4q_sky130.toml mul4q\n")
+
+
+def test_the_product_does_not_import_the_proof():
+    done = subprocess.run([sys.executable, "-c", "import sys, jalquad.analysis.product; "
+                           "print(sorted(name for name in sys.modules if name == 'jalquad.analysis.proof'))"],
+                          cwd=ROOT, capture_output=True, text=True)
+    assert (done.returncode, done.stdout) == (0, "[]\n"), done.stderr
 
 
 def test_netlist_without_the_pair_pmos_fails(tmp_path, capsys):
@@ -90,13 +112,13 @@ def test_whole_grid_reads(tmp_path):
 
 
 def test_grid_one_point_short_fails(tmp_path):
-    with pytest.raises(proof.ProofError, match="holds 80 points"):
+    with pytest.raises(proof_simulation.ProofError, match="holds 80 points"):
         product.read_grid(write(tmp_path, grid_rows()[:-1]))
 
 
 def test_grid_with_iy_running_fastest_fails(tmp_path):
     rows = [(x, y, x, i) for x, y, _, i in grid_rows()]
-    with pytest.raises(proof.ProofError, match="does not hold the grid"):
+    with pytest.raises(proof_simulation.ProofError, match="does not hold the grid"):
         product.read_grid(write(tmp_path, rows))
 
 
@@ -104,7 +126,7 @@ def test_garbled_grid_line_fails(tmp_path):
     rows = grid_rows()
     path = write(tmp_path, rows)
     path.write_text(path.read_text().replace("1.00000000e-07", "nan", 1))
-    with pytest.raises(proof.ProofError, match="line 1"):
+    with pytest.raises(proof_simulation.ProofError, match="line 1"):
         product.read_grid(path)
 
 
@@ -118,7 +140,7 @@ def test_gain_band_edges(ratio, inside):
 
 @pytest.mark.parametrize("measured, model", [([float("nan")], [1.0]), ([1.0], [0.0]), ([1.0], [float("inf")])])
 def test_gain_without_a_prediction_fails(measured, model):
-    with pytest.raises(proof.ProofError):
+    with pytest.raises(proof_simulation.ProofError):
         product.gain_verdict(measured, model)
 
 

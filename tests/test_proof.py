@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 
 from jalquad import kit
-from jalquad.analysis import proof
+from jalquad.analysis import proof, proof_simulation
 
 CASES = Path(__file__).resolve().parent / "cases"
 
@@ -28,6 +28,8 @@ def test_square_law_loop_meets_the_model_and_thirteen(tmp_path, capsys):
     assert found["rin"]["predicted"] == pytest.approx(7905.7, rel=1e-4)
     assert found["rin"]["ratio"] == pytest.approx(1.0, abs=1e-3)
     assert "| -37.5 |" in out and "| +37.5 |" in out and out.rstrip().endswith("proof sqloop: PASS")
+    # the loop devices fitted for K are named as the netlist names them, not by the nets they sit on
+    assert found["rin"]["devices"] == {"n": ["m3"], "p": ["m4"]}
 
 
 def test_shunted_input_fails_the_rin_comparison(tmp_path, capsys):
@@ -105,7 +107,7 @@ def test_garbled_sweep_line_fails(tmp_path, line):
 @pytest.mark.parametrize("text", [None, "four", "nan"])
 def test_unusable_printed_value_fails(tmp_path, text):
     with pytest.raises(proof.ProofError):
-        proof.number(text, "@m.xdut.x1[gm]", tmp_path)
+        proof_simulation.number(text, "@m.xdut.x1[gm]", tmp_path)
 
 
 @pytest.mark.parametrize("ratio, inside", [(0.74, False), (0.76, True), (1.32, True), (1.34, False)])
@@ -125,12 +127,12 @@ def test_rin_without_a_prediction_fails():
     ([-0.5, 0.9], (0.9, 2.0)),
 ])
 def test_largest_residual_in_both_orders(residuals, expected):
-    assert proof.largest(residuals, np.array([1.0, 2.0])) == expected
+    assert proof_simulation.largest(residuals, np.array([1.0, 2.0])) == expected
 
 
 def test_largest_of_nothing_fails():
-    with pytest.raises(proof.ProofError):
-        proof.largest([], np.array([]))
+    with pytest.raises(proof_simulation.ProofError):
+        proof_simulation.largest([], np.array([]))
 
 
 def test_deck_holds_the_specified_load_and_sweep():

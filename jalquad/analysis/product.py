@@ -4,7 +4,7 @@ from ..blocks import sizes
 from ..blocks.multiplier import Multiplier4Q
 from ..build import multiplier
 from . import model, ngspice
-from .proof import CORNER, ProofError, largest, simulate, transistors
+from .proof_simulation import CORNER, ProofError, largest, simulate, transistors
 
 IB = 10e-6
 STEP = 2.5e-6

@@ -3,7 +3,6 @@ import datetime
 import hashlib
 import json
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -11,58 +10,18 @@ import numpy as np
 
 from .. import kit as kits
 from ..blocks.squaring import SquaringLoop
-from . import hand, model, ngspice
+from . import hand, model, ngspice, product
+from .proof_simulation import CORNER, ProofError, largest, simulate, transistors
 
 IB = 10e-6
 STEP = 2.5e-6
 POINTS = np.round(np.arange(-15, 16) * STEP, 12)
-CORNER = "tt"
 
 # Measured Rin over (13) must lie inside this band, which a factor of two in either direction leaves.
 RIN_BAND = (0.75, 1.33)
 
 # The loop NMOS's gate is gn, or vdd where the bias pair is fed from the bottom and its NMOS gate is on vdd.
 GATES = {"n": ("gn", "vdd"), "p": ("gp",)}
-
-
-class ProofError(Exception):
-    pass
-
-
-def transistors(netlist, kit, cell, pins):
-    """Each transistor of cell in a flat netlist as (instance, drain, gate, source, kind n or p, probe prefix),
-    after its ports are checked against pins."""
-    text = netlist.read_text()
-    lines = text.replace("\n+", " ").splitlines()
-    polarity = {device.name.lower(): device.polarity for device in kit.devices.values()}
-    for line in lines:
-        words = line.split()
-        if len(words) >= 3 and words[0].lower() == ".model" and words[2].lower() in ("nmos", "pmos"):
-            polarity[words[1].lower()] = words[2][0].lower()
-
-    inside, ports, found = False, None, []
-    for line in lines:
-        words = line.lower().split()
-        if not words:
-            continue
-        if words[0] == ".subckt" and len(words) > 1 and words[1] == cell:
-            inside, ports = True, [word for word in words[2:] if "=" not in word]
-            continue
-        if words[0] == ".ends":
-            inside = False
-        if not inside or words[0][0] not in "xm" or len(words) < 6:
-            continue
-        drain, gate, source, _body, device = words[1:6]
-        kind = polarity.get(device)
-        if kind is not None:
-            # each of the kit's device subcircuits holds one MOSFET named after it
-            prefix = f"@m.xdut.{words[0]}.m{device}" if words[0][0] == "x" else f"@m.xdut.{words[0]}"
-            found.append((words[0], drain, gate, source, kind, prefix))
-    if ports is None:
-        raise ProofError(f"{netlist} holds no subcircuit {cell}")
-    if ports != list(pins):
-        raise ProofError(f"{netlist}: {cell}'s ports are {' '.join(ports)}, not {' '.join(pins)}")
-    return found
 
 
 def devices(netlist, kit):
@@ -112,29 +71,6 @@ def run(kit, netlist, work):
     return found, values, read_sweep(work / "sweep.txt"), version
 
 
-def simulate(kit, text, work, probes):
-    """Run a proof's deck in work, and read the gm and id that it printed for each probe, with ngspice's version."""
-    try:
-        ngspice.run(kit, text, work)
-        version = ngspice.version()
-    except ngspice.SimulationError as error:
-        raise ProofError(str(error)) from None
-    printed = dict(re.findall(r"^(@\S+) = (\S+)\s*$", (work / "run.log").read_text(), re.M))
-    values = {}
-    for probe in probes:
-        for name in ("gm", "id"):
-            key = f"{probe}[{name}]"
-            values[key] = number(printed.get(key), key, work)
-    return values, version
-
-
-def number(text, name, work):
-    try:
-        return ngspice.number(text, name, work)
-    except ngspice.SimulationError as error:
-        raise ProofError(str(error)) from None
-
-
 def read_sweep(path):
     try:
         table = ngspice.read_table(path, 3)
@@ -144,15 +80,6 @@ def read_sweep(path):
         raise ProofError(f"{path.name} holds {table.shape[0]} points, not the {len(POINTS)} of the sweep from "
                          f"{POINTS[0] * 1e6:g} to {POINTS[-1] * 1e6:g} uA")
     return table
-
-
-def largest(residuals, points):
-    """The residual of greatest magnitude and the input it lies at."""
-    residuals = np.asarray(residuals, dtype=float)
-    if residuals.size == 0 or residuals.shape != np.shape(points):
-        raise ProofError("no residuals to judge")
-    index = int(np.argmax(np.abs(residuals)))
-    return float(residuals[index]), float(points[index])
 
 
 def rin_verdict(measured, predicted):
@@ -234,7 +161,6 @@ def main(argv=None):
             found, values, sweep, ngspice = run(kit, netlist, work)
             record = analyse(found, values, sweep)
         else:
-            from . import product
             found, values, table, ngspice = product.run(kit, netlist, work)
             record = product.analyse(found, values, table, product.loops(kit))
     except (ProofError, ValueError, RuntimeError) as error:

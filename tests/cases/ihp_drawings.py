@@ -1,7 +1,48 @@
+"""Layouts for the IHP rule tests, drawn from the kit's own figures written out here, never from jalquad.rules.ihp,
+so that a wrong limit or layer in the checker cannot move the drawings with it."""
+from typing import NamedTuple
+
 import klayout.db as db
 
-from jalquad.rules.ihp import LAYERS, SPACINGS, TIE_REACH
 from .streams import empty, garbled  # noqa: F401
+
+# The drawing layers (layer, datatype), from the SG13G2 Layout Rules, Rev. 0.4, section 2 "Layer Table".
+LAYERS = {
+    "Activ": (1, 0),
+    "GatPoly": (5, 0),
+    "Cont": (6, 0),
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "pSD": (14, 0),
+    "Metal3": (30, 0),
+    "NWell": (31, 0),
+    "nBuLay": (32, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal2": (134, 0),
+}
+
+# LU.b, SG13G2 Layout Rules, Rev. 0.4, section 7.2.2 "Additional Rules for Subtrate and NWell Ties": the max. space
+# from any portion of N+Activ inside PWell to a pSD-PWell tie, in um.
+TIE_REACH = 20.0
+
+
+class Rule(NamedTuple):
+    name: str
+    space: float
+    width: float
+    run: float
+
+
+# Each rule by the project's name, in um: the min. space of two lines when at least one of them is wider than width
+# and their parallel run is more than run, from the SG13G2 Layout Rules, Rev. 0.4.
+RULES = {rule.name: rule for rule in (
+    Rule("M1.wide", space=0.22, width=0.3, run=1.0),  # section 5.16 "Metal1", M1.e
+    Rule("M1.wide10", space=0.60, width=10.0, run=10.0),  # section 5.16 "Metal1", M1.f
+    Rule("Mx.wide", space=0.24, width=0.39, run=1.0),  # section 5.17 "Metal(n=2-5)", Mn.e
+    Rule("Mx.wide10", space=0.60, width=10.0, run=10.0),  # section 5.17 "Metal(n=2-5)", Mn.f
+    Rule("TM2.wide", space=5.0, width=5.0, run=50.0),  # section 5.25 "TopMetal2", TM2.bR
+)}
 
 DBU = 0.001
 TIE = 1000
@@ -13,7 +54,6 @@ MARGIN = 1000
 ARM = 500
 BULGE = 600
 APART = 20000
-RULES = {rule.name: rule for rule in SPACINGS}
 
 
 def units(length):
@@ -29,7 +69,8 @@ def new_layout(dbu=DBU):
 
 
 def add(layout, layer, box, cell="block"):
-    layout.cell(cell).shapes(layout.layer(*LAYERS[layer])).insert(db.Box(*box))
+    """A box on layer, a name in LAYERS or a (layer, datatype) pair."""
+    layout.cell(cell).shapes(layout.layer(*LAYERS.get(layer, layer))).insert(db.Box(*box))
 
 
 def add_polygon(layout, layer, points):
@@ -110,6 +151,13 @@ def lines(layout, layer, space, width, run, y=0):
     """A long line of the given width with a narrow line of length run at space above it, all in database units."""
     add(layout, layer, (0, y, run + 2 * MARGIN, y + width))
     add(layout, layer, (MARGIN, y + width + space, MARGIN + run, y + width + space + NARROW))
+
+
+def drawn(tmp_path, layer, space, width, run):
+    """Two lines on layer, a name or a (layer, datatype) pair, each figure given in database units."""
+    layout = new_layout()
+    lines(layout, layer, space, width, run)
+    return write(layout, tmp_path / f"drawn_{space}_{width}_{run}.gds")
 
 
 def pair(tmp_path, rule, layer, space=-1, width=1, run=1):
