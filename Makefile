@@ -5,6 +5,26 @@ PYTHON ?= .venv/bin/python
 CONFIG = signoff/$(BLOCK)_$(KIT).toml
 RUNS = build/signoff/$(BLOCK)_$(KIT)
 
+# the configurations under signoff/, as BLOCK_KIT, and their kits, which are those that jalquad.kit knows
+CONFIGS = $(sort $(patsubst signoff/%.toml,%,$(filter-out %.limits.toml,$(wildcard signoff/*.toml))))
+KITS = $(sort $(foreach config,$(CONFIGS),$(lastword $(subst _, ,$(config)))))
+comma := ,
+empty :=
+space := $(empty) $(empty)
+listed = $(subst $(space),$(comma)$(space),$(strip $(1)))
+
+# Stop before any set-up or build when a goal's configuration or kit does not exist.
+ifneq ($(filter signoff drc lvs pex sim datasheet,$(MAKECMDGOALS)),)
+ifeq ($(wildcard $(CONFIG)),)
+$(error BLOCK=$(BLOCK) and KIT=$(KIT) name no configuration $(CONFIG); the configurations, as BLOCK_KIT, are $(call listed,$(CONFIGS)))
+endif
+endif
+ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing,$(MAKECMDGOALS)),)
+ifneq ($(words $(KIT)) $(filter $(KITS),$(KIT)),1 $(strip $(KIT)))
+$(error KIT='$(KIT)' is not a known kit; the known kits are $(call listed,$(KITS)))
+endif
+endif
+
 .PHONY: setup build test signoff drc lvs pex sim closure rules datasheet proof analysis sizing headroom
 
 setup: .venv/installed
@@ -40,7 +60,7 @@ rules: build
 
 # the latest whole run's figures, which make signoff leaves in $(RUNS)
 datasheet: setup
-	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --out doc/$(BLOCK)_$(KIT).md
+	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --out doc/$(BLOCK)_$(KIT).md --made-by "make signoff BLOCK=$(BLOCK) KIT=$(KIT)"
 
 # the extracted squaring loop, and the extracted multiplier where it is laid out, against the numpy model at tt
 PROOF = sqloop $(if $(filter sky130,$(KIT)),mul4q)

@@ -12,10 +12,10 @@ TOOLS = ("signoff", "ngspice", "magic", "netgen", "klayout")
 
 
 def multiplier(k):
-    """mul4q at the sizes of the sizing study: its loop is one unit pair."""
+    """mul4q at the sizes of the sizing study: its loop is one unit pair, of one finger a side."""
     table = sizes.MUL4Q[k.name]
     (_, wn, ln), (_, wp, lp) = table["loop_n"], table["loop_p"]
-    loop = SquaringLoop(k, ib=table["ib"], wn=wn, ln=ln, wp=wp, lp=lp, nfingers=1, pfingers=1)
+    loop = SquaringLoop(k, ib=table["ib"], wn=wn, ln=ln, wp=wp, lp=lp, **sizes.MUL4Q_FINGERS)
     return Multiplier4Q(k, loop=loop, bias=BiasTree(k, outputs=5))
 
 

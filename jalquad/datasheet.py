@@ -9,15 +9,19 @@ from pathlib import Path
 from .emit import files
 
 
-def read_run(folder):
-    """The report and the spec values of one whole signoff run."""
+def read_run(folder, made_by=None):
+    """The report and the spec values of one whole signoff run.
+
+    made_by, where given, is the command that leaves such a run in folder, which the message of a missing file names.
+    """
     folder = Path(folder)
     try:
         report = json.loads((folder / "report.json").read_text())
         with open(folder / "spec" / "values.csv", newline="") as stream:
             values = list(csv.DictReader(stream))
     except FileNotFoundError as error:
-        raise ValueError(f"{folder}: {Path(error.filename).name} is missing") from None
+        advice = f"; run `{made_by}` first, which leaves a whole run there" if made_by else ""
+        raise ValueError(f"{folder}: {Path(error.filename).name} is missing{advice}") from None
     except json.JSONDecodeError as error:
         raise ValueError(f"{folder}: report.json is unreadable ({error})") from None
     if not isinstance(report, dict) or report.get("verdict") not in ("PASS", "OPEN", "FAIL", "ERROR"):
@@ -106,8 +110,12 @@ def limits_of(config):
         raise ValueError(f"there is no configuration {config}")
     text = Path(config).read_text()
     table = tomllib.loads(text)
-    if "include" in table:
-        table = tomllib.loads(Path(table["include"]).read_text()) | table
+    # included files add up, so their rows and corners join the configuration's own
+    included = table.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        part = tomllib.loads(Path(path).read_text())
+        for key in ("spec", "corner"):
+            table[key] = part.get(key, []) + table.get(key, [])
     found = {}
     for spec in table.get("spec", []):
         parts = [f"at least {spec['min']:g}"] if "min" in spec else []
@@ -121,11 +129,12 @@ def main(argv=None):
     parser.add_argument("config", help="the signoff configuration, such as signoff/sqloop_sky130.toml")
     parser.add_argument("run", help="the run's folder, such as build/signoff/sqloop_sky130")
     parser.add_argument("--out", help="the datasheet to write, which is left alone when anything fails (default: standard output)")
+    parser.add_argument("--made-by", help="the command that leaves a whole run in the run's folder, named when the run is missing")
     args = parser.parse_args(argv)
     command = f"python -m jalquad.datasheet {args.config} {args.run}"
     try:
         corners, limits = limits_of(args.config)
-        report, values = read_run(args.run)
+        report, values = read_run(args.run, args.made_by)
         if args.out is None:
             sys.stdout.write(render(report, values, corners, limits, command))
         elif not args.out.strip():

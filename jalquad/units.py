@@ -8,6 +8,9 @@ import pint
 registry = pint.UnitRegistry()
 Quantity = registry.Quantity
 
+# the longest repr that a message prints whole
+LONGEST = 80
+
 SHOWN = {"m": "um", "A": "uA", "V": "V", "F": "fF", "ohm": "kohm", "Hz": "MHz"}
 
 # one plain decimal number and one unit name; pint's own parser evaluates whole expressions
@@ -22,13 +25,15 @@ def show(value, unit):
         return repr(value)
 
 
-def quantity(unit, low=None, high=None, default=dataclasses.MISSING):
+def quantity(unit, low=None, high=None, default=dataclasses.MISSING, only=None):
     """A dataclass field holding a number in the SI unit given, checked against low and high.
 
     low and high are numbers in that unit, or callables of the object that give one (a limit of its kit).
     low is exclusive when it is 0, so that a zero width is refused as well as a negative one.
+    only, where given, is a callable of the object that gives the one value allowed and the reason, which the
+    message of any other value ends with.
     """
-    return dataclasses.field(default=default, metadata={"unit": unit, "low": low, "high": high})
+    return dataclasses.field(default=default, metadata={"unit": unit, "low": low, "high": high, "only": only})
 
 
 def magnitude(owner, field, value, unit):
@@ -47,9 +52,9 @@ def magnitude(owner, field, value, unit):
         # Round off the last bits of the conversion, so that 0.42 um equals the plain 0.42e-6.
         return float(f"{number:.12g}")
     if isinstance(value, bool) or not isinstance(value, numbers.Real):
-        raise ValueError(f"{owner}.{field} = {value!r} is not a number in {unit}")
+        raise ValueError(f"{owner}.{field} = {described(value)} is not a number in {unit}")
     if not math.isfinite(value):
-        raise ValueError(f"{owner}.{field} = {value!r} is not a finite number in {unit}")
+        raise ValueError(f"{owner}.{field} = {described(value)} is not a finite number in {unit}")
     return float(value)
 
 
@@ -73,6 +78,19 @@ def shown(value):
         return repr(value)
 
 
+def described(value):
+    """A value as a one-line message shows it: its repr, or where that runs long, its type and the kit it belongs to."""
+    text = repr(value)
+    if len(text) <= LONGEST and "\n" not in text:
+        return text
+    kit = getattr(value, "kit", None)
+    if isinstance(getattr(kit, "name", None), str):
+        return f"a {type(value).__name__} of kit {kit.name}"
+    if isinstance(getattr(value, "name", None), str):
+        return f"a {type(value).__name__} named {value.name}"
+    return f"a {type(value).__name__}"
+
+
 def limit(bound, obj):
     return bound(obj) if callable(bound) else bound
 
@@ -94,6 +112,10 @@ def check_fields(obj):
             raise ValueError(f"{owner}.{field.name} = {given} is below its limit {show(low, unit)} (allowed {span(low, high, unit)})")
         if high is not None and value > high:
             raise ValueError(f"{owner}.{field.name} = {given} is above its limit {show(high, unit)} (allowed {span(low, high, unit)})")
+        if field.metadata.get("only") is not None:
+            allowed, reason = field.metadata["only"](obj)
+            if not math.isclose(value, allowed, rel_tol=1e-9):
+                raise ValueError(f"{owner}.{field.name} = {given} is not {show(allowed, unit)}, {reason}")
         object.__setattr__(obj, field.name, value)
 
 

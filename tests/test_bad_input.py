@@ -2,12 +2,12 @@ import numpy
 import pytest
 
 from jalquad import build, kit
-from jalquad.blocks import SquaringLoop
+from jalquad.blocks import SquaringLoop, sizes
 from jalquad.prim import GuardRing, Mirror, Mos, Pocket, TLPair
 
 KIT = kit.load("sky130")
 PAIR = {"wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
-LOOP = {"ib": 10e-6, **PAIR}
+LOOP = {"ib": 10e-6, **PAIR, "pfingers": 2}
 
 
 def refusal(make):
@@ -153,7 +153,7 @@ def test_build_needs_pdk_root(monkeypatch, tmp_path):
     (lambda count: Mos(KIT, "nmos", w=26.88e-6, l=1e-6, fingers=count), "fingers"),
     (lambda count: TLPair(KIT, **PAIR, pfingers=count), "pfingers"),
     (lambda count: Mirror(KIT, "nmos", w=4e-6, l=2e-6, units=count), "units"),
-    (lambda count: SquaringLoop(KIT, **LOOP, pfingers=count), "pfingers"),
+    (lambda count: SquaringLoop(KIT, **{**LOOP, "pfingers": count}), "pfingers"),
 ], ids=["mos", "pair", "mirror", "loop"])
 def test_numpy_whole_number_passes_as_plain_int(make, field):
     made = make(numpy.int64(2))
@@ -165,3 +165,46 @@ def test_numpy_whole_number_passes_as_plain_int(make, field):
 @pytest.mark.parametrize("count", [numpy.float64(2.0), 2.0, numpy.bool_(True), False], ids=["numpy_float", "float", "numpy_bool", "bool"])
 def test_finger_count_of_other_type_is_refused(count):
     assert_names(refusal(lambda: Mos(KIT, "nmos", w=26.88e-6, l=1e-6, fingers=count)), "Mos.fingers", repr(count), "1 to 64")
+
+
+def built_loops():
+    """The squaring loops of the signed-off designs, as the build makes them: (design, kit name, loop)."""
+    found = []
+    for name in kit.known():
+        for block in build.blocks(kit.load(name)):
+            found.append((block.name, name, block if isinstance(block, SquaringLoop) else block.loop))
+    return found
+
+
+def test_the_users_lines_without_finger_counts_name_the_signed_off_counts():
+    # the user's lines: mul4q's unit pair at the sizes of the sizing study, with no finger counts
+    table = sizes.MUL4Q["sky130"]
+    text = refusal(lambda: SquaringLoop(KIT, ib=10e-6, wn=table["loop_n"][1], ln=table["loop_n"][2], wp=table["loop_p"][1],
+                                        lp=table["loop_p"][2]))
+    assert_names(text, "SquaringLoop.pfingers")
+    loops = built_loops()
+    by_kit = " and ".join(f"{loop.pfingers} on {name}" for design, name, loop in loops if design == "sqloop")
+    units = " and ".join(f"{loop.pfingers} on {name}" for design, name, loop in loops if design == "mul4q")
+    assert_names(text, f"sqloop uses {by_kit}", f"mul4q's unit pair uses {units}")
+
+
+def test_the_one_default_finger_count_fits_every_signed_off_design():
+    default = SquaringLoop.__dataclass_fields__["nfingers"].default
+    assert {loop.nfingers for _, _, loop in built_loops()} == {default}
+
+
+@pytest.mark.parametrize("name, loop", [
+    ("sky130", LOOP),
+    ("sg13g2", {"wn": 1.5e-6, "ln": 0.9e-6, "wp": 9e-6, "lp": 0.9e-6, "pfingers": 2}),
+], ids=["sky130", "sg13g2"])
+@pytest.mark.parametrize("current, shown", [(20e-6, "20 µA"), (1e-3, "1000 µA"), ("20 uA", "'20 uA', that is 20 µA,"),
+                                            (0.1e-6, "0.1 µA")], ids=["20uA", "1mA", "string", "100nA"])
+def test_bias_current_the_sizes_were_not_solved_for_is_refused(name, loop, current, shown):
+    text = refusal(lambda: SquaringLoop(kit.load(name), **{**loop, "ib": current}))
+    assert_names(text, f"SquaringLoop.ib = {shown} is not 10 µA", "the only value allowed", f"the {name} sizes",
+                 "jalquad/blocks/sizes.py", "solved for 10 µA", "no view changes with ib")
+
+
+def test_bias_current_of_each_signed_off_design_is_the_one_its_sizes_were_solved_for():
+    assert all(loop.ib == sizes.SQLOOP[name]["ib"] for _, name, loop in built_loops())
+    assert all(table["ib"] == sizes.SQLOOP[name]["ib"] for name, table in sizes.MUL4Q.items())

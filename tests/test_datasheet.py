@@ -122,3 +122,36 @@ def test_a_row_with_one_limit_names_it(tmp_path, bounds, words):
 ], ids=["four", "five", "five_falling"])
 def test_many_values_at_a_corner_show_their_extremes(values, words):
     assert datasheet.shown(values) == words
+
+
+@pytest.mark.parametrize("missing", ["report.json", "spec/values.csv"])
+def test_missing_run_names_the_command_that_makes_it(capsys, monkeypatch, run, missing):
+    (run / missing).unlink()
+    monkeypatch.chdir(ROOT)
+    command = "make signoff BLOCK=mul4q KIT=sky130"
+    assert datasheet.main([str(CASES / "config.toml"), str(run), "--made-by", command]) == 1
+    out, err = capsys.readouterr()
+    assert out == ""
+    assert f"{run}: {Path(missing).name} is missing; run `{command}` first, which leaves a whole run there" in err
+
+
+def test_missing_run_without_a_command_names_only_the_file(capsys, monkeypatch, run):
+    (run / "report.json").unlink()
+    code, _, err = write(capsys, monkeypatch, run)
+    assert code == 1 and err.strip().endswith("report.json is missing")
+
+
+def test_included_rows_and_the_configurations_own_rows_both_keep_their_limits(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    (tmp_path / "limits.toml").write_text('[[corner]]\nname = "tt"\n\n[[spec]]\nname = "bandwidth"\nfigure = "ac.bw_mhz"\nmin = 50\n')
+    config = tmp_path / "config.toml"
+    config.write_text('include = "limits.toml"\n\n[[spec]]\nname = "bandwidth_x_pos"\nfigure = "ac.bw_x_pos_mhz"\nmin = 40\n')
+    assert datasheet.limits_of(config) == (["tt"], {"bandwidth": "at least 50", "bandwidth_x_pos": "at least 40"})
+
+
+def test_a_missing_included_file_fails(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    config = tmp_path / "config.toml"
+    config.write_text('include = "limits.toml"\n')
+    with pytest.raises(FileNotFoundError):
+        datasheet.limits_of(config)

@@ -8,6 +8,8 @@ from pathlib import Path
 
 import pytest
 
+from jalquad import kit
+
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
 SHEET = "doc/sqloop_sky130.md"
@@ -64,7 +66,8 @@ def test_datasheet_without_configuration_or_run_leaves_no_file(project, kit):
     committed = {path.name: path.read_bytes() for path in (project / "doc").glob(f"sqloop_{kit}*")}
     done = make(project, "datasheet", f"KIT={kit}")
     assert done.returncode != 0
-    expected = "no configuration signoff/sqloop_nokit.toml" if kit == "nokit" else "build/signoff/sqloop_sg13g2: report.json is missing"
+    expected = ("no configuration signoff/sqloop_nokit.toml" if kit == "nokit" else
+                "build/signoff/sqloop_sg13g2: report.json is missing; run `make signoff BLOCK=sqloop KIT=sg13g2` first")
     assert expected in done.stderr
     assert {path.name: path.read_bytes() for path in (project / "doc").glob(f"sqloop_{kit}*")} == committed
 
@@ -89,3 +92,38 @@ def test_rules_fail_without_a_layout(project):
     done = make(project, "-o", "build", "rules", "KIT=sg13g2")
     assert done.returncode != 0
     assert "no such file" in done.stderr
+
+
+def test_datasheet_of_a_fresh_clone_names_the_run_to_make(project):
+    done = make(project, "datasheet", "BLOCK=mul4q")
+    assert done.returncode != 0
+    assert ("datasheet: build/signoff/mul4q_sky130: report.json is missing; run `make signoff BLOCK=mul4q KIT=sky130` "
+            "first") in done.stderr
+
+
+def configurations():
+    return ", ".join(sorted(path.name.removesuffix(".toml") for path in (ROOT / "signoff").glob("*.toml")
+                            if not path.name.endswith(".limits.toml")))
+
+
+@pytest.mark.parametrize("goal", ["signoff", "drc", "lvs", "pex", "sim", "datasheet"])
+def test_block_without_configuration_stops_before_anything_runs(project, goal):
+    # -n prints what make would run, so an empty output shows that it stops before the build
+    done = make(project, "-n", goal, "BLOCK=nosuch")
+    assert done.returncode != 0 and done.stdout == ""
+    assert ("BLOCK=nosuch and KIT=sky130 name no configuration signoff/nosuch_sky130.toml; the configurations, as "
+            f"BLOCK_KIT, are {configurations()}") in done.stderr
+
+
+@pytest.mark.parametrize("value", ["", "nokit", "sky130 sg13g2"], ids=["empty", "unknown", "two"])
+@pytest.mark.parametrize("goal", ["build", "closure", "rules", "proof", "analysis", "sizing"])
+def test_kit_that_is_not_known_stops_before_anything_runs(project, goal, value):
+    done = make(project, "-n", goal, f"KIT={value}")
+    assert done.returncode != 0 and done.stdout == ""
+    assert f"KIT='{value}' is not a known kit; the known kits are {', '.join(sorted(kit.known()))}" in done.stderr
+
+
+def test_empty_kit_names_kit_and_not_an_argument(project):
+    done = make(project, "build", "KIT=")
+    assert done.returncode != 0
+    assert "KIT='' is not a known kit" in done.stderr and "argument --kit" not in done.stderr

@@ -10,7 +10,7 @@ from jalquad.blocks.bias import BiasTree
 from jalquad.blocks.multiplier import Multiplier4Q
 from jalquad.blocks.squaring import SquaringLoop
 from jalquad.build import multiplier
-from jalquad.prim import Mos
+from jalquad.prim import CentroidArray, Mos, centroid
 from jalquad.prim.multimirror import MultiMirror
 from jalquad.prim.tracking import TrackingMirror
 
@@ -18,6 +18,11 @@ from jalquad.prim.tracking import TrackingMirror
 @pytest.fixture(scope="module")
 def sky130():
     return kit.load("sky130")
+
+
+@pytest.fixture(scope="module")
+def sg13g2():
+    return kit.load("sg13g2")
 
 
 @pytest.fixture(scope="module")
@@ -146,3 +151,69 @@ def test_mos_takes_its_body_on_s_or_on_b(sky130, tied, pins):
 def test_mos_refuses_a_body_flag_that_is_no_bool(sky130, tied):
     with pytest.raises(ValueError, match="Mos.tied"):
         Mos(sky130, "nmos", w=8e-6, l=1e-6, tied=tied)
+
+
+@pytest.mark.parametrize("outputs", [15, 64])
+def test_tree_of_more_outputs_than_its_array_holds_is_refused_when_made(sky130, outputs):
+    with pytest.raises(ValueError) as error:
+        BiasTree(sky130, outputs=outputs)
+    assert str(error.value).startswith(f"BiasTree.outputs = {outputs} is above its limit 14: the tree is one CentroidArray")
+
+
+def test_tree_of_as_many_outputs_as_its_array_holds_is_written(sky130, tmp_path):
+    written = BiasTree(sky130, outputs=14).write(tmp_path)
+    assert sorted(path.name for path in written.values()) == ["biastree_o14.gds", "biastree_o14.lef", "biastree_o14.spice"]
+    # the array holds the diode, the pair's leg and the outputs, and CentroidArray refuses one device more
+    with pytest.raises(ValueError, match="CentroidArray.counts"):
+        CentroidArray(sky130, "nmos", w=3e-6, l=4e-6, counts=(1,) * 17)
+
+
+def test_tree_limit_follows_the_arrays_own(sky130, monkeypatch):
+    monkeypatch.setattr(centroid, "DEVICES", 10)
+    BiasTree(sky130, outputs=8)
+    with pytest.raises(ValueError, match="BiasTree.outputs = 9 is above its limit 8"):
+        BiasTree(sky130, outputs=9)
+    with pytest.raises(ValueError, match="CentroidArray.counts"):
+        CentroidArray(sky130, "nmos", w=3e-6, l=4e-6, counts=(1,) * 11)
+
+
+def test_tree_of_unwhole_sink_names_the_sizes_not_the_count(sky130, monkeypatch):
+    table = dict(sizes.MUL4Q["sky130"], sink=("nmos", 13e-6, 4e-6))
+    monkeypatch.setitem(sizes.MUL4Q, "sky130", table)
+    with pytest.raises(ValueError, match="no whole number of outputs"):
+        BiasTree(sky130, outputs=5)
+
+
+def test_tree_on_a_kit_without_mul4q_names_the_kits_with_sizes(sg13g2):
+    with pytest.raises(ValueError) as error:
+        BiasTree(sg13g2, outputs=5)
+    text = str(error.value)
+    assert text.startswith("BiasTree has no sizes for kit sg13g2")
+    assert f"sizes for {', '.join(sizes.MUL4Q)} only" in text and "mul4q is not built on sg13g2 yet" in text
+
+
+def one_line(make):
+    with pytest.raises(ValueError) as error:
+        make()
+    text = str(error.value)
+    assert "\n" not in text and len(text) < 200, text
+    return text
+
+
+def test_loop_of_the_other_kit_is_named_in_one_line(sky130, sg13g2, loop):
+    other = SquaringLoop(sg13g2, ib=10e-6, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6, pfingers=2)
+    text = one_line(lambda: Multiplier4Q(sky130, loop=other, bias=BiasTree(sky130, outputs=5)))
+    assert text.startswith("Multiplier4Q.loop is a SquaringLoop of kit sg13g2, and the multiplier's kit is sky130")
+
+
+def test_tree_of_the_other_kit_is_named_in_one_line(sky130, sg13g2):
+    other = SquaringLoop(sg13g2, ib=10e-6, wn=1.5e-6, ln=0.9e-6, wp=9e-6, lp=0.9e-6, pfingers=2)
+    text = one_line(lambda: Multiplier4Q(sg13g2, loop=other, bias=BiasTree(sky130, outputs=5)))
+    assert text.startswith("Multiplier4Q.bias is a BiasTree of kit sky130, and the multiplier's kit is sg13g2")
+
+
+@pytest.mark.parametrize("field", ["loop", "bias"])
+def test_part_of_the_wrong_type_is_named_in_one_line(sky130, loop, field):
+    parts = {"loop": loop, "bias": BiasTree(sky130, outputs=5), field: sky130}
+    text = one_line(lambda: Multiplier4Q(sky130, **parts))
+    assert text.startswith(f"Multiplier4Q.{field} = a Kit named sky130 is not a ")

@@ -9,7 +9,7 @@ from jalquad.units import Quantity
 
 KIT = load("sky130")
 PAIR = {"wn": 0.7e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
-LOOP = {"ib": 10e-6, "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
+LOOP = {"ib": 10e-6, "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6, "pfingers": 2}
 
 
 def pair(**change):
@@ -61,7 +61,7 @@ def test_width_in_metres_is_refused():
 
 
 def test_current_in_amperes_is_refused():
-    assert_names(refusal(lambda: loop(ib=10)), "SquaringLoop.ib", "1e+07 µA", "1000 µA")
+    assert_names(refusal(lambda: loop(ib=10)), "SquaringLoop.ib", "1e+07 µA", "is not 10 µA")
 
 
 @pytest.mark.parametrize("width, shown", [(-0.7e-6, "-0.7 µm"), (0, "0 µm")], ids=["negative", "zero"])
@@ -85,15 +85,22 @@ def test_least_length_passes():
     assert pair(ln=0.35e-6).ln == 0.35e-6
 
 
-@pytest.mark.parametrize("current, shown, bound", [(0.099e-6, "0.099 µA", "0.1 µA"), (1.001e-3, "1001 µA", "1000 µA")],
+# The range-end tests that ib held, while its range of 0.1 uA to 1 mA was not checked against the sizes, take the PMOS
+# length, whose range is the kit's: 0.35 um to 20 um on SKY130.
+@pytest.mark.parametrize("length, shown, bound", [(0.345e-6, "0.345 µm", "0.35 µm"), (20.005e-6, "20.005 µm", "20 µm")],
                          ids=["below", "above"])
-def test_current_just_outside_range_is_refused(current, shown, bound):
-    assert_names(refusal(lambda: loop(ib=current)), "SquaringLoop.ib", shown, bound)
+def test_length_just_outside_range_is_refused(length, shown, bound):
+    assert_names(refusal(lambda: pair(lp=length)), "TLPair.lp", shown, bound)
 
 
-@pytest.mark.parametrize("current", [0.1e-6, 1e-3], ids=["least", "greatest"])
-def test_current_at_range_end_passes(current):
-    assert loop(ib=current).ib == current
+@pytest.mark.parametrize("length", [0.35e-6, 20e-6], ids=["least", "greatest"])
+def test_length_at_range_end_passes(length):
+    assert pair(lp=length).lp == length
+
+
+def test_range_ends_are_the_kits():
+    device = KIT.device("pmos")
+    assert (device.lmin, device.lmax) == (0.35e-6, 20e-6)
 
 
 @pytest.mark.parametrize("value, shown", [
@@ -151,3 +158,13 @@ def test_quantity_not_one_finite_width_is_refused(value, words):
 
 def test_string_outside_range_shows_it_as_typed():
     assert_names(refusal(lambda: pair(wn="0.7 mm")), "TLPair.wn = '0.7 mm', that is 700 µm,", "100 µm")
+
+
+def test_value_of_long_repr_is_named_by_its_type_and_kit():
+    text = refusal(lambda: loop(ib=KIT))
+    assert_names(text, "SquaringLoop.ib = a Kit named sky130 is not a number in A")
+    assert len(text) < 100
+
+
+def test_value_of_short_repr_is_shown_whole():
+    assert_names(refusal(lambda: loop(ib=[1])), "SquaringLoop.ib = [1] is not a number in A")

@@ -8,7 +8,7 @@ from jalquad.blocks import SquaringLoop
 from jalquad.prim import Mos
 
 KIT = kit.load("sky130")
-LOOP = {"ib": 10e-6, "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6}
+LOOP = {"ib": 10e-6, "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6, "pfingers": 2}
 VIEWS = ("sqloop.spice", "sqloop.gds", "sqloop.lef")
 
 

@@ -2,8 +2,16 @@ import dataclasses
 
 from . import sizes
 from ..kit import Kit
-from ..prim import CentroidArray, Primitive, mos
+from ..prim import CentroidArray, Primitive, centroid, mos
 from ..prim.mirror import add_trim, join
+
+
+def table(kit, owner):
+    """mul4q's sizes on the kit, or a ValueError naming the kits that have them."""
+    if kit.name not in sizes.MUL4Q:
+        raise ValueError(f"{owner} has no sizes for kit {kit.name}: jalquad/blocks/sizes.py has mul4q's sizes for "
+                         f"{', '.join(sizes.MUL4Q)} only, because mul4q is not built on {kit.name} yet")
+    return sizes.MUL4Q[kit.name]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -24,11 +32,14 @@ class BiasTree(Primitive):
     def validate(self):
         mos.finger_count(self, "outputs")
         self.sizes()
+        most = centroid.DEVICES - 2
+        if self.outputs > most:
+            raise ValueError(f"BiasTree.outputs = {self.outputs} is above its limit {most}: the tree is one CentroidArray "
+                             f"of at most {centroid.DEVICES} devices, the diode, the pair's leg and the outputs")
+        self.array()
 
     def sizes(self):
-        if self.kit.name not in sizes.MUL4Q:
-            raise ValueError(f"BiasTree has no sizes for kit {self.kit.name}")
-        return sizes.MUL4Q[self.kit.name]
+        return table(self.kit, "BiasTree")
 
     @property
     def pins(self):

@@ -1,9 +1,9 @@
 import dataclasses
 
-from . import sizes
-from .bias import BiasTree
+from .bias import BiasTree, table
 from .squaring import SquaringLoop
 from .floor import Floor, Instance
+from .. import units
 from ..kit import Kit
 from ..prim import Mos, Primitive
 from ..prim.multimirror import MultiMirror
@@ -43,10 +43,13 @@ class Multiplier4Q(Primitive):
     bias: BiasTree
 
     def validate(self):
-        if not isinstance(self.loop, SquaringLoop) or self.loop.kit is not self.kit:
-            raise ValueError(f"Multiplier4Q.loop = {self.loop!r} is not a SquaringLoop of kit {self.kit.name}")
-        if not isinstance(self.bias, BiasTree) or self.bias.kit is not self.kit:
-            raise ValueError(f"Multiplier4Q.bias = {self.bias!r} is not a BiasTree of kit {self.kit.name}")
+        for field, kind in (("loop", SquaringLoop), ("bias", BiasTree)):
+            part = getattr(self, field)
+            if not isinstance(part, kind):
+                raise ValueError(f"Multiplier4Q.{field} = {units.described(part)} is not a {kind.__name__}")
+            if part.kit != self.kit:
+                raise ValueError(f"Multiplier4Q.{field} is a {kind.__name__} of kit {part.kit.name}, and the multiplier's "
+                                 f"kit is {self.kit.name}; give it one of kit {self.kit.name}")
         if self.bias.outputs < OUTPUTS:
             raise ValueError(f"Multiplier4Q needs a BiasTree of at least {OUTPUTS} outputs beside the pair's leg, "
                              f"and this one has {self.bias.outputs}")
@@ -57,7 +60,7 @@ class Multiplier4Q(Primitive):
         return "mul4q"
 
     def sizes(self):
-        return sizes.MUL4Q[self.kit.name]
+        return table(self.kit, "Multiplier4Q")
 
     def pair(self):
         loop = self.loop

@@ -29,3 +29,6 @@ MUL4Q = {
         "offset_trim": ("nmos", 0.85e-6, 4e-6),
     },
 }
+
+# the finger counts of mul4q's unit pair, one a side, as the loop_n and loop_p units above are single fingers
+MUL4Q_FINGERS = {"nfingers": 1, "pfingers": 1}

@@ -6,11 +6,30 @@ from ..kit import Kit
 from ..prim import Primitive, mos
 from ..prim.mirror import Mirror
 from ..prim.tlpair import TLPair
+from .. import units
 from ..units import quantity
 
 
-def sized(name):
-    return lambda obj: sizes.SQLOOP[obj.kit.name][name]
+def table(kit):
+    if kit.name not in sizes.SQLOOP:
+        raise ValueError(f"SquaringLoop has no sizes for kit {kit.name}; jalquad/blocks/sizes.py has sizes for "
+                         f"{', '.join(sizes.SQLOOP)}")
+    return sizes.SQLOOP[kit.name]
+
+
+def solved(obj):
+    """The one bias current that the loop's sizes allow, and why: the views do not change with ib."""
+    current = table(obj.kit)["ib"]
+    return current, (f"the only value allowed: the {obj.kit.name} sizes in jalquad/blocks/sizes.py were solved for "
+                     f"{units.show(current, 'A')}, and no view changes with ib, so another value would give the same "
+                     "cell at a bias it was not sized for")
+
+
+def designs():
+    """The PMOS finger count of each signed-off design built of the loop, as a phrase for a message."""
+    loops = " and ".join(f"{entry['pfingers']} on {name}" for name, entry in sizes.SQLOOP.items())
+    pairs = " and ".join(f"{sizes.MUL4Q_FINGERS['pfingers']} on {name}" for name in sizes.MUL4Q)
+    return f"sqloop uses {loops}, and mul4q's unit pair uses {pairs}"
 
 
 @dataclasses.dataclass(frozen=True)
@@ -25,15 +44,18 @@ class SquaringLoop(Primitive):
 
     pins = ("iin", "io", "iref", "vdd", "vss")
     kit: Kit
-    ib: float = quantity("A", low=1e-7, high=1e-3)
+    ib: float = quantity("A", only=solved)
     wn: float = mos.device_field("nmos", "w")
     ln: float = mos.device_field("nmos", "l")
     wp: float = mos.device_field("pmos", "w")
     lp: float = mos.device_field("pmos", "l")
     nfingers: int = 1
-    pfingers: int = 2
+    pfingers: int = None
 
     def validate(self):
+        if self.pfingers is None:
+            raise ValueError("SquaringLoop.pfingers is not given; give the PMOS finger count, as no one default fits the "
+                             f"signed-off designs: {designs()}")
         mos.finger_count(self, "nfingers")
         mos.finger_count(self, "pfingers")
         mos.finger_width(self, "wn", self.nfingers, "nmos")
@@ -45,7 +67,7 @@ class SquaringLoop(Primitive):
         return "sqloop"
 
     def sizes(self):
-        return sizes.SQLOOP[self.kit.name]
+        return table(self.kit)
 
     def parts(self):
         table = self.sizes()

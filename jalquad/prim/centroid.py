@@ -5,6 +5,8 @@ from . import Primitive, mos
 from ..kit import Kit
 from ..layout import Drawing, Place
 
+DEVICES = 16
+
 
 def order(counts, row=0):
     """The units of each device, named by index, as a palindrome whose halves interleave the devices (ABBA).
@@ -59,8 +61,8 @@ class CentroidArray(Primitive):
         super().__post_init__()
 
     def validate(self):
-        if not isinstance(self.counts, tuple) or not 1 <= len(self.counts) <= 16:
-            raise ValueError(f"CentroidArray.counts = {self.counts!r} is not a tuple of 1 to 16 unit counts")
+        if not isinstance(self.counts, tuple) or not 1 <= len(self.counts) <= DEVICES:
+            raise ValueError(f"CentroidArray.counts = {self.counts!r} is not a tuple of 1 to {DEVICES} unit counts")
         for index, count in enumerate(self.counts):
             if isinstance(count, bool) or not isinstance(count, numbers.Integral) or not 1 <= count <= 32:
                 raise ValueError(f"CentroidArray.counts[{index}] = {count!r} is not a whole number from 1 to 32")

@@ -9,19 +9,24 @@ squaring loop of that paper's section II.A, on SKY130 and on IHP SG13G2.
 
 ## Set-up
 
-These two commands do all the set-up on a fresh machine. Each creates the Python environment in
-`.venv` on first use.
+On a fresh machine `make signoff` and `make test` do all the set-up, because each first runs `make
+setup` when `.venv` is missing or older than pyproject.toml.
 
 | command | what it does |
 |---|---|
-| `make signoff` | builds the SKY130 views of sqloop under build/sky130 and signs them off |
+| `make setup` | creates the Python environment in `.venv` and installs jalquad into it with its test packages (`pip install -e ".[test]"`) |
+| `make signoff` | builds the views of every block of the kit, sqloop and mul4q on SKY130, under build/sky130 (`make build`), then signs off one configuration, `signoff/$(BLOCK)_$(KIT).toml`, by default sqloop on SKY130, into build/signoff/sqloop_sky130 |
 | `make test` | runs the tests (`.venv/bin/python -m pytest -q`) |
 
 `make build`, `make drc`, `make lvs`, `make pex`, `make sim` and `make closure` run the parts on
 their own, each into its own run folder. `make datasheet` writes doc/$(BLOCK)_$(KIT).md from the
 latest whole run that `make signoff` left. It refuses a run that ended SIGNOFF FAIL or ERROR, a
-missing configuration or a missing run, and then leaves the committed datasheet as it was. `KIT`
-and `BLOCK` choose the configuration, `signoff/$(BLOCK)_$(KIT).toml`. CI runs `bash .ci/run`, which runs the tests, builds every view
+missing configuration or a missing run, and then leaves the committed datasheet as it was; for a
+missing run it names the `make signoff` with the same `BLOCK` and `KIT` that makes one. `KIT`
+and `BLOCK` choose the configuration, `signoff/$(BLOCK)_$(KIT).toml`. A `BLOCK` and `KIT` that name
+no configuration stop `make signoff`, `drc`, `lvs`, `pex`, `sim` and `datasheet` before anything
+runs, naming the configurations that exist, and a `KIT` that is not a known kit stops every goal
+that takes one, naming the known kits. CI runs `bash .ci/run`, which runs the tests, builds every view
 from source, runs `signoff run` whole on every configuration under signoff/ and prints
 signoff/pending.
 
@@ -43,7 +48,7 @@ and SIGNOFF FAIL or ERROR stops CI.
 
 ## Use
 
-The library runs in the set-up's environment. After `make setup` (or either command above), start
+The library runs in the set-up's environment. After `make setup` (or `make signoff` or `make test`), start
 `.venv/bin/python` and type
 
 ```python
@@ -65,10 +70,16 @@ and unit counts are whole numbers from 1 to 64, and a mirror's count of trim fin
 number from 0 to 64, Python's or numpy's. `kit.load` knows `sky130` and `sg13g2` and raises a
 ValueError listing the known kits for any other name or value.
 
+A squaring loop's `ib` must be the bias current that the kit's sizes in jalquad/blocks/sizes.py were
+solved for, 10 uA on both kits. No view changes with it, so any other value raises a ValueError
+naming the field, the value, the value allowed and why. `pfingers` has no default, because the
+signed-off designs differ: sqloop uses four PMOS fingers on SKY130 and two on SG13G2, and mul4q's
+unit pair one. A loop without it raises a ValueError listing these counts.
+
 Units are checked with pint rather than with hand-written unit algebra, because it does not
-measurably slow generation. `.venv/bin/python doc/units_cost.py` times it. Constructing sqloop takes
-about a millisecond from plain numbers or from pint quantities, and drawing it about 15 ms. Importing
-pint adds about 0.3 s once per process.
+measurably slow generation. `.venv/bin/python doc/units_cost.py` times it: it prints the time to
+construct sqloop from plain numbers and from pint quantities, which come out about equal, and the
+time to construct and draw it.
 
 ## Primitives
 
@@ -102,11 +113,12 @@ current source in series with the pair. The loop's NMOS has gate and drain on vd
 loop's source node is `iin` and its PMOS drain is `io`. Both translinear NMOS share one isolated
 p-well tied to the bias pair's source, and each PMOS sits in an n-well tied to its own source.
 
-The sink's leg is 6 % wider than its diode, by one trim finger beside its own two. At 1.71 V and
--40 C the leg's drain sits at 0.15 V against 0.59 V on its diode, so that a leg equal to the diode
-sinks only 0.95 of iref there and the square row misses at ss_cold. With the trim finger, IB lies
-between 0.99 and 1.05 of iref over the locked corners, and the square and quiescent rows keep about
-equal margins at their worst corners, ss_cold and ff_hot_low.
+The sink's leg is 6 % wider than its diode, by one trim finger beside its own two. The sizing
+study's trim of the sink (doc/sizing_sky130.md, written by `make sizing`) finds that without it the
+leg's drain sits at V(gp) = 0.155 V at ss_cold and the pair carries 0.952 of iref there, so that the
+square row misses at ss_cold. With the trim finger of W 1.45 um, IB / iref runs from 0.988 to 1.052
+over the locked corners, and the square and quiescent rows keep about equal margins at their worst
+corners, ss_cold and ff_hot_low.
 
 | port | meaning |
 |---|---|
@@ -164,7 +176,11 @@ mul.write("build/sky130")
 writes mul4q.spice, mul4q.gds and mul4q.lef from one pin list. The loop gives the sizes of the unit pair from which the bias pair, the four
 loops and the two conveyors are built. The bias tree's first leg, with its trim finger, sinks IB
 at gp, and its outputs sink a quarter of IB each. mul4q uses two of them for path B's replica and
-ties the others to vss. A tree of fewer than two outputs raises a ValueError naming that count.
+ties the others to vss. A tree of fewer than two outputs raises a ValueError naming that count, and
+a tree of more outputs than its one `CentroidArray` holds, 14, is refused when it is made. A loop
+or tree of another kit than the multiplier's raises a one-line ValueError naming both kits. mul4q
+has sizes on SKY130 only, as it is not built on SG13G2 yet, so a `BiasTree` on SG13G2 raises a
+ValueError saying so.
 The tree is drawn as one `CentroidArray` in fingers of half an output's width, the diode and the
 pair's leg interleaved around the outputs, and the trim finger in its own diffusion beside it. Its
 netlist lists the same fingers, so the schematic and the layout hold the same devices.
@@ -211,12 +227,16 @@ The benches print the figures that the locked rows name.
 | bench | prints |
 |---|---|
 | benches/dc.sp | gain_ratio at the four points, idd_ua over the grid, rin_ratio over Ix at Iy = 20 uA, iout0_ua |
-| benches/ac.sp | bw_mhz for X at Iy = +10 and -10 uA and for Y at Ix = +10 and -10 uA, and feedthrough at Iy = 0 |
+| benches/ac.sp | the responses from ix at Iy = +10 and -10 uA and from iy at Ix = +10 and -10 uA, and feedthrough at Iy = 0, and through `.venv/bin/python -m jalquad.measure.bandwidth` a bw_mhz for each response and for the product part of each input |
 | benches/thd.sp | thd_pct, from `.venv/bin/python -m jalquad.measure.thd` on 31 periods in 1024 samples |
-| benches/mc.sp | offset_ua, each point's gain ratio, and as gain_ratio the point farthest from 1 |
+| benches/mc.sp | offset_ua and the gain ratio at each of the four points, gain_pp, gain_pm, gain_mp and gain_mm |
 
-signoff's statistic takes one value from each mismatch sample, so the mc bench gives the gain_mismatch
-row the point farthest from 1 in each sample and prints the four points under their own names.
+A response's bandwidth is the lowest frequency at which it leaves a 3 dB window around its value at
+1 MHz, found by interpolating in log frequency and dB between the sweep's points. A response that
+never leaves the window is given the sweep's top, 10 GHz, and is judged on it. The product part of
+an input is half the difference of its responses at the two signs of the other input, so that the
+input's feedthrough, which is common to both, drops out. The bandwidth row takes all six figures,
+and the configuration's own rows bandwidth_x_pos to bandwidth_y_product judge each alone.
 
 ## Own layout rules
 
@@ -270,14 +290,13 @@ ngspice runs of the study's schematic (jalquad/analysis/schematic.py) at every l
 over the kit's mismatch, and writes doc/sizing_sky130.md. The chosen sizes are the MUL4Q entry of
 jalquad/blocks/sizes.py. The runs go under build/sizing, one folder each, two at a time unless
 `WORKERS` says otherwise. On SKY130 `make sizing` first builds and extracts mul4q, and the study
-adds the extracted layout's wiring capacitance to its pole table. A whole run with six workers took
-13 minutes while other runs shared the machine. The study is not part of CI. `--reuse` renders
-the document again from the last run's saved figures.
+adds the extracted layout's wiring capacitance to its pole table. The study is not part of CI.
+`--reuse` renders the document again from the last run's saved figures.
 
 On SG13G2, `make sizing KIT=sg13g2` runs `.venv/bin/python -m jalquad.analysis.bias --kit sg13g2`,
 which compares the squaring loop's bias pair fed from the top, through a PMOS mirror into gn with
 a level device on gp, against the pair fed from the bottom, at every locked corner, and writes
-doc/sizing_sg13g2.md. It takes a few seconds.
+doc/sizing_sg13g2.md.
 
 ## Headroom
 
@@ -285,7 +304,7 @@ doc/sizing_sg13g2.md. It takes a few seconds.
 which writes doc/headroom.md. For each kit and corner it gives VGS(N) + VSG(P) of the bias pair and
 the saturation margin of the sink that feeds it, from single devices at IB, and it compares V(GP)
 at each kit's corner of least margin with an operating point of the built cell. It refuses to
-write the document when the two differ by more than 30 mV. A run takes about half a minute.
+write the document when the two differ by more than 30 mV.
 
 ## Open items
 
