@@ -311,4 +311,6 @@ write the document when the two differ by more than 30 mV.
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
 with its reason. The configuration mul4q_sg13g2 names no layout yet, and CI runs it so that each
 of its rows prints with its pending reason. No release is cut while it
-holds any row but those out of reach after three recorded attempts.
+holds any row but those out of reach after three recorded attempts, and a row is called out of
+reach only where a bound computed by the project's own code shows that no design of the block
+meets it. No row is out of reach now.
