@@ -32,7 +32,10 @@ def project(tmp_path):
 
 
 def make(folder, *goals, path=None):
-    environment = dict(os.environ, PATH=path) if path is not None else None
+    # Drop the variables of a make that runs the tests, so that this make prints no "Entering directory" line.
+    environment = {name: value for name, value in os.environ.items() if name not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
+    if path is not None:
+        environment["PATH"] = path
     return subprocess.run([shutil.which("make"), "-o", ".venv/installed", f"PYTHON={sys.executable}", *goals],
                           cwd=folder, capture_output=True, text=True, env=environment)
 
