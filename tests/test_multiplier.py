@@ -63,7 +63,8 @@ def flat(text, cell="mul4q"):
 def test_the_users_lines_give_mul4q(sky130, loop, tmp_path):
     mul = Multiplier4Q(sky130, loop=loop, bias=BiasTree(sky130, outputs=5))
     written = mul.write(tmp_path)
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["mul4q.gds", "mul4q.lef", "mul4q.spice"]
+    kinds = ["gds", "lef", "spice", "sym"] + (["va"] if mul.behaviour() is not None else [])
+    assert sorted(path.name for path in tmp_path.iterdir()) == [f"mul4q.{kind}" for kind in kinds]
     assert all(path.is_file() for path in written.values())
     text = written["spice"].read_text()
     assert ".subckt mul4q ix iy iout iref vdd vss" in text
@@ -162,7 +163,7 @@ def test_tree_of_more_outputs_than_its_array_holds_is_refused_when_made(sky130, 
 
 def test_tree_of_as_many_outputs_as_its_array_holds_is_written(sky130, tmp_path):
     written = BiasTree(sky130, outputs=14).write(tmp_path)
-    assert sorted(path.name for path in written.values()) == ["biastree_o14.gds", "biastree_o14.lef", "biastree_o14.spice"]
+    assert sorted(path.name for path in written.values()) == ["biastree_o14.gds", "biastree_o14.lef", "biastree_o14.spice", "biastree_o14.sym"]
     # the array holds the diode, the pair's leg and the outputs, and CentroidArray refuses one device more
     with pytest.raises(ValueError, match="CentroidArray.counts"):
         CentroidArray(sky130, "nmos", w=3e-6, l=4e-6, counts=(1,) * 17)

@@ -1,3 +1,4 @@
+import dataclasses
 import errno
 import tempfile
 
@@ -9,11 +10,25 @@ from jalquad.prim import Mos
 
 KIT = kit.load("sky130")
 LOOP = {"ib": 10e-6, "wn": 0.5e-6, "ln": 0.35e-6, "wp": 3.2e-6, "lp": 0.35e-6, "pfingers": 2}
-VIEWS = ("sqloop.spice", "sqloop.gds", "sqloop.lef")
+MODEL = "module stand_in(a);\n  inout a;\nendmodule\n"
+
+
+@dataclasses.dataclass(frozen=True)
+class Modelled(Mos):
+    def behaviour(self):
+        return MODEL
 
 
 def loop(**change):
     return SquaringLoop(KIT, **{**LOOP, **change})
+
+
+def views(cell):
+    kinds = ["spice", "gds", "lef", "sym"] + (["va"] if cell.behaviour() is not None else [])
+    return sorted(f"{cell.name}.{kind}" for kind in kinds)
+
+
+VIEWS = views(loop())
 
 
 def stopped(monkeypatch, out):
@@ -25,8 +40,35 @@ def stopped(monkeypatch, out):
 
 def test_views_are_written(tmp_path):
     paths = loop().write(tmp_path)
-    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(VIEWS)
+    assert sorted(path.name for path in tmp_path.iterdir()) == VIEWS
+    assert sorted(path.name for path in paths.values()) == VIEWS
     assert all(path.stat().st_size > 0 for path in paths.values())
+
+
+def test_cell_without_model_writes_four_views(tmp_path):
+    cell = Mos(KIT, "nmos", w=0.42e-6, l=1e-6)
+    paths = cell.write(tmp_path)
+    assert cell.behaviour() is None
+    assert {kind: path.name for kind, path in paths.items()} == {kind: f"{cell.name}.{kind}" for kind in ("spice", "gds", "lef", "sym")}
+    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(path.name for path in paths.values())
+
+
+def test_cell_with_model_writes_it_beside_the_views(tmp_path):
+    cell = Modelled(KIT, "nmos", w=0.42e-6, l=1e-6)
+    paths = cell.write(tmp_path)
+    assert sorted(paths) == ["gds", "lef", "spice", "sym", "va"]
+    assert paths["va"] == tmp_path / f"{cell.name}.va"
+    assert paths["va"].read_text() == MODEL
+    assert sorted(path.name for path in tmp_path.iterdir()) == views(cell)
+
+
+def test_model_path_that_is_a_folder_leaves_no_view(tmp_path):
+    cell = Modelled(KIT, "nmos", w=0.42e-6, l=1e-6)
+    (tmp_path / f"{cell.name}.va").mkdir()
+    with pytest.raises(OSError) as error:
+        cell.write(tmp_path)
+    assert error.value.filename == str(tmp_path / f"{cell.name}.va")
+    assert [path.name for path in tmp_path.iterdir()] == [f"{cell.name}.va"]
 
 
 def test_gds_path_that_is_a_folder_leaves_no_view(tmp_path):
@@ -39,13 +81,14 @@ def test_gds_path_that_is_a_folder_leaves_no_view(tmp_path):
 
 def test_failed_write_keeps_the_views_before_it(tmp_path):
     loop(wn=0.6e-6).write(tmp_path)
-    before = {name: (tmp_path / name).read_bytes() for name in VIEWS}
+    kept = [name for name in VIEWS if name != "sqloop.lef"]
+    before = {name: (tmp_path / name).read_bytes() for name in kept}
     (tmp_path / "sqloop.lef").unlink()
     (tmp_path / "sqloop.lef").mkdir()
     with pytest.raises(OSError):
         loop().write(tmp_path)
-    assert [(tmp_path / name).read_bytes() for name in VIEWS[:2]] == [before[name] for name in VIEWS[:2]]
-    assert sorted(path.name for path in tmp_path.iterdir()) == sorted(VIEWS)
+    assert {name: (tmp_path / name).read_bytes() for name in kept} == before
+    assert sorted(path.name for path in tmp_path.iterdir()) == VIEWS
 
 
 @pytest.mark.parametrize("folder", ["", "  ", None, 3], ids=["empty", "blank", "none", "number"])

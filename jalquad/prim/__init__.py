@@ -4,7 +4,7 @@ import os
 from pathlib import Path
 
 from .. import units
-from ..emit import files, gds, lef, spice
+from ..emit import files, gds, lef, spice, symbol
 from ..kit import Kit
 
 
@@ -75,18 +75,30 @@ class Primitive:
     def gds(self, path):
         return gds.write(self.kit, self.drawing, path)
 
+    def sym(self):
+        return symbol.sym(self.name, self.pins, self.directions)
+
+    def behaviour(self):
+        """The Verilog-A model of the cell, or None for a cell without one."""
+        return None
+
     def write(self, folder):
-        """Write the SPICE, GDS and LEF views into folder: all three, or none with an OSError naming the path."""
+        """Write the SPICE, GDS, LEF and xschem symbol views into folder, and the Verilog-A model where the cell
+        has one: all of them, or none with an OSError naming the path."""
         if not isinstance(folder, (str, os.PathLike)) or not str(folder).strip():
             raise ValueError(f"{type(self).__name__}.write: folder = {folder!r} names no folder; give one such as 'build/{self.kit.name}'")
         folder = Path(folder)
-        paths = {kind: folder / f"{self.name}.{kind}" for kind in ("spice", "gds", "lef")}
-        netlist, macro = self.spice(), self.lef()
-        files.write_all({
-            paths["spice"]: lambda path: path.write_text(netlist),
-            paths["gds"]: self.gds,
-            paths["lef"]: lambda path: path.write_text(macro),
-        })
+        netlist, macro, icon, model = self.spice(), self.lef(), self.sym(), self.behaviour()
+        writers = {
+            "spice": lambda path: path.write_text(netlist),
+            "gds": self.gds,
+            "lef": lambda path: path.write_text(macro),
+            "sym": lambda path: path.write_text(icon),
+        }
+        if model is not None:
+            writers["va"] = lambda path: path.write_text(model)
+        paths = {kind: folder / f"{self.name}.{kind}" for kind in writers}
+        files.write_all({paths[kind]: writer for kind, writer in writers.items()})
         return paths
 
 
