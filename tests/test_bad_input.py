@@ -202,7 +202,7 @@ def test_the_one_default_finger_count_fits_every_signed_off_design():
 def test_bias_current_the_sizes_were_not_solved_for_is_refused(name, loop, current, shown):
     text = refusal(lambda: SquaringLoop(kit.load(name), **{**loop, "ib": current}))
     assert_names(text, f"SquaringLoop.ib = {shown} is not 10 µA", "the only value allowed", f"the {name} sizes",
-                 "jalquad/blocks/sizes.py", "solved for 10 µA", "no view changes with ib")
+                 "jalquad/blocks/sizes.py", "solved for 10 µA", "no transistor view changes with ib")
 
 
 def test_bias_current_of_each_signed_off_design_is_the_one_its_sizes_were_solved_for():

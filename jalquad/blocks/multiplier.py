@@ -4,6 +4,7 @@ from .bias import BiasTree, table
 from .squaring import SquaringLoop
 from .floor import Floor, Instance
 from .. import units
+from ..emit import veriloga
 from ..kit import Kit
 from ..prim import Mos, Primitive
 from ..prim.multimirror import MultiMirror
@@ -38,6 +39,7 @@ class Multiplier4Q(Primitive):
     """
 
     pins = ("ix", "iy", "iout", "iref", "vdd", "vss")
+    directions = {"ix": "INPUT", "iy": "INPUT", "iout": "OUTPUT", "iref": "INPUT"}
     kit: Kit
     loop: SquaringLoop
     bias: BiasTree
@@ -135,6 +137,9 @@ class Multiplier4Q(Primitive):
 
     def elements(self):
         return [one.element() for row in self.parts() for one in row]
+
+    def behaviour(self):
+        return veriloga.multiplier(self)
 
     def draw(self):
         members = tuple(name for name, _ in self.loops())

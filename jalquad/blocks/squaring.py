@@ -7,6 +7,7 @@ from ..prim import Primitive, mos
 from ..prim.mirror import Mirror
 from ..prim.tlpair import TLPair
 from .. import units
+from ..emit import veriloga
 from ..units import quantity
 
 
@@ -18,10 +19,10 @@ def table(kit):
 
 
 def solved(obj):
-    """The one bias current that the loop's sizes allow, and why: the views do not change with ib."""
+    """The one bias current that the loop's sizes allow, and why: the transistor views do not change with ib."""
     current = table(obj.kit)["ib"]
     return current, (f"the only value allowed: the {obj.kit.name} sizes in jalquad/blocks/sizes.py were solved for "
-                     f"{units.show(current, 'A')}, and no view changes with ib, so another value would give the same "
+                     f"{units.show(current, 'A')}, and no transistor view changes with ib, so another value would give the same "
                      "cell at a bias it was not sized for")
 
 
@@ -43,6 +44,7 @@ class SquaringLoop(Primitive):
     """
 
     pins = ("iin", "io", "iref", "vdd", "vss")
+    directions = {"iin": "INPUT", "io": "OUTPUT", "iref": "INPUT"}
     kit: Kit
     ib: float = quantity("A", only=solved)
     wn: float = mos.device_field("nmos", "w")
@@ -87,6 +89,9 @@ class SquaringLoop(Primitive):
 
     def elements(self):
         return [one.element() for row in self.parts() for one in row]
+
+    def behaviour(self):
+        return veriloga.squaring_loop(self)
 
     def draw(self):
         pockets = [(0, "vdd", ("bias", "loop"))] if self.sizes()["body"] == "pocket" else []
