@@ -1,4 +1,4 @@
-mul4q dc: gain ratio at the four points, supply current over the grid, input resistance and Iout(0, 0)
+mul4q dc: gain ratio at the four points, supply current over the grid, input resistance, Iout(0, 0) and the family of Iout against Ix
 .param ib=10u
 Vdd vdd 0 {vdd}
 Vref ref 0 {vdd}
@@ -45,5 +45,12 @@ while k < length(rin)
   echo "rin_ratio = $&value"
   let k = k + 1
 end
+
+* family of Iout against Ix at five values of Iy, for the datasheet's plot
+* The swept value of Iy is saved as a vector so that the record names each curve's Iy itself.
+set wr_singlescale
+save all @iy[current]
+dc Ix -10u 10u 1u Iy -10u 10u 5u
+wrdata dc_family.txt i(vout) @iy[current]
 .endc
 .end

@@ -1,0 +1,5 @@
+include = "tests/cases/datasheet/limits.toml"
+
+[[bench]]
+name = "law"
+deck = "benches/law.sp"
