@@ -13,19 +13,34 @@ empty :=
 space := $(empty) $(empty)
 listed = $(subst $(space),$(comma)$(space),$(strip $(1)))
 
-# Stop before any set-up or build when a goal's configuration or kit does not exist.
-ifneq ($(filter signoff drc lvs pex sim datasheet,$(MAKECMDGOALS)),)
+# names read from the configuration. This uses the system's python3, because the set-up may not have run yet.
+configured = $(shell python3 -c 'import sys, tomllib; table = tomllib.load(open(sys.argv[1], "rb")); print(*($(1)))' $(CONFIG))
+UNBUILT = $(call configured,cell["name"] for cell in table.get("cell") or () if not cell.get("layout"))
+BENCHES = $(call configured,bench["name"] for bench in table.get("bench") or ())
+
+# Stop before any set-up or build when a goal's configuration or kit does not exist, or its block is not built.
+ifneq ($(filter signoff drc lvs pex sim datasheet mc,$(MAKECMDGOALS)),)
 ifeq ($(wildcard $(CONFIG)),)
 $(error BLOCK=$(BLOCK) and KIT=$(KIT) name no configuration $(CONFIG); the configurations, as BLOCK_KIT, are $(call listed,$(CONFIGS)))
 endif
 endif
-ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing,$(MAKECMDGOALS)),)
+ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing mc,$(MAKECMDGOALS)),)
 ifneq ($(words $(KIT)) $(filter $(KITS),$(KIT)),1 $(strip $(KIT)))
 $(error KIT='$(KIT)' is not a known kit; the known kits are $(call listed,$(KITS)))
 endif
 endif
+ifneq ($(filter drc lvs pex sim datasheet mc,$(MAKECMDGOALS)),)
+ifneq ($(UNBUILT),)
+$(error $(call listed,$(UNBUILT)) is not built on $(KIT) yet: $(CONFIG) names no layout)
+endif
+endif
+ifneq ($(filter mc,$(MAKECMDGOALS)),)
+ifeq ($(filter mc,$(BENCHES)),)
+$(error make mc runs the mc bench, and $(CONFIG) has none; its benches are $(call listed,$(BENCHES)))
+endif
+endif
 
-.PHONY: setup build test signoff drc lvs pex sim closure rules datasheet proof analysis sizing headroom
+.PHONY: setup build test signoff drc lvs pex sim mc closure rules datasheet proof analysis sizing headroom
 
 setup: .venv/installed
 
@@ -49,6 +64,14 @@ drc lvs pex: build
 
 sim: build
 	signoff run $(CONFIG) --only spec --out $(RUNS).sim
+
+# The mc bench over SAMPLES samples at its rows' corners, or at CORNERS such as CORNERS=tt,ss_cold. signoff sim exits 1
+# where a row is missed and 2 where it cannot run, so exit 1 goes on to the summary, which refuses any run that
+# signoff voided.
+SAMPLES = 300
+mc: build
+	signoff sim $(CONFIG) mc --samples $(SAMPLES) -j $(WORKERS)$(if $(CORNERS), --corner $(CORNERS)) --out $(RUNS).mc; test $$? -le 1
+	$(PYTHON) -m jalquad.measure.montecarlo $(CONFIG) $(RUNS).mc --samples $(SAMPLES)
 
 closure: build
 	$(PYTHON) -m jalquad.rules.guardring build/$(KIT)/$(BLOCK).gds $(BLOCK) --kit $(KIT)

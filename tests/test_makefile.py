@@ -8,6 +8,7 @@ from pathlib import Path
 
 import pytest
 
+from cases.montecarlo_runs import two_corners, write_run
 from jalquad import kit
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -130,3 +131,97 @@ def test_empty_kit_names_kit_and_not_an_argument(project):
     done = make(project, "build", "KIT=")
     assert done.returncode != 0
     assert "KIT='' is not a known kit" in done.stderr and "argument --kit" not in done.stderr
+
+
+@pytest.mark.parametrize("kit, block", [("sky130", "sqloop"), ("sky130", "mul4q"), ("sg13g2", "sqloop")])
+def test_goals_of_one_make_build_once_and_each_run(project, kit, block):
+    goals = ["sim", "drc", "lvs", "pex", "datasheet"] + ["mc"] * (block == "mul4q")
+    done = make(project, "-n", "-B", *goals, f"KIT={kit}", f"BLOCK={block}")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert [line for line in lines if "-m jalquad.build" in line] == [f"{sys.executable} -m jalquad.build --kit {kit}"]
+    runs = re.findall(r"^signoff (?:run|sim) signoff/(\S+)\.toml .*--out (\S+?)(?:;.*)?$", done.stdout, re.M)
+    assert sorted(folder for _, folder in runs) == sorted(f"build/signoff/{block}_{kit}.{goal}" for goal in goals
+                                                         if goal != "datasheet")
+    assert {config for config, _ in runs} == {f"{block}_{kit}"}
+    assert len([line for line in lines if "-m jalquad.datasheet" in line]) == 1
+
+
+NOT_BUILT = "mul4q is not built on sg13g2 yet: signoff/mul4q_sg13g2.toml names no layout"
+
+
+@pytest.mark.parametrize("goals", [["sim"], ["drc"], ["lvs"], ["pex"], ["datasheet"], ["mc"],
+                                   ["sim", "drc", "lvs", "pex", "datasheet"]], ids=lambda goals: "_".join(goals))
+def test_block_not_built_stops_before_anything_runs(project, goals):
+    done = make(project, "-n", *goals, "KIT=sg13g2", "BLOCK=mul4q")
+    assert done.returncode != 0 and done.stdout == ""
+    assert NOT_BUILT in done.stderr
+
+
+def test_not_built_is_read_from_the_configuration(project):
+    config = project / "signoff" / "mul4q_sg13g2.toml"
+    config.write_text(config.read_text().replace('layout = ""', 'layout = "build/sg13g2/mul4q.gds"'))
+    done = make(project, "-n", "drc", "KIT=sg13g2", "BLOCK=mul4q")
+    assert done.returncode == 0, done.stderr
+    assert "signoff run signoff/mul4q_sg13g2.toml --only drc" in done.stdout
+
+    config = project / "signoff" / "sqloop_sky130.toml"
+    config.write_text(config.read_text().replace('layout = "build/sky130/sqloop.gds"', 'layout = ""'))
+    done = make(project, "-n", "drc")
+    assert done.returncode != 0 and done.stdout == ""
+    assert "sqloop is not built on sky130 yet: signoff/sqloop_sky130.toml names no layout" in done.stderr
+
+
+def test_whole_run_of_a_block_not_built_still_runs(project):
+    # the whole run prints each row of the block with its pending reason, as CI runs it
+    done = make(project, "-n", "signoff", "KIT=sg13g2", "BLOCK=mul4q")
+    assert done.returncode == 0, done.stderr
+    assert "signoff run signoff/mul4q_sg13g2.toml" in done.stdout
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_mc_without_an_mc_bench_names_the_benches(project, kit):
+    done = make(project, "-n", "mc", f"KIT={kit}")
+    assert done.returncode != 0 and done.stdout == ""
+    assert f"make mc runs the mc bench, and signoff/sqloop_{kit}.toml has none; its benches are law" in done.stderr
+
+
+@pytest.mark.parametrize("corners, option", [(None, ""), ("tt,ss_cold", " --corner tt,ss_cold")], ids=["rows", "chosen"])
+def test_mc_runs_its_samples_into_its_own_folder(project, corners, option):
+    done = make(project, "-n", "mc", "BLOCK=mul4q", *[f"CORNERS={corners}"] * (corners is not None))
+    assert done.returncode == 0, done.stderr
+    assert (f"signoff sim signoff/mul4q_sky130.toml mc --samples 300 -j 2{option} --out build/signoff/mul4q_sky130.mc; "
+            "test $? -le 1") in done.stdout.splitlines()
+    assert (f"{sys.executable} -m jalquad.measure.montecarlo signoff/mul4q_sky130.toml build/signoff/mul4q_sky130.mc "
+            "--samples 300") in done.stdout.splitlines()
+
+
+def fake_signoff(folder, status, run=None):
+    """A signoff that copies run, where given, into its --out folder and exits with status."""
+    folder.mkdir()
+    script = folder / "signoff"
+    copy = f'cp -r "{run}/." "$out"' if run else "true"
+    script.write_text('#!/bin/sh\nwhile [ "$#" -gt 0 ]; do\n    [ "$1" = --out ] && out=$2\n    shift\ndone\n'
+                      f'mkdir -p "$out" && {copy}\nexit {status}\n')
+    script.chmod(0o755)
+    return f"{folder}:{os.environ['PATH']}"
+
+
+def test_mc_goes_on_from_a_missed_row(project, tmp_path):
+    path = fake_signoff(tmp_path / "tools", 1, write_run(tmp_path / "run", two_corners()))
+    done = make(project, "-o", "build", "mc", "BLOCK=mul4q", "SAMPLES=3", path=path)
+    assert done.returncode == 0, done.stderr
+    assert "| ss_cold | 0.300 | 0.200 | 0.900 |" in done.stdout
+
+
+def test_mc_without_runs_fails_in_the_summary(project, tmp_path):
+    done = make(project, "-o", "build", "mc", "BLOCK=mul4q", "SAMPLES=3", path=fake_signoff(tmp_path / "tools", 1))
+    assert done.returncode != 0
+    assert "montecarlo: build/signoff/mul4q_sky130.mc/spec/mc: no such folder" in done.stderr
+
+
+def test_mc_stops_where_signoff_cannot_run(project, tmp_path):
+    path = fake_signoff(tmp_path / "tools", 2, write_run(tmp_path / "run", two_corners()))
+    done = make(project, "-o", "build", "mc", "BLOCK=mul4q", "SAMPLES=3", path=path)
+    assert done.returncode != 0
+    assert "-m jalquad.measure.montecarlo" not in done.stdout
