@@ -12,12 +12,17 @@ ROOT = Path(__file__).resolve().parents[1]
 README = (ROOT / "README.md").read_text()
 
 
+def views(block):
+    kinds = ["gds", "lef", "spice", "sym"] + (["va"] if block.behaviour() is not None else [])
+    return [f"{block.name}.{kind}" for kind in kinds]
+
+
 def test_python_example_runs_in_the_set_ups_interpreter(tmp_path):
     example = re.search(r"`\.venv/bin/python` and type\n\n```python\n(.*?)```", README, re.S)
     assert example, "the README names no interpreter right before its Python example"
     done = subprocess.run([sys.executable, "-c", example[1]], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == ["sqloop.gds", "sqloop.lef", "sqloop.spice"]
+    assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == views(build.blocks(kit.load("sky130"))[0])
 
 
 def test_commands_name_the_set_ups_interpreter():
@@ -30,7 +35,7 @@ def test_multiplier_example_writes_its_views(tmp_path):
     assert example, "the README's mul4q part holds no Python example"
     done = subprocess.run([sys.executable, "-c", example[1]], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == ["mul4q.gds", "mul4q.lef", "mul4q.spice"]
+    assert sorted(path.name for path in (tmp_path / "build" / "sky130").iterdir()) == views(build.blocks(kit.load("sky130"))[1])
 
 
 def test_sg13g2_example_writes_its_views(tmp_path):
@@ -38,7 +43,7 @@ def test_sg13g2_example_writes_its_views(tmp_path):
     assert example, "the README's SG13G2 part holds no Python example"
     done = subprocess.run([sys.executable, "-c", example[1]], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
-    assert sorted(path.name for path in (tmp_path / "build" / "sg13g2").iterdir()) == ["sqloop.gds", "sqloop.lef", "sqloop.spice"]
+    assert sorted(path.name for path in (tmp_path / "build" / "sg13g2").iterdir()) == views(build.blocks(kit.load("sg13g2"))[0])
 
 
 def section(title):
@@ -61,10 +66,12 @@ def test_set_up_table_says_what_each_command_does():
     assert "signoff/$(BLOCK)_$(KIT).toml" in rows["make signoff"] and "by default sqloop on SKY130" in rows["make signoff"]
 
 
-def test_no_run_time_is_quoted():
-    # a run time depends on the machine, and none of the README's came from a committed script or run
-    times = r"\b(?:\d+(?:\.\d+)? ?(?:ms|s)|(?:\d+(?:\.\d+)?|a|a few|half a) (?:milliseconds?|seconds?|minutes?|hours?))\b"
-    assert re.findall(times, README) == []
+def test_run_time_is_quoted_only_with_the_command_that_timed_it():
+    # a run time depends on the machine, so a paragraph that quotes one names the timed command
+    times = r"\b(?:\d+(?:\.\d+)? ?(?:ms|s)|\d+ min|(?:\d+(?:\.\d+)?|a|a few|half a) (?:milliseconds?|seconds?|minutes?|hours?))\b"
+    quoted = [paragraph for paragraph in README.split("\n\n") if re.search(times, paragraph)]
+    assert [paragraph for paragraph in quoted if "`time " not in paragraph] == []
+    assert len(quoted) == 1 and "make mc" in quoted[0]
 
 
 def test_trim_figures_are_the_sizing_studys():

@@ -2,7 +2,8 @@
 
 jalquad is a Python library of typed layout primitives for current-mode analog design. Each
 primitive is one object that checks its sizes on construction and writes a SPICE subcircuit, a GDS
-cell and a LEF macro from a single pin list. The library is proved on mul4q, a translinear
+cell, a LEF macro and an xschem symbol from a single pin list, and a block with a model also a
+Verilog-A model. The library is proved on mul4q, a translinear
 four-quadrant current multiplier after "A New Current Mode High Speed Four Quadrant CMOS Analog
 Multiplier" (Baharmast, Azhari and Mowlavi). Its first signed-off cell is `sqloop`, the translinear
 squaring loop of that paper's section II.A, on SKY130 and on IHP SG13G2.
@@ -30,14 +31,66 @@ that takes one, naming the known kits. CI runs `bash .ci/run`, which runs the te
 from source, runs `signoff run` whole on every configuration under signoff/ and prints
 signoff/pending.
 
+### Goals
+
+Each goal signs off or measures one configuration, `signoff/$(BLOCK)_$(KIT).toml`, by default sqloop on
+SKY130. Every goal but `datasheet` first builds the views of every block of the kit, and each writes
+into its own run folder, because every signoff run empties its folder first. Several goals can be
+given to one make, as in `make KIT=sg13g2 sim drc lvs pex datasheet`. The views are then built once
+and each goal runs in turn.
+
+| goal | runs | run folder |
+|---|---|---|
+| `make signoff` | `signoff run`, every check | build/signoff/$(BLOCK)_$(KIT) |
+| `make sim` | `signoff run --only spec`, every bench at its rows' corners | build/signoff/$(BLOCK)_$(KIT).sim |
+| `make drc`, `make lvs`, `make pex` | `signoff run --only` that check | build/signoff/$(BLOCK)_$(KIT).drc, .lvs, .pex |
+| `make mc` | `signoff sim` of the mc bench with 300 samples, then its summary | build/signoff/$(BLOCK)_$(KIT).mc |
+| `make datasheet` | doc/$(BLOCK)_$(KIT).md from the whole run that `make signoff` left | none of its own |
+
+A block whose configuration names no layout is not built on that kit. mul4q on SG13G2 is such a
+block. For it `make sim`, `drc`, `lvs`, `pex`, `datasheet` and `mc` stop before anything runs, with a
+message read from the configuration, such as "mul4q is not built on sg13g2 yet:
+signoff/mul4q_sg13g2.toml names no layout". `make signoff` still runs it whole, because that run
+prints each of the block's rows with its reason in signoff/pending.
+
+### Monte Carlo
+
+`make mc BLOCK=mul4q` runs the mc bench through `signoff sim` with 300 mismatch samples at each
+corner that the bench's rows name, the seven locked corners. `CORNERS` takes a list in their
+place, such as `CORNERS=tt,ss_cold`, and `WORKERS` sets the cores that signoff uses, 2 unless given.
+Only the multiplier's configurations have an mc bench, and `make mc` on any other configuration
+stops and names the benches it has.
+
+`signoff sim` exits non-zero when a row is missed, so `make mc` goes on after it and stops only when
+signoff could not run. `.venv/bin/python -m jalquad.measure.montecarlo CONFIG RUN --samples N` then
+reads each sample's figures from its run's log under RUN/spec/mc and prints these figures for each
+corner.
+
+| figure | statistic |
+|---|---|
+| offset_ua | mean, sigma and \|mean\| + 3 sigma, in uA |
+| gain_pp, gain_pm, gain_mp, gain_mm | mean - 3 sigma and mean + 3 sigma |
+
+Sigma is the sample standard deviation. The summary also names the corner of the greatest offset
+figure and of each gain point's least and greatest value. It exits 1 and names the cause when a
+sample's run or figure is missing or is no finite number, when a corner holds other than N samples,
+when every sample gave the same value, and when signoff's spec/values.csv lacks a figure at a
+corner or gives it otherwise. signoff leaves a row's values out of that file when any of its runs
+failed, so a run that signoff voided stops the summary.
+
+On this machine, `time taskset -c 2-7 make mc BLOCK=mul4q KIT=sky130 WORKERS=4` took 3 min 34 s
+in a clean copy of the repository, build included, for 2100 runs of the bench.
+
 ### Required tools
 
 | tool | used for |
 |---|---|
 | `signoff` | the project's sign-off: DRC, LVS, extraction and the benches on the extracted netlist at every locked corner |
 | ngspice, Magic, Netgen, KLayout | run by signoff |
+| xschem | netlists the symbol in the symbol tests |
+| openvaf | compiles the Verilog-A model in its tests |
 | `PDK_ROOT` holding sky130A and ihp-sg13g2 | layers, rules, models and, on SG13G2, the transistor PCells of each kit |
-| Python 3.11 | gdstk, klayout, jinja2, sympy, numpy, scipy, pint and pytest, installed by `make setup` into `.venv` |
+| Python 3.11 | gdstk, klayout, jinja2, sympy, numpy, scipy, pint, matplotlib and pytest, installed by `make setup` into `.venv` |
 
 The build stops with a message naming each of these tools that is not on PATH, and names a missing
 `PDK_ROOT` or kit folder.
@@ -71,7 +124,7 @@ number from 0 to 64, Python's or numpy's. `kit.load` knows `sky130` and `sg13g2`
 ValueError listing the known kits for any other name or value.
 
 A squaring loop's `ib` must be the bias current that the kit's sizes in jalquad/blocks/sizes.py were
-solved for, 10 uA on both kits. No view changes with it, so any other value raises a ValueError
+solved for, 10 uA on both kits. No transistor view changes with it, so any other value raises a ValueError
 naming the field, the value, the value allowed and why. `pfingers` has no default, because the
 signed-off designs differ: sqloop uses four PMOS fingers on SKY130 and two on SG13G2, and mul4q's
 unit pair one. A loop without it raises a ValueError listing these counts.
@@ -80,6 +133,141 @@ Units are checked with pint rather than with hand-written unit algebra, because 
 measurably slow generation. `.venv/bin/python doc/units_cost.py` times it: it prints the time to
 construct sqloop from plain numbers and from pint quantities, which come out about equal, and the
 time to construct and draw it.
+
+## Views
+
+`write(folder)` writes the views of a primitive or block from its one pin list. It writes all of them or, when one cannot be written, none, and the OSError names the path. It returns a dict from each kind to its path.
+
+| kind | file | content |
+|---|---|---|
+| spice | NAME.spice | the subcircuit, after those of its parts |
+| gds | NAME.gds | the layout cell |
+| lef | NAME.lef | the LEF macro, each pin with its direction |
+| sym | NAME.sym | the xschem symbol |
+| va | NAME.va | the Verilog-A model, written only for a block that has one |
+
+A block has a model when its `behaviour()` returns the model's text. For every other cell `behaviour()` returns None and `write` gives the first four views.
+
+### xschem symbol
+
+The symbol holds one pin box for each pin, in the order of the .subckt line. The first half of the pins, rounded up, sit on the left side and the rest on the right, each side from top to bottom.
+
+| block | left side | right side |
+|---|---|---|
+| sqloop | iin, io, iref | vdd, vss |
+| mul4q | ix, iy, iout | iref, vdd, vss |
+
+Each pin carries the direction that the LEF macro gives it (in, out or inout). A pin that the cell gives no direction is inout in both views. sqloop's iin and iref and mul4q's ix, iy and iref are inputs, io and iout are outputs, and vdd and vss are inout. The symbol's format is `@name @pinlist NAME`. An instance therefore netlists as `x1` followed by its nets in the .subckt's pin order and the subcircuit's name.
+
+The symbol is of type primitive, so xschem writes only the instance line and the subcircuit comes from NAME.spice. Include it in the testbench, for instance with a code block holding `.include build/sky130/mul4q.spice`. A schematic places the symbol by its path, or by its name once its folder is on `XSCHEM_LIBRARY_PATH`. A symbol of type subcircuit would make xschem look for NAME.sch and, finding none, write an empty `.subckt NAME` into the netlist beside the included one.
+
+`symbol.sym` refuses a direction other than INPUT, OUTPUT or INOUT, a direction for a name that is not a pin, and a pin or cell name that is not made of letters, digits and underscores.
+
+#### Symbol tests
+
+tests/test_symbol.py writes sqloop and mul4q, places each written symbol in a testbench schematic with a port on every pin, netlists it with xschem in batch mode and compares the instance line with the .subckt line of NAME.spice. xschem runs with `HOME` in the test's own folder, since it keeps files under `~/.xschem`. It needs no xschemrc of its own. The tests were run with xschem 3.4.7.
+
+| case | result |
+|---|---|
+| symbol as written | instance line equals the .subckt line |
+| emitter that leaves out the last pin (a planted bug patch) | fails |
+| pin renamed, pins swapped, format without `@pinlist` | fails |
+| pin box without a direction | fails |
+| empty, truncated or unclosed symbol, symbol without pins, no symbol | fails |
+| symbol of type subcircuit, with or without NAME.sch beside it | fails |
+| NAME.spice without the .subckt line | fails |
+| xschem not on PATH | fails |
+
+### Verilog-A model
+
+`write` also gives NAME.va, a behavioural model of the block in Verilog-A, when the block has the sizes of
+jalquad/blocks/sizes.py that the build writes. The module takes the block's name, and its ports are the block's
+pins in the same order. Its equations are those of jalquad/analysis/hand.py, printed from sympy, and its other
+figures were measured on the extracted cell at tt. jalquad/emit/veriloga.py lists those figures with the commands
+that measured them. A block of other sizes has no measured figures, so `write` writes no model for it.
+
+mul4q's model gives Iout = Ix Iy / (8 IB) (9) out of iout, through one pole at the measured -3 dB frequency of the
+product part. Each input draws its current through Rin from (13), at the conveyors' half scale, from a rest voltage
+below vdd. Each input is also held softly inside the conveyor's input limit (10) of 2 IB. The clamp takes 0.05 %
+off an input at half the limit, and no input passes the limit. vdd supplies the measured supply current at zero
+input together with the output current. sqloop's model gives Io from law (4) at io for the current into iin, with
+Rin from (13) and the limit (10) of 4 IB as the same soft clamp. On both blocks iref is a conductance that holds the
+pin at its measured voltage at any `ib`.
+
+The conveyor's NMOS runs in triode with its gate on vdd. For that reason (13) at the K of the bias pair's operating
+point gives 11.5 kohm at ix, while the cell has 15.7 kohm. Each model therefore takes the K at which (13) gives the
+measured Rin at 10 uA.
+
+#### Use
+
+openvaf compiles the model into an OSDI library, which ngspice loads with `pre_osdi` in a `.control` block or
+with `osdi` in .spiceinit. The block is an N device of a model card of the module.
+
+```
+openvaf --target_cpu generic mul4q.va -o mul4q.osdi
+```
+
+```
+.model mul4q_model mul4q ib=10u
+Nmul ix iy iout iref vdd 0 mul4q_model
+.control
+pre_osdi mul4q.osdi
+op
+.endc
+```
+
+Without `--target_cpu generic`, openvaf compiles for the host's own processor, and the library may fail to load
+on another machine.
+
+| port | mul4q | sqloop |
+|---|---|---|
+| input | ix and iy, each Rin to a rest voltage `drop` below vdd, returning to vss | iin, the same |
+| output | iout, (9) through the pole, drawn from vdd | io, law (4), drawn from vdd |
+| iref | a conductance to vss of ib / vref | the same |
+| vdd | supply current `supply` times ib, and the output current | the output current |
+| vss | return of the inputs, the supply current and iref | the same |
+
+| parameter | meaning | mul4q, SKY130 | sqloop, SKY130 | sqloop, SG13G2 |
+|---|---|---|---|---|
+| ib | bias current IB, the current into iref | 10 uA | 10 uA | 10 uA |
+| k | K at which (13) gives the measured Rin | 102.0 uA/V^2 | 208.9 uA/V^2 | 136.9 uA/V^2 |
+| drop | input's rest voltage below vdd | 0.736 V | 0.696 V | 1.318 V |
+| vref | voltage of iref | 0.544 V | 0.532 V | 0.918 V |
+| pole | pole of the product part | 8.13 MHz | | |
+| supply | supply current at zero input over ib | 4.682 | | |
+
+The default of `ib` is the block's own `ib`. A user who sets `ib` on the model card gets a model at that bias, in
+which the product, Rin, the input limit and the supply current follow `ib`, and `drop` and `pole` stay as
+measured at 10 uA. The block itself still takes only the `ib` for which its sizes were solved, because its
+transistor views do not change with it.
+
+#### Limits of the model
+
+The model carries no feedthrough from an input to iout, and its product part has one pole. Its gain ratio is 1 at
+every point, where the cell's lies within the gain row. Its supply current is the value at zero input, 46.8 uA, where
+the cell draws 46.4 to 66.3 uA over the grid at tt.
+
+#### Verification
+
+tests/test_veriloga.py compiles each model with openvaf, runs it in ngspice and compares mul4q's model with the
+written mul4q.spice under the SKY130 models at tt, at one point of each kind.
+
+| figure | model | transistor netlist | rule |
+|---|---|---|---|
+| gain ratio at (+10, +10) uA | 0.999 | 1.087 | each within the gain row |
+| gain ratio at (+10, -10) uA | 0.999 | 1.101 | each within the gain row |
+| gain ratio at (-10, +10) uA | 0.999 | 1.101 | each within the gain row |
+| gain ratio at (-10, -10) uA | 0.999 | 0.870 | each within the gain row |
+| Rin at Ix = 0 | 15.65 kohm | 15.65 kohm | ratio within the proof's band for Rin |
+| product part's -3 dB frequency | 8.26 MHz | 8.99 MHz | within 20 % |
+
+These figures are printed by `.venv/bin/python -m pytest -q -s tests/test_veriloga.py -k matches`. A model whose
+product is doubled, or whose pole is ten times higher, fails the comparison, and a garbled model fails to compile
+with openvaf's report. sqloop's model is held against law (4) from -20 to +20 uA on both kits.
+
+`.venv/bin/python -m jalquad.emit.veriloga BLOCK NETLIST --kit KIT` prints the figures that the model takes
+from a netlist at tt, `rin_ohm`, `drop_v` and `iref_v`. It exits 1 on a missing netlist, a failed run or a figure
+that the run does not print.
 
 ## Primitives
 
@@ -237,6 +425,22 @@ never leaves the window is given the sweep's top, 10 GHz, and is judged on it. T
 an input is half the difference of its responses at the two signs of the other input, so that the
 input's feedthrough, which is common to both, drops out. The bandwidth row takes all six figures,
 and the configuration's own rows bandwidth_x_pos to bandwidth_y_product judge each alone.
+
+## Datasheet
+
+`make datasheet` writes a plot for each bench of the configuration that has a kind of plot, beside the datasheet as doc/$(BLOCK)_$(KIT)_PLOT.svg. The datasheet shows each plot under its Plots heading with a line that names the run that made it, in the same words as the run line above the table. Plots are drawn with matplotlib on the Agg canvas and need no display.
+
+| plot | bench | corner | drawn from |
+|---|---|---|---|
+| dc | dc | tt | Iout against Ix from -10 to +10 uA in 1 uA steps, one curve for each Iy from -10 to +10 uA in 5 uA steps, from the bench's dc_family.txt |
+| ac | ac | tt | the gain to iout in dB against frequency in MHz from ix at Iy = +10 and -10 uA and from iy at Ix = +10 and -10 uA, with each input's product part, from ac_x_pos.txt and the three other records, each labelled with its bandwidth |
+| thd | thd | tt | the spectrum of Iout in dBc against frequency in MHz from thd.txt, with harmonics 2 to 9 as the THD measure finds them |
+| mc | mc | each row's worst | a histogram of each row over mismatch samples, from the figure that each sample's run.log prints, with mean - 3 sigma, mean + 3 sigma and the row's limits marked |
+| law | law | every corner | each row of the squaring loop from values.csv, against the row's limits |
+
+The worst corner of a row over samples is the corner of its value that lies least inside, or farthest outside, the row's limits. The first line of each SVG names the command that made it. It is a processing instruction rather than a comment, because an XML comment may not hold the options' "--". An equal run and an equal command give equal bytes.
+
+A plot's input is checked before anything is written. The thd record must give the THD figure of values.csv at tt within a relative 1e-5, and the mc samples at a row's worst corner must give its two values in values.csv within a relative 1e-9. A missing or garbled record, a missing sample, or a figure that does not match fails the whole datasheet, and then neither the datasheet nor any plot is written. A row or corner of the law plot without a value in values.csv keeps its place with no point, as it keeps an empty cell in the table, and the law plot fails only when no row of the law bench has a value. A run that ended SIGNOFF FAIL or ERROR writes no plot and leaves the committed ones as they were. The datasheet on standard output, without `--out`, has no plots.
 
 ## Own layout rules
 
