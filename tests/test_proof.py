@@ -140,3 +140,14 @@ def test_deck_holds_the_specified_load_and_sweep():
     assert "Vio io 0 0.3\n" in text
     assert "dc Iin -3.75e-05 3.75e-05 2.5e-06\n" in text
     assert "Iin 0 iin dc 0\n" in text
+
+
+@pytest.mark.xfail(strict=True, reason="the proof's operating-point probes are named as on SKY130, and ngspice finds no "
+                                       "m.xdut.x11.msg13_hv_nmos in an SG13G2 netlist")
+def test_loop_on_sg13g2_runs(tmp_path, capsys):
+    record = tmp_path / "record.json"
+    code = proof.main(["sqloop", "--kit", "sg13g2", "--netlist", str(CASES / "sqloop_sg13g2_devices.spice"),
+                       "--work", str(tmp_path / "work"), "--record", str(record)])
+    out, err = capsys.readouterr()
+    assert "no such device" not in err
+    assert code == 0 and out.rstrip().endswith("proof sqloop: PASS"), err

@@ -477,7 +477,9 @@ The proof simulates the extracted netlist with ngspice at tt, with io held at 0.
 percentage of the loop's 40 uA full scale. The residual is reported and not judged. The proof
 then compares Rin at Iin = 0, from the slope of V(iin), with (13) at the K and IB of the operating
 point, and fails when their ratio leaves 0.75 to 1.33. It fails as well when the netlist, ngspice
-or any value it reads is missing. CI runs it after the build.
+or any value it reads is missing. CI runs it after the build, on SKY130 only. On SG13G2 the proof
+does not run yet, because it probes each transistor's gm and id under the name that a SKY130 device
+subcircuit gives its MOSFET, and tests/test_proof.py holds that case as an expected failure.
 
 On SKY130 `make proof` then extracts mul4q and runs `.venv/bin/python -m jalquad.analysis.proof mul4q`.
 It simulates the extracted netlist at tt, with iout held at 0.30 V, over Ix and Iy from -10 to
