@@ -14,3 +14,9 @@ These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF P
 |---|---|
 | sqloop.area_um2 | 668 |
 | sqloop.wiring_fF | 20.58 |
+
+## Plots
+
+![The law bench's rows at every corner, with the row's limits dashed](sqloop_sg13g2_law.svg)
+
+The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sg13g2/sqloop.gds (sha256 d28c569c2b2f).

@@ -14,3 +14,9 @@ These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF P
 |---|---|
 | sqloop.area_um2 | 1516 |
 | sqloop.wiring_fF | 95.72 |
+
+## Plots
+
+![The law bench's rows at every corner, with the row's limits dashed](sqloop_sky130_law.svg)
+
+The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 55cd8c1db3ea).
