@@ -3,9 +3,9 @@ import csv
 import json
 import re
 import sys
-import tomllib
 from pathlib import Path
 
+from . import configuration as configurations
 from . import plots as plotting
 from .emit import files
 
@@ -118,15 +118,7 @@ def configuration(config):
     """The configuration's table with the rows and corners of its included files."""
     if not Path(config).is_file():
         raise ValueError(f"there is no configuration {config}")
-    text = Path(config).read_text()
-    table = tomllib.loads(text)
-    # included files add up, so their rows and corners join the configuration's own
-    included = table.get("include", [])
-    for path in [included] if isinstance(included, str) else included:
-        part = tomllib.loads(Path(path).read_text())
-        for key in ("spec", "corner"):
-            table[key] = part.get(key, []) + table.get(key, [])
-    return table
+    return configurations.read(config)
 
 
 def limits_of(config):

@@ -1,6 +1,5 @@
 import io
 import math
-import re
 import shlex
 import statistics
 from dataclasses import dataclass
@@ -12,7 +11,7 @@ from matplotlib.figure import Figure
 from matplotlib.ticker import MaxNLocator
 import numpy as np
 
-from .measure import bandwidth, record, thd
+from .measure import bandwidth, montecarlo, record, thd
 
 NOMINAL = "tt"
 
@@ -180,7 +179,7 @@ def thd_plot(run, table, values, place):
         ratios = thd.harmonics(currents, periods)
     except thd.RecordError as error:
         raise PlotError(f"{path}: {error}") from None
-    found = 100 * math.sqrt(sum(ratio ** 2 for ratio in ratios.values()))
+    found = thd.thd_percent(currents, periods)
 
     rows = [spec["name"] for spec in spec_rows(table, "thd")]
     printed = [value for row in rows for value in row_values(values, row, NOMINAL, place)]
@@ -189,7 +188,7 @@ def thd_plot(run, table, values, place):
     if any(abs(found - value) > SAME_THD * abs(value) for value in printed):
         raise PlotError(f"{path}: gives THD {found:.6g} %, not the {printed[0]:.6g} % of values.csv at {NOMINAL}")
 
-    spectrum = np.abs(np.fft.rfft(currents)) * 2 / currents.size
+    spectrum = thd.spectrum(currents)
     relative = np.maximum(decibels(spectrum / spectrum[periods]), SPECTRUM_FLOOR_DB)
     bins = np.arange(spectrum.size) * frequency / periods / 1e6
     orders = list(ratios)
@@ -232,23 +231,12 @@ def worst_corner(spec, values, place):
 
 def sample_values(run, bench, corner, count, name):
     """The figure name that each of the count sample runs of bench at corner printed."""
-    pattern = re.compile(rf"^{re.escape(name)} = (\S+)\s*$", re.MULTILINE)
-    found = []
-    for sample in range(1, count + 1):
-        path = Path(run) / "spec" / bench / f"{corner}_sample_{sample}" / "run.log"
-        if not path.is_file():
-            raise PlotError(f"{path}: no such file")
-        printed = pattern.findall(path.read_text())
-        if len(printed) != 1:
-            raise PlotError(f"{path}: prints {name} {len(printed)} times, not once")
-        try:
-            value = float(printed[0])
-        except ValueError:
-            value = math.nan
-        if not math.isfinite(value):
-            raise PlotError(f"{path}: prints {name} = {printed[0]!r}, which is no finite number")
-        found.append(value)
-    return found
+    folder = Path(run) / "spec" / bench
+    try:
+        return [montecarlo.read_sample(folder / f"{corner}_sample_{sample}" / "run.log", (name,))[name]
+                for sample in range(1, count + 1)]
+    except montecarlo.MonteCarloError as error:
+        raise PlotError(str(error)) from None
 
 
 def mc_plot(run, table, values, place):

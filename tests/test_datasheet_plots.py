@@ -136,11 +136,11 @@ DAMAGE = {
         line for line in text.splitlines() if not line.startswith("thd,tt,")) + "\n"), "no thd figure at tt"),
     "mc_missing": (lambda run: (run / SPEC / "mc/ss_cold_sample_3/run.log").unlink(), "ss_cold_sample_3/run.log: no such file"),
     "mc_twice": (lambda run: rewrite(run / SPEC / "mc/ss_cold_sample_2/run.log", lambda text: text + "offset_ua = 0.1\n"),
-                 "prints offset_ua 2 times"),
+                 "offset_ua is printed more than once"),
     "mc_absent": (lambda run: rewrite(run / SPEC / "mc/ss_cold_sample_2/run.log", lambda text: text.replace("gain_pp", "gain")),
-                  "prints gain_pp 0 times"),
+                  "no line 'gain_pp = number'"),
     "mc_garbled": (lambda run: rewrite(run / SPEC / "mc/ss_cold_sample_1/run.log",
-                                       lambda text: text.replace("offset_ua = ", "offset_ua = x")), "no finite number"),
+                                       lambda text: text.replace("offset_ua = ", "offset_ua = x")), "which is no number"),
     "mc_other_statistic": (lambda run: scale_values(run, "offset", "ss_cold", 1 + 2e-9), "not values.csv's"),
 }
 

@@ -4,9 +4,9 @@ import datetime
 import itertools
 import re
 import sys
-import tomllib
 from pathlib import Path
 
+from .. import configuration as configurations
 from .. import kit as kits
 from ..blocks import sizes
 from ..prim.mirror import Mirror
@@ -323,9 +323,7 @@ def law_limits(kit, root=SIGNOFF):
     path = Path(root) / f"sqloop_{kit.name}.toml"
     if not path.is_file():
         raise ValueError(f"there is no signoff configuration {path}")
-    table = tomllib.loads(path.read_text())
-    if "include" in table:
-        table = tomllib.loads(Path(table["include"]).read_text()) | table
+    table = configurations.read(path)
     found = {spec["name"]: (spec["min"], spec["max"]) for spec in table.get("spec", []) if spec["name"] in ROWS}
     if missing := [row for row in ROWS if row not in found]:
         raise ValueError(f"{path} gives no limits for {', '.join(missing)}")

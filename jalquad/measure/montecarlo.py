@@ -8,6 +8,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .. import configuration as configurations
+
 BENCH = "mc"
 OFFSET = "offset_ua"
 GAINS = ("gain_pp", "gain_pm", "gain_mp", "gain_mm")
@@ -45,38 +47,32 @@ class Spread:
 
 def configuration(path):
     """The corners of a signoff configuration, in its order, and {row: figure} of its 3sigma rows on the mc bench."""
-    tables = []
     try:
-        tables.append(tomllib.loads(Path(path).read_text()))
-        included = tables[0].get("include", [])
-        for part in [included] if isinstance(included, str) else included:
-            tables.append(tomllib.loads(Path(part).read_text()))
+        table = configurations.read(path)
     except FileNotFoundError as error:
         raise MonteCarloError(f"there is no configuration {error.filename}") from None
     except tomllib.TOMLDecodeError as error:
         raise MonteCarloError(f"{path} is not TOML that can be read ({error})") from None
 
-    # included files add up, and their corners come first
-    corners = [corner["name"] for table in reversed(tables) for corner in table.get("corner", [])]
+    corners = [corner["name"] for corner in table.get("corner", [])]
     rows = {}
-    for table in tables:
-        for row in table.get("spec", []):
-            bench, _, figure = row.get("figure", "").lower().rpartition(".")
-            if bench == BENCH and figure in FIGURES and row.get("statistic") == "3sigma":
-                rows[row["name"]] = figure
+    for row in table.get("spec", []):
+        bench, _, figure = row.get("figure", "").lower().rpartition(".")
+        if bench == BENCH and figure in FIGURES and row.get("statistic") == "3sigma":
+            rows[row["name"]] = figure
     if not rows:
         raise MonteCarloError(f"{path} has no 3sigma row on the {BENCH} bench")
     return corners, rows
 
 
-def read_sample(path):
-    """{figure: value} of one run's log, in which each figure of the mc bench is printed once."""
+def read_sample(path, figures=FIGURES):
+    """{figure: value} of one run's log, in which each of figures is printed once."""
     path = Path(path)
     if not path.is_file():
         raise MonteCarloError(f"{path}: no such file")
     found = {}
     for line in path.read_text().splitlines():
-        if not (match := VALUE.match(line)) or (name := match[1].lower()) not in FIGURES:
+        if not (match := VALUE.match(line)) or (name := match[1].lower()) not in figures:
             continue
         if name in found:
             raise MonteCarloError(f"{path}: {name} is printed more than once")
@@ -86,7 +82,7 @@ def read_sample(path):
             raise MonteCarloError(f"{path}: {name} is {match[2]!r}, which is no number") from None
         if not math.isfinite(found[name]):
             raise MonteCarloError(f"{path}: {name} is {match[2]}, which is no finite number")
-    if missing := [name for name in FIGURES if name not in found]:
+    if missing := [name for name in figures if name not in found]:
         raise MonteCarloError(f"{path}: no line '{missing[0]} = number'")
     return found
 

@@ -46,6 +46,11 @@ def check_plan(samples, periods):
                           f"{samples // 2} of {samples} samples")
 
 
+def spectrum(record):
+    """The one-sided amplitude of each bin of a record."""
+    return np.abs(np.fft.rfft(record)) * 2 / record.size
+
+
 def harmonics(samples, periods):
     """The magnitude of each of harmonics 2 to 9 over the fundamental's, in a coherent record of periods periods."""
     record = np.asarray(samples, dtype=float)
@@ -55,12 +60,12 @@ def harmonics(samples, periods):
     if not np.isfinite(record).all():
         raise RecordError("the record holds a value that is no finite number")
 
-    spectrum = np.abs(np.fft.rfft(record)) * 2 / record.size
-    fundamental, peak = spectrum[periods], np.abs(record).max()
+    found = spectrum(record)
+    fundamental, peak = found[periods], np.abs(record).max()
     if not fundamental > FLOOR * peak:
         raise RecordError(f"the fundamental in bin {periods} is {fundamental:.3g}, too small to measure against the "
                           f"record's peak of {peak:.3g}")
-    return {order: float(spectrum[order * periods] / fundamental) for order in HARMONICS}
+    return {order: float(found[order * periods] / fundamental) for order in HARMONICS}
 
 
 def thd_percent(samples, periods):
