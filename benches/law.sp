@@ -1,9 +1,10 @@
-squaring loop law: Io against Iin at io held at 0.30 V
-.param vdd=1.8 ib=10u
+* squaring loop law: Io against Iin, with io held at the kit's output level, 0.30 V on SKY130
+* The title is a comment as well, because benches/law_sg13g2.sp includes this deck and sets its own vdd and level.
+.param vdd=1.8 ib=10u level=0.3
 Vdd vdd 0 {vdd}
 Iref vdd iref {ib}
 Iin 0 iin dc 0
-Vio io 0 0.3
+Vio io 0 {level}
 Xdut iin io iref vdd 0 sqloop
 
 .control

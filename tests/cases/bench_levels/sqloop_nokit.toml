@@ -1,0 +1,3 @@
+[[bench]]
+name = "law"
+deck = "benches/law.sp"

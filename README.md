@@ -331,6 +331,8 @@ The SG13G2 loop is the same class at the sizes of the SG13G2 entry of jalquad/bl
 with sg13_hv_nmos and sg13_hv_pmos at 3.3 V. The bias pair is fed from the bottom as on SKY130.
 The translinear NMOS bodies are the substrate, because SG13G2 has no isolated p-well short of an
 n-buried layer, and each PMOS sits in an n-well tied to its own source. io is held at 0.60 V.
+The law bench on SG13G2, benches/law_sg13g2.sp, includes the SKY130 law bench and sets vdd to
+3.3 V and the level of io to 0.60 V, so that both kits share one sweep and one set of figures.
 
 ```python
 from jalquad import kit, blocks
@@ -411,6 +413,13 @@ replica over its sink (design review, finding 29).
 | 5, the top | path B: its mirror array, cascode, replica and PMOS source |
 
 The benches print the figures that the locked rows name.
+
+Every bench holds iout, or io for the squaring loop, at its kit's output level, 0.30 V on SKY130
+and 0.60 V on SG13G2. tests/test_bench_levels.py reads each configuration's decks with the decks
+that they include, and fails when a source holds the output at another level, when a deck is
+missing and when a deck holds no output. The multiplier's benches serve SKY130 only, so the SG13G2
+multiplier needs decks of its own at 0.60 V when it is built, and the test holds its configuration,
+which names no bench yet, as an expected failure.
 
 | bench | prints |
 |---|---|

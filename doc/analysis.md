@@ -86,7 +86,7 @@ The printed value is (34) with THD taken as 1 % (18.83). The input range is the 
 
 ## The extracted squaring loop against the model
 
-These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-24 06:20 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 d379af518507) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
+These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-24 21:55 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 21028871c5c8) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
 
 | Iin (uA) | Io (uA) | model at 10 uA | residual (%) | model at 10.432 uA | residual (%) |
 |---|---|---|---|---|---|

@@ -6,9 +6,9 @@ These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF P
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| square_law | at least 0.8 and at most 1.2 | 1.084, 1.073 | 1.108, 1.097 | 1.097, 1.088 | 1.055, 1.046 | 1.102, 1.089 | 1.085, 1.074 | 1.083, 1.072 |
-| linear_term | at least 0.9 and at most 1.1 | 0.986, 0.987 | 0.998, 0.997 | 0.958, 0.967 | 0.961, 0.968 | 0.996, 0.995 | 0.997, 0.996 | 0.974, 0.978 |
-| quiescent | at least 0.9 and at most 1.1 | 1.012 | 0.994 | 0.987 | 1.032 | 1.009 | 1.011 | 1.013 |
+| square_law | at least 0.8 and at most 1.2 | 1.086, 1.075 | 1.110, 1.098 | 1.099, 1.091 | 1.057, 1.048 | 1.104, 1.090 | 1.086, 1.076 | 1.084, 1.074 |
+| linear_term | at least 0.9 and at most 1.1 | 0.985, 0.987 | 0.997, 0.996 | 0.958, 0.966 | 0.961, 0.967 | 0.996, 0.995 | 0.996, 0.996 | 0.974, 0.978 |
+| quiescent | at least 0.9 and at most 1.1 | 1.010 | 0.992 | 0.985 | 1.031 | 1.007 | 1.009 | 1.012 |
 
 | figure | value |
 |---|---|
