@@ -24,7 +24,7 @@ ifeq ($(wildcard $(CONFIG)),)
 $(error BLOCK=$(BLOCK) and KIT=$(KIT) name no configuration $(CONFIG); the configurations, as BLOCK_KIT, are $(call listed,$(CONFIGS)))
 endif
 endif
-ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing mc,$(MAKECMDGOALS)),)
+ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing bound schematic mc,$(MAKECMDGOALS)),)
 ifneq ($(words $(KIT)) $(filter $(KITS),$(KIT)),1 $(strip $(KIT)))
 $(error KIT='$(KIT)' is not a known kit; the known kits are $(call listed,$(KITS)))
 endif
@@ -40,7 +40,7 @@ $(error make mc runs the mc bench, and $(CONFIG) has none; its benches are $(cal
 endif
 endif
 
-.PHONY: setup build test signoff drc lvs pex sim mc closure rules datasheet proof analysis sizing headroom
+.PHONY: setup build test signoff drc lvs pex sim mc closure rules datasheet proof analysis sizing headroom schematic bound
 
 setup: .venv/installed
 
@@ -97,12 +97,24 @@ proof: build
 analysis: proof
 	$(PYTHON) -m jalquad.analysis.document build/analysis/sqloop_$(KIT).json --out doc/analysis.md
 
-# the sizing study, from ngspice runs at every corner: of mul4q on SKY130, of sqloop's bias direction on SG13G2
+# The redesign on its schematic at every locked corner, with the mc bench's samples, while the first layout keeps
+# the configuration's whole run. signoff sim exits 1 where a row is missed, which the study reports.
+REDESIGN = build/$(KIT)/redesign/mul4q.spice
+schematic: setup
+	$(PYTHON) -m jalquad.analysis.schematic --kit $(KIT) --out $(REDESIGN)
+	signoff sim signoff/mul4q_$(KIT).toml dc ac thd mc --schematic -D schematic=$(REDESIGN) -j $(WORKERS) --out build/signoff/mul4q_$(KIT).schematic; test $$? -le 1
+
+# The sizing study, from ngspice runs at every corner: of mul4q on SKY130, of sqloop's bias direction on SG13G2. On
+# SKY130 it adds the first layout's extracted wiring to its poles, and sets the redesign on its schematic beside the
+# first layout's latest whole run, which make signoff BLOCK=mul4q leaves.
 SIZING = $(if $(filter sg13g2,$(KIT)),jalquad.analysis.bias,jalquad.analysis.sizing)
-# on SKY130 the study adds the extracted layout's wiring to its poles
-sizing: $(if $(filter sky130,$(KIT)),build,setup)
+sizing: $(if $(filter sky130,$(KIT)),build schematic,setup)
 	$(if $(filter sky130,$(KIT)),signoff extract signoff/mul4q_sky130.toml mul4q)
 	$(PYTHON) -m $(SIZING) --kit $(KIT) --workers $(WORKERS) --out doc/sizing_$(KIT).md
+
+# the mirror speed-accuracy constant of the kit's devices, into doc/bound.toml, and doc/bound.md for every kit there
+bound: setup
+	$(PYTHON) -m jalquad.analysis.bound --kit $(KIT) --workers $(WORKERS)
 
 # the bias pair's headroom on both kits, from single devices and from the built sqloop
 headroom: setup

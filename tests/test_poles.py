@@ -1,53 +1,7 @@
-import math
-
-import numpy as np
 import pytest
 
 from jalquad import kit
 from jalquad.analysis import poles, study
-
-FREQUENCIES = np.logspace(5, 10, 201)
-
-
-def test_bandwidth_of_a_single_pole_is_its_hand_value():
-    # 3 dB below |H(1 MHz)| of 1 / (1 + j f / fp) lies at fp sqrt(1 + 2 (1 MHz / fp)^2)
-    pole = 20e6
-    hand = pole * math.sqrt(1 + 2 * (1e6 / pole) ** 2)
-    assert poles.bandwidth(FREQUENCIES, 1 / (1 + 1j * FREQUENCIES / pole)) == pytest.approx(hand, rel=0.02)
-
-
-def test_bandwidth_of_a_rising_response_exits_upward():
-    # 3 dB above |H(1 MHz)| of 1 + j f / fz lies at fz sqrt(1 + 2 (1 MHz / fz)^2)
-    zero = 20e6
-    hand = zero * math.sqrt(1 + 2 * (1e6 / zero) ** 2)
-    assert poles.bandwidth(FREQUENCIES, 1 + 1j * FREQUENCIES / zero) == pytest.approx(hand, rel=0.02)
-
-
-@pytest.mark.parametrize("step", [1.42, 1 / 1.42], ids=["up", "down"])
-def test_bandwidth_exits_at_a_step_just_past_3_dB(step):
-    index = int(np.searchsorted(FREQUENCIES, 1e8))
-    found = poles.bandwidth(FREQUENCIES, np.where(FREQUENCIES >= 1e8, step, 1.0))
-    assert FREQUENCIES[index - 1] < found <= FREQUENCIES[index]
-
-
-@pytest.mark.parametrize("step", [1.0, 1.41, 1 / 1.41], ids=["flat", "up", "down"])
-def test_bandwidth_of_a_response_that_stays_within_3_dB_is_the_last_frequency(step):
-    assert poles.bandwidth(FREQUENCIES, np.where(FREQUENCIES >= 1e8, step, 1.0)) == FREQUENCIES[-1]
-
-
-@pytest.mark.parametrize("frequencies", [np.logspace(6.1, 10, 50), np.logspace(4, 5.9, 50), np.array([1e6])],
-                         ids=["above", "below", "one_point"])
-def test_bandwidth_fails_for_a_sweep_without_1_MHz(frequencies):
-    with pytest.raises(study.StudyError, match="does not hold 1 MHz"):
-        poles.bandwidth(frequencies, np.ones(len(frequencies)))
-
-
-def test_bandwidth_fails_for_a_gain_that_is_not_a_number():
-    gains = np.ones(len(FREQUENCIES))
-    gains[int(np.searchsorted(FREQUENCIES, 1e7))] = np.nan
-    with pytest.raises(study.StudyError):
-        poles.bandwidth(FREQUENCIES, gains)
-
 
 def extracted(tmp_path, text):
     path = tmp_path / "mul4q.spice"

@@ -152,20 +152,31 @@ def made_up_run():
             "poles": {corner: {node: 1e9 for node in nodes} for corner in corners}, "wiring": [("b", "iout", 1e-15)],
             "extracted": "build/extracted/mul4q.spice (sha256 000000000000)",
             "poles_wired": {corner: {node: 8e8 for node in nodes} for corner in corners},
-            "bands": {corner: [2e8] * 4 for corner in corners}, "offsets": [1e-7, -1e-7, 2e-7], "gains": np.ones((3, 4)),
+            "bands": {corner: [2e8] * 6 for corner in corners}, "offsets": [1e-7, -1e-7, 2e-7], "gains": np.ones((3, 4)),
             "thd": {corner: 1.5 for corner in corners},
             "options": [{"path": path, "copies": copies, "spread": 0.2, "area": 1e-10 * path * copies, "reach": (0.8, 1.2),
                          "offset": 1e-6, "bandwidth": 1e8} for path, copies in mismatch_bandwidth.AREAS],
             "rin": {corner: (0.9, 1.1) for corner in corners}, "bias": ["## Decision 1: bias direction", ""],
-            "untrimmed": {corner: [0.9, 1.0, 1.0, 1.1] for corner in corners}, "path_b": np.full((3, 2), 1e-5)}
+            "untrimmed": {corner: [0.9, 1.0, 1.0, 1.1] for corner in corners}, "path_b": np.full((3, 2), 1e-5),
+            "candidates": {}, "bound": {}, "distortion": {}}
 
 
-def test_reuse_writes_every_section_in_the_documents_order(tmp_path):
+def section_stand_in(heading):
+    return lambda *arguments: [heading, ""]
+
+
+def test_reuse_writes_every_section_in_the_documents_order(tmp_path, monkeypatch):
+    # the bound table, the distortion and the attempts have their own tests, so stand-ins keep their place here
+    monkeypatch.setattr(sizing, "bound_section", section_stand_in("## Bound table"))
+    monkeypatch.setattr(sizing, "distortion_section", section_stand_in("## Distortion"))
+    monkeypatch.setattr(sizing, "candidates_section", section_stand_in("## Redesign attempts"))
     (tmp_path / "study.pickle").write_bytes(pickle.dumps(made_up_run()))
     out = tmp_path / "sizing.md"
-    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(out)]) == 0
+    runs = str(Path(__file__).parent / "cases" / "candidates")
+    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(out), "--redesign-run", runs, "--first-run", runs]) == 0
     headings = [line for line in out.read_text().splitlines() if line.startswith("#")]
     assert headings == ["# Sizing study of mul4q on SKY130", "## Design", "## Devices", "## Decision 1: bias direction",
                         "## Copy trim", "## Headroom", "## Compliance", "## Supply", "## Offset", "## Gain over mismatch",
                         "## Poles", "### Poles with the extracted wiring", "## Area", "## Decision 2: path A",
-                        "## Decision 3: mismatch against bandwidth", "## Predicted rows"]
+                        "## Decision 3: mismatch against bandwidth", "## Distortion", "## Predicted rows", "## Bound table",
+                        "## Redesign attempts", "## Redesign on the schematic"]

@@ -160,6 +160,11 @@ def gain_section(op, gain_shares, gains, corners):
     lines += heading(["group", *(f"{x * 1e6:+.0f}, {y * 1e6:+.0f}" for x, y in POINTS)])
     for group, values in gain_shares["tt"].items():
         lines.append(row([group, *(f"{value:.4f}" for value in values)]))
+    for index, (x, y) in enumerate(POINTS):
+        lines += ["", f"Each group's sigma of the gain ratio at ({x * 1e6:+.0f}, {y * 1e6:+.0f}) at every corner:", ""]
+        lines += heading(["group", *corners])
+        for group in gain_shares["tt"]:
+            lines.append(row([group, *(f"{gain_shares[corner][group][index]:.4f}" for corner in corners)]))
     predicted = math.sqrt(sum(values[3] ** 2 for values in gain_shares["tt"].values()))
     lines += ["", f"The {SAMPLES}-sample Monte Carlo at tt gives a gain ratio at (-10, -10) of {gains[:, 3].mean():.3f} mean and "
               f"{gains[:, 3].std(ddof=1):.4f} sigma, against {predicted:.4f} from the shares.", ""]

@@ -65,6 +65,7 @@ def trade_off_section(data, offset_shares):
                           f"{option['reach'][0]:.3f} to {option['reach'][1]:.3f}", f"{option['offset'] * 1e6:.2f}",
                           f"{option['bandwidth'] / 1e6:.0f}"]))
     first, last = options[0], options[-1]
+    scale = data["design"]["loop_units"] / data["design"]["pair_units"]
     lines += ["", f"The design point is the first row. Even at {last['path']:g} times path B's area and {last['copies']:g} times "
               f"the copies' the gain reaches {last['reach'][0]:.3f} to {last['reach'][1]:.3f} at {last['bandwidth'] / 1e6:.0f} MHz, "
               f"with {last['area'] / first['area']:.1f} times the diffusion, so neither lever closes gain_mismatch within the "
@@ -74,7 +75,8 @@ def trade_off_section(data, offset_shares):
               "Loop bias below IB with unscaled inputs would raise the product against the linear terms, but a direct path "
               "A cannot scale its output back, so the gain would move by 1/a. With the inputs scaled by sqrt(a) as well, "
               "the gain stays, the product rises by 1/sqrt(a) against the linear terms, and each path carries a times its "
-              f"DC current. The design takes a = {data['design']['loop_units'] / data['design']['pair_units']:g}, which halves path "
-              "B's 20 uA. L2 then reaches its input limit (10) at |Ix + Iy| = 4 sqrt(a) IB, 28 uA, which covers the "
-              "specified 20 uA.", ""]
+              f"DC current. L2 reaches its input limit (10) at |Ix + Iy| = 4 sqrt(a) IB. The design takes a = {scale:g}, at "
+              f"which that limit is {4 * math.sqrt(scale) * 10:.0f} uA and L2's input at the specified 20 uA is "
+              f"{2 / math.sqrt(scale):.2f} times its bias. The first design took a = 0.5 to halve path B's DC current, and the "
+              "Distortion section shows what its input of 2.83 times the bias cost.", ""]
     return lines

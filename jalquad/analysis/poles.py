@@ -4,13 +4,14 @@ cell's bandwidth from AC runs."""
 import math
 from pathlib import Path
 
-import numpy as np
-
+from ..measure.bandwidth import ResponseError, bandwidths as measured_bandwidths
 from . import ngspice, schematic
-from .study import IB, StudyError, at_point, deck, heading, read_columns, row
+from .study import IB, StudyError, at_point, deck, heading, row
 
 BANDWIDTH_LIMIT = 50e6
 NODES = ("ix", "cpx", "cnx", "s2", "s3", "b", "x")
+CASES = ("x_pos", "x_neg", "y_pos", "y_neg", "x_product", "y_product")
+LABELS = ("X at Iy = +10 uA", "X at Iy = -10 uA", "Y at Ix = +10 uA", "Y at Ix = -10 uA", "product part of X", "product part of Y")
 
 # the study's name for each net of the extracted layout that it names otherwise
 EXTRACTED_NAMES = {"feed": "pr"}
@@ -74,43 +75,26 @@ def node_poles(kit, design, root, workers=2, capacitors=()):
     return {name: {node: ngspice.expect(figures, f"pole_{node}") for node in nodes} for name, figures in runs.items()}
 
 
-def bandwidth(frequencies, gains):
-    """The lowest frequency where |gain| leaves 3 dB around its value at 1 MHz, in either direction."""
-    frequencies, gains = np.asarray(frequencies), np.abs(np.asarray(gains))
-    if len(frequencies) < 2 or not frequencies[0] <= 1e6 <= frequencies[-1]:
-        raise StudyError("the sweep does not hold 1 MHz")
-    if frequencies.shape != gains.shape or not np.all(np.isfinite(gains)):
-        raise StudyError("the response holds a gain that is no finite number")
-    reference = float(np.interp(1e6, frequencies, gains))
-    low, high = reference / math.sqrt(2), reference * math.sqrt(2)
-    for index in range(int(np.searchsorted(frequencies, 1e6)), len(frequencies)):
-        if not low <= gains[index] <= high:
-            previous = index - 1
-            edge = low if gains[index] < low else high
-            fraction = (edge - gains[previous]) / (gains[index] - gains[previous])
-            return float(frequencies[previous] * (frequencies[index] / frequencies[previous]) ** fraction)
-    return float(frequencies[-1])
-
-
 def path_bandwidths(kit, design, root, corners=None, workers=2):
-    """bw as the locked row defines it: from ix at Iy = +10 and -10 uA, and from iy at Ix = +10 and -10 uA."""
-    cases = (("ix", 0.0, 10e-6), ("ix", 0.0, -10e-6), ("iy", 10e-6, 0.0), ("iy", -10e-6, 0.0))
+    """bw as the locked row defines it, through the ac bench's own measure: from ix at Iy = +10 and -10 uA, from iy
+    at Ix = +10 and -10 uA, and each input's product part, in that order."""
+    cases = (("x_pos", "ix", 0.0, 10e-6), ("x_neg", "ix", 0.0, -10e-6), ("y_pos", "iy", 10e-6, 0.0), ("y_neg", "iy", -10e-6, 0.0))
     decks = {}
     for corner in corners or kit.corners:
-        control = []
-        for index, (source, x, y) in enumerate(cases):
-            control += at_point(x, y) + [f"alter @i{source[1]}[acmag] = 1", "ac dec 40 1e5 1e10", "set wr_singlescale",
-                                         f"wrdata case{index}.txt mag(i(vout))", f"alter @i{source[1]}[acmag] = 0"]
+        control = ["set wr_singlescale"]
+        for name, source, x, y in cases:
+            control += at_point(x, y) + [f"alter @i{source[1]}[acmag] = 1", "ac dec 100 100k 10g", f"wrdata ac_{name}.txt i(vout)",
+                                         f"alter @i{source[1]}[acmag] = 0"]
         text = deck(kit, corner, design, control).replace("Ix 0 ix dc 0", "Ix 0 ix dc 0 ac 0").replace("Iy 0 iy dc 0", "Iy 0 iy dc 0 ac 0")
         decks[corner.name] = text
     ngspice.run_all(kit, decks, Path(root) / "ac", workers)
     found = {}
     for name in decks:
-        values = []
-        for index in range(len(cases)):
-            data = read_columns(Path(root) / "ac" / name / f"case{index}.txt", 2)
-            values.append(bandwidth(data[:, 0], data[:, 1]))
-        found[name] = values
+        try:
+            measured = measured_bandwidths(Path(root) / "ac" / name)
+        except ResponseError as error:
+            raise StudyError(f"the ac run at {name}: {error}") from None
+        found[name] = [measured[case] for case in CASES]
     return found
 
 
@@ -137,7 +121,7 @@ def pole_section(op, poles, bands, corners):
     lines += ["", "Predicted bandwidth from ngspice AC of the whole cell, as the bandwidth row defines it, in MHz (a value of "
               "10000 did not leave the window below 10 GHz):", ""]
     lines += heading(["case", *corners])
-    for index, label in enumerate(("X at Iy = +10 uA", "X at Iy = -10 uA", "Y at Ix = +10 uA", "Y at Ix = -10 uA")):
+    for index, label in enumerate(LABELS):
         lines.append(row([label, *(f"{bands[corner][index] / 1e6:.0f}" for corner in corners)]))
     gm, capacitance = node_b(op)
     estimate = gm / (2 * math.pi * capacitance)

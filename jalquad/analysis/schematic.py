@@ -1,5 +1,10 @@
+import argparse
 import dataclasses
+import sys
+from pathlib import Path
 
+from .. import kit as kits
+from ..blocks import sizes
 from ..blocks.multiplier import copy_fingers
 
 PINS = ("ix", "iy", "iout", "iref", "vdd", "vss")
@@ -60,13 +65,28 @@ def multiplier(kit, table, name="mul4q", probes=False):
     """The study's schematic of mul4q, as a subcircuit and the list of its instances."""
     sizes = units(table)
 
-    # copies at input_scale times ratio 1, trimmed together, in the block's fingers
+    # copies at input_scale times ratio 1, trimmed together, in the block's fingers or by the legs' width
     ratio = table["input_scale"] * table["trim"]
-    fingers, trims = {}, {}
+    form = table.get("copy_form", "fingers")
+    if form not in ("fingers", "count"):
+        raise ValueError(f"copy_form = {form!r} is neither 'fingers' nor 'count'")
+    counts = (4, 4, 2)
+    fingers, trims, legs = {}, {}, {}
+    if form == "fingers" and ratio == 1:
+        form, table = "count", dict(table, copy_fingers=counts)
     for kind in ("copy_p", "copy_n"):
+        if form == "count":
+            # Every finger has the same width, because the kit's threshold moves with the width, and the legs'
+            # finger counts over the diode's give the ratio.
+            counts = table["copy_fingers"]
+            if counts[2] * 2 != counts[1] or abs(counts[1] / counts[0] - ratio) > 1e-6:
+                raise ValueError(f"copy fingers {counts} do not give a leg of ratio {ratio:g} and its half")
+            fingers[kind] = legs[kind] = dataclasses.replace(sizes[kind], w=2 * sizes[kind].w / counts[0])
+            continue
         width, length = copy_fingers(sizes[kind].w, sizes[kind].l, ratio)
         fingers[kind] = dataclasses.replace(sizes[kind], w=width)
         trims[kind] = dataclasses.replace(sizes[kind], w=width, l=length)
+        legs[kind] = fingers[kind]
     pair, full, conveyor = table["pair_units"], table["loop_units"], table["conveyor_units"]
     if full % 2:
         raise ValueError(f"a full-scale loop of {full} units has no half")
@@ -88,17 +108,18 @@ def multiplier(kit, table, name="mul4q", probes=False):
         # conveyor at half scale: its NMOS current through a PMOS diode, its PMOS current into an NMOS diode
         cell.device(f"mc{operand}n", sizes["loop_n"], conveyor, f"cp{operand}", "vdd", f"i{operand}", body(f"i{operand}"))
         cell.device(f"mc{operand}p", sizes["loop_p"], conveyor, f"cn{operand}", "gp", f"i{operand}", f"i{operand}")
-        cell.device(f"md{operand}p", fingers["copy_p"], 4, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
-        cell.device(f"mt{operand}p", trims["copy_p"], 2, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
-        cell.device(f"md{operand}n", fingers["copy_n"], 4, f"cn{operand}", f"cn{operand}", "vss", "vss")
-        cell.device(f"mt{operand}n", trims["copy_n"], 2, f"cn{operand}", f"cn{operand}", "vss", "vss")
+        cell.device(f"md{operand}p", fingers["copy_p"], counts[0], f"cp{operand}", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"md{operand}n", fingers["copy_n"], counts[0], f"cn{operand}", f"cn{operand}", "vss", "vss")
+        if form == "fingers":
+            cell.device(f"mt{operand}p", trims["copy_p"], 2, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
+            cell.device(f"mt{operand}n", trims["copy_n"], 2, f"cn{operand}", f"cn{operand}", "vss", "vss")
 
         # copies: the operand negated into L2's source node at ratio 1, and at ratio 1/2 into L3 or L4
         half = "s3" if operand == "x" else "s4"
-        cell.device(f"mk{operand}p", fingers["copy_p"], 4, "s2", f"cp{operand}", "vdd", "vdd")
-        cell.device(f"mk{operand}n", fingers["copy_n"], 4, "s2", f"cn{operand}", "vss", "vss")
-        cell.device(f"mh{operand}p", fingers["copy_p"], 2, half, f"cp{operand}", "vdd", "vdd")
-        cell.device(f"mh{operand}n", fingers["copy_n"], 2, half, f"cn{operand}", "vss", "vss")
+        cell.device(f"mk{operand}p", legs["copy_p"], counts[1], "s2", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mk{operand}n", legs["copy_n"], counts[1], "s2", f"cn{operand}", "vss", "vss")
+        cell.device(f"mh{operand}p", legs["copy_p"], counts[2], half, f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mh{operand}n", legs["copy_n"], counts[2], half, f"cn{operand}", "vss", "vss")
 
     # loops: L1 and L2 at full scale into iout, L3 and L4 at half scale into path B
     for loop, scale, drain in (("1", full, "iout"), ("2", full, "iout"), ("3", full // 2, "b"), ("4", full // 2, "b")):
@@ -125,3 +146,26 @@ def multiplier(kit, table, name="mul4q", probes=False):
 
     text = "\n".join([f".subckt {name} {' '.join(PINS)}", *cell.lines(), f".ends {name}"]) + "\n"
     return text, cell.instances
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m jalquad.analysis.schematic",
+                                     description="Write the redesign's schematic of mul4q as a subcircuit.")
+    parser.add_argument("--kit", default="sky130")
+    parser.add_argument("--out", type=Path, required=True)
+    options = parser.parse_args(argv)
+    try:
+        kit = kits.load(options.kit)
+        if kit.name not in sizes.REDESIGN:
+            raise ValueError(f"mul4q has no redesign on {kit.name}; it has one on {', '.join(sorted(sizes.REDESIGN))}")
+        text, _ = multiplier(kit, sizes.REDESIGN[kit.name])
+    except ValueError as error:
+        print(f"schematic: {error}", file=sys.stderr)
+        return 2
+    options.out.parent.mkdir(parents=True, exist_ok=True)
+    options.out.write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    raise SystemExit(main())

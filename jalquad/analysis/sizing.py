@@ -14,10 +14,12 @@ from pathlib import Path
 from .. import kit as kits
 from . import bias, ngspice
 from .area import area_section
+from .bound_table import bound_data, bound_section
+from .candidates import candidates_data, candidates_section, comparison_section
 from .compliance import compliance, compliance_section
 from .copy_trim import trim_section, untrimmed_gains
 from .devices import device_section, device_tables, mismatch_check, mismatch_slopes
-from .distortion import static_thd
+from .distortion import distortion_data, distortion_section, static_thd
 from .input_resistance import input_resistance
 from .mismatch import (gain_section, monte_carlo, offset_section, path_b_check, path_b_currents, path_b_section,
                        sensitivities, shares)
@@ -37,22 +39,27 @@ def collect(kit, root, workers, extracted):
     op, instances = operating_points(kit, design, root, workers)
     sens, _ = sensitivities(kit, design, root, workers)
     offsets, gains = monte_carlo(kit, design, root, workers=workers)
+    slopes = mismatch_slopes(kit)
+    bands = path_bandwidths(kit, design, root, workers=workers)
     return {
         "made": datetime.datetime.now(datetime.timezone.utc).strftime("%Y-%m-%d"), "ngspice": ngspice.version(),
-        "root": str(root), "design": design, "slopes": mismatch_slopes(kit), "measured": mismatch_check(kit, root, workers=workers),
+        "root": str(root), "design": design, "slopes": slopes, "measured": mismatch_check(kit, root, workers=workers),
         "tables": device_tables(kit, root, workers), "op": op, "instances": instances,
         "grid": supply(kit, design, root, workers), "windows": compliance(kit, design, root, workers), "sens": sens,
         "poles": node_poles(kit, design, root, workers), "wiring": capacitors,
         "extracted": f"{extracted} (sha256 {hashlib.sha256(Path(extracted).read_bytes()).hexdigest()[:12]})",
-        "poles_wired": node_poles(kit, design, root, workers, capacitors), "bands": path_bandwidths(kit, design, root, workers=workers),
+        "poles_wired": node_poles(kit, design, root, workers, capacitors), "bands": bands,
         "offsets": offsets, "gains": gains, "thd": static_thd(kit, design, root, workers),
         "options": trade_off(kit, design, root, workers), "rin": input_resistance(kit, design, root, workers), "bias": bias.section(kit, Path(root) / "bias", workers),
         "untrimmed": untrimmed_gains(kit, design, root, workers),
         "path_b": path_b_check(kit, design, path_b_currents(op["tt"]["devices"]), root, workers=workers),
+        "candidates": candidates_data(kit, root, workers),
+        "bound": bound_data(kit, design, op, instances, sens, slopes, min(bands["tt"])),
+        "distortion": distortion_data(kit, design, root, workers, op),
     }
 
 
-def report(kit, data, command):
+def report(kit, data, command, redesign_run, first_run):
     corners = [corner.name for corner in kit.corners]
     design, op, instances = data["design"], data["op"], data["instances"]
     offset_shares, gain_shares = {}, {}
@@ -76,14 +83,21 @@ def report(kit, data, command):
     lines += area_section(kit, instances)
     lines += path_a_section(data, corners)
     lines += trade_off_section(data, offset_shares)
+    lines += distortion_section(data["distortion"], corners)
     lines += predicted_section(kit, data, offset_shares, gain_shares, corners)
+    lines += bound_section(data["bound"])
+    lines += candidates_section(data["candidates"], kit.name)
+    lines += comparison_section(Path(redesign_run) / "spec", Path(first_run) / "spec")
     return "\n".join(lines) + "\n"
 
 
 def design_section(design):
     lines = ["## Design", "",
-             "The study sizes the schematic of mul4q that jalquad/analysis/schematic.py writes from the sizes in "
-             "jalquad/blocks/sizes.py. The bias pair is fed from the bottom (decision 1): its NMOS has gate and drain on "
+             "The study sizes the redesign of mul4q, as a schematic that jalquad/analysis/schematic.py writes from the "
+             "REDESIGN entry of jalquad/blocks/sizes.py. The first design, whose layout is signed off in CI, is the MUL4Q "
+             "entry there, and the Redesign attempts section shows how the one led to the other, under the design order of "
+             "the plan's section Speed-accuracy bound: the nominal rows first, the offset next and the gain over mismatch "
+             "last. The bias pair is fed from the bottom (decision 1): its NMOS has gate and drain on "
              "vdd, so GN is vdd, and a leg of the iref mirror sinks IB at GP. Every pair is built from one unit pair: "
              f"{design['pair_units']} units in the bias pair, {design['loop_units']} in L1 and L2, {design['loop_units'] // 2} in L3 "
              f"and L4 and {design['conveyor_units']} in each conveyor. L1 and L2 therefore run at "
@@ -94,7 +108,8 @@ def design_section(design):
              "from a replica on iout. Every figure below is from ngspice on this schematic, without wiring, with the "
              "kit's models, iref at 10 uA and iout held at 0.30 V.", ""]
     lines += heading(["part", "device", "W (um)", "L (um)", "units"])
-    counts = {"loop_n": "2 a full loop, 1 a half loop", "loop_p": "2 a full loop, 1 a half loop",
+    loops = f"{design['loop_units']} a full loop, {design['loop_units'] // 2} a half loop"
+    counts = {"loop_n": loops, "loop_p": loops,
               "sink": str(design["sink_units"]), "copy_p": "2 a diode or a ratio 1 leg, 1 a ratio 1/2 leg",
               "copy_n": "2 a diode or a ratio 1 leg, 1 a ratio 1/2 leg", "path_b": f"{design['path_b_units']} in, "
               f"{2 * design['path_b_units']} out", "cascode": f"{design['cascode_units']}, 1 in the replica",
@@ -117,6 +132,10 @@ def main(argv=None):
     parser.add_argument("--extracted", type=Path, default=Path("build/extracted/mul4q.spice"),
                         help="the extracted netlist of mul4q, whose wiring the pole section adds")
     parser.add_argument("--reuse", action="store_true", help="render from the last run's simulations under --root")
+    parser.add_argument("--redesign-run", type=Path, default=Path("build/signoff/mul4q_sky130.schematic"),
+                        help="the redesign's run on its schematic, which make schematic leaves")
+    parser.add_argument("--first-run", type=Path, default=Path("build/signoff/mul4q_sky130"),
+                        help="the first layout's latest whole run, which make signoff BLOCK=mul4q leaves")
     options = parser.parse_args(argv)
     saved = options.root / "study.pickle"
     try:
@@ -128,7 +147,8 @@ def main(argv=None):
         else:
             data = collect(kit, options.root, options.workers, options.extracted)
             saved.write_bytes(pickle.dumps(data))
-        text = report(kit, data, "python -m jalquad.analysis.sizing " + " ".join(argv if argv is not None else sys.argv[1:]))
+        text = report(kit, data, "python -m jalquad.analysis.sizing " + " ".join(argv if argv is not None else sys.argv[1:]),
+                      options.redesign_run, options.first_run)
     except (StudyError, ngspice.SimulationError, ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

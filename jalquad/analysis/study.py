@@ -18,7 +18,8 @@ class StudyError(Exception):
 
 
 def table(kit_name="sky130"):
-    return sizes.MUL4Q[kit_name]
+    """The design that the study sizes: the redesign, which the first layout's study led to."""
+    return sizes.REDESIGN[kit_name]
 
 
 def read_columns(path, count):

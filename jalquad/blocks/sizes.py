@@ -32,3 +32,15 @@ MUL4Q = {
 
 # the finger counts of mul4q's unit pair, one a side, as the loop_n and loop_p units above are single fingers
 MUL4Q_FINGERS = {"nfingers": 1, "pfingers": 1}
+
+# mul4q's redesign on SKY130, which the sizing study chose from its attempts at the nominal rows and then at the offset.
+# It is a schematic until its layout is drawn, and the entries mean what they mean in MUL4Q. L1 and L2 run at the full
+# IB with the inputs unscaled, so that L2's input stays within twice its bias.
+REDESIGN = {
+    "sky130": dict(
+        MUL4Q["sky130"],
+        loop_n=("nmos", 0.42e-6, 1.8e-6), loop_p=("pmos", 3.02e-6, 1.8e-6), loop_units=4, input_scale=1.0, trim=0.95,
+        copy_p=("pmos", 2.5e-6, 0.5e-6), copy_n=("nmos", 1.5e-6, 0.5e-6),
+        path_b=("nmos", 2e-6, 1e-6), cascode=("nmos", 2e-6, 0.35e-6),
+    ),
+}

@@ -1,0 +1,368 @@
+"""The redesign's attempts at the nominal rows: each candidate's schematic through signoff sim at every corner, and the
+study's pick of the one that meets the most rows."""
+
+import csv
+import dataclasses
+import re
+import subprocess
+from pathlib import Path
+
+from .. import configuration
+from ..blocks import sizes
+from . import devices, mismatch, ngspice, schematic
+from .study import StudyError, heading, row
+
+CONFIG = "signoff/mul4q_sky130.toml"
+BENCHES = ("dc", "ac", "thd")
+NOMINAL = ("gain", "thd", "bandwidth", "supply_current")
+POINTS = ("+10, +10", "+10, -10", "-10, +10", "-10, -10")
+BANDWIDTHS = ("bw_x_pos_mhz", "bw_x_neg_mhz", "bw_y_pos_mhz", "bw_y_neg_mhz", "bw_x_product_mhz", "bw_y_product_mhz")
+FIGURE = re.compile(r"^(\w+) = (\S+)\s*$", re.M)
+
+# A nominal row is met with margin where its figure keeps a tenth of the limit from a one-sided limit, or a tenth of
+# the window's width from each side of a two-sided one (0.84 to 1.16 for the gain row).
+MARGIN = 0.1
+
+
+@dataclasses.dataclass(frozen=True)
+class Candidate:
+    name: str
+    lever: str
+    changes: dict
+
+
+def unit_loops(length, ratio, nmos_width=None):
+    """The loop unit at L = length with the first design's NMOS W/L unless given, and the PMOS ratio times as wide."""
+    width = nmos_width or round(1e-6 / 2.8e-6 * length, 8)
+    return {"loop_n": ("nmos", width, length), "loop_p": ("pmos", round(width * ratio, 8), length)}
+
+
+FULL_BIAS = {"loop_units": 4, "input_scale": 1.0, "trim": 0.95}
+SHORT_COPIES = {"copy_p": ("pmos", 2.5e-6, 0.5e-6), "copy_n": ("nmos", 1.5e-6, 0.5e-6)}
+SHORT_PATH_B = {"path_b": ("nmos", 3e-6, 0.5e-6), "cascode": ("nmos", 2e-6, 0.35e-6)}
+
+# the attempts in the order they were made, each as its changes to the first design
+CANDIDATES = (
+    Candidate("first design", "the first layout's sizes", {}),
+    Candidate("short loops", "loop unit at L 1.8 um, PMOS 7.2 times the NMOS width", unit_loops(1.8e-6, 7.2)),
+    Candidate("short copies and path B", "as short loops, with copies at L 0.5 um and path B at L 0.5 um",
+              {**unit_loops(1.8e-6, 7.2), **SHORT_COPIES, **SHORT_PATH_B}),
+    Candidate("loops at IB", "as short copies and path B, with L1 and L2 at IB and the inputs unscaled",
+              {**unit_loops(1.8e-6, 7.2), **SHORT_COPIES, **SHORT_PATH_B, **FULL_BIAS}),
+    Candidate("narrower PMOS", "as loops at IB, with the PMOS 6.2 times the NMOS width",
+              {**unit_loops(1.8e-6, 6.2), **SHORT_COPIES, **SHORT_PATH_B, **FULL_BIAS}),
+    Candidate("longer PMOS copies", "as loops at IB, with the PMOS copies at W 3 um, L 0.8 um",
+              {**unit_loops(1.8e-6, 7.2), **SHORT_COPIES, **SHORT_PATH_B, **FULL_BIAS, "copy_p": ("pmos", 3e-6, 0.8e-6)}),
+    Candidate("long copies", "as loops at IB, with the copies at the first design's L 4 um and plain ratio 1",
+              {**unit_loops(1.8e-6, 7.2), **SHORT_PATH_B, **FULL_BIAS, "trim": 1.0}),
+    Candidate("conveyors at IB", "as loops at IB, with four units in each conveyor",
+              {**unit_loops(1.8e-6, 7.2), **SHORT_COPIES, **SHORT_PATH_B, **FULL_BIAS, "conveyor_units": 4}),
+    Candidate("stronger inversion", "as loops at IB, with the loop NMOS at the least width, 0.42 um",
+              {**unit_loops(1.8e-6, 7.2, 0.42e-6), **SHORT_COPIES, **SHORT_PATH_B, **FULL_BIAS}),
+    Candidate("long loops at IB", "as loops at IB, with the loop unit at L 3 um",
+              {**unit_loops(3e-6, 7.2), **SHORT_COPIES, **SHORT_PATH_B, **FULL_BIAS}),
+)
+
+
+# the offset's attempts, each as its changes to the attempt that the nominal rows picked
+OFFSET_CANDIDATES = (
+    Candidate("as picked", "path B at W 3 um, L 0.5 um, the copies at L 0.5 um", {}),
+    Candidate("path B at 1.3 times the area", "path B at W 2 um, L 1 um", {"path_b": ("nmos", 2e-6, 1e-6)}),
+    Candidate("path B at 2.7 times the area", "path B at W 4 um, L 1 um", {"path_b": ("nmos", 4e-6, 1e-6)}),
+    Candidate("path B at 6 times the area", "path B at W 6 um, L 1.5 um", {"path_b": ("nmos", 6e-6, 1.5e-6)}),
+    Candidate("path B and copies larger", "path B at W 4 um, L 1 um, and the copies at L 0.7 um",
+              {"path_b": ("nmos", 4e-6, 1e-6), "copy_p": ("pmos", 3.5e-6, 0.7e-6), "copy_n": ("nmos", 2e-6, 0.7e-6)}),
+)
+
+
+def design(kit_name, candidate, base=None):
+    """The sizes of an attempt: its changes to the first design, or to the attempt named base."""
+    if base is not None:
+        start = next(one for one in CANDIDATES if one.name == base)
+        return {**sizes.MUL4Q[kit_name], **start.changes, **candidate.changes}
+    return dict(sizes.MUL4Q[kit_name], **candidate.changes)
+
+
+def simulate(kit, candidate, root, workers=2, base=None):
+    """Write the candidate's schematic under root and run the benches on it at every corner through signoff sim."""
+    folder = Path(root) / slug(candidate.name)
+    folder.mkdir(parents=True, exist_ok=True)
+    text, _ = schematic.multiplier(kit, design(kit.name, candidate, base))
+    (folder / "mul4q.spice").write_text(text)
+    return judge_schematic(folder / "mul4q.spice", folder / "run", workers)
+
+
+def judge_schematic(netlist, out, workers=2):
+    """signoff sim of the benches on a schematic, whose spec folder it returns. Exit 1 is a missed row; more is a run
+    that signoff could not make."""
+    command = ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "-D", f"schematic={netlist}", "-j", str(workers),
+               "--out", str(out)]
+    try:
+        done = subprocess.run(command, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise StudyError("signoff is not on PATH") from None
+    (Path(out).parent / f"{Path(out).name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode not in (0, 1):
+        raise StudyError(f"signoff sim on {netlist} exited {done.returncode}: {(done.stdout + done.stderr).strip()[-400:]}")
+    return Path(out) / "spec"
+
+
+def slug(name):
+    return re.sub(r"\W+", "_", name).strip("_")
+
+
+def bench_figures(spec, bench, corner):
+    """Every figure that a bench printed at a corner, in its run's log and its post script's log, by name in order."""
+    found = {}
+    logs = [Path(spec) / bench / corner / name for name in ("run.log", "post.log")]
+    if not logs[0].is_file():
+        raise StudyError(f"{logs[0]} is missing")
+    for log in logs:
+        if not log.is_file():
+            continue
+        for name, text in FIGURE.findall(log.read_text()):
+            try:
+                found.setdefault(name, []).append(ngspice.number(text, name, log))
+            except ngspice.SimulationError as error:
+                raise StudyError(str(error)) from None
+    return found
+
+
+def expect(found, name, count, where):
+    values = found.get(name, [])
+    if len(values) != count:
+        raise StudyError(f"{where} printed {len(values)} values of {name}, not {count}")
+    return values
+
+
+def corner_rows(spec, corner):
+    """The nominal rows' figures at a corner: the four gain ratios, THD, the least of the six bandwidth conditions and the
+    greatest supply current."""
+    dc = bench_figures(spec, "dc", corner)
+    ac = bench_figures(spec, "ac", corner)
+    thd = bench_figures(spec, "thd", corner)
+    supply = dc.get("idd_ua", [])
+    if not supply:
+        raise StudyError(f"the dc bench at {corner} printed no idd_ua")
+    return {"gain": expect(dc, "gain_ratio", 4, f"the dc bench at {corner}"),
+            "thd": expect(thd, "thd_pct", 1, f"the thd bench at {corner}")[0],
+            "bandwidth": min(expect(ac, name, 1, f"the ac bench at {corner}")[0] for name in BANDWIDTHS),
+            "supply_current": max(supply)}
+
+
+def worst(figures):
+    """Each nominal row's worst figure over the corners, with its corner: the gain ratio farthest outside or nearest
+    its window, the greatest THD and supply, the least bandwidth."""
+    if not figures:
+        raise StudyError("no corner was simulated")
+    found = {}
+    for name in NOMINAL:
+        low, high = LIMITS[name]
+        candidates = [(value, corner) for corner, rows in figures.items()
+                      for value in (rows[name] if name == "gain" else [rows[name]])]
+        found[name] = min(candidates, key=lambda item: room(item[0], low, high))
+    return found
+
+
+# the locked limits of the nominal rows, (least, greatest) with None where there is none
+LIMITS = {"gain": (0.8, 1.2), "thd": (None, 3.0), "bandwidth": (50.0, None), "supply_current": (None, 100.0)}
+
+
+def room(value, low, high):
+    """The distance of a figure to its nearest limit, in units of the margin's scale, negative outside."""
+    if low is not None and high is not None:
+        return min(value - low, high - value) / (high - low)
+    if low is not None:
+        return (value - low) / low
+    return (high - value) / high
+
+
+def status(name, value):
+    low, high = LIMITS[name]
+    distance = room(value, low, high)
+    if distance < 0:
+        return "missed"
+    return "met with margin" if distance >= MARGIN - 1e-12 else "met"
+
+
+def score(judged):
+    """The key by which candidates rank: rows met, then rows met with margin, then the worst row's room."""
+    statuses = [status(name, value) for name, (value, _) in judged.items()]
+    rooms = [room(value, *LIMITS[name]) for name, (value, _) in judged.items()]
+    return (sum(state != "missed" for state in statuses), sum(state == "met with margin" for state in statuses), min(rooms))
+
+
+def pick(results):
+    """The candidate whose worst figures score best, as (name, judged rows)."""
+    if not results:
+        raise StudyError("no candidate was judged")
+    return max(results.items(), key=lambda item: score(item[1]))
+
+
+def offset_at_tt(kit, design, root, workers=2):
+    """|Iout(0, 0)| + 3 sigma at tt from the study's shares, with each group's sigma."""
+    sens, instances = mismatch.sensitivities(kit, design, root, workers, corners=[kit.corner("tt")])
+    offset, _ = mismatch.shares(sens["tt"], instances, devices.mismatch_slopes(kit))
+    base = ngspice_base(Path(root) / "sens" / "tt" / "run.log")
+    return abs(base) + 3 * mismatch.total(offset), offset
+
+
+def ngspice_base(log):
+    found = re.search(r"^base = (\S+)\s*$", Path(log).read_text(), re.M)
+    if found is None:
+        raise StudyError(f"{log} holds no Iout(0, 0)")
+    return float(found[1])
+
+
+def keeps(judged, reference):
+    """Whether an attempt meets every nominal row that the reference meets, with the margin where the reference has it."""
+    order = ("missed", "met", "met with margin")
+    return all(order.index(status(name, judged[name][0])) >= order.index(status(name, reference[name][0])) for name in NOMINAL)
+
+
+def pick_offset(results, offsets, reference):
+    """The attempt with the least offset among those that keep the reference's nominal rows."""
+    kept = [name for name in results if keeps(results[name], reference)]
+    if not kept:
+        raise StudyError("no attempt keeps the nominal rows that the nominal pick meets")
+    return min(kept, key=lambda name: offsets[name])
+
+
+def candidates_data(kit, root, workers=2):
+    results, figures = {}, {}
+    for candidate in CANDIDATES:
+        spec = simulate(kit, candidate, Path(root) / "candidates", workers)
+        figures[candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
+        results[candidate.name] = worst(figures[candidate.name])
+    chosen, _ = pick(results)
+    offset_results, offset_figures, offsets, groups = {}, {}, {}, {}
+    for candidate in OFFSET_CANDIDATES:
+        spec = simulate(kit, candidate, Path(root) / "offset", workers, base=chosen)
+        offset_figures[candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
+        offset_results[candidate.name] = worst(offset_figures[candidate.name])
+        offsets[candidate.name], groups[candidate.name] = offset_at_tt(
+            kit, design(kit.name, candidate, chosen), Path(root) / "offset" / slug(candidate.name), workers)
+    return {"results": results, "figures": figures, "chosen": chosen, "offset_results": offset_results,
+            "offset_figures": offset_figures, "offsets": offsets, "groups": groups}
+
+
+def shown(name, value):
+    return f"{value:.3f}" if name == "gain" else f"{value:.2f}" if name == "thd" else f"{value:.1f}"
+
+
+def candidates_section(data, kit_name="sky130"):
+    results, figures = data["results"], data["figures"]
+    chosen, _ = pick(results)
+    lines = ["## Redesign attempts", "",
+             "Each attempt changes the first design at one lever and is simulated on its schematic through signoff sim with "
+             "the dc, ac and thd benches at every locked corner. A row is met with margin where its figure keeps a tenth "
+             "of a one-sided limit, or a tenth of the window's width from each side of the gain row. The study picks the "
+             "attempt that meets the most nominal rows, then the most with margin, then the one whose worst row has the "
+             "most room.", ""]
+    lines += heading(["attempt", "change", "gain, least and greatest", "THD (%)", "bandwidth (MHz)", "supply (uA)",
+                      "rows met"])
+    for candidate in CANDIDATES:
+        judged = results[candidate.name]
+        gains = [value for rows in figures[candidate.name].values() for value in rows["gain"]]
+        met, margin, _ = score(judged)
+        lines.append(row([candidate.name, candidate.lever, f"{min(gains):.3f} to {max(gains):.3f}",
+                          *(f"{shown(name, judged[name][0])} at {judged[name][1]}" for name in NOMINAL[1:]),
+                          f"{met} of {len(NOMINAL)}, {margin} with margin"]))
+    judged = results[chosen]
+    missed = [name for name in NOMINAL if status(name, judged[name][0]) == "missed"]
+    short = [name for name in NOMINAL if status(name, judged[name][0]) == "met"]
+    lines += ["", f"The nominal rows pick {chosen}. "
+              + (f"It misses {', '.join(missed)}" if missed else "It meets every nominal row")
+              + (f", and meets {', '.join(short)} without the margin." if short else ".")]
+    lines += ["", f"The gain ratio of {chosen} at each point and corner:", ""]
+    lines += heading(["corner", *POINTS])
+    for corner, rows in figures[chosen].items():
+        lines.append(row([corner, *(f"{value:.3f}" for value in rows["gain"])]))
+    lines += offset_lines(data, chosen, kit_name)
+    return lines + [""]
+
+
+def offset_lines(data, chosen, kit_name):
+    """The offset's attempts on top of the nominal pick, and the one that sizes.py carries."""
+    results, offsets, groups = data["offset_results"], data["offsets"], data["groups"]
+    reference = data["results"][chosen]
+    picked = pick_offset(results, offsets, reference)
+    carried = next(candidate for candidate in OFFSET_CANDIDATES if candidate.name == picked)
+    same = design(kit_name, carried, chosen) == sizes.REDESIGN[kit_name]
+    lines = ["", "### Offset within the nominal rows", "",
+             f"The offset is sized next, on top of {chosen}, by path B's and the copies' area. Each attempt is judged on the "
+             "nominal rows as above and by |Iout(0, 0)| + 3 sigma at tt from the shares of the Offset section's method. "
+             "An attempt counts only where it keeps every nominal row that the pick meets, with the margin where the pick "
+             "has it.", ""]
+    lines += heading(["attempt", "change", "bandwidth (MHz)", "THD (%)", "keeps the nominal rows", "offset at tt (uA)",
+                      "largest share (uA)"])
+    for candidate in OFFSET_CANDIDATES:
+        judged = results[candidate.name]
+        largest = max(groups[candidate.name], key=groups[candidate.name].get)
+        lines.append(row([candidate.name, candidate.lever, f"{judged['bandwidth'][0]:.1f} at {judged['bandwidth'][1]}",
+                          f"{judged['thd'][0]:.2f} at {judged['thd'][1]}", "yes" if keeps(judged, reference) else "no",
+                          f"{offsets[candidate.name] * 1e6:.2f}",
+                          f"{largest}, {groups[candidate.name][largest] * 1e6:.2f}"]))
+    lines += ["", f"The study picks {picked}, the least offset of the attempts that keep the nominal rows. "
+              + ("jalquad/blocks/sizes.py carries it as the redesign." if same else
+                 "jalquad/blocks/sizes.py does not carry it as the redesign, which must be set again.")]
+    return lines
+
+
+def read_values(spec):
+    """The values of a signoff run's spec folder, as (row, where, value)."""
+    path = Path(spec) / "values.csv"
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    found = []
+    with open(path, newline="") as stream:
+        for line, entry in enumerate(csv.DictReader(stream), 2):
+            try:
+                found.append((entry["row"], entry["where"], float(entry["value"])))
+            except (KeyError, TypeError, ValueError):
+                raise StudyError(f"{path} line {line} is not row, where, value") from None
+    if not found:
+        raise StudyError(f"{path} holds no values")
+    return found
+
+
+def row_limits(config=CONFIG):
+    table = configuration.read(config)
+    return {spec["name"]: (spec.get("min"), spec.get("max"), bool(spec.get("stretch"))) for spec in table.get("spec", [])}
+
+
+def row_worst(values, limits):
+    """Each row's worst value and where it lies, by the room it leaves to its limits."""
+    found = {}
+    for name, where, value in values:
+        if name not in limits:
+            raise StudyError(f"the run holds a row {name} that the configuration does not have")
+        low, high, _ = limits[name]
+        if name not in found or room(value, low, high) < room(found[name][0], low, high):
+            found[name] = (value, where)
+    return found
+
+
+def comparison_section(redesign_spec, first_spec, config=CONFIG):
+    """The redesign's figure of every row on its schematic beside the first design's figure after extraction."""
+    limits = row_limits(config)
+    mine, first = row_worst(read_values(redesign_spec), limits), row_worst(read_values(first_spec), limits)
+    lines = ["## Redesign on the schematic", "",
+             f"Every row of the configuration at its worst corner: the redesign on its schematic from `make schematic "
+             f"KIT=sky130` ({redesign_spec}), with the mc bench's 30 samples at every corner, beside the first design "
+             f"after extraction from its whole run ({first_spec}). Rows over mismatch give mean - 3 sigma or mean + 3 "
+             "sigma, whichever is worse.", ""]
+    lines += heading(["row", "limits", "redesign, schematic", "", "first design, extracted", ""])
+    for name, (low, high, stretch) in limits.items():
+        if name not in mine and name not in first:
+            continue
+        bounds = " and ".join(([f"at least {low:g}"] if low is not None else []) + ([f"at most {high:g}"] if high is not None else []))
+        cells = []
+        for found in (mine, first):
+            if name in found:
+                value, where = found[name]
+                cells += [f"{value:.4g}", f"{'missed' if room(value, low, high) < 0 else 'met'} at {where}"]
+            else:
+                cells += ["not run", ""]
+        lines.append(row([name + (" (stretch)" if stretch else ""), bounds, *cells]))
+    return lines + [""]

@@ -1,0 +1,142 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from jalquad.analysis import candidates
+from jalquad.analysis.study import StudyError
+from jalquad.blocks import sizes
+
+CASES = Path(__file__).parent / "cases" / "candidates"
+
+
+def copy_of_spec(tmp_path):
+    shutil.copytree(CASES / "spec", tmp_path / "spec")
+    return tmp_path / "spec"
+
+
+def test_corner_rows_read_every_bench():
+    rows = candidates.corner_rows(CASES / "spec", "tt")
+    assert rows["gain"] == [1.05, 0.98, 0.98, 0.81]
+    assert rows["thd"] == 2.73
+    assert rows["bandwidth"] == 83.4
+    assert rows["supply_current"] == 91.2
+
+
+@pytest.mark.parametrize("bench, text", [("thd", "thd_pct = 2.7e\n"), ("thd", "thd_pct = nan\n"), ("ac", "bw_x_neg_mhz = 83.4\n")])
+def test_garbled_or_short_log_fails(tmp_path, bench, text):
+    spec = copy_of_spec(tmp_path)
+    (spec / bench / "tt" / "post.log").write_text(text)
+    with pytest.raises(StudyError):
+        candidates.corner_rows(spec, "tt")
+
+
+def test_missing_run_fails(tmp_path):
+    spec = copy_of_spec(tmp_path)
+    (spec / "dc" / "tt" / "run.log").unlink()
+    with pytest.raises(StudyError, match="missing"):
+        candidates.corner_rows(spec, "tt")
+
+
+def test_a_gain_ratio_too_few_fails(tmp_path):
+    spec = copy_of_spec(tmp_path)
+    log = spec / "dc" / "tt" / "run.log"
+    log.write_text(log.read_text().replace("gain_ratio = 0.81\n", ""))
+    with pytest.raises(StudyError, match="3 values of gain_ratio"):
+        candidates.corner_rows(spec, "tt")
+
+
+@pytest.mark.parametrize("name, value, expected", [
+    ("bandwidth", 55.0, "met with margin"), ("bandwidth", 54.9, "met"), ("bandwidth", 49.9, "missed"),
+    ("thd", 2.7, "met with margin"), ("thd", 2.71, "met"), ("thd", 3.01, "missed"),
+    ("supply_current", 90.0, "met with margin"), ("supply_current", 100.1, "missed"),
+    ("gain", 0.84, "met with margin"), ("gain", 0.839, "met"), ("gain", 1.161, "met"), ("gain", 1.201, "missed"),
+    ("gain", 0.799, "missed"),
+])
+def test_status_at_each_limit_and_margin(name, value, expected):
+    assert candidates.status(name, value) == expected
+
+
+def test_worst_takes_the_figure_nearest_each_limit_in_either_order():
+    low = {"gain": [0.85, 1.0, 1.0, 0.9], "thd": 1.0, "bandwidth": 80.0, "supply_current": 70.0}
+    high = {"gain": [1.19, 1.0, 1.0, 1.0], "thd": 2.9, "bandwidth": 60.0, "supply_current": 95.0}
+    for order in ((("tt", low), ("sf", high)), (("sf", high), ("tt", low))):
+        found = candidates.worst(dict(order))
+        assert found["gain"] == (1.19, "sf")
+        assert found["thd"] == (2.9, "sf")
+        assert found["bandwidth"] == (60.0, "sf")
+        assert found["supply_current"] == (95.0, "sf")
+
+
+def test_pick_prefers_more_rows_met_in_either_order():
+    good = {"gain": (0.81, "sf"), "thd": (2.9, "tt"), "bandwidth": (51.0, "tt"), "supply_current": (95.0, "tt")}
+    wide = {"gain": (0.5, "sf"), "thd": (1.0, "tt"), "bandwidth": (500.0, "tt"), "supply_current": (50.0, "tt")}
+    assert candidates.pick({"good": good, "wide": wide})[0] == "good"
+    assert candidates.pick({"wide": wide, "good": good})[0] == "good"
+
+
+def test_pick_breaks_a_tie_by_margin_then_room():
+    plain = {"gain": (0.81, "sf"), "thd": (2.9, "tt"), "bandwidth": (51.0, "tt"), "supply_current": (95.0, "tt")}
+    roomy = dict(plain, bandwidth=(60.0, "tt"))
+    assert candidates.pick({"plain": plain, "roomy": roomy})[0] == "roomy"
+    assert candidates.pick({"roomy": roomy, "plain": plain})[0] == "roomy"
+    nearer = dict(plain, gain=(0.805, "sf"))
+    assert candidates.pick({"nearer": nearer, "plain": plain})[0] == "plain"
+    assert candidates.pick({"plain": plain, "nearer": nearer})[0] == "plain"
+
+
+def test_nothing_to_pick_fails():
+    with pytest.raises(StudyError):
+        candidates.pick({})
+
+
+def test_row_worst_of_a_run():
+    limits = {"gain": (0.8, 1.2, False), "thd": (None, 3.0, False), "offset": (-1.0, 1.0, False)}
+    found = candidates.row_worst(candidates.read_values(CASES / "spec"), limits)
+    assert found["gain"] == (0.49, "sf")
+    assert found["offset"] == (5.38, "ff_cold, 3sigma of 30 samples")
+
+
+def test_row_worst_refuses_a_row_the_configuration_lacks():
+    with pytest.raises(StudyError, match="thd"):
+        candidates.row_worst(candidates.read_values(CASES / "spec"), {"gain": (0.8, 1.2, False), "offset": (-1, 1, False)})
+
+
+def test_garbled_or_missing_values_fail(tmp_path):
+    with pytest.raises(StudyError, match="missing"):
+        candidates.read_values(tmp_path)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\ngain,tt,high,1,schematic\n")
+    with pytest.raises(StudyError, match="line 2"):
+        candidates.read_values(tmp_path)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(StudyError, match="no values"):
+        candidates.read_values(tmp_path)
+
+
+def test_the_chosen_attempt_is_the_redesign():
+    chosen = next(one for one in candidates.OFFSET_CANDIDATES if one.name == "path B at 1.3 times the area")
+    assert candidates.design("sky130", chosen, "stronger inversion") == sizes.REDESIGN["sky130"]
+
+
+def test_offset_pick_takes_the_least_offset_that_keeps_the_rows_in_either_order():
+    reference = {"gain": (0.5, "sf"), "thd": (2.0, "tt"), "bandwidth": (80.0, "tt"), "supply_current": (95.0, "tt")}
+    slow = dict(reference, bandwidth=(40.0, "tt"))
+    kept = dict(reference, bandwidth=(60.0, "tt"))
+    for order in (("slow", "kept"), ("kept", "slow")):
+        results = {name: {"slow": slow, "kept": kept}[name] for name in order}
+        assert candidates.pick_offset(results, {"slow": 1e-6, "kept": 3e-6}, reference) == "kept"
+    both = {"a": kept, "b": dict(kept)}
+    assert candidates.pick_offset(both, {"a": 3e-6, "b": 2e-6}, reference) == "b"
+    assert candidates.pick_offset(dict(reversed(both.items())), {"a": 3e-6, "b": 2e-6}, reference) == "b"
+
+
+def test_an_attempt_losing_the_margin_is_not_kept():
+    reference = {"gain": (0.5, "sf"), "thd": (2.0, "tt"), "bandwidth": (80.0, "tt"), "supply_current": (95.0, "tt")}
+    assert not candidates.keeps(dict(reference, thd=(2.8, "tt")), reference)
+    assert candidates.keeps(dict(reference, thd=(2.7, "tt")), reference)
+    with pytest.raises(StudyError):
+        candidates.pick_offset({"a": dict(reference, thd=(3.1, "tt"))}, {"a": 1e-6}, reference)
+
+
+def test_first_attempt_is_the_first_design():
+    assert candidates.design("sky130", candidates.CANDIDATES[0]) == sizes.MUL4Q["sky130"]

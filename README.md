@@ -34,8 +34,8 @@ signoff/pending.
 ### Goals
 
 Each goal signs off or measures one configuration, `signoff/$(BLOCK)_$(KIT).toml`, by default sqloop on
-SKY130. Every goal but `datasheet` first builds the views of every block of the kit, and each writes
-into its own run folder, because every signoff run empties its folder first. Several goals can be
+SKY130. Every goal but `datasheet`, `schematic` and `bound` first builds the views of every block of
+the kit, and each writes into its own run folder, because every signoff run empties its folder first. Several goals can be
 given to one make, as in `make KIT=sg13g2 sim drc lvs pex datasheet`. The views are then built once
 and each goal runs in turn.
 
@@ -46,6 +46,8 @@ and each goal runs in turn.
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` that check | build/signoff/$(BLOCK)_$(KIT).drc, .lvs, .pex |
 | `make mc` | `signoff sim` of the mc bench with 300 samples, then its summary | build/signoff/$(BLOCK)_$(KIT).mc |
 | `make datasheet` | doc/$(BLOCK)_$(KIT).md from the whole run that `make signoff` left | none of its own |
+| `make schematic` | `signoff sim` of mul4q's redesign on its schematic, every bench at every corner | build/signoff/mul4q_$(KIT).schematic |
+| `make bound` | the mirror speed-accuracy constant of the kit's devices, into doc/bound.toml and doc/bound.md | build/bound/$(KIT) |
 
 A block whose configuration names no layout is not built on that kit. mul4q on SG13G2 is such a
 block. For it `make sim`, `drc`, `lvs`, `pex`, `datasheet` and `mc` stop before anything runs, with a
@@ -502,11 +504,29 @@ of the four points (+-10, +-10) uA, after Iout(0, 0), leaves 0.75 to 1.33 of the
 
 `make sizing` runs `.venv/bin/python -m jalquad.analysis.sizing`, which sizes mul4q on SKY130 from
 ngspice runs of the study's schematic (jalquad/analysis/schematic.py) at every locked corner and
-over the kit's mismatch, and writes doc/sizing_sky130.md. The chosen sizes are the MUL4Q entry of
-jalquad/blocks/sizes.py. The runs go under build/sizing, one folder each, two at a time unless
-`WORKERS` says otherwise. On SKY130 `make sizing` first builds and extracts mul4q, and the study
-adds the extracted layout's wiring capacitance to its pole table. The study is not part of CI.
+over the kit's mismatch, and writes doc/sizing_sky130.md. The runs go under build/sizing, one
+folder each, two at a time unless `WORKERS` says otherwise. The study is not part of CI, and
 `--reuse` renders the document again from the last run's saved figures.
+
+The study sizes the redesign, the REDESIGN entry of jalquad/blocks/sizes.py. The first design, the
+MUL4Q entry, is the one laid out and signed off in CI until the redesign's layout replaces it. The
+study takes the redesign's steps in the order of the plan's section Speed-accuracy bound. Its
+attempts at the nominal rows (gain, THD, bandwidth and supply current) each change the first design
+at one lever and are judged through `signoff sim` on their schematics at every corner. The attempt
+that meets the most rows, then the most with a tenth of the limit to spare, is kept, and the offset
+is then sized within the rows it meets. The bound table gives, for each candidate structure, the
+least gain spread and offset that the mirror constant allows at 50 MHz and at the bandwidth the
+design reaches. The last section sets every row of the redesign on its schematic, from
+`make schematic`, beside the first design's figure after extraction from the latest whole run of
+`make signoff BLOCK=mul4q`, which must have run before.
+
+On SKY130 `make sizing` first builds and extracts mul4q and runs `make schematic`. The study adds
+the first layout's extracted wiring capacitance to its pole table.
+
+`make bound KIT=...` measures the mirror constant Kn of the kit's NMOS and PMOS from the kit's
+mismatch models, on simple mirrors over current, ratio, length and gm/ID, and writes that kit's
+table in doc/bound.toml and the document doc/bound.md for every kit in it. The bound table of the
+sizing study reads its constants from there.
 
 On SG13G2, `make sizing KIT=sg13g2` runs `.venv/bin/python -m jalquad.analysis.bias --kit sg13g2`,
 which compares the squaring loop's bias pair fed from the top, through a PMOS mirror into gn with
