@@ -3,8 +3,8 @@ Design review findings
 
 The plan of mul4q was reviewed against the specification and "A New Current Mode High Speed Four
 Quadrant CMOS Analog Multiplier". Each finding is kept here with the case that fails, its severity,
-what the design does about it and the test or run that covers it. A part that is not built yet is
-covered by a later issue.
+what the design does about it and the test or run that covers it. The rows of a part that is not
+built yet, and every row that is not met, stand in the pending list with their reasons.
 
 Findings 14 to 16 came from a second reading of the plan. No part of the multiplier is built yet to
 simulate them on, so their figures were recomputed from (4) with ideal loops and, for finding 15,
@@ -14,6 +14,11 @@ Findings 17 and 21 came from ngspice runs on the first signed-off sqloop and on 
 at 30 times the gate area. The bias direction study in jalquad/analysis/bias.py answers both with
 the real bias source of each direction at every corner.
 
+Findings 18 to 20, 22 and 23 came from the same reading of the changed plan as finding 21, with
+arithmetic and with ngspice on the built sqloop and on scaled copies of its pair. Findings 24 to 26
+came from a schematic prototype of the paper's form on SKY130 at tt, with ideal input copies and 30
+mismatch samples.
+
 Findings 27 to 30 came from the sizing study of mul4q on SKY130, on the study's schematic at the
 chosen sizes, without wiring.
 
@@ -22,6 +27,13 @@ schematic of one loop at the sqloop's loop sizes at every locked corner.
 
 Finding 32 came from the dc bench on the netlist of the first drawn mul4q at every locked corner,
 and from the whole signoff run of its layout.
+
+Findings 33 to 37 came from a third reading of the plan after the first layout of mul4q on SKY130,
+with arithmetic on (4) and ngspice operating points on SKY130 at five corners, without Monte Carlo
+or AC. They concern the folded structure, in which L3 and L4 are taken at their NMOS drains
+through a PMOS fold in place of path B's mirror. The sizing study of mul4q on SKY130 answers them
+in its section Bound table, which counts every stage of each candidate structure with the mirror
+constant of the kit's devices that ``make bound`` measures.
 
 .. list-table::
    :header-rows: 1
@@ -39,8 +51,8 @@ and from the whole signoff run of its layout.
      - critical
      - L 0.35 um, narrow devices, PMOS about six times the NMOS width; the loop is solved with the
        kit's models at every corner
-     - sqloop_sky130 spec rows square_law and linear_term at seven corners; mul4q gain in a later
-       issue
+     - sqloop_sky130 spec rows square_law and linear_term at seven corners; mul4q gain at seven
+       corners, which the SKY130 layout meets after extraction
    * - 2
      - The SKY130 bias stack does not fit at ss, -40 C, 1.71 V
      - V(gn) 1.81 V with W 1 um and 6 um at L 0.5 um, before the bias source's headroom
@@ -54,21 +66,26 @@ and from the whole signoff run of its layout.
      - SKY130 tt with the output at 0.6 V: the loop PMOS leaves saturation and Io(0) collapses
      - critical
      - The output is held at 0.30 V on SKY130 and 0.60 V on SG13G2, as the locked rows state
-     - the law bench holds io at 0.30 V; the compliance window of the sizing study
+     - every bench of a configuration holds io or iout at its kit's output level, as
+       tests/test_bench_levels.py checks; the compliance window of the sizing study
    * - 4
      - The supply budget does not close with margin
      - moderate inversion gives 97.6 uA at (-10, -10) uA
      - serious
      - the pair fed from the bottom needs no second branch from vdd; the budget recomputed from
        operating points
-     - the supply table of the sizing study; mul4q supply_current, which the SKY130 schematic meets
+     - the supply table of the sizing study; mul4q supply_current at seven corners, which the
+       SKY130 layout meets after extraction
    * - 5
      - Offset misses by about four times
      - 3 sigma of 2.4 to 4.2 uA against 1.0 uA
      - critical
      - a per-device offset table from operating points and the kit's mismatch slopes; the output
        mirror's VDS matched to its input
-     - the offset table of the sizing study; mul4q offset, which the SKY130 schematic misses
+     - the offset table of the sizing study, set beside a Monte Carlo of the whole cell at tt;
+       mul4q offset with 30 samples at every corner, which the SKY130 layout misses after
+       extraction and the pending list holds with its three attempts and the figure of ``make mc``
+       with 300 samples
    * - 6
      - Offset, area and bandwidth collide
      - about 1370 um2 of matched gate area for 1.0 uA
@@ -120,7 +137,8 @@ and from the whole signoff run of its layout.
      - 55 to 100 minutes estimated against 60
      - serious
      - rin in the dc deck, offset from an operating point, whole runs timed
-     - the CI log's closing time, with mul4q's benches on its schematic
+     - the time that CI prints at its end; the minutes of each bench in the SKY130 configuration
+       of mul4q, set from a whole run of its layout on two cores
    * - 14
      - Gain is signed off without mismatch
      - ideal loops and an output mirror 3 % high: Iout(0, 0) is -0.6 uA and passes the offset row,
@@ -159,6 +177,37 @@ and from the whole signoff run of its layout.
        below its diode and an equal leg sinks only 0.95 of iref, so the leg is made 6 % wider than
        the diode by one trim finger
      - sqloop_sky130 spec rows at ss_cold; tests/test_bias.py
+   * - 18
+     - The opposite-type mirror structure, as first written, inverts the product
+     - with path A through its own NMOS mirror and L3 and L4 through a PMOS mirror, L2 at
+       +(Ix + Iy) and L3 and L4 at -Ix / 2 and -Iy / 2 give Iout = -Ix Iy / (8 IB), a gain ratio
+       of -1.000 at all four points
+     - serious
+     - the inputs u2 = Ix - Iy, u3 = -Ix / 2 and u4 = +Iy / 2 keep the sign, checked against (4),
+       and need positive copies of Y. Path A stayed direct, so this structure was not built and
+       L2 takes the negated sum as in the paper
+     - decision 2 of the sizing study; mul4q gain, which the SKY130 layout meets after extraction
+   * - 19
+     - That structure loses law (4) on SKY130
+     - a PMOS diode of W 16 um, L 2 um on the L3 and L4 NMOS drains leaves them 23 mV above their
+       sources, and the square and quiescent ratios read 1.66 and 0.71 at ss_cold, 2.88 and 0.44 at
+       30 times the gate area
+     - serious
+     - the PMOS mirror would need a level-shifted input with a headroom row of its own. The
+       structure was not built, since path A stayed direct, and the loop NMOS drains stay on vdd
+     - decision 2 and the headroom table of the sizing study
+   * - 20
+     - A common-gate NMOS cannot carry path A
+     - the L1 and L2 drains already source current into the node, so an NMOS with its source on
+       iout and a fixed gate runs in triode below 32.5 uA and its pole moves with the signal. As a
+       diode it lifts the drains to 0.91 to 1.02 V, where Io(0) falls to 0.165 of its value at
+       ss_cold
+     - serious
+     - only a PMOS common-gate stage gated near V(GP) - Vov could carry path A, with its pole
+       matched to path B's by added capacitance at all seven corners. Path A stayed direct,
+       because that match would slow both paths
+     - decision 2 and the pole tables of the sizing study; mul4q bandwidth, which the pending list
+       holds
    * - 21
      - The offset remedy takes the headroom
      - at 30 times the gate area with the same W/L, V(gn) rises to 1.672 V at ss_cold with an ideal
@@ -166,6 +215,51 @@ and from the whole signoff run of its layout.
      - serious
      - the direction is chosen at the loop sizes that the offset row needs, which sqloop now has
      - sqloop_sky130 spec rows at ss_cold
+   * - 22
+     - A mirror sized for the offset row fails gain_mismatch
+     - path B rises from 20 to 31.25 uA at (-10, -10) uA, so the gain ratio there moves by several
+       times the output mirror's ratio error. 40 um2 a unit at gm/ID 8 gives 0.85 % of ratio sigma
+       and a 3 sigma gain ratio of 0.77 with ideal loops
+     - serious
+     - gain_mismatch is a sizing constraint beside offset and bandwidth, and the collision of the
+       gain_mismatch and bandwidth rows is stated with the figures of each area
+     - decision 3 and the gain over mismatch table of the sizing study; mul4q gain_mismatch_pp to
+       gain_mismatch_mm and bandwidth, which the SKY130 layout misses after extraction and the
+       pending list holds with their three attempts
+   * - 23
+     - A level-shifted path B has two poles
+     - with two equal poles the gain leaves the 3 dB window at 0.108 p for Iy = -10 uA, so each must
+       lie at 464 MHz or more
+     - minor
+     - the pole table names the nodes of each path and gives each node's pole at every corner
+     - the pole tables of the sizing study, with and without the extracted wiring
+   * - 24
+     - A plain diode cannot be the SKY130 path B mirror
+     - its input sits at 0.59 to 0.66 V, which takes the L3 and L4 PMOS out of saturation, so
+       Iout(0, 0) is 9.9 uA and the gain ratio at (+10, +10) uA is -1.05
+     - critical
+     - path B is a ``TrackingMirror``, an NMOS mirror at twice its input whose input drain is held
+       at iout's voltage through a cascode gated from a replica on iout
+     - the headroom table of the sizing study; mul4q gain, which the SKY130 layout meets after
+       extraction
+   * - 25
+     - The loop drain voltage sets the offset
+     - path B's input at 0.2 or 0.4 V in place of iout's 0.30 V moves Iout(0, 0) by -1.21 or
+       +1.73 uA
+     - serious
+     - the replica holds path B's input drain at iout's voltage, and the compliance table gives the
+       window of V(iout) over which Iout(0, 0) holds
+     - the compliance table of the sizing study; mul4q offset at seven corners, which the pending
+       list holds
+   * - 26
+     - The loops' own mismatch needs about 15 times the sqloop's gate area for gain_mismatch
+     - the loops alone give a gain sigma at (-10, -10) uA of 0.19 at the sqloop's unit and 0.088 at
+       five times its gate area, against 0.067 with a perfect mirror and a mean of exactly 1
+     - critical
+     - the loop unit is sized for the offset and gain rows, with the bias pair fed from the bottom
+       to keep the headroom; a row that cannot close stays in the pending list
+     - the gain over mismatch table of the sizing study, with each group's share; mul4q
+       gain_mismatch_pp to gain_mismatch_mm and area, which the pending list holds
    * - 27
      - L2 leaves strong inversion at the ends of the specified input range
      - at \|Ix + Iy\| = 20 uA one device of L2 carries about 0.4 uA by (4), so the gain ratios of
@@ -221,3 +315,57 @@ and from the whole signoff run of its layout.
        the study's schematic now holds the same fingers, and the trim centres the gain ratio on the
        gain row's geometric middle, 0.980
      - mul4q gain, met after extraction from 0.804 at ss_hot to 1.197 at ss_cold
+   * - 33
+     - The fold as written does not multiply
+     - L3 and L4 at half scale, fed +Ix / 2 and +Iy / 2, pass Io(-Ix) / 2 and Io(-Iy) / 2 through a
+       1:1 common gate where path B had a leg of twice its input. Iout(0, 0) is then 10 uA and the
+       gain ratio reads -2.50 at (+10, +10) uA and 5.50 at (-10, -10) uA
+     - critical
+     - L3 and L4 at full scale, fed +Ix and +Iy at ratio 1, which doubles their current and the
+       fold's. The fold is not built and stands only as a candidate in the bound table
+     - the bound table of the sizing study (``make sizing KIT=sky130``), which counts every stage of
+       each candidate
+   * - 34
+     - The fold breaks the supply row
+     - the fold's source carries Io(-Ix) + Io(-Iy), 31.25 uA at (-10, -10) uA, so the supply
+       reaches at least 112.5 uA there, and 117.5 to 132.5 uA with the extra copy stage
+     - serious
+     - loops at scale a with copies at sqrt(a) keep the product, and L2's input limit becomes
+       4 IB sqrt(a). At a = 1/2 the fold draws 81 to 96 uA before channel-length modulation
+     - the bound table of the sizing study, with each candidate's supply; mul4q supply_current at
+       every corner
+   * - 35
+     - The fold node adds offset and gain error
+     - a common gate of W 20 um, L 0.5 um gated from a replica, with an ideal 35 uA source and a
+       matched sink, shifts Iout(0, 0) by +0.29 to +0.38 uA over five corners. The node falls 80 to
+       104 mV from (0, 0) to (-10, -10) uA, which moves the gain ratio there by +0.07 to +0.42, and
+       at 1.71 V the loop NMOS needs its drain above 1.53 to 1.56 V, which leaves 0.15 to 0.18 V
+       for the fold rather than 0.3 V
+     - serious
+     - a fold needs the L1 and L2 drains held at a replica of its node, a regulated common gate
+       with its stability shown, and the drain-voltage terms in the offset and gain budgets. The
+       bound table lists these terms as not computed, so the fold's figures there are lower
+       bounds, and the fold is not built
+     - the bound table of the sizing study, with the fold node's terms; mul4q offset and gain at
+       every corner
+   * - 36
+     - The fold needs an inverting copy stage in one path
+     - L2 and L3 take opposite signs of Ix, so each input needs one more mirror, in one path only,
+       whose pole must reach 240 MHz. At 5 uA the mirror constant gives that stage 3.7 % (NMOS) or
+       5.0 % (PMOS) of ratio sigma, 0.66 uA of offset and 0.67 to 0.88 of gain 3 sigma at
+       (-10, -10) uA from that stage alone
+     - serious
+     - the stage is counted in the bound table, which leaves the fold no better than the present
+       structure, so the fold is not the design's choice
+     - the bound table of the sizing study; the mirror constant of each kit's devices, which
+       ``make bound KIT=...`` measures into the mirror speed-accuracy constant document
+   * - 37
+     - The fixed source and sink, and the density target
+     - a source and a sink from different mirror chains reach iout 1:1, so 0.3 uA of 3 sigma at
+       35 uA needs about 1600 um2 of gate. 1486 um2 of device diffusion needs a utilisation of 59 %
+       to fit 2500 um2
+     - medium
+     - every fixed pair is budgeted in the offset and area tables, and the next layout of mul4q
+       targets a utilisation of 60 %
+     - the bound table of the sizing study, with its fixed pairs counted; mul4q area, which the
+       pending list holds until the next layout
