@@ -11,12 +11,15 @@ CASES = Path(__file__).parent / "cases" / "candidates"
 
 
 def copy_of_spec(tmp_path):
+    """The case's run folder with its logs under the names that signoff gives them, which the repository ignores."""
     shutil.copytree(CASES / "spec", tmp_path / "spec")
+    for text in (tmp_path / "spec").glob("*/*/*.txt"):
+        text.rename(text.with_suffix(".log"))
     return tmp_path / "spec"
 
 
-def test_corner_rows_read_every_bench():
-    rows = candidates.corner_rows(CASES / "spec", "tt")
+def test_corner_rows_read_every_bench(tmp_path):
+    rows = candidates.corner_rows(copy_of_spec(tmp_path), "tt")
     assert rows["gain"] == [1.05, 0.98, 0.98, 0.81]
     assert rows["thd"] == 2.73
     assert rows["bandwidth"] == 83.4
