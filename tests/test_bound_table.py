@@ -66,7 +66,7 @@ def test_required_pole_refuses_an_unknown_rule_or_band(rule, band):
 
 
 def hand_measured(design, diode_share, leg_share):
-    """The present structure's parts by hand: path B's mirror with its areas in the ratio of its currents (diode
+    """Made-up parts of the present structure: path B's mirror with its areas in the ratio of its currents (diode
     sigma(VTH) 2 mV, leg sqrt(2) mV at gm/ID 10), the rest at the same figures."""
     part = {"instances": ["m1"], "offset": 1e-8, "gain": [1e-3] * 4, "sigma_vt": 2e-3, "gm_id": 10.0,
             "current": 5e-6, "area": 1e-12}
@@ -90,7 +90,7 @@ def test_least_share_of_path_b_against_a_hand_calculation(design):
     stage = next(one for one in present.stages if one.name == "path B mirror")
     found = bound_table.stage_bound(present, stage, measured, KN, {"nmos": 5e-9, "pmos": 1e-8}, 50e6, scales, present)
 
-    # by hand: a ratio-2 mirror has G = 2 + 2 + 1/2 = 4.5, at its 10 uA input, gm/ID 10 and B / 0.21
+    # the hand calculation: a ratio-2 mirror has G = 2 + 2 + 1/2 = 4.5, at its 10 uA input, gm/ID 10 and B / 0.21
     pole = 50e6 / 0.21
     least = math.sqrt(pole * 10 * 4.5 / (1.2e18 * 10e-6))
     present_sigma = 10 * math.sqrt(2e-3 ** 2 + (2e-3 / math.sqrt(2)) ** 2)

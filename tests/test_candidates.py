@@ -24,6 +24,19 @@ def test_corner_rows_read_every_bench(tmp_path):
     assert rows["thd"] == 2.73
     assert rows["bandwidth"] == 83.4
     assert rows["supply_current"] == 91.2
+    assert rows["iout0"] == pytest.approx(0.02e-6)
+
+
+def test_nominal_limits_are_the_locked_rows():
+    assert candidates.nominal_limits() == {"gain": (0.8, 1.2), "thd": (None, 3.0), "bandwidth": (50, None),
+                                           "supply_current": (None, 100)}
+
+
+def test_a_configuration_without_a_nominal_row_fails(tmp_path):
+    config = tmp_path / "partial.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "dc.gain_ratio"\nmin = 0.8\nmax = 1.2\n')
+    with pytest.raises(StudyError, match="thd, bandwidth, supply_current"):
+        candidates.nominal_limits(str(config))
 
 
 @pytest.mark.parametrize("bench, text", [("thd", "thd_pct = 2.7e\n"), ("thd", "thd_pct = nan\n"), ("ac", "bw_x_neg_mhz = 83.4\n")])

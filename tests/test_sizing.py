@@ -125,7 +125,9 @@ def test_mismatch_header_without_a_seed_fails():
 
 
 def test_reuse_without_a_saved_run_fails(tmp_path, capsys):
-    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md")]) == 1
+    runs = str(Path(__file__).parent / "cases" / "candidates")
+    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), "--redesign-run", runs,
+                        "--first-run", runs]) == 1
     assert "study.pickle is missing: run the study without --reuse first" in capsys.readouterr().err
     assert not (tmp_path / "sizing.md").exists()
 
@@ -180,3 +182,12 @@ def test_reuse_writes_every_section_in_the_documents_order(tmp_path, monkeypatch
                         "## Poles", "### Poles with the extracted wiring", "## Area", "## Decision 2: path A",
                         "## Decision 3: mismatch against bandwidth", "## Distortion", "## Predicted rows", "## Bound table",
                         "## Redesign attempts", "## Redesign on the schematic"]
+
+
+def test_a_missing_run_stops_the_study_before_it_simulates(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sizing, "collect", lambda *arguments: pytest.fail("the study simulated"))
+    runs = str(Path(__file__).parent / "cases" / "candidates")
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), "--redesign-run", runs,
+                        "--first-run", str(tmp_path / "nowhere")]) == 1
+    assert "run `make signoff BLOCK=mul4q KIT=sky130` first" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.md").exists()

@@ -3,6 +3,7 @@ study's pick of the one that meets the most rows."""
 
 import csv
 import dataclasses
+import functools
 import re
 import subprocess
 from pathlib import Path
@@ -77,10 +78,8 @@ OFFSET_CANDIDATES = (
 
 def design(kit_name, candidate, base=None):
     """The sizes of an attempt: its changes to the first design, or to the attempt named base."""
-    if base is not None:
-        start = next(one for one in CANDIDATES if one.name == base)
-        return {**sizes.MUL4Q[kit_name], **start.changes, **candidate.changes}
-    return dict(sizes.MUL4Q[kit_name], **candidate.changes)
+    start = next(one for one in CANDIDATES if one.name == base).changes if base is not None else {}
+    return {**sizes.MUL4Q[kit_name], **start, **candidate.changes}
 
 
 def simulate(kit, candidate, root, workers=2, base=None):
@@ -129,15 +128,15 @@ def bench_figures(spec, bench, corner):
 
 
 def expect(found, name, count, where):
-    values = found.get(name, [])
-    if len(values) != count:
-        raise StudyError(f"{where} printed {len(values)} values of {name}, not {count}")
-    return values
+    try:
+        return ngspice.expect(found, name, count)
+    except ngspice.SimulationError as error:
+        raise StudyError(f"{where}: {error}") from None
 
 
 def corner_rows(spec, corner):
     """The nominal rows' figures at a corner: the four gain ratios, THD, the least of the six bandwidth conditions and the
-    greatest supply current."""
+    greatest supply current, with Iout(0, 0)."""
     dc = bench_figures(spec, "dc", corner)
     ac = bench_figures(spec, "ac", corner)
     thd = bench_figures(spec, "thd", corner)
@@ -145,9 +144,9 @@ def corner_rows(spec, corner):
     if not supply:
         raise StudyError(f"the dc bench at {corner} printed no idd_ua")
     return {"gain": expect(dc, "gain_ratio", 4, f"the dc bench at {corner}"),
-            "thd": expect(thd, "thd_pct", 1, f"the thd bench at {corner}")[0],
-            "bandwidth": min(expect(ac, name, 1, f"the ac bench at {corner}")[0] for name in BANDWIDTHS),
-            "supply_current": max(supply)}
+            "thd": expect(thd, "thd_pct", 1, f"the thd bench at {corner}"),
+            "bandwidth": min(expect(ac, name, 1, f"the ac bench at {corner}") for name in BANDWIDTHS),
+            "supply_current": max(supply), "iout0": expect(dc, "iout0_ua", 1, f"the dc bench at {corner}") * 1e-6}
 
 
 def worst(figures):
@@ -157,15 +156,20 @@ def worst(figures):
         raise StudyError("no corner was simulated")
     found = {}
     for name in NOMINAL:
-        low, high = LIMITS[name]
+        low, high = nominal_limits()[name]
         candidates = [(value, corner) for corner, rows in figures.items()
                       for value in (rows[name] if name == "gain" else [rows[name]])]
         found[name] = min(candidates, key=lambda item: room(item[0], low, high))
     return found
 
 
-# the locked limits of the nominal rows, (least, greatest) with None where there is none
-LIMITS = {"gain": (0.8, 1.2), "thd": (None, 3.0), "bandwidth": (50.0, None), "supply_current": (None, 100.0)}
+@functools.cache
+def nominal_limits(config=CONFIG):
+    """The locked limits of the nominal rows, (least, greatest) with None where there is none."""
+    limits = row_limits(config)
+    if missing := [name for name in NOMINAL if name not in limits]:
+        raise StudyError(f"{config} has no row {', '.join(missing)}")
+    return {name: limits[name][:2] for name in NOMINAL}
 
 
 def room(value, low, high):
@@ -178,7 +182,7 @@ def room(value, low, high):
 
 
 def status(name, value):
-    low, high = LIMITS[name]
+    low, high = nominal_limits()[name]
     distance = room(value, low, high)
     if distance < 0:
         return "missed"
@@ -188,7 +192,7 @@ def status(name, value):
 def score(judged):
     """The key by which candidates rank: rows met, then rows met with margin, then the worst row's room."""
     statuses = [status(name, value) for name, (value, _) in judged.items()]
-    rooms = [room(value, *LIMITS[name]) for name, (value, _) in judged.items()]
+    rooms = [room(value, *nominal_limits()[name]) for name, (value, _) in judged.items()]
     return (sum(state != "missed" for state in statuses), sum(state == "met with margin" for state in statuses), min(rooms))
 
 
@@ -199,19 +203,11 @@ def pick(results):
     return max(results.items(), key=lambda item: score(item[1]))
 
 
-def offset_at_tt(kit, design, root, workers=2):
+def offset_at_tt(kit, design, iout0, root, workers=2):
     """|Iout(0, 0)| + 3 sigma at tt from the study's shares, with each group's sigma."""
     sens, instances = mismatch.sensitivities(kit, design, root, workers, corners=[kit.corner("tt")])
     offset, _ = mismatch.shares(sens["tt"], instances, devices.mismatch_slopes(kit))
-    base = ngspice_base(Path(root) / "sens" / "tt" / "run.log")
-    return abs(base) + 3 * mismatch.total(offset), offset
-
-
-def ngspice_base(log):
-    found = re.search(r"^base = (\S+)\s*$", Path(log).read_text(), re.M)
-    if found is None:
-        raise StudyError(f"{log} holds no Iout(0, 0)")
-    return float(found[1])
+    return abs(iout0) + 3 * mismatch.total(offset), offset
 
 
 def keeps(judged, reference):
@@ -241,7 +237,8 @@ def candidates_data(kit, root, workers=2):
         offset_figures[candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
         offset_results[candidate.name] = worst(offset_figures[candidate.name])
         offsets[candidate.name], groups[candidate.name] = offset_at_tt(
-            kit, design(kit.name, candidate, chosen), Path(root) / "offset" / slug(candidate.name), workers)
+            kit, design(kit.name, candidate, chosen), offset_figures[candidate.name]["tt"]["iout0"],
+            Path(root) / "offset" / slug(candidate.name), workers)
     return {"results": results, "figures": figures, "chosen": chosen, "offset_results": offset_results,
             "offset_figures": offset_figures, "offsets": offsets, "groups": groups}
 
@@ -251,8 +248,7 @@ def shown(name, value):
 
 
 def candidates_section(data, kit_name="sky130"):
-    results, figures = data["results"], data["figures"]
-    chosen, _ = pick(results)
+    results, figures, chosen = data["results"], data["figures"], data["chosen"]
     lines = ["## Redesign attempts", "",
              "Each attempt changes the first design at one lever and is simulated on its schematic through signoff sim with "
              "the dc, ac and thd benches at every locked corner. A row is met with margin where its figure keeps a tenth "

@@ -214,7 +214,7 @@ def variant(design, a):
 def trim_note(design):
     """The length of the copies' trim fingers, which the block's copy_fingers sets from the copy ratio."""
     ratio = design["input_scale"] * design["trim"]
-    if design.get("copy_form", "fingers") != "fingers" or not 0 < ratio < 1:
+    if not 0 < ratio < 1:
         return ""
     lengths = sorted({copy_fingers(design[kind][1], design[kind][2], ratio)[1] for kind in ("copy_p", "copy_n")})
     shown = " and ".join(f"{one * 1e6:.3g}" for one in lengths)

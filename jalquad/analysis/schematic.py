@@ -63,30 +63,19 @@ def units(table):
 
 def multiplier(kit, table, name="mul4q", probes=False):
     """The study's schematic of mul4q, as a subcircuit and the list of its instances."""
-    sizes = units(table)
+    units_of = units(table)
 
-    # copies at input_scale times ratio 1, trimmed together, in the block's fingers or by the legs' width
+    # copies at input_scale times ratio 1, trimmed together, in the block's fingers
     ratio = table["input_scale"] * table["trim"]
-    form = table.get("copy_form", "fingers")
-    if form not in ("fingers", "count"):
-        raise ValueError(f"copy_form = {form!r} is neither 'fingers' nor 'count'")
-    counts = (4, 4, 2)
-    fingers, trims, legs = {}, {}, {}
-    if form == "fingers" and ratio == 1:
-        form, table = "count", dict(table, copy_fingers=counts)
+    fingers, trims = {}, {}
     for kind in ("copy_p", "copy_n"):
-        if form == "count":
-            # Every finger has the same width, because the kit's threshold moves with the width, and the legs'
-            # finger counts over the diode's give the ratio.
-            counts = table["copy_fingers"]
-            if counts[2] * 2 != counts[1] or abs(counts[1] / counts[0] - ratio) > 1e-6:
-                raise ValueError(f"copy fingers {counts} do not give a leg of ratio {ratio:g} and its half")
-            fingers[kind] = legs[kind] = dataclasses.replace(sizes[kind], w=2 * sizes[kind].w / counts[0])
+        # at ratio 1 the legs equal the diode, whose four fingers then need no trim fingers beside them
+        if ratio == 1:
+            fingers[kind] = dataclasses.replace(units_of[kind], w=units_of[kind].w / 2)
             continue
-        width, length = copy_fingers(sizes[kind].w, sizes[kind].l, ratio)
-        fingers[kind] = dataclasses.replace(sizes[kind], w=width)
-        trims[kind] = dataclasses.replace(sizes[kind], w=width, l=length)
-        legs[kind] = fingers[kind]
+        width, length = copy_fingers(units_of[kind].w, units_of[kind].l, ratio)
+        fingers[kind] = dataclasses.replace(units_of[kind], w=width)
+        trims[kind] = dataclasses.replace(units_of[kind], w=width, l=length)
     pair, full, conveyor = table["pair_units"], table["loop_units"], table["conveyor_units"]
     if full % 2:
         raise ValueError(f"a full-scale loop of {full} units has no half")
@@ -97,52 +86,52 @@ def multiplier(kit, table, name="mul4q", probes=False):
         return node if table["loop_body"] == "source" else shared
 
     # bias: iref diode, a leg at gp sets the pair, whose NMOS has gate and drain on vdd
-    cell.device("mref", sizes["sink"], table["sink_units"], "iref", "iref", "vss", "vss")
-    cell.device("msink", sizes["sink"], table["sink_units"], "gp", "iref", "vss", "vss")
+    cell.device("mref", units_of["sink"], table["sink_units"], "iref", "iref", "vss", "vss")
+    cell.device("msink", units_of["sink"], table["sink_units"], "gp", "iref", "vss", "vss")
     # one narrow finger more on the leg makes up what the leg loses at the low V(gp) of ss_cold, as in sqloop
-    cell.device("msinktrim", sizes["sink_trim"], 1, "gp", "iref", "vss", "vss")
-    cell.device("mpairn", sizes["loop_n"], pair, "vdd", "vdd", "s", shared)
-    cell.device("mpairp", sizes["loop_p"], pair, "gp", "gp", "s", "s")
+    cell.device("msinktrim", units_of["sink_trim"], 1, "gp", "iref", "vss", "vss")
+    cell.device("mpairn", units_of["loop_n"], pair, "vdd", "vdd", "s", shared)
+    cell.device("mpairp", units_of["loop_p"], pair, "gp", "gp", "s", "s")
 
     for operand in ("x", "y"):
         # conveyor at half scale: its NMOS current through a PMOS diode, its PMOS current into an NMOS diode
-        cell.device(f"mc{operand}n", sizes["loop_n"], conveyor, f"cp{operand}", "vdd", f"i{operand}", body(f"i{operand}"))
-        cell.device(f"mc{operand}p", sizes["loop_p"], conveyor, f"cn{operand}", "gp", f"i{operand}", f"i{operand}")
-        cell.device(f"md{operand}p", fingers["copy_p"], counts[0], f"cp{operand}", f"cp{operand}", "vdd", "vdd")
-        cell.device(f"md{operand}n", fingers["copy_n"], counts[0], f"cn{operand}", f"cn{operand}", "vss", "vss")
-        if form == "fingers":
+        cell.device(f"mc{operand}n", units_of["loop_n"], conveyor, f"cp{operand}", "vdd", f"i{operand}", body(f"i{operand}"))
+        cell.device(f"mc{operand}p", units_of["loop_p"], conveyor, f"cn{operand}", "gp", f"i{operand}", f"i{operand}")
+        cell.device(f"md{operand}p", fingers["copy_p"], 4, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"md{operand}n", fingers["copy_n"], 4, f"cn{operand}", f"cn{operand}", "vss", "vss")
+        if trims:
             cell.device(f"mt{operand}p", trims["copy_p"], 2, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
             cell.device(f"mt{operand}n", trims["copy_n"], 2, f"cn{operand}", f"cn{operand}", "vss", "vss")
 
         # copies: the operand negated into L2's source node at ratio 1, and at ratio 1/2 into L3 or L4
         half = "s3" if operand == "x" else "s4"
-        cell.device(f"mk{operand}p", legs["copy_p"], counts[1], "s2", f"cp{operand}", "vdd", "vdd")
-        cell.device(f"mk{operand}n", legs["copy_n"], counts[1], "s2", f"cn{operand}", "vss", "vss")
-        cell.device(f"mh{operand}p", legs["copy_p"], counts[2], half, f"cp{operand}", "vdd", "vdd")
-        cell.device(f"mh{operand}n", legs["copy_n"], counts[2], half, f"cn{operand}", "vss", "vss")
+        cell.device(f"mk{operand}p", fingers["copy_p"], 4, "s2", f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mk{operand}n", fingers["copy_n"], 4, "s2", f"cn{operand}", "vss", "vss")
+        cell.device(f"mh{operand}p", fingers["copy_p"], 2, half, f"cp{operand}", "vdd", "vdd")
+        cell.device(f"mh{operand}n", fingers["copy_n"], 2, half, f"cn{operand}", "vss", "vss")
 
     # loops: L1 and L2 at full scale into iout, L3 and L4 at half scale into path B
     for loop, scale, drain in (("1", full, "iout"), ("2", full, "iout"), ("3", full // 2, "b"), ("4", full // 2, "b")):
-        cell.device(f"ml{loop}n", sizes["loop_n"], scale, "vdd", "vdd", f"s{loop}", body(f"s{loop}"))
-        cell.device(f"ml{loop}p", sizes["loop_p"], scale, drain, "gp", f"s{loop}", f"s{loop}")
+        cell.device(f"ml{loop}n", units_of["loop_n"], scale, "vdd", "vdd", f"s{loop}", body(f"s{loop}"))
+        cell.device(f"ml{loop}p", units_of["loop_p"], scale, drain, "gp", f"s{loop}", f"s{loop}")
 
     # path B: an NMOS mirror at twice its input, sinking from iout
     if table["path_b_input"] == "diode":
-        cell.device("mbin", sizes["path_b"], table["path_b_units"], "b", "b", "vss", "vss")
+        cell.device("mbin", units_of["path_b"], table["path_b_units"], "b", "b", "vss", "vss")
     else:
         # The input device's drain x is held at iout's own voltage, so that both sides of the mirror see the same
         # VDS: the cascode gate vc sits one VGS above iout on a replica that passes a small current through iout,
         # which a matched sink takes out again.
-        cell.device("mbin", sizes["path_b"], table["path_b_units"], "x", "b", "vss", "vss")
-        cell.device("mcas", sizes["cascode"], table["cascode_units"], "b", "vc", "x", "vss")
-        cell.device("mrep", sizes["cascode"], table["replica_units"], "vc", "vc", "iout", "vss")
-        cell.device("mrsk", sizes["replica_sink"], 1, "pr", "iref", "vss", "vss")
-        cell.device("mrsd", sizes["replica_source"], 1, "pr", "pr", "vdd", "vdd")
-        cell.device("mrsl", sizes["replica_source"], 1, "vc", "pr", "vdd", "vdd")
-        cell.device("mrso", sizes["replica_sink"], 1, "iout", "iref", "vss", "vss")
+        cell.device("mbin", units_of["path_b"], table["path_b_units"], "x", "b", "vss", "vss")
+        cell.device("mcas", units_of["cascode"], table["cascode_units"], "b", "vc", "x", "vss")
+        cell.device("mrep", units_of["cascode"], table["replica_units"], "vc", "vc", "iout", "vss")
+        cell.device("mrsk", units_of["replica_sink"], 1, "pr", "iref", "vss", "vss")
+        cell.device("mrsd", units_of["replica_source"], 1, "pr", "pr", "vdd", "vdd")
+        cell.device("mrsl", units_of["replica_source"], 1, "vc", "pr", "vdd", "vdd")
+        cell.device("mrso", units_of["replica_sink"], 1, "iout", "iref", "vss", "vss")
         # a narrow sink more from iout takes out the replica's systematic excess over its sink
-        cell.device("mrst", sizes["offset_trim"], 1, "iout", "iref", "vss", "vss")
-    cell.device("mbout", sizes["path_b"], 2 * table["path_b_units"], "iout", "b", "vss", "vss")
+        cell.device("mrst", units_of["offset_trim"], 1, "iout", "iref", "vss", "vss")
+    cell.device("mbout", units_of["path_b"], 2 * table["path_b_units"], "iout", "b", "vss", "vss")
 
     text = "\n".join([f".subckt {name} {' '.join(PINS)}", *cell.lines(), f".ends {name}"]) + "\n"
     return text, cell.instances

@@ -15,7 +15,7 @@ from .. import kit as kits
 from . import bias, ngspice
 from .area import area_section
 from .bound_table import bound_data, bound_section
-from .candidates import candidates_data, candidates_section, comparison_section
+from .candidates import candidates_data, candidates_section, comparison_section, read_values
 from .compliance import compliance, compliance_section
 from .copy_trim import trim_section, untrimmed_gains
 from .devices import device_section, device_tables, mismatch_check, mismatch_slopes
@@ -140,6 +140,12 @@ def main(argv=None):
     saved = options.root / "study.pickle"
     try:
         kit = kits.load(options.kit)
+        # both runs are read only when the document is written, so a missing one stops the study before it simulates
+        for run, made_by in ((options.redesign_run, "make schematic KIT=sky130"), (options.first_run, "make signoff BLOCK=mul4q KIT=sky130")):
+            try:
+                read_values(run / "spec")
+            except StudyError as error:
+                raise StudyError(f"{error}; run `{made_by}` first") from None
         if options.reuse:
             if not saved.is_file():
                 raise StudyError(f"{saved} is missing: run the study without --reuse first")
