@@ -3,7 +3,7 @@ import pytest
 from jalquad.blocks import BiasTree
 from jalquad.kit import load
 from jalquad.prim import CentroidArray
-from jalquad.prim.centroid import order
+from jalquad.prim.centroid import order, split
 
 KIT = load("sky130")
 
@@ -46,13 +46,26 @@ def test_two_rows_share_the_centre_both_ways(counts):
         assert sum(y for _, y in places) / len(places) == 0.5
 
 
-def test_two_row_array_lists_both_rows():
+def test_two_row_array_splits_the_units_between_its_rows():
     array = CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, counts=(2, 2), rows=2)
     assert array.columns(0)[0] == array.columns(1)[0] == "edge"
     drains = [element.nodes[0] for element in array.elements()]
-    assert (drains.count("d1"), drains.count("d2"), drains.count("rail")) == (8, 8, 4)
+    assert (drains.count("d1"), drains.count("d2"), drains.count("rail")) == (4, 4, 4)
     sides = {(terminal.role, terminal.side) for terminal in array.drawing.terminals}
     assert sides == {(role, side) for role in ("g", "rail", "d1", "d2") for side in (-1, 1)}
+
+
+@pytest.mark.parametrize("counts, rows", [((4, 4, 1, 1), ([2, 2, 1, 0], [2, 2, 0, 1])), ((1, 3), ([1, 1], [0, 2]))],
+                         ids=["odd_outputs", "odd_first"])
+def test_split_gives_each_odd_unit_to_alternate_rows(counts, rows):
+    assert [split(counts, row) for row in (0, 1)] == list(rows)
+    assert [a + b for a, b in zip(*rows)] == list(counts)
+
+
+def test_two_row_array_leaves_its_rail_only_from_the_outer_columns():
+    array = CentroidArray(KIT, "nmos", w=3e-6, l=4e-6, counts=(4, 4, 1, 1), rows=2)
+    rails = [terminal for terminal in array.drawing.terminals if terminal.role == "rail"]
+    assert len(rails) == 2 and {terminal.side for terminal in rails} == {-1, 1}
 
 
 @pytest.mark.parametrize("rows", [0, 3, True, 2.0])
@@ -97,8 +110,9 @@ def test_bias_tree_array_and_netlist_agree():
     tree = BiasTree(KIT, outputs=5)
     assert tree.array().counts == (4, 4, 1, 1, 1, 1, 1)
     widths = {}
-    for element in tree.elements():
-        drain, gate, source, _ = element.nodes
-        assert gate == "iref" and source == "vss"
-        widths[drain] = widths.get(drain, 0) + float(dict(element.params)["w"])
-    assert widths == {"vss": 6.0, "iref": 24.0, "gp": 25.45, "out1": 6.0, "out2": 6.0, "out3": 6.0, "out4": 6.0, "out5": 6.0}
+    for name, cell, nets in tree.cells():
+        for element in cell.elements():
+            drain, gate, source, _ = (nets[node] for node in element.nodes)
+            assert gate == "iref" and source == "vss"
+            widths[drain] = widths.get(drain, 0) + float(dict(element.params)["w"])
+    assert widths == {"vss": 12.0, "iref": 24.0, "gp": 25.45, "out1": 6.0, "out2": 6.0, "out3": 6.0, "out4": 6.0, "out5": 6.0}

@@ -3,7 +3,7 @@ import numbers
 
 from . import Primitive, mos
 from ..kit import Kit
-from ..layout import Drawing, Place
+from ..layout import Box, Drawing, Place, centred
 
 DEVICES = 16
 
@@ -35,6 +35,19 @@ def order(counts, row=0):
     return half + centre + half[::-1]
 
 
+def split(counts, row):
+    """Each device's units in one row of a two-row array: half an even count, and the odd unit of the k-th device of
+    odd count in row k % 2."""
+    found, odd = [], 0
+    for count in counts:
+        extra = 0
+        if count % 2:
+            extra = int(odd % 2 == row)
+            odd += 1
+        found.append(count // 2 + extra)
+    return found
+
+
 @dataclasses.dataclass(frozen=True)
 class CentroidArray(Primitive):
     """Matched devices of one polarity and size on one gate g and one rail, in common-centroid order.
@@ -43,10 +56,10 @@ class CentroidArray(Primitive):
     with rail on both sides, and the units run in the order that `order` gives, with one dummy finger at each
     end, its source and drain on rail. The body is tied to rail. A block joins a diode's drain to g.
 
-    With rows = 2 the second row lies below the first, mirrored so that the two share one body tap and their
-    rails meet between them. Each row's drains and gate then leave away from the other, up from the first
-    and down from the second, and the outer column of each row takes rail out the same way. The block joins
-    the two rows' terminals of each net.
+    With rows = 2 the units are split between two rows as `split` gives, and the second row lies below the first,
+    mirrored so that the two share one body tap and their rails meet on it. Each row's drains and gate then leave
+    away from the other, up from the first and down from the second, and the outer column of each row takes rail
+    out the same way. The block joins the two rows' terminals of each net.
     """
 
     kit: Kit
@@ -84,7 +97,8 @@ class CentroidArray(Primitive):
     def columns(self, row=0):
         """Each column's role left to right. In a two-row array the outer column is the role edge, rail leaving outward."""
         found = ["edge" if self.rows == 2 else "rail", "rail"]
-        for index in order(self.counts, row):
+        counts = split(self.counts, row) if self.rows == 2 else self.counts
+        for index in order(counts, row):
             found += [f"d{index + 1}", "rail"]
         return tuple(found + ["rail"])
 
@@ -109,13 +123,24 @@ class CentroidArray(Primitive):
             drawing = Drawing(self.name)
             rows = [mos.draw(self.kit, spec, f"{self.name}_row{index}") for index, spec in enumerate(specs)]
 
+            # the outer column reaches the tap on metal1 too, so that the tapped rails join the block's rail in metal
+            rules = self.kit.rules
+            cut = "mcon" if "mcon" in self.kit.layers else "licon"
+            for row in rows:
+                tap = next(box for layer, box in row.shapes if layer == "tap")
+                edge = next(terminal.box for terminal in row.terminals if terminal.role == "edge")
+                row.add(cut, centred(edge.cx, tap.cy, rules[cut], rules[cut]))
+                row.add("met1", Box(edge.x0, tap.cy - mos.STRIP // 2, edge.x1, edge.y0))
+
             # mirrored about the centre line of the first row's tap, so that the two taps fall on one another
             tap = next(box for layer, box in rows[0].shapes if layer == "tap")
             for row, place in zip(rows, (Place(), Place(0, 2 * tap.cy, 1, -1))):
                 drawing.place(row, place)
                 drawing.terminals += [terminal.placed(place) for terminal in row.terminals]
+            # the rails that end on the shared tap are tied there, so only the outer columns leave as rail
+            inner = [terminal for terminal in drawing.terminals if terminal.role == "rail"]
             drawing.terminals = [dataclasses.replace(terminal, role="rail") if terminal.role == "edge" else terminal
-                                 for terminal in drawing.terminals]
+                                 for terminal in drawing.terminals if not any(terminal is one for one in inner)]
         mos.label_terminals(drawing, {pin: pin for pin in self.pins})
         return drawing
 
