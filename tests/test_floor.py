@@ -1,6 +1,7 @@
 import pytest
 
 from jalquad.blocks.floor import Floor
+from jalquad.layout import Box, Drawing
 from jalquad.kit import load
 
 KIT = load("sky130")
@@ -23,3 +24,58 @@ def test_a_net_that_must_lie_below_comes_first_in_either_order(nets):
 def test_wires_that_cross_in_every_order_fail():
     with pytest.raises(ValueError, match="cross in channel 2 whatever their order"):
         floor().order(["a", "b"], {"a": {"b"}, "b": {"a"}}, lambda net: net, 2)
+
+
+def test_nets_side_by_side_share_a_lane():
+    lanes = floor().pack(["a", "b", "c"], {}, {"a": (0, 1000), "b": (2000, 3000), "c": (500, 2500)})
+    assert lanes == {"a": 0, "b": 0, "c": 1}
+
+
+def test_tracks_closer_than_the_metal2_spacing_take_two_lanes():
+    space = KIT.rules["met2_space"]
+    assert floor().pack(["a", "b"], {}, {"a": (0, 1000), "b": (1000 + space, 2000)}) == {"a": 0, "b": 0}
+    assert floor().pack(["a", "b"], {}, {"a": (0, 1000), "b": (1000 + space - 5, 2000)}) == {"a": 0, "b": 1}
+
+
+@pytest.mark.parametrize("nets", [["a", "b"], ["b", "a"]], ids=["key_first", "key_second"])
+def test_a_net_that_must_lie_below_takes_a_lower_lane_even_when_apart(nets):
+    # a must lie above b, so it leaves lane 0 to b although their tracks do not overlap
+    ordered = floor().order(nets, {"a": {"b"}}, lambda net: net, 1)
+    assert floor().pack(ordered, {"a": {"b"}}, {"a": (0, 1000), "b": (5000, 6000)}) == {"b": 0, "a": 1}
+
+
+class Row:
+    def __init__(self, *layers):
+        self.cell = type("Cell", (), {"drawing": Drawing("row")})()
+        for layer in layers:
+            self.cell.drawing.add(layer, Box(0, 0, 1000, 1000))
+
+
+@pytest.mark.parametrize("low, high, expected", [
+    (("dnwell", "nwell"), ("nwell",), 4100), (("nwell",), ("dnwell", "nwell"), 4100), (("nwell",), ("nwell",), 1270),
+    (("diff",), ("nwell",), 700), (("diff",), ("diff",), 700),
+], ids=["pocket_below", "pocket_above", "wells", "one_well", "no_well"])
+def test_rows_keep_the_spacing_of_their_wells(low, high, expected):
+    assert floor().spacing([Row(*low)], [Row(*high)]) == expected
+
+
+def bridged(wires):
+    found = floor()
+    found.wires, found.spines, found.tracks, found.left = wires, [], {}, 0
+    found.draw_tracks()
+    return [box for layer, box in found.drawing.shapes if layer == "met1"]
+
+
+def test_wires_of_one_net_side_by_side_are_bridged():
+    assert bridged([("a", 1, Box(0, 0, 290, 1000)), ("a", 1, Box(390, 500, 680, 1500))]) == [Box(290, 500, 390, 1000)]
+    assert bridged([("a", 1, Box(0, 0, 290, 1000)), ("a", 1, Box(430, 500, 720, 1500))]) == []
+
+
+def test_wires_of_two_nets_side_by_side_fail():
+    with pytest.raises(ValueError, match="the wires of a and b cross in channel 1"):
+        bridged([("a", 1, Box(0, 0, 290, 1000)), ("b", 1, Box(390, 500, 680, 1500))])
+
+
+def test_wires_of_one_net_corner_to_corner_fail():
+    with pytest.raises(ValueError, match="two wires of a meet corner to corner"):
+        bridged([("a", 1, Box(0, 0, 290, 1000)), ("a", 1, Box(390, 1100, 680, 1500))])

@@ -6,12 +6,14 @@ from ..prim import guardring, pocket
 
 TRACK = 300
 TRACK_PITCH = 480
-CHANNEL_MARGIN = 400
+TRACK_END = 250
+CHANNEL_MARGIN = 50
 VIA_REACH = 160
 SPINE = 400
 SPINE_PITCH = 800
 GAP = 1300
-RING_CLEARANCE = 1000
+TIGHT_GAP = 700
+RING_CLEARANCE = 600
 PAD = 400
 
 
@@ -40,9 +42,10 @@ class Instance:
 class Floor:
     """Rows of primitives with wiring channels below, between and above them.
 
-    Each terminal strip of metal1 runs on to its net's metal2 track in the next channel; a net in
-    more than one channel, or at a terminal between the rows, has one vertical metal3 spine.
-    vss tracks end on the guard ring, which closes around everything.
+    Each terminal strip of metal1 runs on to its net's metal2 track in the next channel. Nets whose tracks do not
+    overlap share a lane of the channel. A net in more than one channel, or at a terminal between the rows, has one
+    vertical metal3 spine over the rows, near its terminals. vss tracks end on the guard ring, which closes around
+    everything.
     """
 
     def __init__(self, kit, name, rows, ports, pockets=()):
@@ -51,8 +54,10 @@ class Floor:
         self.wires, self.pads, self.tracks, self.spines = [], [], {}, []
         self.via, self.via2 = kit.rules["via"], kit.rules["via2"]
 
-        # Wells of different nets in neighbouring instances must keep the kit's well spacing.
+        # Wells of different nets in neighbouring instances must keep the kit's well spacing, and other neighbours
+        # the spacing of their implants beyond their diffusions.
         self.gap = max(GAP, kit.rules["nwell_space"])
+        self.tight = max(TIGHT_GAP, kit.rules["implant_space"] + 2 * kit.rules["implant_enclosure"])
         self.pitch = max(TRACK_PITCH, TRACK + kit.rules["met2_space"])
 
     def instances(self):
@@ -69,7 +74,9 @@ class Floor:
                 right = mine is not None and (index == len(row) - 1 or pocket_of.get(row[index + 1].name) != mine)
                 box = self.frame(one).box(self.footprint(one, mine is not None, left, right))
                 one.x = x - box.x0
-                x += box.width + self.gap
+                following = row[index + 1] if index + 1 < len(row) else None
+                wells = following is not None and self.welled(one) and self.welled(following)
+                x += box.width + (self.gap if wells or following is None else self.tight)
         for row, net, members in self.pockets:
             self.add_pocket(row, net, members)
         self.plan_channels()
@@ -79,6 +86,9 @@ class Floor:
         self.draw_ring()
         self.draw_labels()
         return self.drawing
+
+    def welled(self, one):
+        return any(layer in ("nwell", "dnwell") for layer, _ in one.cell.drawing.flat())
 
     def footprint(self, one, pocketed, left=True, right=True):
         """The instance's extent, with the ring of its pocket above and below it, and on the sides named."""
@@ -112,14 +122,16 @@ class Floor:
             yield one.nets[terminal.role], terminal.placed(place)
 
     def plan_channels(self):
-        """Give each net a track in each channel it reaches, nets from below lowest.
+        """Give each net a lane in each channel it reaches, and each net that needs one a spine.
 
-        Where a wire from below and one from above share a column, the lower one's net takes the lower track, so
-        that the two end before they meet.
+        Where a wire from below and one from above share a column, the lower one's net takes the lower lane, so
+        that the two end before they meet. Nets take the lowest lane that their order allows and whose tracks
+        they clear, so that nets side by side share a lane.
         """
         reach = [dict() for _ in range(len(self.rows) + 1)]
         wires = [[] for _ in range(len(self.rows) + 1)]
         pads = {}
+        self.pads = []
         for index, row in enumerate(self.rows):
             for one in row:
                 for net, terminal in self.terminals(one):
@@ -129,14 +141,17 @@ class Floor:
                         wires[channel].append((net, terminal.side, terminal.box))
                     else:
                         pads.setdefault(net, []).append(index)
+                        self.pads.append((net, terminal.box, index))
 
         # pads of one net that reaches no channel meet on a track above the first of them
         for net, rows in pads.items():
             if len(rows) > 1 and not any(net in channel for channel in reach):
                 reach[rows[0] + 1][net] = {1}
+        self.plan_spines(reach, wires)
+
         rank = {frozenset({1}): 0, frozenset({1, -1}): 1, frozenset({-1}): 2}
-        self.channel_nets = []
         space = self.kit.rules["met1_space"]
+        self.lanes = []
         for index, channel in enumerate(reach):
             below = {}
             for net, side, box in wires[index]:
@@ -144,7 +159,17 @@ class Floor:
                     near = box.x0 < other_box.x1 + space and other_box.x0 < box.x1 + space
                     if side > 0 > other_side and net != other and near:
                         below.setdefault(other, set()).add(net)
-            self.channel_nets.append(self.order(channel, below, lambda net: (rank[frozenset(channel[net])], net), index))
+            extents = {}
+            for net, _, box in wires[index]:
+                extents.setdefault(net, []).append(box.cx)
+            for spine in self.spines:
+                if index in spine["channels"]:
+                    extents.setdefault(spine["net"], []).append(spine["x"])
+            if "vss" in extents:
+                extents["vss"].append(self.left - guardring.RING // 2)
+            extents = {net: (min(xs) - TRACK_END, max(xs) + TRACK_END) for net, xs in extents.items()}
+            ordered = self.order(channel, below, lambda net: (rank[frozenset(channel[net])], net), index)
+            self.lanes.append(self.pack(ordered, below, extents))
 
     def order(self, nets, below, key, channel):
         """The nets in order of key, each after every net that must lie below it."""
@@ -157,30 +182,100 @@ class Floor:
             left.remove(ready[0])
         return found
 
+    def pack(self, ordered, below, extents):
+        """Each net's lane: the lowest above every net that must lie below it whose tracks it clears by the metal2 spacing."""
+        lanes, taken = {}, []
+        space = self.kit.rules["met2_space"]
+        for net in ordered:
+            low, high = extents[net]
+            lane = max((lanes[other] + 1 for other in below.get(net, ()) if other in lanes), default=0)
+            while lane < len(taken) and any(low < other_high + space and other_low < high + space for other_low, other_high in taken[lane]):
+                lane += 1
+            if lane == len(taken):
+                taken.append([])
+            taken[lane].append((low, high))
+            lanes[net] = lane
+        return lanes
+
+    def plan_spines(self, reach, wires):
+        """A spine for each net in more than one channel or at a pad, vss aside: one at each pad, or else one near the
+        middle of the net's terminals, each clear of the others by the metal3 spacing."""
+        boxes = [self.frame(one).box(one.cell.drawing.bbox()) for one in self.instances()]
+        self.left = min(box.x0 for box in boxes) - RING_CLEARANCE
+        channels, xs = {}, {}
+        for index, channel in enumerate(reach):
+            for net in channel:
+                channels.setdefault(net, set()).add(index)
+        for index, found in enumerate(wires):
+            for net, _, box in found:
+                xs.setdefault(net, []).append(box.cx)
+        self.spines = []
+        pitch = SPINE + self.kit.rules["met3_space"]
+        for net, box, row in self.pads:
+            if net != "vss" and len(channels.get(net, ())) + sum(other == net for other, _, _ in self.pads) >= 2:
+                self.spines.append({"net": net, "x": box.cx, "channels": sorted(channels.get(net, ())), "pads": [(box, row)]})
+        xs_taken = sorted(spine["x"] for spine in self.spines)
+        for a, b in zip(xs_taken, xs_taken[1:]):
+            if b - a < pitch:
+                raise ValueError(f"{self.name}: two spines lie {b - a} nm apart at x {a} nm")
+        padded = {spine["net"] for spine in self.spines}
+        for net in sorted(channels):
+            if net == "vss" or net in padded or len(channels[net]) < 2:
+                continue
+            places = sorted(xs[net])
+            x = places[len(places) // 2]
+            for step in range(0, 400):
+                for candidate in (x + step * self.kit.grid * 10, x - step * self.kit.grid * 10):
+                    if all(abs(candidate - spine["x"]) >= pitch for spine in self.spines):
+                        break
+                else:
+                    continue
+                break
+            self.spines.append({"net": net, "x": candidate, "channels": sorted(channels[net]), "pads": []})
+
     def place_rows(self):
-        """Stack channel 0, row 0, channel 1 and so on from y = 0, then draw each row's instances and their wires."""
-        y, self.channel_y, self.row_y = 0, [], []
+        """Stack channel 0, row 0, channel 1 and so on from y = 0, then draw each row's instances and their wires.
+
+        A channel is stretched where a row would lie nearer to any row below it than their wells allow.
+        """
+        y, self.channel_y, self.row_y, tops = 0, [], [], []
         for index in range(len(self.rows) + 1):
-            count = len(self.channel_nets[index])
-            self.channel_y.append([y + CHANNEL_MARGIN + self.pitch * k + TRACK // 2 for k in range(count)])
-            y += 2 * CHANNEL_MARGIN + self.pitch * max(count - 1, 0) + TRACK
+            count = max(self.lanes[index].values(), default=-1) + 1
+            height = 2 * CHANNEL_MARGIN + self.pitch * max(count - 1, 0) + TRACK
+            if index < len(self.rows):
+                for lower, top in enumerate(tops):
+                    height = max(height, top + self.spacing(self.rows[lower], self.rows[index]) - y)
+            start = y + (height - (self.pitch * max(count - 1, 0) + TRACK)) // 2 // self.kit.grid * self.kit.grid
+            self.channel_y.append([start + self.pitch * k + TRACK // 2 for k in range(count)])
+            y += height
             if index == len(self.rows):
                 break
             boxes = [self.frame(one).box(one.cell.drawing.bbox()) for one in self.rows[index]]
             self.row_y.append(y - min(box.y0 for box in boxes))
             y += max(box.y1 for box in boxes) - min(box.y0 for box in boxes)
+            tops.append(y)
         for index, row in enumerate(self.rows):
             for one in row:
                 self.drawing.place(one.cell.drawing, self.frame(one, self.row_y[index]))
                 for net, terminal in self.terminals(one, self.row_y[index]):
                     self.connect(index, net, terminal)
 
+    def spacing(self, low, high):
+        """The least height of the channel between two rows: the deep n-well's spacing to another n-well, the n-well
+        spacing, or else the implants'."""
+        rules = self.kit.rules
+        layers = [{layer for one in row for layer, _ in one.cell.drawing.flat()} for row in (low, high)]
+        if any("dnwell" in mine and "nwell" in other for mine, other in (layers, layers[::-1])):
+            return rules["dnwell_nwell_space"] - rules["nwell_dnwell_outside"]
+        if all("nwell" in mine for mine in layers):
+            return rules["nwell_space"]
+        return self.tight
+
     def track_y(self, channel, net):
-        return self.channel_y[channel][self.channel_nets[channel].index(net)]
+        return self.channel_y[channel][self.lanes[channel][net]]
 
     def connect(self, row, net, terminal):
         if terminal.side == 0:
-            self.pads.append((net, terminal.box))
             return
         channel = row + (terminal.side > 0)
         y = self.track_y(channel, net)
@@ -196,43 +291,31 @@ class Floor:
 
     def draw_tracks(self):
         rules = self.kit.rules
+        space = rules["met1_space"]
         for index, (net, channel, one) in enumerate(self.wires):
             for other_net, other_channel, other in self.wires[index + 1:]:
-                if other_net != net and other_channel == channel and one.grown(rules["met1_space"] // 2).overlaps(other.grown(rules["met1_space"] // 2)):
+                if other_channel != channel or not one.grown(space // 2).overlaps(other.grown(space // 2)):
+                    continue
+                if other_net != net:
                     raise ValueError(f"{self.name}: the wires of {net} and {other_net} cross in channel {channel} at x {one.cx} nm")
+                if one.overlaps(other):
+                    continue
 
-        # spines for nets in more than one channel or at a pad between rows
-        channels = {}
-        for channel, nets in enumerate(self.channel_nets):
-            for net in nets:
-                channels.setdefault(net, set()).add(channel)
-                self.tracks.setdefault((channel, net), [])
-        right = max(self.frame(one).box(one.cell.drawing.bbox()).x1 for one in self.instances()) + self.gap
-        pad_nets = {net for net, _ in self.pads}
-        for net in sorted(set(channels) | pad_nets):
-            if net == "vss":
-                continue
-            pads = [box for other, box in self.pads if other == net]
-            if len(channels.get(net, ())) + len(pads) < 2:
-                continue
-
-            # each pad has a spine of its own, and a net of no pad one right of everything
-            places = [(pad.cx, [pad]) for pad in pads] or [(right + SPINE // 2 + SPINE_PITCH * len([s for s in self.spines if s["x"] >= right]), [])]
-            for x, own in places:
-                self.spines.append({"net": net, "x": x, "channels": sorted(channels.get(net, ())), "pads": own})
-                for channel in channels.get(net, ()):
-                    self.tracks[(channel, net)].append(x)
-        xs = sorted(spine["x"] for spine in self.spines)
-        for a, b in zip(xs, xs[1:]):
-            if b - a < SPINE + self.kit.rules["met3_space"]:
-                raise ValueError(f"{self.name}: two spines lie {b - a} nm apart at x {a} nm")
-
-        self.left = min(self.frame(one).box(one.cell.drawing.bbox()).x0 for one in self.instances()) - RING_CLEARANCE
+                # Two wires of one net closer than the metal1 spacing are bridged where they run side by side, since
+                # the gap between them would break the spacing rule.
+                low, high = max(one.y0, other.y0), min(one.y1, other.y1)
+                if low >= high:
+                    raise ValueError(f"{self.name}: two wires of {net} meet corner to corner in channel {channel} at x {one.cx} nm")
+                left, right = sorted((one, other), key=lambda box: box.x0)
+                self.drawing.add("met1", Box(left.x1, low, right.x0, high))
+        for spine in self.spines:
+            for channel in spine["channels"]:
+                self.tracks.setdefault((channel, spine["net"]), []).append(spine["x"])
         for (channel, net), xs in self.tracks.items():
             if net == "vss":
                 xs = xs + [self.left - guardring.RING // 2]
             y = self.track_y(channel, net)
-            box = self.drawing.add("met2", Box(min(xs) - 250, y - TRACK // 2, max(xs) + 250, y + TRACK // 2))
+            box = self.drawing.add("met2", Box(min(xs) - TRACK_END, y - TRACK // 2, max(xs) + TRACK_END, y + TRACK // 2))
             self.tracks[(channel, net)] = box
             if net == "vss":
                 self.drawing.add("via", centred(self.left - guardring.RING // 2, y, self.via, self.via))
@@ -240,7 +323,8 @@ class Floor:
     def draw_spines(self):
         for spine in self.spines:
             ys = [self.track_y(channel, spine["net"]) for channel in spine["channels"]]
-            for pad in spine["pads"]:
+            for pad, row in spine["pads"]:
+                pad = pad.moved(0, self.row_y[row])
                 ys.append(pad.cy)
                 self.pad(pad)
             x = spine["x"]
@@ -248,9 +332,9 @@ class Floor:
             for y in ys:
                 self.drawing.add("via2", centred(x, y, self.via2, self.via2))
         spined = {spine["net"] for spine in self.spines}
-        for net, box in self.pads:
+        for net, box, row in self.pads:
             if net not in spined:
-                self.pad(box)
+                self.pad(box.moved(0, self.row_y[row]))
 
     def pad(self, box):
         """A metal2 landing on a metal1 terminal between the rows, with its via."""
@@ -275,7 +359,7 @@ class Floor:
                 self.drawing.label("vss", "met1", self.ring_place.box(self.ring.drawing.pins["vss"][0][1]))
                 continue
             found = sorted((box for (channel, other), box in self.tracks.items() if other == net), key=lambda box: box.y0)
-            pads = [centred(box.cx, box.cy, PAD, PAD) for other, box in self.pads if other == net]
+            pads = [centred(box.cx, box.cy + self.row_y[row], PAD, PAD) for other, box, row in self.pads if other == net]
             if not found and not pads:
                 raise ValueError(f"{self.name}: the port {net} reaches no wire")
             if found:

@@ -70,6 +70,7 @@ RULES = {
     "met3_space": 300,
     "implant_enclosure": 125,
     "implant_width": 380,
+    "implant_space": 380,
     "nwell_pdiff_enclosure": 180,
     "nwell_ndiff_space": 340,
     "nwell_width": 840,
