@@ -83,7 +83,7 @@ rules: build
 
 # the latest whole run's figures, which make signoff leaves in $(RUNS)
 datasheet: setup
-	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --out doc/$(BLOCK)_$(KIT).md --made-by "make signoff BLOCK=$(BLOCK) KIT=$(KIT)"
+	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --utilisation --out doc/$(BLOCK)_$(KIT).md --made-by "make signoff BLOCK=$(BLOCK) KIT=$(KIT)"
 
 # the extracted squaring loop, and the extracted multiplier where it is laid out, against the numpy model at tt
 PROOF = sqloop $(if $(filter sky130,$(KIT)),mul4q)

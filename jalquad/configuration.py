@@ -3,7 +3,8 @@ from pathlib import Path
 
 
 def read(path):
-    """A signoff configuration's table, with the rows and corners of its included files before its own.
+    """A signoff configuration's table, with the rows and corners of its included files before its own, and their kind
+    and kit where it names none.
 
     An included file's path is the project root's, as signoff reads it, so this runs from the root. A missing
     file raises FileNotFoundError and unreadable TOML raises tomllib.TOMLDecodeError.
@@ -16,4 +17,7 @@ def read(path):
         other = tomllib.loads(Path(part).read_text())
         for key in ("spec", "corner"):
             table[key] = other.get(key, []) + table.get(key, [])
+        for key in ("kind", "kit"):
+            if key in other:
+                table.setdefault(key, other[key])
     return table

@@ -1,13 +1,38 @@
 import argparse
 import csv
+import hashlib
 import json
 import re
 import sys
 from pathlib import Path
 
 from . import configuration as configurations
+from . import kit as kits
 from . import plots as plotting
 from .emit import files
+from .measure import utilisation
+
+
+def layout_figures(report, kit_name, root="."):
+    """Each layout's device diffusion and utilisation, from the very file that the run signed off."""
+    found = {}
+    for name, digest in report.get("inputs", {}).items():
+        if not name.endswith(".gds"):
+            continue
+        path = Path(root) / name
+        try:
+            data = path.read_bytes()
+        except OSError as error:
+            raise ValueError(f"{path}: the run's layout cannot be read ({error.strerror or error})") from None
+        if hashlib.sha256(data).hexdigest() != digest:
+            raise ValueError(f"{path} has changed since the run signed it off; run it again before its datasheet")
+        cell = path.stem
+        layout = utilisation.read(path)
+        top = layout.cell(cell)
+        if top is None:
+            raise ValueError(f"{path}: no cell {cell}")
+        found[f"{cell}.diffusion_um2"], _, found[f"{cell}.utilisation"] = utilisation.measure(top, kits.load(kit_name))
+    return found
 
 
 def read_run(folder, made_by=None):
@@ -78,7 +103,7 @@ def identity(report):
     return f"one whole run of signoff {report['version']} with the verdict SIGNOFF {report['verdict']}, on the layout {layouts}"
 
 
-def render(report, values, corners, limits, command, plots=()):
+def render(report, values, corners, limits, command, plots=(), layout=None):
     rows = list(dict.fromkeys(row["row"] for row in values))
     placed = [(row, *place(row["where"], corners)) for row in values]
     samples = sorted({count for _, corner, count in placed if corner is not None and count})
@@ -104,7 +129,7 @@ def render(report, values, corners, limits, command, plots=()):
     if layout_rows:
         lines += ["", "| row | limits | value | where |", "|---|---|---|---|"]
         lines += [f"| {name} | {limits.get(name, '')} | {float(value):.4g} {unit} | {where} |" for name, value, unit, where in layout_rows]
-    figures = report.get("figures", {})
+    figures = {**report.get("figures", {}), **(layout or {})}
     lines += ["", "| figure | value |", "|---|---|"]
     lines += [f"| {name} | {value:.4g} |" for name, value in sorted(figures.items()) if not name.startswith("spec.")]
     if plots:
@@ -137,14 +162,22 @@ def main(argv=None):
     parser.add_argument("run", help="the run's folder, such as build/signoff/sqloop_sky130")
     parser.add_argument("--out", help="the datasheet to write, with its plots beside it as its name and _PLOT.svg; all of them are left "
                         "alone when anything fails (default: standard output, without plots)")
+    parser.add_argument("--utilisation", action="store_true",
+                        help="print each layout's device diffusion and utilisation, read from the file that the run signed off")
     parser.add_argument("--made-by", help="the command that leaves a whole run in the run's folder, named when the run is missing")
     args = parser.parse_args(argv)
     command = f"python -m jalquad.datasheet {args.config} {args.run}"
     try:
         corners, limits = limits_of(args.config)
         report, values = read_run(args.run, args.made_by)
+        layout = None
+        if args.utilisation:
+            kit_name = configuration(args.config).get("kit")
+            if not kit_name:
+                raise ValueError(f"{args.config} names no kit, whose layers the utilisation reads")
+            layout = layout_figures(report, kit_name)
         if args.out is None:
-            sys.stdout.write(render(report, values, corners, limits, command))
+            sys.stdout.write(render(report, values, corners, limits, command, layout=layout))
         elif not args.out.strip():
             raise ValueError(f"--out {args.out!r} names no file")
         else:
@@ -152,7 +185,7 @@ def main(argv=None):
             sheet = Path(args.out)
             made = plotting.plots(args.run, configuration(args.config), values, lambda where: place(where, corners))
             placed = [(sheet.with_name(f"{sheet.stem}_{plot.name}.svg"), plot) for plot in made]
-            text = render(report, values, corners, limits, command, placed)
+            text = render(report, values, corners, limits, command, placed, layout)
             writers = {sheet: lambda path: path.write_text(text)}
             for path, plot in placed:
                 image = plotting.svg(plot, command, identity(report))

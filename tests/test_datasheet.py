@@ -1,3 +1,4 @@
+import hashlib
 import json
 import shutil
 from pathlib import Path
@@ -155,3 +156,46 @@ def test_a_missing_included_file_fails(tmp_path, monkeypatch):
     config.write_text('include = "limits.toml"\n')
     with pytest.raises(FileNotFoundError):
         datasheet.limits_of(config)
+
+
+def signed(tmp_path, run, tamper=None):
+    """The good run, naming a layout built here under tmp_path with the digest of the file as it was signed off."""
+    from jalquad import build, kit
+
+    layout = tmp_path / "build" / "sky130" / "sqloop.gds"
+    layout.parent.mkdir(parents=True)
+    build.blocks(kit.load("sky130"))[0].gds(layout)
+    report = json.loads((run / "report.json").read_text())
+    report["inputs"] = {"build/sky130/sqloop.gds": hashlib.sha256(layout.read_bytes()).hexdigest()}
+    (run / "report.json").write_text(json.dumps(report))
+    if tamper:
+        tamper(layout)
+    return report
+
+
+def test_utilisation_comes_from_the_signed_off_layout(tmp_path, run):
+    report = signed(tmp_path, run)
+    found = datasheet.layout_figures(report, "sky130", tmp_path)
+    assert set(found) == {"sqloop.diffusion_um2", "sqloop.utilisation"}
+    assert 0 < found["sqloop.utilisation"] < 1
+    assert "| sqloop.utilisation |" in datasheet.render(report, [], [], {}, "command", layout=found)
+
+
+@pytest.mark.parametrize("tamper, words", [
+    (lambda layout: layout.write_bytes(layout.read_bytes() + b"\0"), "has changed since the run"),
+    (lambda layout: layout.unlink(), "cannot be read"),
+], ids=["changed", "missing"])
+def test_utilisation_of_another_layout_fails(tmp_path, run, tamper, words):
+    report = signed(tmp_path, run, tamper)
+    with pytest.raises(ValueError, match=words):
+        datasheet.layout_figures(report, "sky130", tmp_path)
+
+
+def test_utilisation_without_a_kit_fails(capsys, monkeypatch, tmp_path, run):
+    limits = tmp_path / "limits.toml"
+    limits.write_text((CASES / "limits.toml").read_text().replace('kit = "sky130"\n', ""))
+    config = tmp_path / "config.toml"
+    config.write_text(f'include = "{limits}"\n')
+    monkeypatch.chdir(ROOT)
+    code = datasheet.main([str(config), str(run), "--utilisation"])
+    assert code == 1 and "names no kit" in capsys.readouterr().err

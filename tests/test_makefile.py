@@ -1,3 +1,4 @@
+import hashlib
 import json
 import os
 import re
@@ -9,7 +10,7 @@ from pathlib import Path
 import pytest
 
 from cases.montecarlo_runs import two_corners, write_run
-from jalquad import kit
+from jalquad import build, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -45,7 +46,13 @@ def whole_run(project, verdict):
     run = project / "build" / "signoff" / "sqloop_sky130"
     shutil.copytree(CASES / "good", run)
     report = json.loads((run / "report.json").read_text())
-    (run / "report.json").write_text(json.dumps({**report, "verdict": verdict}))
+
+    # the layout that the run names, built here, since the datasheet reads its utilisation from that very file
+    layout = project / "build" / "sky130" / "sqloop.gds"
+    layout.parent.mkdir(parents=True, exist_ok=True)
+    build.blocks(kit.load("sky130"))[0].gds(layout)
+    inputs = {"build/sky130/sqloop.gds": hashlib.sha256(layout.read_bytes()).hexdigest()}
+    (run / "report.json").write_text(json.dumps({**report, "verdict": verdict, "inputs": inputs}))
 
 
 def test_datasheet_of_failed_run_leaves_the_committed_one(project):
