@@ -5,7 +5,7 @@ import sys
 from . import kit
 from .blocks import sizes
 from .blocks.bias import BiasTree
-from .blocks.multiplier import Multiplier4Q
+from .blocks.multiplier import OUTPUTS, Multiplier4Q
 from .blocks.squaring import SquaringLoop
 
 TOOLS = ("signoff", "ngspice", "magic", "netgen", "klayout")
@@ -16,7 +16,7 @@ def multiplier(k):
     table = sizes.MUL4Q[k.name]
     (_, wn, ln), (_, wp, lp) = table["loop_n"], table["loop_p"]
     loop = SquaringLoop(k, ib=table["ib"], wn=wn, ln=ln, wp=wp, lp=lp, **sizes.MUL4Q_FINGERS)
-    return Multiplier4Q(k, loop=loop, bias=BiasTree(k, outputs=5))
+    return Multiplier4Q(k, loop=loop, bias=BiasTree(k, outputs=OUTPUTS))
 
 
 def blocks(k):

@@ -131,7 +131,7 @@ def test_garbled_or_missing_values_fail(tmp_path):
 
 def test_the_chosen_attempt_is_the_redesign():
     chosen = next(one for one in candidates.OFFSET_CANDIDATES if one.name == "path B at 1.3 times the area")
-    assert candidates.design("sky130", chosen, "stronger inversion") == sizes.REDESIGN["sky130"]
+    assert candidates.design("sky130", chosen, "stronger inversion") == sizes.MUL4Q["sky130"]
 
 
 def test_offset_pick_takes_the_least_offset_that_keeps_the_rows_in_either_order():
@@ -155,4 +155,4 @@ def test_an_attempt_losing_the_margin_is_not_kept():
 
 
 def test_first_attempt_is_the_first_design():
-    assert candidates.design("sky130", candidates.CANDIDATES[0]) == sizes.MUL4Q["sky130"]
+    assert candidates.design("sky130", candidates.CANDIDATES[0]) == sizes.FIRST["sky130"]

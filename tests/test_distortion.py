@@ -247,7 +247,7 @@ def test_thd_limits_fail_without_a_configuration(tmp_path):
 
 CORNERS = ("tt", "ff_cold")
 TWO_CORNERS = types.SimpleNamespace(name="sky130", corners=[types.SimpleNamespace(name=name) for name in CORNERS])
-DESIGN = sizes.REDESIGN["sky130"]
+DESIGN = sizes.MUL4Q["sky130"]
 
 
 def fake_transfers(calls, failing=()):

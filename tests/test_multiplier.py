@@ -85,7 +85,7 @@ def test_tree_refuses_an_unusable_count(sky130, outputs):
 
 def test_spare_outputs_stand_on_vss(sky130, loop):
     text = Multiplier4Q(sky130, loop=loop, bias=BiasTree(sky130, outputs=5)).spice()
-    assert "Xbias iref gp feed iout vss vss vss vss biastree_o5" in text
+    assert "Xbias_array iref vss iref gp feed iout vss vss vss centroid_nmos_w3_l4_u4x4x1x1x1x1x1_r2" in text
 
 
 def test_no_ideal_element_inside(sky130):

@@ -37,8 +37,8 @@ def test_square_law_multiplier_meets_the_model(tmp_path, capsys):
     assert max(abs(point["residual_pct"]) for point in found["points"]) < 1e-3
     assert found["fit"]["k_n"] == pytest.approx(400e-6, rel=1e-4) and found["fit"]["mismatch"] == pytest.approx(0, abs=1e-6)
 
-    # Iout = s^2 Ix Iy / (4 IB) for the copies' ratio s, so the gain ratio is 2 s^2 = 0.9683
-    assert found["gain"]["measured"] == pytest.approx([0.9683] * 4, abs=1e-4)
+    # Iout = s^2 Ix Iy / (8 IB) for the copies' ratio s, so the gain ratio is s^2 = 0.9025
+    assert found["gain"]["measured"] == pytest.approx([0.9025] * 4, abs=1e-4)
     assert out.rstrip().endswith("proof mul4q: PASS, every ratio inside 0.75 to 1.33")
     # the bias pair fitted for K and the mismatch is named as the netlist names it, not by the nets it sits on
     assert found["fit"]["devices"] == {"n": ["m1"], "p": ["m2"]}
@@ -47,11 +47,11 @@ def test_square_law_multiplier_meets_the_model(tmp_path, capsys):
 def test_path_b_at_its_input_fails(tmp_path, capsys):
     code, out, _, record = run(tmp_path, changed(tmp_path, "Fb iout vss Vb 2", "Fb iout vss Vb 1"), capsys)
     assert code == 1 and out.rstrip().endswith("not inside 0.75 to 1.33")
-    # By hand, with s = 0.6958 and L3 and L4 at weight -1: at (+10, -10) uA the product is s^2 (-100 pA^2) / (8 IB),
-    # half the model's, and at (+10, +10) uA the linear terms no longer cancel, which leaves (1.816 - 3.479) uA,
-    # a gain ratio of -1.331 against the model's 0.968.
+    # By hand, with s = 0.95 and L3 and L4 at weight -1: at (+10, -10) uA the product is s^2 (-100 pA^2) / (16 IB),
+    # half the model's, and at (+10, +10) uA the linear terms no longer cancel, which leaves
+    # (2.256 - 0.564 - 4.75) uA, a gain ratio of -2.446 against the model's 0.9025.
     ratios = json.loads(record.read_text())["gain"]["ratios"]
-    assert ratios[0] == pytest.approx(-1.331 / 0.9683, abs=0.005) and ratios[1] == pytest.approx(0.5, abs=0.005)
+    assert ratios[0] == pytest.approx(-2.446 / 0.9025, abs=0.005) and ratios[1] == pytest.approx(0.5, abs=0.005)
 
 
 def test_path_b_of_the_wrong_sign_fails(tmp_path, capsys):
@@ -152,5 +152,16 @@ def test_deck_holds_the_grid_and_the_load():
 
 def test_the_block_loop_table_holds_the_copy_ratio():
     table = product.loops(SKY130)
-    assert table[0][:3] == (0.5, 0.0, 0.0) and table[2][0] == 0.25 and table[2][3] == -2.0
-    assert table[1][1] == pytest.approx(-0.6958, abs=1e-4) and table[2][1] == pytest.approx(table[1][1] / 2)
+    assert table[0][:3] == (1.0, 0.0, 0.0) and table[2][0] == 0.5 and table[2][3] == -2.0
+    assert table[1][1] == pytest.approx(-0.95, abs=1e-4) and table[2][1] == pytest.approx(table[1][1] / 2)
+
+
+def test_a_pair_device_with_its_drain_and_source_swapped_is_found(tmp_path):
+    # the extraction may name a shared column as either terminal
+    found = product.devices(changed(tmp_path, "M2 gp gp s s psquare", "M2 s gp gp s psquare"), SKY130)
+    assert found == {"n": [("m1", "@m.xdut.m1")], "p": [("m2", "@m.xdut.m2")]}
+
+
+def test_a_device_on_s_whose_gate_is_on_neither_terminal_is_no_pair_device(tmp_path):
+    with pytest.raises(proof_simulation.ProofError, match="no PMOS of the bias pair"):
+        product.devices(changed(tmp_path, "M2 gp gp s s psquare", "M2 iout gp s s psquare"), SKY130)

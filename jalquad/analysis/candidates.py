@@ -79,7 +79,7 @@ OFFSET_CANDIDATES = (
 def design(kit_name, candidate, base=None):
     """The sizes of an attempt: its changes to the first design, or to the attempt named base."""
     start = next(one for one in CANDIDATES if one.name == base).changes if base is not None else {}
-    return {**sizes.MUL4Q[kit_name], **start, **candidate.changes}
+    return {**sizes.FIRST[kit_name], **start, **candidate.changes}
 
 
 def simulate(kit, candidate, root, workers=2, base=None):
@@ -284,7 +284,7 @@ def offset_lines(data, chosen, kit_name):
     reference = data["results"][chosen]
     picked = pick_offset(results, offsets, reference)
     carried = next(candidate for candidate in OFFSET_CANDIDATES if candidate.name == picked)
-    same = design(kit_name, carried, chosen) == sizes.REDESIGN[kit_name]
+    same = design(kit_name, carried, chosen) == sizes.MUL4Q[kit_name]
     lines = ["", "### Offset within the nominal rows", "",
              f"The offset is sized next, on top of {chosen}, by path B's and the copies' area. Each attempt is judged on the "
              "nominal rows as above and by |Iout(0, 0)| + 3 sigma at tt from the shares of the Offset section's method. "

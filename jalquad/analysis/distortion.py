@@ -410,13 +410,13 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jalquad.analysis.distortion")
     parser.add_argument("--kit", default="sky130")
     parser.add_argument("--design", choices=("redesign", "first"), default="redesign",
-                        help="sizes.REDESIGN, or sizes.MUL4Q, the first design")
+                        help="sizes.MUL4Q, or sizes.FIRST, the first design")
     parser.add_argument("--root", type=Path, default=Path("build/distortion"))
     parser.add_argument("--workers", type=int, default=2)
     options = parser.parse_args(argv)
     try:
         kit = kits.load(options.kit)
-        design = (sizes.REDESIGN if options.design == "redesign" else sizes.MUL4Q)[kit.name]
+        design = (sizes.MUL4Q if options.design == "redesign" else sizes.FIRST)[kit.name]
         op, _ = operating_points(kit, design, options.root, options.workers)
         data = distortion_data(kit, design, options.root, options.workers, op)
         (options.root / "distortion.pickle").write_bytes(pickle.dumps(data))

@@ -30,10 +30,13 @@ def loops(kit):
 
 
 def devices(netlist, kit):
-    """The bias pair's NMOS and PMOS, each as (instance, probe prefix): gate on drain and source on s."""
+    """The bias pair's NMOS and PMOS, each as (instance, probe prefix): gate on drain and source on s.
+
+    The extraction names a finger's drain and source in either order where fingers share their columns, so a
+    device counts with its gate on either and s on the other."""
     found = {"n": [], "p": []}
     for name, drain, gate, source, kind, prefix in transistors(netlist, kit, "mul4q", Multiplier4Q.pins):
-        if drain == gate and source == "s":
+        if {drain, source} == {gate, "s"}:
             found[kind].append((name, prefix))
     for kind in ("n", "p"):
         if not found[kind]:

@@ -145,9 +145,9 @@ def main(argv=None):
     options = parser.parse_args(argv)
     try:
         kit = kits.load(options.kit)
-        if kit.name not in sizes.REDESIGN:
-            raise ValueError(f"mul4q has no redesign on {kit.name}; it has one on {', '.join(sorted(sizes.REDESIGN))}")
-        text, _ = multiplier(kit, sizes.REDESIGN[kit.name])
+        if kit.name not in sizes.MUL4Q:
+            raise ValueError(f"mul4q has no redesign on {kit.name}; it has one on {', '.join(sorted(sizes.MUL4Q))}")
+        text, _ = multiplier(kit, sizes.MUL4Q[kit.name])
     except ValueError as error:
         print(f"schematic: {error}", file=sys.stderr)
         return 2

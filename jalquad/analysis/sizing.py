@@ -94,8 +94,9 @@ def report(kit, data, command, redesign_run, first_run):
 def design_section(design):
     lines = ["## Design", "",
              "The study sizes the redesign of mul4q, as a schematic that jalquad/analysis/schematic.py writes from the "
-             "REDESIGN entry of jalquad/blocks/sizes.py. The first design, whose layout is signed off in CI, is the MUL4Q "
-             "entry there, and the Redesign attempts section shows how the one led to the other, under the design order of "
+             "MUL4Q entry of jalquad/blocks/sizes.py, which the block is built from. The first design is the FIRST entry "
+             "there, and its layout's figures after extraction are the comparison's first column. The Redesign attempts "
+             "section shows how the one led to the other, under the design order of "
              "the plan's section Speed-accuracy bound: the nominal rows first, the offset next and the gain over mismatch "
              "last. The bias pair is fed from the bottom (decision 1): its NMOS has gate and drain on "
              "vdd, so GN is vdd, and a leg of the iref mirror sinks IB at GP. Every pair is built from one unit pair: "

@@ -19,7 +19,7 @@ class StudyError(Exception):
 
 def table(kit_name="sky130"):
     """The design that the study sizes: the redesign, which the first layout's study led to."""
-    return sizes.REDESIGN[kit_name]
+    return sizes.MUL4Q[kit_name]
 
 
 def read_columns(path, count):

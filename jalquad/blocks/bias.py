@@ -1,9 +1,10 @@
 import dataclasses
 
 from . import sizes
+from .floor import Floor, Instance
 from ..kit import Kit
 from ..prim import CentroidArray, Primitive, centroid, mos
-from ..prim.mirror import add_trim, join
+from ..emit import spice
 
 
 def table(kit, owner):
@@ -19,11 +20,10 @@ class BiasTree(Primitive):
     """The bias tree of a pair fed from the bottom: an NMOS diode on iref and its legs.
 
     One leg, with the narrow trim finger that the sizing study chose, sinks IB from gp. Each of the outputs
-    out1 to outN sinks a quarter of IB, for the block's other consumers. A block ties an output it does not use
-    to vss, so that the leg still stands as a dummy in the array.
+    out1 to outN sinks a quarter of IB, for the block's other consumers.
 
-    The drawing is one CentroidArray of fingers half an output's width: the diode and the pair's leg in
-    common-centroid order, the outputs in the middle, and the trim finger in its own diffusion beside it.
+    The tree is two cells, which a block places as it likes: the diode, the pair's leg and the outputs as one
+    two-row CentroidArray of fingers half an output's width, and the trim finger as a device of its own.
     """
 
     kit: Kit
@@ -54,16 +54,17 @@ class BiasTree(Primitive):
         outputs = {f"d{index + 2}": f"out{index}" for index in range(1, self.outputs + 1)}
         return {"g": "iref", "rail": "vss", "d1": "iref", "d2": "gp", **outputs}
 
-    def trim(self):
+    def cells(self):
+        """Each cell as (name, primitive, nets), its nets named by the tree's pins."""
         _, width, length = self.sizes()["sink_trim"]
-        return mos.Fingers("nmos", round(width * 1e9), round(length * 1e9), ("vss", "gp"), {"iref": 1, "gp": 1, "vss": -1},
-                           gate="iref", tie="vss")
+        trim = mos.Mos(self.kit, "nmos", w=width, l=length)
+        return [("array", self.array(), self.roles()), ("trim", trim, {"d": "gp", "g": "iref", "s": "vss"})]
+
+    def children(self):
+        return [cell for _, cell, _ in self.cells()]
 
     def elements(self):
-        trim = self.trim()
-        found = self.array().elements_as(self.roles())
-        found.append(mos.element(self.kit, "XTRIM", ("gp", "iref", "vss", "vss"), "nmos", trim.width, trim.length))
-        return found
+        return [spice.Element(f"X{name}", tuple(nets[pin] for pin in cell.pins), cell.name) for name, cell, nets in self.cells()]
 
     def array(self):
         """The matched devices as one CentroidArray: the diode, the pair's leg, then each output, in units of one output."""
@@ -73,14 +74,8 @@ class BiasTree(Primitive):
             raise ValueError(f"BiasTree: the sink ({sink_width:g} m by {sink_length:g} m) is no whole number of outputs "
                              f"({output_width:g} m by {output_length:g} m), so the two cannot share one array")
         units = round(sink_width / output_width) * table["sink_units"]
-        return CentroidArray(self.kit, "nmos", w=output_width / 2, l=sink_length, counts=(units, units, *[1] * self.outputs))
+        return CentroidArray(self.kit, "nmos", w=output_width / 2, l=sink_length, counts=(units, units, *[1] * self.outputs), rows=2)
 
     def draw(self):
-        drawing, top = self.array().drawing_as(self.name, self.roles())
-
-        # the trim finger of the pair's leg, and the joins of the diode and of the leg to it
-        add_trim(self.kit, drawing, self.trim(), self.name + "_trim", top)
-        join(self.kit, drawing, "iref", top - 400)
-        join(self.kit, drawing, "gp", top - 850)
-        mos.label_terminals(drawing, {pin: pin for pin in self.pins})
-        return drawing
+        row = [Instance(name, cell, nets) for name, cell, nets in self.cells()]
+        return Floor(self.kit, self.name, [row], self.pins).lay_out()

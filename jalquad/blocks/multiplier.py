@@ -8,7 +8,7 @@ from ..emit import veriloga
 from ..kit import Kit
 from ..prim import Mos, Primitive
 from ..prim.multimirror import MultiMirror
-from ..prim.tlpair import TLPair
+from ..prim.row import FingerRow
 from ..prim.tracking import TrackingMirror
 
 # the pair's leg aside, the tree feeds path B's replica source and takes the replica's current out of iout
@@ -64,11 +64,6 @@ class Multiplier4Q(Primitive):
     def sizes(self):
         return table(self.kit, "Multiplier4Q")
 
-    def pair(self):
-        loop = self.loop
-        return TLPair(self.kit, wn=loop.wn, ln=loop.ln, wp=loop.wp, lp=loop.lp, nfingers=loop.nfingers, pfingers=loop.pfingers,
-                      isolated=True)
-
     def copies(self):
         """The copy mirrors of one operand, PMOS and NMOS, with legs to L2 of two units and to L3 or L4 of one.
 
@@ -93,44 +88,71 @@ class Multiplier4Q(Primitive):
                               l_cascode=cascode_length, cascode_units=table["cascode_units"],
                               replica_units=table["replica_units"], w_source=source_width, l_source=source_length)
 
-    def loops(self):
-        """Each pair as (name, nets), in the order of the pairs' row: the bias pair in the middle, L1 and L2 about it."""
+    def groups(self):
+        """Each pair group as (name, units, PMOS drain, source), left to right. L3 and L4 lie side by side, so that
+        path B's input b, which their drains share, stays short."""
         table = self.sizes()
-        units = lambda name, count, nets: [(f"{name}{index}", nets) for index in range(count)]
-        pair = units("pair", table["pair_units"], ("vdd", "vdd", "s", "gp", "gp", "s"))
-        loop1 = units("loop1_", table["loop_units"], ("vdd", "vdd", "s1", "gp", "iout", "s"))
-        loop2 = units("loop2_", table["loop_units"], ("vdd", "vdd", "s2", "gp", "iout", "s"))
-        loop3 = units("loop3_", table["loop_units"] // 2, ("vdd", "vdd", "s3", "gp", "b", "s"))
-        loop4 = units("loop4_", table["loop_units"] // 2, ("vdd", "vdd", "s4", "gp", "b", "s"))
-        convey_x = units("conveyx", table["conveyor_units"], ("cpx", "vdd", "ix", "gp", "cnx", "s"))
-        convey_y = units("conveyy", table["conveyor_units"], ("cpy", "vdd", "iy", "gp", "cny", "s"))
-        half = lambda group: (group[: len(group) // 2], group[len(group) // 2:])
-        (pair_left, pair_right), (one_left, one_right), (two_left, two_right) = half(pair), half(loop1), half(loop2)
-        # A dummy pair at each end, off with every drain and source on vdd, gives the conveyors the neighbours
-        # that the inner pairs have.
-        dummy = ("vdd", "s", "vdd", "vdd", "vdd", "s")
-        return ([("dummy0", dummy)] + convey_x + loop3 + one_left + two_left + pair_left + pair_right + two_right[::-1]
-                + one_right[::-1] + loop4 + convey_y + [("dummy1", dummy)])
+        whole, half, conveyor = table["loop_units"], table["loop_units"] // 2, table["conveyor_units"]
+        return [("conveyx", conveyor, "cnx", "ix"), ("loop1", whole, "iout", "s1"), ("loop3", half, "b", "s3"),
+                ("loop4", half, "b", "s4"), ("loop2", whole, "iout", "s2"), ("pair", table["pair_units"], "gp", "s"),
+                ("conveyy", conveyor, "cny", "iy")]
+
+    def loop_rows(self):
+        """The pairs' devices as FingerRows: each group's PMOS in an n-well of its own on its source, and the NMOS
+        of every loop in one diffusion between the conveyors' NMOS, which stand in for dummy fingers at its ends.
+
+        Every pair's NMOS has its gate on vdd. The loops' NMOS drains are vdd, so two fingers share each source
+        column between vdd columns, and the conveyors' NMOS, whose drains are cpx and cpy, take diffusions of
+        their own.
+        """
+        table, loop = self.sizes(), self.loop
+        wn, ln, wp, lp = loop.wn / loop.nfingers, loop.ln, loop.wp / loop.pfingers, loop.lp
+        alternate = lambda drain, source, units: tuple(drain if index % 2 == 0 else source for index in range(units + 1))
+        pmos = [FingerRow(self.kit, "pmos", w=wp, l=lp, columns=alternate(drain, source, units), drains=(drain,), gate="gp",
+                          body=source, title=f"{name}p")
+                for name, units, drain, source in self.groups()]
+        chain = ["vdd"]
+        for name, units, _, source in self.groups()[1:-1]:
+            if units % 2:
+                raise ValueError(f"Multiplier4Q: {name} has {units} units, and the loops' NMOS share source columns in twos")
+            chain += [source, "vdd"] * (units // 2)
+        nmos = [FingerRow(self.kit, "nmos", w=wn, l=ln, columns=alternate(drain, source, units), drains=(drain,), gate="vdd",
+                          body="s", title=f"{name}n")
+                for name, units, drain, source in (("conveyx", table["conveyor_units"], "cpx", "ix"),
+                                                   ("conveyy", table["conveyor_units"], "cpy", "iy"))]
+        nmos.insert(1, FingerRow(self.kit, "nmos", w=wn, l=ln, columns=tuple(chain), drains=("vdd",), gate="vdd", body="s",
+                                 title="loopsn"))
+        return pmos, nmos
 
     def parts(self):
-        """The floor's rows from the bottom: the PMOS copies, the bias tree, the pairs, the NMOS copies and path B.
+        """The floor's rows from the bottom: the PMOS copies beside the x conveyor's PMOS, the other pairs' PMOS, the
+        NMOS copies with the offset trim, the pairs' NMOS in the isolated p-well, the bias tree's array, and path B
+        with the bias tree's trim finger.
 
-        The rows above the pairs lie upside down, so that every row's drains face the pairs.
+        The NMOS copies lie between the pairs' PMOS and NMOS, in the room that the deep n-well's spacing to the
+        PMOS wells needs anyway. The rows above the pairs lie upside down, so that their drains face the pairs.
         """
-        copies, pair = self.copies(), self.pair()
-        spare = {f"out{index}": "vss" for index in range(OUTPUTS + 1, self.bias.outputs + 1)}
+        copies = self.copies()
         polarity, width, length = self.sizes()["offset_trim"]
-        copies_p = [Instance("copyxp", copies["copy_p"], {"in": "cpx", "out1": "s2", "out2": "s3", "rail": "vdd"}),
+        pmos, nmos = self.loop_rows()
+        loops_p = [Instance(cell.title, cell, {pin: pin for pin in cell.pins}) for cell in pmos]
+
+        # the x conveyor's PMOS sits beside the copies, whose row is the shorter
+        copies_p = [loops_p.pop(0), Instance("copyxp", copies["copy_p"], {"in": "cpx", "out1": "s2", "out2": "s3", "rail": "vdd"}),
                     Instance("copyyp", copies["copy_p"], {"in": "cpy", "out1": "s2", "out2": "s4", "rail": "vdd"})]
-        bias = [Instance("bias", self.bias, {"iref": "iref", "gp": "gp", "out1": "feed", "out2": "iout", **spare, "vss": "vss"}),
-                Instance("offsettrim", Mos(self.kit, polarity, w=width, l=length), {"d": "iout", "g": "iref", "s": "vss"})]
-        pairs = [Instance(name, pair, dict(zip(TLPair.pins, nets))) for name, nets in self.loops()]
+        loops_n = [Instance(cell.title, cell, {pin: pin for pin in cell.pins}) for cell in nmos]
+        spare = {f"out{index}": "vss" for index in range(OUTPUTS + 1, self.bias.outputs + 1)}
+        nets = {"iref": "iref", "gp": "gp", "out1": "feed", "out2": "iout", "vss": "vss", **spare}
+        bias = [Instance(f"bias_{name}", cell, {pin: nets[net] for pin, net in pins.items()}) for name, cell, pins in self.bias.cells()]
+        trim = bias.pop()
+        trim.my = -1
         copies_n = [Instance("copyxn", copies["copy_n"], {"in": "cnx", "out1": "s2", "out2": "s3", "rail": "vss"}, my=-1),
-                    Instance("copyyn", copies["copy_n"], {"in": "cny", "out1": "s2", "out2": "s4", "rail": "vss"}, my=-1)]
+                    Instance("copyyn", copies["copy_n"], {"in": "cny", "out1": "s2", "out2": "s4", "rail": "vss"}, my=-1),
+                    Instance("offsettrim", Mos(self.kit, polarity, w=width, l=length), {"d": "iout", "g": "iref", "s": "vss"}, my=-1)]
         nets = {"in": "b", "out": "iout", "feed": "feed", "vdd": "vdd", "vss": "vss", "x": "x", "vc": "vc"}
         path_b = [Instance(f"pathb_{name}", cell, {pin: nets[net] for pin, net in pins.items()}, my=-1)
                   for name, cell, pins in self.path_b().cells()]
-        return [copies_p, bias, pairs, copies_n, path_b]
+        return [copies_p, loops_p, path_b + [trim], bias, loops_n, copies_n]
 
     def children(self):
         return list({one.cell.name: one.cell for row in self.parts() for one in row}.values())
@@ -142,5 +164,6 @@ class Multiplier4Q(Primitive):
         return veriloga.multiplier(self)
 
     def draw(self):
-        members = tuple(name for name, _ in self.loops())
-        return Floor(self.kit, self.name, self.parts(), self.pins, pockets=[(2, "vdd", members)]).lay_out()
+        rows = self.parts()
+        members = tuple(one.name for one in rows[4])
+        return Floor(self.kit, self.name, rows, self.pins, pockets=[(4, "vdd", members)]).lay_out()

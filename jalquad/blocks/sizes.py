@@ -15,9 +15,9 @@ SQLOOP = {
     },
 }
 
-# mul4q's sizes as doc/sizing_sky130.md chose them: each device entry is one (polarity, W, L) unit in metres, and
-# each count a number of such units.
-MUL4Q = {
+# mul4q's first design, whose layout was signed off before the redesign replaced it; the sizing study keeps its figures
+# as its first column. Each device entry is one (polarity, W, L) unit in metres, and each count a number of such units.
+FIRST = {
     "sky130": {
         "ib": 10e-6, "pair_units": 4, "loop_units": 2, "conveyor_units": 2, "input_scale": 0.7071,
         "loop_n": ("nmos", 1e-6, 2.8e-6), "loop_p": ("pmos", 7.8e-6, 2.8e-6), "loop_body": "pocket",
@@ -33,12 +33,12 @@ MUL4Q = {
 # the finger counts of mul4q's unit pair, one a side, as the loop_n and loop_p units above are single fingers
 MUL4Q_FINGERS = {"nfingers": 1, "pfingers": 1}
 
-# mul4q's redesign on SKY130, which the sizing study chose from its attempts at the nominal rows and then at the offset.
-# It is a schematic until its layout is drawn, and the entries mean what they mean in MUL4Q. L1 and L2 run at the full
-# IB with the inputs unscaled, so that L2's input stays within twice its bias.
-REDESIGN = {
+# mul4q's sizes, the redesign that the sizing study of mul4q on SKY130 chose from its attempts at the nominal rows and
+# then at the offset. The entries mean what they mean in FIRST. L1 and L2 run at the full IB with the inputs unscaled,
+# so that L2's input stays within twice its bias.
+MUL4Q = {
     "sky130": dict(
-        MUL4Q["sky130"],
+        FIRST["sky130"],
         loop_n=("nmos", 0.42e-6, 1.8e-6), loop_p=("pmos", 3.02e-6, 1.8e-6), loop_units=4, input_scale=1.0, trim=0.95,
         copy_p=("pmos", 2.5e-6, 0.5e-6), copy_n=("nmos", 1.5e-6, 0.5e-6),
         path_b=("nmos", 2e-6, 1e-6), cascode=("nmos", 2e-6, 0.35e-6),

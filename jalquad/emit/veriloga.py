@@ -29,8 +29,8 @@ MEASURED = {
         "ib": 10e-6, "rin": 6757.1, "drop": 1.31849, "iref": 0.918393,
     },
     ("mul4q", "sky130"): {
-        "cell": {"wn": 1e-6, "ln": 2.8e-6, "wp": 7.8e-6, "lp": 2.8e-6, "nfingers": 1, "pfingers": 1, "outputs": 5},
-        "ib": 10e-6, "rin": 15654.3, "drop": 0.736014, "iref": 0.544311, "pole": 8.1348e6, "idd": 46.8186e-6,
+        "cell": {"wn": 0.42e-6, "ln": 1.8e-6, "wp": 3.02e-6, "lp": 1.8e-6, "nfingers": 1, "pfingers": 1, "outputs": 2},
+        "ib": 10e-6, "rin": 14081.3, "drop": 0.782894, "iref": 0.544311, "pole": 75.641e6, "idd": 71.8374e-6,
     },
 }
 

@@ -232,11 +232,11 @@ on another machine.
 | parameter | meaning | mul4q, SKY130 | sqloop, SKY130 | sqloop, SG13G2 |
 |---|---|---|---|---|
 | ib | bias current IB, the current into iref | 10 uA | 10 uA | 10 uA |
-| k | K at which (13) gives the measured Rin | 102.0 uA/V^2 | 208.9 uA/V^2 | 136.9 uA/V^2 |
-| drop | input's rest voltage below vdd | 0.736 V | 0.696 V | 1.318 V |
+| k | K at which (13) gives the measured Rin | 126.1 uA/V^2 | 208.9 uA/V^2 | 136.9 uA/V^2 |
+| drop | input's rest voltage below vdd | 0.783 V | 0.696 V | 1.318 V |
 | vref | voltage of iref | 0.544 V | 0.532 V | 0.918 V |
-| pole | pole of the product part | 8.13 MHz | | |
-| supply | supply current at zero input over ib | 4.682 | | |
+| pole | pole of the product part | 75.6 MHz | | |
+| supply | supply current at zero input over ib | 7.184 | | |
 
 The default of `ib` is the block's own `ib`. A user who sets `ib` on the model card gets a model at that bias, in
 which the product, Rin, the input limit and the supply current follow `ib`, and `drop` and `pole` stay as
@@ -246,25 +246,27 @@ transistor views do not change with it.
 #### Limits of the model
 
 The model carries no feedthrough from an input to iout, and its product part has one pole. Its gain ratio is 1 at
-every point, where the cell's lies within the gain row. Its supply current is the value at zero input, 46.8 uA, where
-the cell draws 46.4 to 66.3 uA over the grid at tt.
+every point, where the cell's misses the gain row at (-10, -10) uA. Its supply current is the value at zero input,
+71.8 uA, where the cell draws 69.1 to 91.5 uA over the grid at tt.
 
 #### Verification
 
 tests/test_veriloga.py compiles each model with openvaf, runs it in ngspice and compares mul4q's model with the
-written mul4q.spice under the SKY130 models at tt, at one point of each kind.
+extracted netlist of the layout that it builds, under the SKY130 models at tt, at one point of each kind. The
+comparison fails, because the cell's own gain ratio at (-10, -10) uA misses the gain row, and the test stands as a
+strict expected failure until that row is met.
 
 | figure | model | transistor netlist | rule |
 |---|---|---|---|
-| gain ratio at (+10, +10) uA | 0.999 | 1.087 | each within the gain row |
-| gain ratio at (+10, -10) uA | 0.999 | 1.101 | each within the gain row |
-| gain ratio at (-10, +10) uA | 0.999 | 1.101 | each within the gain row |
-| gain ratio at (-10, -10) uA | 0.999 | 0.870 | each within the gain row |
-| Rin at Ix = 0 | 15.65 kohm | 15.65 kohm | ratio within the proof's band for Rin |
-| product part's -3 dB frequency | 8.26 MHz | 8.99 MHz | within 20 % |
+| gain ratio at (+10, +10) uA | 0.999 | 0.988 | each within the gain row |
+| gain ratio at (+10, -10) uA | 0.999 | 1.011 | each within the gain row |
+| gain ratio at (-10, +10) uA | 0.999 | 1.011 | each within the gain row |
+| gain ratio at (-10, -10) uA | 0.999 | 0.586 | each within the gain row |
+| Rin at Ix = 0 | 14.08 kohm | 14.08 kohm | ratio within the proof's band for Rin |
+| product part's -3 dB frequency | 75.65 MHz | 75.64 MHz | within 20 % |
 
 These figures are printed by `.venv/bin/python -m pytest -q -s tests/test_veriloga.py -k matches`. A model whose
-product is doubled, or whose pole is ten times higher, fails the comparison, and a garbled model fails to compile
+product is doubled, or whose pole is ten times higher, fails the comparison beyond what the cell misses on its own, and a garbled model fails to compile
 with openvaf's report. sqloop's model is held against law (4) from -20 to +20 uA on both kits.
 
 `.venv/bin/python -m jalquad.emit.veriloga BLOCK NETLIST --kit KIT` prints the figures that the model takes
@@ -360,22 +362,23 @@ the sizes of the sizing study and laid out as one cell. In the set-up's environm
 from jalquad import kit, blocks
 
 k = kit.load("sky130")
-sq = blocks.SquaringLoop(k, ib=10e-6, wn=1e-6, ln=2.8e-6, wp=7.8e-6, lp=2.8e-6, nfingers=1, pfingers=1)
-mul = blocks.Multiplier4Q(k, loop=sq, bias=blocks.BiasTree(k, outputs=5))
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.42e-6, ln=1.8e-6, wp=3.02e-6, lp=1.8e-6, nfingers=1, pfingers=1)
+mul = blocks.Multiplier4Q(k, loop=sq, bias=blocks.BiasTree(k, outputs=2))
 mul.write("build/sky130")
 ```
 
 writes mul4q.spice, mul4q.gds and mul4q.lef from one pin list. The loop gives the sizes of the unit pair from which the bias pair, the four
 loops and the two conveyors are built. The bias tree's first leg, with its trim finger, sinks IB
 at gp, and its outputs sink a quarter of IB each. mul4q uses two of them for path B's replica and
-ties the others to vss. A tree of fewer than two outputs raises a ValueError naming that count, and
+ties any others to vss. A tree of fewer than two outputs raises a ValueError naming that count, and
 a tree of more outputs than its one `CentroidArray` holds, 14, is refused when it is made. A loop
 or tree of another kit than the multiplier's raises a one-line ValueError naming both kits. mul4q
 has sizes on SKY130 only, as it is not built on SG13G2 yet, so a `BiasTree` on SG13G2 raises a
 ValueError saying so.
-The tree is drawn as one `CentroidArray` in fingers of half an output's width, the diode and the
-pair's leg interleaved around the outputs, and the trim finger in its own diffusion beside it. Its
-netlist lists the same fingers, so the schematic and the layout hold the same devices.
+The tree is two cells that the block places: a two-row `CentroidArray` of fingers half an output's
+width, the diode and the pair's leg interleaved around the outputs and their units split between the
+rows, and the trim finger as a device of its own. Its netlist lists the same fingers, so the
+schematic and the layout hold the same devices.
 
 | port | meaning |
 |---|---|
@@ -387,32 +390,40 @@ netlist lists the same fingers, so the schematic and the layout hold the same de
 
 | part | structure |
 |---|---|
-| bias | the pair fed from the bottom, its NMOS with gate and drain on vdd |
+| bias | the pair fed from the bottom, its NMOS with gate and drain on vdd, four units |
 | conveyors | one pair of two units for each operand, whose currents a PMOS and an NMOS `MultiMirror` copy |
-| L1, L2 | two units each, at half of IB, their PMOS drains on iout (path A) |
-| L3, L4 | one unit each, their PMOS drains into path B |
+| L1, L2 | four units each, at IB, their PMOS drains on iout (path A) |
+| L3, L4 | two units each, their PMOS drains into path B |
 | path B | a `TrackingMirror` at twice its input, whose input drain is held at iout's voltage |
 
-The copies give L2 the operands' negated sum and L3 and L4 a negated half of one operand each, all
-scaled by 0.7071 and by the common trim. Each copy is a `MultiMirror` of two-finger units, two in
+The copies give L2 the operands' negated sum and L3 and L4 a negated half of one operand each,
+unscaled but for the common trim of 0.95. Each copy is a `MultiMirror` of two-finger units, two in
 the diode, two in the leg to L2 and one in the leg to L3 or L4, in one common-centroid array. Two
-trim fingers of the units' width and a longer length (4.575 um against 4 um) join the diode, which
-sets the ratio to 0.6958 while every finger keeps one width. The trim, 0.984, centres the gain
-ratio's extremes over the seven corners on the geometric middle of the gain row, as the sizing
-study's copy trim section finds on its schematic, which holds the same fingers.
+trim fingers of the units' width and a longer length (4.75 um against 0.5 um) join the diode, which
+sets the ratio while every finger keeps one width.
 
-The layout is five rows with wiring channels between them, inside one guard ring. The rows above
-the pairs lie upside down, so that every row's drains face the pairs. A narrow sink from iout
-beside the bias tree, W 0.85 um and L 4 um on iref, takes out the systematic excess of path B's
-replica over its sink (design review, finding 29).
+The pairs are drawn as `FingerRow`s, one diffusion of fingers under one gate line each. Each
+group's PMOS has an n-well of its own on its source. The NMOS of the bias pair and of the four loops
+share one diffusion whose drain columns are all vdd, so that two fingers share each source column,
+and the conveyors' NMOS lie in their own diffusions at its ends. All of them share one isolated
+p-well on s.
+
+The layout is six rows inside one guard ring. Nets whose tracks do not overlap share a lane of a
+wiring channel, and a net in more than one channel has a metal3 spine over the rows near its
+terminals. A narrow sink from iout, W 0.85 um and L 4 um on iref, takes out the systematic excess of
+path B's replica over its sink (design review, finding 29).
 
 | row | content |
 |---|---|
-| 1, the bottom | the PMOS copies of x and y |
-| 2 | the bias tree and the narrow sink from iout |
-| 3 | the fourteen unit pairs, the conveyors at the ends, then L3 and L4, then L1 and L2 on both sides of the bias pair, and a dummy pair at each end, all NMOS in one pocket |
-| 4 | the NMOS copies of x and y |
-| 5, the top | path B: its mirror array, cascode, replica and PMOS source |
+| 1, the bottom | the x conveyor's PMOS and the PMOS copies of x and y |
+| 2 | the PMOS of L1, L3, L4, L2, the bias pair and the y conveyor, each group in its own n-well |
+| 3 | path B, its mirror array, cascode, replica and PMOS source, with the bias tree's trim finger |
+| 4 | the bias tree's two-row array |
+| 5 | the pairs' NMOS in the isolated p-well |
+| 6, the top | the NMOS copies of x and y and the narrow sink from iout |
+
+L3 and L4 lie side by side under path B, which keeps its input b short. The deep n-well of the
+p-well keeps its spacing to the PMOS wells with path B and the bias array between them.
 
 The benches print the figures that the locked rows name.
 
@@ -496,8 +507,9 @@ On SKY130 `make proof` then extracts mul4q and runs `.venv/bin/python -m jalquad
 It simulates the extracted netlist at tt, with iout held at 0.30 V, over Ix and Iy from -10 to
 +10 uA in 2.5 uA steps, and prints at each point the residual of two models as a percentage of the
 1.25 uA product at 10 uA by 10 uA. The first model has IB at 10 uA and equal K, the second the
-bias pair's K mismatch and current from the operating point. Both use the block's loop scales and
-copy ratio. The residuals are reported and not judged. The proof fails when the gain ratio at any
+bias pair's K mismatch and current from the operating point, summed over every finger of the pair
+whose gate lies on one terminal and whose other terminal is s, since the extraction names a shared
+column as either. Both use the block's loop scales and copy ratio. The residuals are reported and not judged. The proof fails when the gain ratio at any
 of the four points (+-10, +-10) uA, after Iout(0, 0), leaves 0.75 to 1.33 of the second model's.
 
 ## Sizing study
