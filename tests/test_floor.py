@@ -79,3 +79,32 @@ def test_wires_of_two_nets_side_by_side_fail():
 def test_wires_of_one_net_corner_to_corner_fail():
     with pytest.raises(ValueError, match="two wires of a meet corner to corner"):
         bridged([("a", 1, Box(0, 0, 290, 1000)), ("a", 1, Box(390, 1100, 680, 1500))])
+
+
+def named(name, *layers):
+    one = Row(*layers)
+    one.name = name
+    return one
+
+
+@pytest.mark.parametrize("left, right, pockets, expected", [
+    (("a", "diff"), ("b", "nwell"), {"a": 0}, 4100), (("a", "nwell"), ("b", "diff"), {"b": 0}, 4100),
+    (("a", "diff"), ("b", "diff"), {"a": 0, "b": 0}, 700), (("a", "nwell"), ("b", "nwell"), {}, 1300),
+    (("a", "diff"), ("b", "nwell"), {}, 700),
+], ids=["pocket_left", "pocket_right", "one_pocket", "wells", "one_well"])
+def test_neighbours_in_a_row_keep_the_spacing_of_their_wells(left, right, pockets, expected):
+    assert floor().beside(named(*left), named(*right), pockets) == expected
+
+
+def test_a_channel_leaves_the_metal2_spacing_to_a_row_s_own_metal2():
+    row = Row("diff")
+    row.cell.drawing.add("met2", Box(0, 0, 1000, 950))
+    row.x = row.y = 0
+    row.my = 1
+    assert floor().clearance([row], 1) == KIT.rules["met2_space"] - 50
+    assert floor().clearance([row], -1) == KIT.rules["met2_space"]
+
+
+def test_the_ring_keeps_the_kit_s_tap_spacing_to_an_n_well():
+    assert floor().ring_clearance() == 600
+    assert Floor(load("sg13g2"), "test", [], ()).ring_clearance() == 620

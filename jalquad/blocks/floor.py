@@ -75,8 +75,7 @@ class Floor:
                 box = self.frame(one).box(self.footprint(one, mine is not None, left, right))
                 one.x = x - box.x0
                 following = row[index + 1] if index + 1 < len(row) else None
-                wells = following is not None and self.welled(one) and self.welled(following)
-                x += box.width + (self.gap if wells or following is None else self.tight)
+                x += box.width + (self.gap if following is None else self.beside(one, following, pocket_of))
         for row, net, members in self.pockets:
             self.add_pocket(row, net, members)
         self.plan_channels()
@@ -87,8 +86,18 @@ class Floor:
         self.draw_labels()
         return self.drawing
 
-    def welled(self, one):
-        return any(layer in ("nwell", "dnwell") for layer, _ in one.cell.drawing.flat())
+    def layers(self, one, pocket_of=None):
+        """The layers of an instance's cell, with the pocket's where the instance stands in one."""
+        found = {layer for layer, _ in one.cell.drawing.flat()}
+        return found | {"dnwell", "nwell"} if pocket_of and one.name in pocket_of else found
+
+    def beside(self, one, other, pocket_of):
+        """The room between two neighbours in a row, which share their pocket's ring where they stand in one."""
+        if one.name in pocket_of and pocket_of.get(one.name) == pocket_of.get(other.name):
+            return self.tight
+        layers = [self.layers(one, pocket_of), self.layers(other, pocket_of)]
+        found = self.apart(*layers)
+        return max(found, self.gap) if all("nwell" in mine for mine in layers) else found
 
     def footprint(self, one, pocketed, left=True, right=True):
         """The instance's extent, with the ring of its pocket above and below it, and on the sides named."""
@@ -201,7 +210,7 @@ class Floor:
         """A spine for each net in more than one channel or at a pad, vss aside: one at each pad, or else one near the
         middle of the net's terminals, each clear of the others by the metal3 spacing."""
         boxes = [self.frame(one).box(one.cell.drawing.bbox()) for one in self.instances()]
-        self.left = min(box.x0 for box in boxes) - RING_CLEARANCE
+        self.left = min(box.x0 for box in boxes) - self.ring_clearance()
         channels, xs = {}, {}
         for index, channel in enumerate(reach):
             for net in channel:
@@ -241,11 +250,14 @@ class Floor:
         y, self.channel_y, self.row_y, tops = 0, [], [], []
         for index in range(len(self.rows) + 1):
             count = max(self.lanes[index].values(), default=-1) + 1
-            height = 2 * CHANNEL_MARGIN + self.pitch * max(count - 1, 0) + TRACK
+            span = self.pitch * max(count - 1, 0) + TRACK
+            low = max(CHANNEL_MARGIN, self.clearance(self.rows[index - 1], 1)) if index else CHANNEL_MARGIN
+            high = max(CHANNEL_MARGIN, self.clearance(self.rows[index], -1)) if index < len(self.rows) else CHANNEL_MARGIN
+            height = low + span + high
             if index < len(self.rows):
                 for lower, top in enumerate(tops):
                     height = max(height, top + self.spacing(self.rows[lower], self.rows[index]) - y)
-            start = y + (height - (self.pitch * max(count - 1, 0) + TRACK)) // 2 // self.kit.grid * self.kit.grid
+            start = y + low + (height - low - span - high) // 2 // self.kit.grid * self.kit.grid
             self.channel_y.append([start + self.pitch * k + TRACK // 2 for k in range(count)])
             y += height
             if index == len(self.rows):
@@ -260,11 +272,27 @@ class Floor:
                 for net, terminal in self.terminals(one, self.row_y[index]):
                     self.connect(index, net, terminal)
 
+    def clearance(self, row, side):
+        """The room that a channel above (side +1) or below (side -1) a row must leave for the metal2 spacing to the
+        row's own metal2, which lies inside its cells."""
+        boxes = [self.frame(one).box(one.cell.drawing.bbox()) for one in row]
+        metal = [self.frame(one).box(box) for one in row for layer, box in one.cell.drawing.flat() if layer == "met2"]
+        if not metal:
+            return 0
+        if side > 0:
+            inside = max(box.y1 for box in boxes) - max(box.y1 for box in metal)
+        else:
+            inside = min(box.y0 for box in metal) - min(box.y0 for box in boxes)
+        return max(0, self.kit.rules["met2_space"] - inside)
+
     def spacing(self, low, high):
         """The least height of the channel between two rows: the deep n-well's spacing to another n-well, the n-well
         spacing, or else the implants'."""
+        return self.apart(*({layer for one in row for layer in self.layers(one)} for row in (low, high)))
+
+    def apart(self, *layers):
+        """The least room between two things of the given layers."""
         rules = self.kit.rules
-        layers = [{layer for one in row for layer, _ in one.cell.drawing.flat()} for row in (low, high)]
         if any("dnwell" in mine and "nwell" in other for mine, other in (layers, layers[::-1])):
             return rules["dnwell_nwell_space"] - rules["nwell_dnwell_outside"]
         if all("nwell" in mine for mine in layers):
@@ -341,10 +369,15 @@ class Floor:
         self.drawing.add("via", centred(box.cx, box.cy, self.via, self.via))
         self.drawing.add("met2", centred(box.cx, box.cy, PAD, PAD))
 
+    def ring_clearance(self):
+        """The room between the block and its ring, whose tap keeps the kit's spacing to an n-well where it has one."""
+        return max(RING_CLEARANCE, self.kit.rules.get("nwell_ptap_space", 0))
+
     def draw_ring(self):
         content = self.drawing.bbox()
-        right = content.x1 + RING_CLEARANCE
-        bottom, top = content.y0 - RING_CLEARANCE, content.y1 + RING_CLEARANCE
+        clearance = self.ring_clearance()
+        right = content.x1 + clearance
+        bottom, top = content.y0 - clearance, content.y1 + clearance
         self.ring = guardring.GuardRing(self.kit, width=(right - self.left) * 1e-9, height=(top - bottom) * 1e-9)
         self.ring_place = Place(self.left, bottom)
         self.drawing.place(self.ring.drawing, self.ring_place)

@@ -5,7 +5,7 @@ from .floor import Floor, Instance
 from ..kit import Kit
 from ..prim import Primitive, mos
 from ..prim.mirror import Mirror
-from ..prim.tlpair import TLPair
+from ..prim.row import FingerRow
 from .. import units
 from ..emit import veriloga
 from ..units import quantity
@@ -72,17 +72,29 @@ class SquaringLoop(Primitive):
         return table(self.kit)
 
     def parts(self):
+        """The floor's rows from the bottom: the iref mirror, then the pairs' PMOS, each in an n-well on its source,
+        beside the pairs' NMOS in one diffusion on their shared drain vdd.
+
+        Where the kit's sizes put the NMOS in a pocket, the floor keeps the deep n-well's spacing to the PMOS wells
+        beside it.
+        """
         table = self.sizes()
-        isolated = table["body"] == "pocket"
-        body = "s" if isolated else "vss"
-        pair = TLPair(self.kit, wn=self.wn, ln=self.ln, wp=self.wp, lp=self.lp, nfingers=self.nfingers, pfingers=self.pfingers, isolated=isolated)
+        body = "s" if table["body"] == "pocket" else "vss"
         sink = Mirror(self.kit, "nmos", w=table["w_sink"], l=table["l_sink"], units=table["units_sink"],
                       trim=table["trim_sink"], w_trim=table["w_trim_sink"])
-        return [
-            [Instance("bias", pair, {"dn": "vdd", "gn": "vdd", "s": "s", "gp": "gp", "dp": "gp", "b": body}),
-             Instance("loop", pair, {"dn": "vdd", "gn": "vdd", "s": "iin", "gp": "gp", "dp": "io", "b": body}),
-             Instance("sink", sink, {"in": "iref", "out": "gp", "rail": "vss"})],
-        ]
+        alternate = lambda drain, source, count: tuple(drain if index % 2 == 0 else source for index in range(count + 1))
+        wp, count = self.wp / self.pfingers, self.nfingers
+        pmos = [FingerRow(self.kit, "pmos", w=wp, l=self.lp, columns=alternate("gp", "s", self.pfingers), drains=("gp",), gate="gp",
+                          body="s", title="biasp"),
+                FingerRow(self.kit, "pmos", w=wp, l=self.lp, columns=alternate("io", "iin", self.pfingers), drains=("io",), gate="gp",
+                          body="iin", title="loopp")]
+
+        # the bias pair's fingers end on a vdd column, which the loop's first finger shares
+        bias = alternate("vdd", "s", count) if count % 2 == 0 else alternate("s", "vdd", count)
+        nmos = FingerRow(self.kit, "nmos", w=self.wn / count, l=self.ln, columns=bias + alternate("vdd", "iin", count)[1:],
+                         drains=("vdd",), gate="vdd", body=body, title="pairsn")
+        return [[Instance("sink", sink, {"in": "iref", "out": "gp", "rail": "vss"})],
+                [Instance(cell.title, cell, {pin: pin for pin in cell.pins}) for cell in (*pmos, nmos)]]
 
     def children(self):
         return list({one.cell.name: one.cell for row in self.parts() for one in row}.values())
@@ -94,6 +106,6 @@ class SquaringLoop(Primitive):
         return veriloga.squaring_loop(self)
 
     def draw(self):
-        pockets = [(0, "vdd", ("bias", "loop"))] if self.sizes()["body"] == "pocket" else []
+        pockets = [(1, "vdd", ("pairsn",))] if self.sizes()["body"] == "pocket" else []
         return Floor(self.kit, self.name, self.parts(), self.pins, pockets=pockets).lay_out()
 

@@ -279,6 +279,7 @@ that the run does not print.
 |---|---|---|
 | `Mos` | d g s, or d g s b | one transistor of one or more fingers with its body tap (nfet_01v8_lvt or pfet_01v8_lvt on SKY130, sg13_hv_nmos or sg13_hv_pmos on SG13G2), its body on s, or on its own pin b with `tied=False` |
 | `TLPair` | dn gn s gp dp b | series NMOS-PMOS pair, sources joined at s, the PMOS in its own n-well on s |
+| `FingerRow` | the nets of its columns, gate and body | fingers of one polarity and size in one diffusion under one gate line, each source or drain column on a net of the block, the body tapped below, a PMOS row in its own n-well |
 | `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
 | `CentroidArray` | g rail d1 ... dN | matched devices of one size on one gate and rail, each of a given number of two-finger units, in common-centroid order (ABBA) with a dummy finger at each end, or in two rows mirrored about one shared tap (ABBA over BAAB) |
@@ -293,17 +294,45 @@ contact, the body tap, the n-well, the thick-oxide layer and the metal1 strips. 
 kept under `$XDG_CACHE_HOME/jalquad/pcells` (or `~/.cache/jalquad/pcells`), one folder for each kit
 release, and a cached file that cannot be read raises an error naming it. Every device carries its
 own body tap, so each row of devices has ties within the kit's latch-up reach. On SG13G2 one
-thick-oxide region covers each block. Blocks place primitives in
-rows and wire them in channels between the rows, metal1 down to each device, metal2 along the
-channels and metal3 between them. One guard ring closes around each block.
+thick-oxide region covers each block.
+
+Blocks place primitives in rows and wire them in channels between the rows, metal1 from each
+device's strip to its net's metal2 track, and a metal3 spine over the rows for a net in more than
+one channel. The spine lies near the middle of its net's terminals, clear of every other spine.
+Nets whose tracks do not overlap share a lane of a channel, and a net whose wire from below shares
+a column with another net's wire from above takes the lower lane. Neighbours in a row stand at the
+implants' spacing, or at the n-well spacing where both have wells, and a channel is as tall as its
+lanes need or as the wells of any two rows need, whichever is more: the deep n-well of a pocket keeps
+its spacing to every other n-well, across a row between them where there is one. One guard ring
+closes around each block.
+
+A block's utilisation is its device diffusion, the diffusion that poly crosses, over the area of its
+bounding box. `.venv/bin/python -m jalquad.measure.utilisation build/sky130/mul4q.gds mul4q --kit sky130`
+prints `diffusion_um2`, `area_um2` and `utilisation` in the "name = number" form of a bench, and
+exits non-zero with a one-line message and no figures when the GDS is missing or unreadable, the
+cell or kit is unknown, or the cell is empty or has no device diffusion. `make datasheet` prints both
+figures of each layout that the run signed off, read from that very file, whose digest must match the
+run's.
+
+| block | kit | device diffusion (um^2) | area (um^2) | utilisation |
+|---|---|---|---|---|
+| mul4q | SKY130 | 603.2 | 2431 | 0.248 |
+| sqloop | SKY130 | 412.6 | 982.7 | 0.420 |
+| sqloop | SG13G2 | 59.6 | 394.6 | 0.151 |
+
+The figures are from `make datasheet` on the whole runs of `make signoff` named in each datasheet.
+The library's density target is a utilisation of 60 %, which no block meets yet.
 
 ## sqloop
 
 The bias pair is fed from the bottom. Its NMOS has gate and drain on vdd, and the leg of an NMOS
 mirror whose diode takes `iref` sinks IB from the pair's PMOS diode at gp. That leg is the only
 current source in series with the pair. The loop's NMOS has gate and drain on vdd as well. The
-loop's source node is `iin` and its PMOS drain is `io`. Both translinear NMOS share one isolated
-p-well tied to the bias pair's source, and each PMOS sits in an n-well tied to its own source.
+loop's source node is `iin` and its PMOS drain is `io`. Both translinear NMOS share one diffusion,
+whose middle column is their common drain vdd, in one isolated p-well tied to the bias pair's source,
+and each PMOS sits in an n-well tied to its own source. The layout is two rows: the iref mirror below,
+and above it the two PMOS `FingerRow`s beside the NMOS `FingerRow` in its pocket, at the deep n-well's
+spacing to the PMOS wells.
 
 The sink's leg is 6 % wider than its diode, by one trim finger beside its own two. The sizing
 study's trim of the sink (doc/sizing_sky130.md, written by `make sizing`) finds that without it the
