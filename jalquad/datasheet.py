@@ -13,7 +13,7 @@ from .emit import files
 from .measure import utilisation
 
 
-def layout_figures(report, kit_name, root="."):
+def layout_figures(report, kit, root="."):
     """Each layout's device diffusion and utilisation, from the very file that the run signed off."""
     found = {}
     for name, digest in report.get("inputs", {}).items():
@@ -31,7 +31,7 @@ def layout_figures(report, kit_name, root="."):
         top = layout.cell(cell)
         if top is None:
             raise ValueError(f"{path}: no cell {cell}")
-        found[f"{cell}.diffusion_um2"], _, found[f"{cell}.utilisation"] = utilisation.measure(top, kits.load(kit_name))
+        found[f"{cell}.diffusion_um2"], _, found[f"{cell}.utilisation"] = utilisation.measure(top, kit)
     return found
 
 
@@ -175,7 +175,7 @@ def main(argv=None):
             kit_name = configuration(args.config).get("kit")
             if not kit_name:
                 raise ValueError(f"{args.config} names no kit, whose layers the utilisation reads")
-            layout = layout_figures(report, kit_name)
+            layout = layout_figures(report, kits.configured(kit_name))
         if args.out is None:
             sys.stdout.write(render(report, values, corners, limits, command, layout=layout))
         elif not args.out.strip():

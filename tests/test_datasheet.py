@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from jalquad import datasheet
+from jalquad import build, datasheet, kit
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "datasheet"
@@ -160,8 +160,6 @@ def test_a_missing_included_file_fails(tmp_path, monkeypatch):
 
 def signed(tmp_path, run, tamper=None):
     """The good run, naming a layout built here under tmp_path with the digest of the file as it was signed off."""
-    from jalquad import build, kit
-
     layout = tmp_path / "build" / "sky130" / "sqloop.gds"
     layout.parent.mkdir(parents=True)
     build.blocks(kit.load("sky130"))[0].gds(layout)
@@ -175,7 +173,7 @@ def signed(tmp_path, run, tamper=None):
 
 def test_utilisation_comes_from_the_signed_off_layout(tmp_path, run):
     report = signed(tmp_path, run)
-    found = datasheet.layout_figures(report, "sky130", tmp_path)
+    found = datasheet.layout_figures(report, kit.load("sky130"), tmp_path)
     assert set(found) == {"sqloop.diffusion_um2", "sqloop.utilisation"}
     assert 0 < found["sqloop.utilisation"] < 1
     assert "| sqloop.utilisation |" in datasheet.render(report, [], [], {}, "command", layout=found)
@@ -188,7 +186,7 @@ def test_utilisation_comes_from_the_signed_off_layout(tmp_path, run):
 def test_utilisation_of_another_layout_fails(tmp_path, run, tamper, words):
     report = signed(tmp_path, run, tamper)
     with pytest.raises(ValueError, match=words):
-        datasheet.layout_figures(report, "sky130", tmp_path)
+        datasheet.layout_figures(report, kit.load("sky130"), tmp_path)
 
 
 def test_utilisation_without_a_kit_fails(capsys, monkeypatch, tmp_path, run):
@@ -199,3 +197,13 @@ def test_utilisation_without_a_kit_fails(capsys, monkeypatch, tmp_path, run):
     monkeypatch.chdir(ROOT)
     code = datasheet.main([str(config), str(run), "--utilisation"])
     assert code == 1 and "names no kit" in capsys.readouterr().err
+
+
+@pytest.mark.parametrize("name, expected", [("sky130", "sky130"), ("ihp-sg13g2", "sg13g2")])
+def test_a_configuration_names_its_kit_as_signoff_does(name, expected):
+    assert kit.configured(name).name == expected
+
+
+def test_a_configuration_of_another_kit_fails():
+    with pytest.raises(ValueError, match="kit = 'nokit' names no kit of the library"):
+        kit.configured("nokit")

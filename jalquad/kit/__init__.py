@@ -96,3 +96,14 @@ def load(name):
     if not isinstance(name, str) or name not in kits:
         raise ValueError(f"kit = {name!r} is not a known kit; the known kits are {', '.join(sorted(kits))}")
     return kits[name]()
+
+
+# the kit of each name that a signoff configuration gives
+CONFIGURED = {"sky130": "sky130", "ihp-sg13g2": "sg13g2"}
+
+
+def configured(name):
+    """The kit that a signoff configuration names, or a ValueError naming the kits it may name."""
+    if name not in CONFIGURED:
+        raise ValueError(f"a configuration's kit = {name!r} names no kit of the library; it may name {', '.join(sorted(CONFIGURED))}")
+    return load(CONFIGURED[name])

@@ -317,8 +317,8 @@ run's.
 | block | kit | device diffusion (um^2) | area (um^2) | utilisation |
 |---|---|---|---|---|
 | mul4q | SKY130 | 603.2 | 2431 | 0.248 |
-| sqloop | SKY130 | 412.6 | 982.7 | 0.420 |
-| sqloop | SG13G2 | 59.6 | 394.6 | 0.151 |
+| sqloop | SKY130 | 411.8 | 982.7 | 0.419 |
+| sqloop | SG13G2 | 59.2 | 394.6 | 0.150 |
 
 The figures are from `make datasheet` on the whole runs of `make signoff` named in each datasheet.
 The library's density target is a utilisation of 60 %, which no block meets yet.

@@ -2,54 +2,56 @@
 
 # mul4q_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 c78e64cd10a1). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 0.8 and at most 1.2 | 1.087, 1.101, 0.870 | 1.155, 1.090, 0.804 | 1.194, 1.197, 0.886 | 1.015, 1.106, 0.954 | 1.006, 1.045, 0.867 | 1.173, 1.125, 0.824 | 0.990, 1.070, 0.927 |
-| thd | at most 3 | 2.581 | 2.468 | 3.199 | 3.873 | 2.803 | 3.477 | 3.590 |
-| thd_stretch | at most 1 | 2.581 | 2.468 | 3.199 | 3.873 | 2.803 | 3.477 | 3.590 |
-| bandwidth | at least 50 | 8.135 to 10000.000 | 7.325 to 10000.000 | 7.636 to 17.406 | 9.143 to 10000.000 | 7.583 to 10000.000 | 6.960 to 20.799 | 8.200 to 10000.000 |
-| supply_current | at most 100 | 46.402 to 66.275 | 46.147 to 66.096 | 37.792 to 63.760 | 46.058 to 66.117 | 49.879 to 68.455 | 39.708 to 65.158 | 49.822 to 69.302 |
-| offset | at least -1 and at most 1 | -0.971, 0.878 | -0.918, 0.765 | -1.106, 0.950 | -1.046, 1.062 | -0.896, 0.781 | -1.047, 0.822 | -0.879, 0.930 |
-| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.808, 1.380 | 0.888, 1.435 | 0.857, 1.546 | 0.711, 1.334 | 0.762, 1.264 | 0.880, 1.478 | 0.726, 1.267 |
-| gain_mismatch_pm | at least 0.8 and at most 1.2 | 0.953, 1.239 | 0.952, 1.219 | 0.994, 1.383 | 0.941, 1.261 | 0.925, 1.158 | 0.951, 1.285 | 0.942, 1.189 |
-| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.951, 1.268 | 0.951, 1.246 | 0.997, 1.423 | 0.936, 1.295 | 0.925, 1.181 | 0.956, 1.317 | 0.943, 1.214 |
-| gain_mismatch_mm | at least 0.8 and at most 1.2 | 0.446, 1.299 | 0.411, 1.203 | 0.342, 1.435 | 0.471, 1.442 | 0.511, 1.226 | 0.363, 1.291 | 0.544, 1.312 |
-| offset_stretch | at least -0.25 and at most 0.25 | -0.971, 0.878 |  |  |  |  |  |  |
-| rin_flatness | at least 0.8 and at most 1.2 | 0.549 to 1.272 | 0.564 to 1.328 | 0.384 to 1.205 | 0.537 to 1.228 | 0.675 to 1.281 | 0.384 to 1.196 | 0.736 to 1.269 |
-| bandwidth_x_pos | at least 50 | 10000.000 | 10000.000 | 16.932 | 10000.000 | 10000.000 | 20.273 | 10000.000 |
-| bandwidth_x_neg | at least 50 | 17.395 | 19.999 | 14.734 | 16.388 | 17.942 | 11.912 | 16.768 |
-| bandwidth_y_pos | at least 50 | 10000.000 | 10000.000 | 17.406 | 10000.000 | 10000.000 | 20.799 | 10000.000 |
-| bandwidth_y_neg | at least 50 | 18.527 | 21.655 | 15.612 | 17.258 | 19.425 | 12.665 | 17.925 |
-| bandwidth_x_product | at least 50 | 8.135 | 7.325 | 7.636 | 9.143 | 7.583 | 6.960 | 8.200 |
-| bandwidth_y_product | at least 50 | 8.154 | 7.336 | 7.670 | 9.173 | 7.598 | 6.990 | 8.223 |
+| gain | at least 0.8 and at most 1.2 | 0.988, 1.011, 0.586 | 0.880, 0.964, 0.503 | 1.094, 1.172, 0.809 | 0.949, 1.013, 0.734 | 0.898, 1.027, 0.559 | 1.171, 0.991, 0.426 | 0.756, 1.042, 0.838 |
+| thd | at most 3 | 0.394 | 2.373 | 1.609 | 2.246 | 1.691 | 1.321 | 1.867 |
+| thd_stretch | at most 1 | 0.394 | 2.373 | 1.609 | 2.246 | 1.691 | 1.321 | 1.867 |
+| bandwidth | at least 50 | 75.641 to 10000.000 | 51.473 to 70.041 | 72.089 to 10000.000 | 89.164 to 873.741 | 68.782 to 344.465 | 73.865 to 10000.000 | 67.807 to 504.883 |
+| supply_current | at most 100 | 69.091 to 91.546 | 66.667 to 89.194 | 54.051 to 78.174 | 69.903 to 92.577 | 71.302 to 95.139 | 65.906 to 86.938 | 69.347 to 94.270 |
+| offset | at least -1 and at most 1 | -2.879, 2.703 | -1.923, 3.034 | -2.434, 2.846 | -3.349, 3.015 | -2.714, 2.541 | -2.938, 2.415 | -2.373, 3.085 |
+| gain_mismatch_pp | at least 0.8 and at most 1.2 | -0.031, 2.092 | -0.075, 1.923 | -0.137, 2.410 | -0.190, 2.178 | -0.020, 1.892 | 0.120, 2.297 | -0.202, 1.795 |
+| gain_mismatch_pm | at least 0.8 and at most 1.2 | -0.002, 2.036 | 0.016, 1.947 | -0.172, 2.538 | -0.100, 2.123 | 0.150, 1.906 | -0.125, 2.154 | 0.120, 1.972 |
+| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.047, 1.963 | 0.044, 1.853 | -0.091, 2.441 | -0.037, 2.070 | 0.193, 1.858 | -0.085, 2.046 | 0.160, 1.920 |
+| gain_mismatch_mm | at least 0.8 and at most 1.2 | -0.962, 2.066 | -0.983, 1.923 | -1.328, 2.826 | -0.995, 2.378 | -0.788, 1.844 | -1.322, 2.097 | -0.578, 2.191 |
+| offset_stretch | at least -0.25 and at most 0.25 | -2.879, 2.703 |  |  |  |  |  |  |
+| rin_flatness | at least 0.8 and at most 1.2 | 0.767 to 1.093 | 0.724 to 1.171 | 0.618 to 1.132 | 0.818 to 1.026 | 0.827 to 1.019 | 0.663 to 1.135 | 0.807 to 1.010 |
+| bandwidth_x_pos | at least 50 | 104.311 | 51.473 | 10000.000 | 155.061 | 93.811 | 10000.000 | 69.452 |
+| bandwidth_x_neg | at least 50 | 215.466 | 70.041 | 10000.000 | 407.200 | 199.517 | 176.548 | 303.043 |
+| bandwidth_y_pos | at least 50 | 10000.000 | 58.043 | 416.818 | 873.741 | 344.465 | 10000.000 | 82.518 |
+| bandwidth_y_neg | at least 50 | 321.926 | 67.226 | 367.015 | 563.246 | 287.537 | 287.687 | 504.883 |
+| bandwidth_x_product | at least 50 | 75.641 | 61.882 | 72.089 | 89.164 | 68.782 | 73.865 | 67.807 |
+| bandwidth_y_product | at least 50 | 81.105 | 66.156 | 75.990 | 95.380 | 74.016 | 78.330 | 72.695 |
 
 | row | limits | value | where |
 |---|---|---|---|
-| area | at most 2500 | 9104 um2 | the bounding box of mul4q |
+| area | at most 2500 | 2431 um2 | the bounding box of mul4q |
 
 | figure | value |
 |---|---|
-| mul4q.area_um2 | 9104 |
-| mul4q.wiring_fF | 840 |
+| mul4q.area_um2 | 2431 |
+| mul4q.diffusion_um2 | 603.2 |
+| mul4q.utilisation | 0.2481 |
+| mul4q.wiring_fF | 345.3 |
 
 ## Plots
 
 ![Iout against Ix at each Iy of the dc bench's family at tt](mul4q_sky130_dc.svg)
 
-Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 c78e64cd10a1).
+Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
 
 ![The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt](mul4q_sky130_ac.svg)
 
-The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 c78e64cd10a1).
+The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
 
 ![The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them](mul4q_sky130_thd.svg)
 
-The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 c78e64cd10a1).
+The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
 
 ![Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed](mul4q_sky130_mc.svg)
 
-Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 c78e64cd10a1).
+Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
