@@ -35,6 +35,11 @@ through a PMOS fold in place of path B's mirror. The sizing study of mul4q on SK
 in its section Bound table, which counts every stage of each candidate structure with the mirror
 constant of the kit's devices that ``make bound`` measures.
 
+Findings 38 to 41 came from the layout of the redesigned mul4q on SKY130: its whole signoff run
+after extraction, ngspice operating points of the extracted netlist at tt at (-10, -10), (0, 0) and
+(+10, +10) uA, AC runs at ss_hot with the wiring of one net removed at a time, attempts at path B on
+the study's schematic through ``signoff sim``, and the proof of the extracted cell.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 36 20
@@ -369,3 +374,42 @@ constant of the kit's devices that ``make bound`` measures.
        targets a utilisation of 60 %
      - the bound table of the sizing study, with its fixed pairs counted; mul4q area, which the
        pending list holds until the next layout
+
+   * - 38
+     - Path B's input drain follows the cascode and not iout
+     - at (-10, -10) uA at tt the extracted path B sinks 2.033 times its input of 16.1 uA, and at
+       (+10, +10) uA 2.006 times 6.2 uA, because its input drain sits one cascode VGS at that
+       current below a replica biased at a fixed current. The 0.53 uA excess gives a gain of 0.586
+       at (-10, -10) uA at tt and 0.426 at sf
+     - serious
+     - the gain row is unmet and pending. Path B at L 1.5 and 2 um gave 0.481 and 0.512 at sf on the
+       schematic with the bandwidth at 24.7 and 13.0 MHz, and a cascode on its output matched to
+       the input's gave 0.623 at fs and 57.3 MHz, the rest of the skew coming from the copies'
+       output conductance, so no attempt is laid out
+     - mul4q gain at every corner in every whole run; the pending list's gain row
+   * - 39
+     - The wiring takes a third of the bandwidth
+     - on its schematic the redesign reaches 74.3 MHz at ss_hot. The first dense floor gave 44.0 MHz
+       after extraction, with 21 to 23 fF of wiring on path B's input b, and the run without b's
+       wiring gave 62.7 MHz
+     - serious
+     - L3 and L4 lie side by side under path B, which puts b's wiring at 15.0 fF and the bandwidth at
+       51.5 MHz at ss_hot after extraction, a margin of 3 %
+     - mul4q bandwidth and its six conditions at every corner in every whole run
+   * - 40
+     - The utilisation stays below the density target
+     - the laid-out redesign holds 603 um2 of device diffusion in 2431 um2, a utilisation of 24.8 %,
+       against the library's target of 60 % (finding 37)
+     - low
+     - the area row is met because the redesign has less than half the first design's diffusion;
+       the wells of seven PMOS groups, the pocket's ring and its spacing to the wells, and the
+       channels take the rest. The datasheet prints the figure
+     - the utilisation in the datasheet of every block, from the layout that the run signed off
+   * - 41
+     - The extraction names a shared column either way
+     - fingers that share a column come out of the extraction with drain and source in either
+       order, so the proof found two of the bias pair's four fingers and fitted IB at 5.16 uA
+     - medium
+     - the proof counts a finger of the bias pair with its gate on either terminal and s on the
+       other, and fits IB at 10.33 uA
+     - the proof's tests with the pair's device written in both orders
