@@ -393,12 +393,14 @@ the study's schematic through ``signoff sim``, and the proof of the extracted ce
        after extraction, with 21 to 23 fF of wiring on path B's input b, and the run without b's
        wiring gave 62.7 MHz
      - serious
-     - L3 and L4 lie side by side under path B, which puts b's wiring at 15.0 fF and the bandwidth at
-       51.5 MHz at ss_hot after extraction, a margin of 3 %
+     - L3 and L4 lie next to the bias pair under path B, which puts b's wiring at 16.1 fF and the
+       bandwidth at 50.28 MHz at ss_hot after extraction, a margin of 0.6 %. With L3 and L4 side by
+       side and the bias pair at the end of the row the margin was 3 %, and the mirrored order was
+       kept for the matching of each loop to the bias pair
      - mul4q bandwidth and its six conditions at every corner in every whole run
    * - 40
      - The utilisation stays below the density target
-     - the laid-out redesign holds 603 um2 of device diffusion in 2431 um2, a utilisation of 24.8 %,
+     - the laid-out redesign holds 603 um2 of device diffusion in 2405 um2, a utilisation of 25.1 %,
        against the library's target of 60 % (finding 37)
      - low
      - the area row is met because the redesign has less than half the first design's diffusion;

@@ -108,3 +108,12 @@ def test_a_channel_leaves_the_metal2_spacing_to_a_row_s_own_metal2():
 def test_the_ring_keeps_the_kit_s_tap_spacing_to_an_n_well():
     assert floor().ring_clearance() == 600
     assert Floor(load("sg13g2"), "test", [], ()).ring_clearance() == 620
+
+
+@pytest.mark.parametrize("apart, count", [(260, 1), (320, 2)], ids=["closer_than_the_via_pitch", "at_the_via_pitch"])
+def test_one_via_serves_wires_of_one_net_closer_than_the_via_pitch(apart, count):
+    found = floor()
+    found.wires, found.spines, found.tracks, found.left = [], [], {}, 0
+    found.vias = [(1, "a", 500, 1000), (1, "a", 500, 1000 + apart), (1, "b", 980, 1000)]
+    found.draw_tracks()
+    assert len([box for layer, box in found.drawing.shapes if layer == "via" and box.cy == 500]) == count

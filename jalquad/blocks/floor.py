@@ -51,7 +51,7 @@ class Floor:
     def __init__(self, kit, name, rows, ports, pockets=()):
         self.kit, self.name, self.rows, self.ports, self.pockets = kit, name, rows, ports, pockets
         self.drawing = Drawing(name)
-        self.wires, self.pads, self.tracks, self.spines = [], [], {}, []
+        self.wires, self.pads, self.tracks, self.spines, self.vias = [], [], {}, [], []
         self.via, self.via2 = kit.rules["via"], kit.rules["via2"]
 
         # Wells of different nets in neighbouring instances must keep the kit's well spacing, and other neighbours
@@ -313,7 +313,7 @@ class Floor:
         else:
             extension = Box(box.x0, y - VIA_REACH, box.x1, box.y0)
         self.drawing.add("met1", extension)
-        self.drawing.add("via", centred(box.cx, y, self.via, self.via))
+        self.vias.append((channel, net, y, box.cx))
         self.wires.append((net, channel, extension))
         self.tracks.setdefault((channel, net), []).append(box.cx)
 
@@ -336,6 +336,13 @@ class Floor:
                     raise ValueError(f"{self.name}: two wires of {net} meet corner to corner in channel {channel} at x {one.cx} nm")
                 left, right = sorted((one, other), key=lambda box: box.x0)
                 self.drawing.add("met1", Box(left.x1, low, right.x0, high))
+        # Wires of one net that land on one track closer than the via pitch overlap or are bridged, so one via serves them.
+        pitch, last = self.via + rules["via_space"], None
+        for channel, net, y, x in sorted(self.vias):
+            if last is None or last[:3] != (channel, net, y) or x - last[3] >= pitch:
+                self.drawing.add("via", centred(x, y, self.via, self.via))
+                last = (channel, net, y, x)
+
         for spine in self.spines:
             for channel in spine["channels"]:
                 self.tracks.setdefault((channel, spine["net"]), []).append(spine["x"])

@@ -89,12 +89,14 @@ class Multiplier4Q(Primitive):
                               replica_units=table["replica_units"], w_source=source_width, l_source=source_length)
 
     def groups(self):
-        """Each pair group as (name, units, PMOS drain, source), left to right. L3 and L4 lie side by side, so that
-        path B's input b, which their drains share, stays short."""
+        """Each pair group as (name, units, PMOS drain, source), left to right: the conveyors at the ends, and between
+        them L1 and L2, and L3 and L4, mirrored about the bias pair, so that a linear gradient along the row moves
+        each group and its partner by equal and opposite amounts against the bias pair. L3 and L4 lie next to the
+        bias pair, which keeps path B's input b, the drain that they share, short."""
         table = self.sizes()
         whole, half, conveyor = table["loop_units"], table["loop_units"] // 2, table["conveyor_units"]
         return [("conveyx", conveyor, "cnx", "ix"), ("loop1", whole, "iout", "s1"), ("loop3", half, "b", "s3"),
-                ("loop4", half, "b", "s4"), ("loop2", whole, "iout", "s2"), ("pair", table["pair_units"], "gp", "s"),
+                ("pair", table["pair_units"], "gp", "s"), ("loop4", half, "b", "s4"), ("loop2", whole, "iout", "s2"),
                 ("conveyy", conveyor, "cny", "iy")]
 
     def loop_rows(self):

@@ -30,7 +30,7 @@ MEASURED = {
     },
     ("mul4q", "sky130"): {
         "cell": {"wn": 0.42e-6, "ln": 1.8e-6, "wp": 3.02e-6, "lp": 1.8e-6, "nfingers": 1, "pfingers": 1, "outputs": 2},
-        "ib": 10e-6, "rin": 14081.3, "drop": 0.782894, "iref": 0.544311, "pole": 75.641e6, "idd": 71.8374e-6,
+        "ib": 10e-6, "rin": 14081.3, "drop": 0.782894, "iref": 0.544311, "pole": 76.257e6, "idd": 71.8374e-6,
     },
 }
 

@@ -235,7 +235,7 @@ on another machine.
 | k | K at which (13) gives the measured Rin | 126.1 uA/V^2 | 208.9 uA/V^2 | 136.9 uA/V^2 |
 | drop | input's rest voltage below vdd | 0.783 V | 0.696 V | 1.318 V |
 | vref | voltage of iref | 0.544 V | 0.532 V | 0.918 V |
-| pole | pole of the product part | 75.6 MHz | | |
+| pole | pole of the product part | 76.3 MHz | | |
 | supply | supply current at zero input over ib | 7.184 | | |
 
 The default of `ib` is the block's own `ib`. A user who sets `ib` on the model card gets a model at that bias, in
@@ -263,7 +263,7 @@ strict expected failure until that row is met.
 | gain ratio at (-10, +10) uA | 0.999 | 1.011 | each within the gain row |
 | gain ratio at (-10, -10) uA | 0.999 | 0.586 | each within the gain row |
 | Rin at Ix = 0 | 14.08 kohm | 14.08 kohm | ratio within the proof's band for Rin |
-| product part's -3 dB frequency | 75.65 MHz | 75.64 MHz | within 20 % |
+| product part's -3 dB frequency | 76.26 MHz | 76.25 MHz | within 20 % |
 
 These figures are printed by `.venv/bin/python -m pytest -q -s tests/test_veriloga.py -k matches`. A model whose
 product is doubled, or whose pole is ten times higher, fails the comparison beyond what the cell misses on its own, and a garbled model fails to compile
@@ -316,7 +316,7 @@ run's.
 
 | block | kit | device diffusion (um^2) | area (um^2) | utilisation |
 |---|---|---|---|---|
-| mul4q | SKY130 | 603.2 | 2431 | 0.248 |
+| mul4q | SKY130 | 603.2 | 2405 | 0.251 |
 | sqloop | SKY130 | 411.8 | 982.7 | 0.419 |
 | sqloop | SG13G2 | 59.2 | 394.6 | 0.150 |
 
@@ -437,7 +437,7 @@ share one diffusion whose drain columns are all vdd, so that two fingers share e
 and the conveyors' NMOS lie in their own diffusions at its ends. All of them share one isolated
 p-well on s.
 
-The layout is six rows inside one guard ring. Nets whose tracks do not overlap share a lane of a
+The layout is six rows inside one guard ring, 54.84 um by 43.86 um. Nets whose tracks do not overlap share a lane of a
 wiring channel, and a net in more than one channel has a metal3 spine over the rows near its
 terminals. A narrow sink from iout, W 0.85 um and L 4 um on iref, takes out the systematic excess of
 path B's replica over its sink (design review, finding 29).
@@ -445,14 +445,18 @@ path B's replica over its sink (design review, finding 29).
 | row | content |
 |---|---|
 | 1, the bottom | the x conveyor's PMOS and the PMOS copies of x and y |
-| 2 | the PMOS of L1, L3, L4, L2, the bias pair and the y conveyor, each group in its own n-well |
+| 2 | the PMOS of L1, L3, the bias pair, L4, L2 and the y conveyor, each group in its own n-well |
 | 3 | path B, its mirror array, cascode, replica and PMOS source, with the bias tree's trim finger |
 | 4 | the bias tree's two-row array |
 | 5 | the pairs' NMOS in the isolated p-well |
 | 6, the top | the NMOS copies of x and y and the narrow sink from iout |
 
-L3 and L4 lie side by side under path B, which keeps its input b short. The deep n-well of the
-p-well keeps its spacing to the PMOS wells with path B and the bias array between them.
+L1 and L2, and L3 and L4, lie mirrored about the bias pair in both rows of pairs, so that a linear
+gradient along a row moves each group and its partner by equal and opposite amounts against the bias
+pair. L3 and L4 lie next to the bias pair under path B, which keeps path B's input b short. The NMOS
+diffusion has no dummy fingers at its ends, where the conveyors' diffusions stand at the implants'
+spacing, because a dummy finger at each end would take the block to 2523 um^2. The deep n-well of
+the p-well keeps its spacing to the PMOS wells with path B and the bias array between them.
 
 The benches print the figures that the locked rows name.
 

@@ -2,56 +2,56 @@
 
 # mul4q_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | gain | at least 0.8 and at most 1.2 | 0.988, 1.011, 0.586 | 0.880, 0.964, 0.503 | 1.094, 1.172, 0.809 | 0.949, 1.013, 0.734 | 0.898, 1.027, 0.559 | 1.171, 0.991, 0.426 | 0.756, 1.042, 0.838 |
-| thd | at most 3 | 0.394 | 2.373 | 1.609 | 2.246 | 1.691 | 1.321 | 1.867 |
-| thd_stretch | at most 1 | 0.394 | 2.373 | 1.609 | 2.246 | 1.691 | 1.321 | 1.867 |
-| bandwidth | at least 50 | 75.641 to 10000.000 | 51.473 to 70.041 | 72.089 to 10000.000 | 89.164 to 873.741 | 68.782 to 344.465 | 73.865 to 10000.000 | 67.807 to 504.883 |
+| thd | at most 3 | 0.395 | 2.373 | 1.609 | 2.246 | 1.692 | 1.320 | 1.868 |
+| thd_stretch | at most 1 | 0.395 | 2.373 | 1.609 | 2.246 | 1.692 | 1.320 | 1.868 |
+| bandwidth | at least 50 | 76.257 to 331.371 | 50.285 to 72.464 | 10000.000, 72.508, 75.034 | 89.993 to 454.448 | 69.584 to 245.283 | 74.166 to 10000.000 | 68.576 to 366.518 |
 | supply_current | at most 100 | 69.091 to 91.546 | 66.667 to 89.194 | 54.051 to 78.174 | 69.903 to 92.577 | 71.302 to 95.139 | 65.906 to 86.938 | 69.347 to 94.270 |
-| offset | at least -1 and at most 1 | -2.879, 2.703 | -1.923, 3.034 | -2.434, 2.846 | -3.349, 3.015 | -2.714, 2.541 | -2.938, 2.415 | -2.373, 3.085 |
-| gain_mismatch_pp | at least 0.8 and at most 1.2 | -0.031, 2.092 | -0.075, 1.923 | -0.137, 2.410 | -0.190, 2.178 | -0.020, 1.892 | 0.120, 2.297 | -0.202, 1.795 |
-| gain_mismatch_pm | at least 0.8 and at most 1.2 | -0.002, 2.036 | 0.016, 1.947 | -0.172, 2.538 | -0.100, 2.123 | 0.150, 1.906 | -0.125, 2.154 | 0.120, 1.972 |
-| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.047, 1.963 | 0.044, 1.853 | -0.091, 2.441 | -0.037, 2.070 | 0.193, 1.858 | -0.085, 2.046 | 0.160, 1.920 |
-| gain_mismatch_mm | at least 0.8 and at most 1.2 | -0.962, 2.066 | -0.983, 1.923 | -1.328, 2.826 | -0.995, 2.378 | -0.788, 1.844 | -1.322, 2.097 | -0.578, 2.191 |
-| offset_stretch | at least -0.25 and at most 0.25 | -2.879, 2.703 |  |  |  |  |  |  |
+| offset | at least -1 and at most 1 | -2.746, 3.080 | -1.756, 3.318 | -2.346, 3.245 | -3.260, 3.520 | -2.580, 2.886 | -2.847, 2.831 | -2.251, 3.465 |
+| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.119, 1.859 | 0.066, 1.704 | 0.056, 2.116 | -0.028, 1.923 | 0.119, 1.677 | 0.280, 2.049 | -0.062, 1.579 |
+| gain_mismatch_pm | at least 0.8 and at most 1.2 | -0.123, 1.908 | -0.117, 1.828 | -0.298, 2.345 | -0.224, 1.987 | 0.042, 1.807 | -0.253, 1.983 | 0.003, 1.865 |
+| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.043, 2.146 | 0.051, 2.041 | -0.168, 2.734 | -0.059, 2.266 | 0.198, 1.998 | -0.117, 2.295 | 0.167, 2.067 |
+| gain_mismatch_mm | at least 0.8 and at most 1.2 | -0.794, 1.937 | -0.792, 1.791 | -1.156, 2.708 | -0.826, 2.236 | -0.599, 1.703 | -1.147, 1.970 | -0.420, 2.066 |
+| offset_stretch | at least -0.25 and at most 0.25 | -2.746, 3.080 |  |  |  |  |  |  |
 | rin_flatness | at least 0.8 and at most 1.2 | 0.767 to 1.093 | 0.724 to 1.171 | 0.618 to 1.132 | 0.818 to 1.026 | 0.827 to 1.019 | 0.663 to 1.135 | 0.807 to 1.010 |
-| bandwidth_x_pos | at least 50 | 104.311 | 51.473 | 10000.000 | 155.061 | 93.811 | 10000.000 | 69.452 |
-| bandwidth_x_neg | at least 50 | 215.466 | 70.041 | 10000.000 | 407.200 | 199.517 | 176.548 | 303.043 |
-| bandwidth_y_pos | at least 50 | 10000.000 | 58.043 | 416.818 | 873.741 | 344.465 | 10000.000 | 82.518 |
-| bandwidth_y_neg | at least 50 | 321.926 | 67.226 | 367.015 | 563.246 | 287.537 | 287.687 | 504.883 |
-| bandwidth_x_product | at least 50 | 75.641 | 61.882 | 72.089 | 89.164 | 68.782 | 73.865 | 67.807 |
-| bandwidth_y_product | at least 50 | 81.105 | 66.156 | 75.990 | 95.380 | 74.016 | 78.330 | 72.695 |
+| bandwidth_x_pos | at least 50 | 104.655 | 50.285 | 10000.000 | 152.828 | 93.777 | 10000.000 | 68.576 |
+| bandwidth_x_neg | at least 50 | 207.009 | 54.664 | 10000.000 | 370.614 | 194.259 | 152.827 | 278.536 |
+| bandwidth_y_pos | at least 50 | 331.371 | 59.499 | 10000.000 | 370.770 | 134.013 | 10000.000 | 83.729 |
+| bandwidth_y_neg | at least 50 | 271.379 | 72.464 | 10000.000 | 454.448 | 245.283 | 245.070 | 366.518 |
+| bandwidth_x_product | at least 50 | 76.257 | 62.452 | 72.508 | 89.993 | 69.584 | 74.166 | 68.599 |
+| bandwidth_y_product | at least 50 | 79.976 | 64.952 | 75.034 | 94.500 | 73.100 | 77.263 | 71.966 |
 
 | row | limits | value | where |
 |---|---|---|---|
-| area | at most 2500 | 2431 um2 | the bounding box of mul4q |
+| area | at most 2500 | 2405 um2 | the bounding box of mul4q |
 
 | figure | value |
 |---|---|
-| mul4q.area_um2 | 2431 |
+| mul4q.area_um2 | 2405 |
 | mul4q.diffusion_um2 | 603.2 |
-| mul4q.utilisation | 0.2481 |
-| mul4q.wiring_fF | 345.3 |
+| mul4q.utilisation | 0.2508 |
+| mul4q.wiring_fF | 347.4 |
 
 ## Plots
 
 ![Iout against Ix at each Iy of the dc bench's family at tt](mul4q_sky130_dc.svg)
 
-Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
+Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).
 
 ![The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt](mul4q_sky130_ac.svg)
 
-The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
+The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).
 
 ![The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them](mul4q_sky130_thd.svg)
 
-The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
+The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).
 
 ![Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed](mul4q_sky130_mc.svg)
 
-Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 db3da97c93c2).
+Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).

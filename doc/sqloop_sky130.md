@@ -2,7 +2,7 @@
 
 # sqloop_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 10128743c1e9). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 64c854f285c8). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -21,4 +21,4 @@ These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF P
 
 ![The law bench's rows at every corner, with the row's limits dashed](sqloop_sky130_law.svg)
 
-The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 10128743c1e9).
+The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 64c854f285c8).
