@@ -97,16 +97,16 @@ proof: build
 analysis: proof
 	$(PYTHON) -m jalquad.analysis.document build/analysis/sqloop_$(KIT).json --out doc/analysis.md
 
-# The redesign on its schematic at every locked corner, with the mc bench's samples, while the first layout keeps
-# the configuration's whole run. signoff sim exits 1 where a row is missed, which the study reports.
+# The redesign on the study's schematic at every locked corner, with the mc bench's samples. signoff sim exits 1 where
+# a row is missed, which the study reports.
 REDESIGN = build/$(KIT)/redesign/mul4q.spice
 schematic: setup
 	$(PYTHON) -m jalquad.analysis.schematic --kit $(KIT) --out $(REDESIGN)
 	signoff sim signoff/mul4q_$(KIT).toml dc ac thd mc --schematic -D schematic=$(REDESIGN) -j $(WORKERS) --out build/signoff/mul4q_$(KIT).schematic; test $$? -le 1
 
 # The sizing study, from ngspice runs at every corner: of mul4q on SKY130, of sqloop's bias direction on SG13G2. On
-# SKY130 it adds the first layout's extracted wiring to its poles, and sets the redesign on its schematic beside the
-# first layout's latest whole run, which make signoff BLOCK=mul4q leaves.
+# SKY130 it adds the layout's extracted wiring to its poles, and sets the redesign on its schematic beside the layout's
+# latest whole run, which make signoff BLOCK=mul4q leaves, and the first layout's record.
 SIZING = $(if $(filter sg13g2,$(KIT)),jalquad.analysis.bias,jalquad.analysis.sizing)
 sizing: $(if $(filter sky130,$(KIT)),build schematic,setup)
 	$(if $(filter sky130,$(KIT)),signoff extract signoff/mul4q_sky130.toml mul4q)

@@ -156,3 +156,95 @@ def test_an_attempt_losing_the_margin_is_not_kept():
 
 def test_first_attempt_is_the_first_design():
     assert candidates.design("sky130", candidates.CANDIDATES[0]) == sizes.FIRST["sky130"]
+
+
+def test_comparison_sets_three_columns_with_their_marks():
+    lines = candidates.comparison_section(CASES, CASES / "layout", CASES / "record.toml")
+    assert lines[0] == "## Redesign on the schematic and after extraction"
+    assert "The record holds a first layout's figures for the comparison's test." in lines
+    table = lines[lines.index("| row | limits | redesign, schematic |  | redesign, extracted |  | first design, extracted |  |"):-1]
+    assert table[2:] == [
+        "| gain | at least 0.8 and at most 1.2 | 0.49 | missed at sf | 1.21 | missed at ss_hot | 1.197 | met at ss_cold |",
+        "| thd | at most 3 | 2.7 | met at ff_cold | 2.91 | met at ss_cold | 3.873 | missed at ff_cold |",
+        "| bandwidth | at least 50 | not run |  | not run |  | 6.96 | missed at sf |",
+        "| offset | at least -1 and at most 1 | 5.38 | missed at ff_cold, 3sigma of 30 samples | -0.93 | met at ss_cold, "
+        "3sigma of 30 samples | -1.106 | missed at ss_cold, 3sigma of 30 samples |",
+        "| area | at most 2500 | not run |  | 2431 | met at the bounding box of mul4q | 9104 | missed at the bounding box "
+        "of mul4q |",
+    ]
+
+
+def test_comparison_refuses_runs_on_the_wrong_netlist():
+    with pytest.raises(StudyError, match="taken on the schematic netlist, not the layout"):
+        candidates.comparison_section(CASES, CASES, CASES / "record.toml")
+    with pytest.raises(StudyError, match="taken on the layout netlist, not the schematic"):
+        candidates.comparison_section(CASES / "layout", CASES / "layout", CASES / "record.toml")
+
+
+def test_comparison_names_the_layouts_run():
+    lines = candidates.comparison_section(CASES, CASES / "layout", CASES / "record.toml")
+    assert (f"({CASES / 'layout'}), which is one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout "
+            "build/sky130/mul4q.gds (sha256 abababababab).") in lines[2]
+
+
+@pytest.mark.parametrize("report, match", [
+    (None, "report.json is missing"),
+    ('{"version": "1.6c", "verdict": "OPEN", "not_run": [],', "report.json is unreadable"),
+    ('{"version": "1.6c", "not_run": [], "inputs": {"build/sky130/mul4q.gds": "ab"}}', "gives no verdict of a whole run"),
+    ('{"version": "1.6c", "verdict": "OPEN", "not_run": ["mc"], "inputs": {"build/sky130/mul4q.gds": "ab"}}',
+     "the run left out mc, so it is no whole run"),
+    ('{"version": "1.6c", "verdict": "OPEN", "not_run": [], "inputs": {"benches/dc.sp": "ab"}}', "names no layout"),
+], ids=["missing", "unreadable", "without_verdict", "partial", "without_layout"])
+def test_a_layout_run_that_is_no_whole_run_fails(tmp_path, report, match):
+    shutil.copytree(CASES / "layout", tmp_path / "layout")
+    if report is None:
+        (tmp_path / "layout" / "report.json").unlink()
+    else:
+        (tmp_path / "layout" / "report.json").write_text(report)
+    with pytest.raises(StudyError, match=match):
+        candidates.comparison_section(CASES, tmp_path / "layout", CASES / "record.toml")
+
+
+def test_the_record_gives_each_row_as_printed():
+    source, rows = candidates.read_record(CASES / "record.toml", candidates.row_limits())
+    assert source == "The record holds a first layout's figures for the comparison's test."
+    assert rows["area"] == (9104.0, "the bounding box of mul4q")
+    assert rows["offset"] == (-1.106, "ss_cold, 3sigma of 30 samples")
+
+
+@pytest.mark.parametrize("name, match", [("missing.toml", "missing"), ("record_without_rows.toml", "has no rows"),
+                                         ("record_extra_row.toml", "row slew_rate that the configuration does not have")],
+                         ids=["missing", "without_rows", "extra_row"])
+def test_a_record_that_cannot_be_read_fails(name, match):
+    with pytest.raises(StudyError, match=match):
+        candidates.comparison_section(CASES, CASES / "layout", CASES / name)
+
+
+@pytest.mark.parametrize("entry", ['[1.197]', '[1.197, "ss_cold", "tt"]', '["high", "ss_cold"]', '[nan, "ss_cold"]',
+                                   '[inf, "ss_cold"]', '[true, "ss_cold"]', '[1.197, ""]', '[1.197, 3]', '1.197',
+                                   '{ value = 1.197, where = "ss_cold" }'])
+def test_a_garbled_entry_fails(tmp_path, entry):
+    record = tmp_path / "record.toml"
+    record.write_text(f'source = "The record of a garbled entry."\n\n[rows]\nthd = [3.873, "ff_cold"]\ngain = {entry}\n')
+    with pytest.raises(StudyError, match="gives gain as .*, not \\[value, \"where\"\\]"):
+        candidates.read_record(record, candidates.row_limits())
+
+
+@pytest.mark.parametrize("text, match", [('[rows]\ngain = [1.197, "ss_cold"]\n', "gives no source"),
+                                         ('source = "A record."\n[rows]\n', "has no rows"),
+                                         ('source = "A record."\n[rows\ngain = 1\n', "is not TOML")],
+                         ids=["without_source", "empty_rows", "not_toml"])
+def test_a_record_without_source_or_rows_or_toml_fails(tmp_path, text, match):
+    record = tmp_path / "record.toml"
+    record.write_text(text)
+    with pytest.raises(StudyError, match=match):
+        candidates.read_record(record, candidates.row_limits())
+
+
+def test_the_first_layouts_record_holds_rows_of_the_configuration():
+    source, rows = candidates.read_record(Path(__file__).parents[1] / "doc" / "first_layout_sky130.toml",
+                                           candidates.row_limits())
+    assert "c78e64cd10a1" in source
+    assert rows["gain"] == (1.197, "ss_cold")
+    assert rows["area"] == (9104.0, "the bounding box of mul4q")
+    assert set(rows) == set(candidates.row_limits())

@@ -124,10 +124,12 @@ def test_mismatch_header_without_a_seed_fails():
         ngspice.header(KIT, TT, mismatch=True)
 
 
+RUNS = Path(__file__).parent / "cases" / "candidates"
+COMPARED = ["--redesign-run", str(RUNS), "--layout-run", str(RUNS / "layout"), "--first", str(RUNS / "record.toml")]
+
+
 def test_reuse_without_a_saved_run_fails(tmp_path, capsys):
-    runs = str(Path(__file__).parent / "cases" / "candidates")
-    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), "--redesign-run", runs,
-                        "--first-run", runs]) == 1
+    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *COMPARED]) == 1
     assert "study.pickle is missing: run the study without --reuse first" in capsys.readouterr().err
     assert not (tmp_path / "sizing.md").exists()
 
@@ -174,20 +176,38 @@ def test_reuse_writes_every_section_in_the_documents_order(tmp_path, monkeypatch
     monkeypatch.setattr(sizing, "candidates_section", section_stand_in("## Redesign attempts"))
     (tmp_path / "study.pickle").write_bytes(pickle.dumps(made_up_run()))
     out = tmp_path / "sizing.md"
-    runs = str(Path(__file__).parent / "cases" / "candidates")
-    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(out), "--redesign-run", runs, "--first-run", runs]) == 0
+    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(out), *COMPARED]) == 0
     headings = [line for line in out.read_text().splitlines() if line.startswith("#")]
     assert headings == ["# Sizing study of mul4q on SKY130", "## Design", "## Devices", "## Decision 1: bias direction",
                         "## Copy trim", "## Headroom", "## Compliance", "## Supply", "## Offset", "## Gain over mismatch",
                         "## Poles", "### Poles with the extracted wiring", "## Area", "## Decision 2: path A",
                         "## Decision 3: mismatch against bandwidth", "## Distortion", "## Predicted rows", "## Bound table",
-                        "## Redesign attempts", "## Redesign on the schematic"]
+                        "## Redesign attempts", "## Redesign on the schematic and after extraction"]
 
 
-def test_a_missing_run_stops_the_study_before_it_simulates(tmp_path, capsys, monkeypatch):
+@pytest.mark.parametrize("option, value, message", [
+    ("--redesign-run", "nowhere", "run `make schematic KIT=sky130` first"),
+    ("--layout-run", "nowhere", "run `make signoff BLOCK=mul4q KIT=sky130` first"),
+    ("--redesign-run", "layout", "taken on the layout netlist, not the schematic"),
+    ("--layout-run", ".", "taken on the schematic netlist, not the layout"),
+    ("--first", "nowhere.toml", "the record {runs}/nowhere.toml is missing"),
+    ("--first", "record_extra_row.toml", "holds a row slew_rate that the configuration does not have"),
+], ids=["redesign_run_missing", "layout_run_missing", "redesign_run_on_layout", "layout_run_on_schematic",
+        "record_missing", "record_with_a_row_the_configuration_lacks"])
+def test_a_missing_run_or_record_stops_the_study_before_it_simulates(tmp_path, capsys, monkeypatch, option, value, message):
     monkeypatch.setattr(sizing, "collect", lambda *arguments: pytest.fail("the study simulated"))
-    runs = str(Path(__file__).parent / "cases" / "candidates")
-    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), "--redesign-run", runs,
-                        "--first-run", str(tmp_path / "nowhere")]) == 1
-    assert "run `make signoff BLOCK=mul4q KIT=sky130` first" in capsys.readouterr().err
+    compared = COMPARED.copy()
+    compared[compared.index(option) + 1] = str(RUNS / value)
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *compared]) == 1
+    assert message.format(runs=RUNS) in capsys.readouterr().err
+    assert not (tmp_path / "sizing.md").exists()
+
+
+def test_a_layout_run_without_its_report_stops_the_study_before_it_simulates(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sizing, "collect", lambda *arguments: pytest.fail("the study simulated"))
+    shutil.copytree(RUNS / "layout" / "spec", tmp_path / "layout" / "spec")
+    compared = COMPARED.copy()
+    compared[compared.index("--layout-run") + 1] = str(tmp_path / "layout")
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *compared]) == 1
+    assert "report.json is missing; run `make signoff BLOCK=mul4q KIT=sky130` first" in capsys.readouterr().err
     assert not (tmp_path / "sizing.md").exists()

@@ -4,12 +4,16 @@ study's pick of the one that meets the most rows."""
 import csv
 import dataclasses
 import functools
+import json
+import math
 import re
 import subprocess
+import tomllib
 from pathlib import Path
 
 from .. import configuration
 from ..blocks import sizes
+from ..datasheet import identity
 from . import devices, mismatch, ngspice, schematic
 from .study import StudyError, heading, row
 
@@ -305,8 +309,8 @@ def offset_lines(data, chosen, kit_name):
     return lines
 
 
-def read_values(spec):
-    """The values of a signoff run's spec folder, as (row, where, value)."""
+def read_values(spec, netlist=None):
+    """The values of a signoff run's spec folder, as (row, where, value), each taken on netlist where it is given."""
     path = Path(spec) / "values.csv"
     if not path.is_file():
         raise StudyError(f"{path} is missing")
@@ -315,11 +319,59 @@ def read_values(spec):
         for line, entry in enumerate(csv.DictReader(stream), 2):
             try:
                 found.append((entry["row"], entry["where"], float(entry["value"])))
+                taken = entry["netlist"]
             except (KeyError, TypeError, ValueError):
-                raise StudyError(f"{path} line {line} is not row, where, value") from None
+                raise StudyError(f"{path} line {line} is not row, where, value, unit, netlist") from None
+            if netlist is not None and taken != netlist:
+                raise StudyError(f"{path} line {line} is taken on the {taken} netlist, not the {netlist}")
     if not found:
         raise StudyError(f"{path} holds no values")
     return found
+
+
+def whole_run(run):
+    """A whole signoff run as its datasheet names it, from the run's report."""
+    path = Path(run) / "report.json"
+    if not path.is_file():
+        raise StudyError(f"{path} is missing")
+    try:
+        report = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise StudyError(f"{path} is unreadable ({error})") from None
+    if (not isinstance(report, dict) or report.get("verdict") not in ("PASS", "OPEN", "FAIL", "ERROR")
+            or not report.get("version") or not isinstance(report.get("inputs"), dict)):
+        raise StudyError(f"{path} gives no verdict of a whole run")
+    if report.get("not_run"):
+        raise StudyError(f"{path}: the run left out {', '.join(report['not_run'])}, so it is no whole run")
+    if not any(name.endswith(".gds") for name in report["inputs"]):
+        raise StudyError(f"{path} names no layout")
+    return identity(report)
+
+
+def read_record(path, limits):
+    """The source and the rows of a record of a layout that no longer exists, each row as (value, where)."""
+    path = Path(path)
+    if not path.is_file():
+        raise StudyError(f"the record {path} is missing")
+    try:
+        record = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise StudyError(f"the record {path} is not TOML: {error}") from None
+    source, rows = record.get("source"), record.get("rows")
+    if not isinstance(source, str) or not source.strip():
+        raise StudyError(f"the record {path} gives no source")
+    if not isinstance(rows, dict) or not rows:
+        raise StudyError(f"the record {path} has no rows")
+    found = {}
+    for name, entry in rows.items():
+        if name not in limits:
+            raise StudyError(f"the record {path} holds a row {name} that the configuration does not have")
+        if (not isinstance(entry, list) or len(entry) != 2 or isinstance(entry[0], bool)
+                or not isinstance(entry[0], (int, float)) or not math.isfinite(entry[0])
+                or not isinstance(entry[1], str) or not entry[1].strip()):
+            raise StudyError(f"the record {path} gives {name} as {entry!r}, not [value, \"where\"]")
+        found[name] = (float(entry[0]), entry[1])
+    return source, found
 
 
 def row_limits(config=CONFIG):
@@ -339,26 +391,31 @@ def row_worst(values, limits):
     return found
 
 
-def comparison_section(redesign_spec, first_spec, config=CONFIG):
-    """The redesign's figure of every row on its schematic beside the first design's figure after extraction."""
+def comparison_section(redesign_run, layout_run, first_record, config=CONFIG):
+    """Every row's worst figure of the redesign on its schematic and after extraction, beside the first design's after
+    extraction from its record."""
     limits = row_limits(config)
-    mine, first = row_worst(read_values(redesign_spec), limits), row_worst(read_values(first_spec), limits)
-    lines = ["## Redesign on the schematic", "",
-             f"Every row of the configuration at its worst corner: the redesign on its schematic from `make schematic "
-             f"KIT=sky130` ({redesign_spec}), with the mc bench's 30 samples at every corner, beside the first design "
-             f"after extraction from its whole run ({first_spec}). Rows over mismatch give mean - 3 sigma or mean + 3 "
-             "sigma, whichever is worse.", ""]
-    lines += heading(["row", "limits", "redesign, schematic", "", "first design, extracted", ""])
+    source, first = read_record(first_record, limits)
+    columns = (row_worst(read_values(Path(redesign_run) / "spec", "schematic"), limits),
+               row_worst(read_values(Path(layout_run) / "spec", "layout"), limits), first)
+    run = whole_run(layout_run)
+    lines = ["## Redesign on the schematic and after extraction", "",
+             "Every row of the configuration is given at its worst corner in three columns. The redesign on its schematic "
+             f"comes from `make schematic KIT=sky130` ({redesign_run}). The redesign after extraction comes from the latest "
+             f"whole run of `make signoff BLOCK=mul4q KIT=sky130` ({layout_run}), which is {run}. The first design after "
+             f"extraction comes from its record ({first_record}). Both runs take the mc bench's 30 samples at every "
+             "corner, and rows over mismatch give mean - 3 sigma or mean + 3 sigma, whichever is worse.", "", source, ""]
+    lines += heading(["row", "limits", "redesign, schematic", "", "redesign, extracted", "", "first design, extracted", ""])
     for name, (low, high, stretch) in limits.items():
-        if name not in mine and name not in first:
+        if not any(name in found for found in columns):
             continue
         bounds = " and ".join(([f"at least {low:g}"] if low is not None else []) + ([f"at most {high:g}"] if high is not None else []))
         cells = []
-        for found in (mine, first):
+        for found, absent in zip(columns, ("not run", "not run", "not recorded")):
             if name in found:
                 value, where = found[name]
                 cells += [f"{value:.4g}", f"{'missed' if room(value, low, high) < 0 else 'met'} at {where}"]
             else:
-                cells += ["not run", ""]
+                cells += [absent, ""]
         lines.append(row([name + (" (stretch)" if stretch else ""), bounds, *cells]))
     return lines + [""]

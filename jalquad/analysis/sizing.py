@@ -15,7 +15,8 @@ from .. import kit as kits
 from . import bias, ngspice
 from .area import area_section
 from .bound_table import bound_data, bound_section
-from .candidates import candidates_data, candidates_section, comparison_section, read_values
+from .candidates import (candidates_data, candidates_section, comparison_section, read_record, read_values, row_limits,
+                         whole_run)
 from .compliance import compliance, compliance_section
 from .copy_trim import trim_section, untrimmed_gains
 from .devices import device_section, device_tables, mismatch_check, mismatch_slopes
@@ -59,7 +60,7 @@ def collect(kit, root, workers, extracted):
     }
 
 
-def report(kit, data, command, redesign_run, first_run):
+def report(kit, data, command, redesign_run, layout_run, first):
     corners = [corner.name for corner in kit.corners]
     design, op, instances = data["design"], data["op"], data["instances"]
     offset_shares, gain_shares = {}, {}
@@ -87,15 +88,16 @@ def report(kit, data, command, redesign_run, first_run):
     lines += predicted_section(kit, data, offset_shares, gain_shares, corners)
     lines += bound_section(data["bound"])
     lines += candidates_section(data["candidates"], kit.name)
-    lines += comparison_section(Path(redesign_run) / "spec", Path(first_run) / "spec")
+    lines += comparison_section(redesign_run, layout_run, first)
     return "\n".join(lines) + "\n"
 
 
 def design_section(design):
     lines = ["## Design", "",
              "The study sizes the redesign of mul4q, as a schematic that jalquad/analysis/schematic.py writes from the "
-             "MUL4Q entry of jalquad/blocks/sizes.py, which the block is built from. The first design is the FIRST entry "
-             "there, and its layout's figures after extraction are the comparison's first column. The Redesign attempts "
+             "MUL4Q entry of jalquad/blocks/sizes.py. The block is built from that entry, and CI signs off its layout. The "
+             "first design is the FIRST entry there. Its layout no longer exists, and its figures after extraction come "
+             "from a record of its last whole run. The Redesign attempts "
              "section shows how the one led to the other, under the design order of "
              "the plan's section Speed-accuracy bound: the nominal rows first, the offset next and the gain over mismatch "
              "last. The bias pair is fed from the bottom (decision 1): its NMOS has gate and drain on "
@@ -135,18 +137,24 @@ def main(argv=None):
     parser.add_argument("--reuse", action="store_true", help="render from the last run's simulations under --root")
     parser.add_argument("--redesign-run", type=Path, default=Path("build/signoff/mul4q_sky130.schematic"),
                         help="the redesign's run on its schematic, which make schematic leaves")
-    parser.add_argument("--first-run", type=Path, default=Path("build/signoff/mul4q_sky130"),
-                        help="the first layout's latest whole run, which make signoff BLOCK=mul4q leaves")
+    parser.add_argument("--layout-run", type=Path, default=Path("build/signoff/mul4q_sky130"),
+                        help="the redesign's latest whole run on its layout, which make signoff BLOCK=mul4q leaves")
+    parser.add_argument("--first", type=Path, default=Path("doc/first_layout_sky130.toml"),
+                        help="the record of the first layout's worst figure of every row after extraction")
     options = parser.parse_args(argv)
     saved = options.root / "study.pickle"
     try:
         kit = kits.load(options.kit)
-        # both runs are read only when the document is written, so a missing one stops the study before it simulates
-        for run, made_by in ((options.redesign_run, "make schematic KIT=sky130"), (options.first_run, "make signoff BLOCK=mul4q KIT=sky130")):
+        # the document alone reads the runs and the record, so a missing one is found here before the study simulates
+        for run, netlist, made_by in ((options.redesign_run, "schematic", "make schematic KIT=sky130"),
+                                      (options.layout_run, "layout", "make signoff BLOCK=mul4q KIT=sky130")):
             try:
-                read_values(run / "spec")
+                read_values(run / "spec", netlist)
+                if netlist == "layout":
+                    whole_run(run)
             except StudyError as error:
                 raise StudyError(f"{error}; run `{made_by}` first") from None
+        read_record(options.first, row_limits())
         if options.reuse:
             if not saved.is_file():
                 raise StudyError(f"{saved} is missing: run the study without --reuse first")
@@ -155,7 +163,7 @@ def main(argv=None):
             data = collect(kit, options.root, options.workers, options.extracted)
             saved.write_bytes(pickle.dumps(data))
         text = report(kit, data, "python -m jalquad.analysis.sizing " + " ".join(argv if argv is not None else sys.argv[1:]),
-                      options.redesign_run, options.first_run)
+                      options.redesign_run, options.layout_run, options.first)
     except (StudyError, ngspice.SimulationError, ValueError, RuntimeError) as error:
         print(f"sizing: {error}", file=sys.stderr)
         return 1

@@ -1,0 +1,3 @@
+source = "The record holds no rows table."
+
+gain = [1.197, "ss_cold"]
