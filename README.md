@@ -553,20 +553,33 @@ over the kit's mismatch, and writes doc/sizing_sky130.md. The runs go under buil
 folder each, two at a time unless `WORKERS` says otherwise. The study is not part of CI, and
 `--reuse` renders the document again from the last run's saved figures.
 
-The study sizes the redesign, the REDESIGN entry of jalquad/blocks/sizes.py. The first design, the
-MUL4Q entry, is the one laid out and signed off in CI until the redesign's layout replaces it. The
-study takes the redesign's steps in the order of the plan's section Speed-accuracy bound. Its
-attempts at the nominal rows (gain, THD, bandwidth and supply current) each change the first design
-at one lever and are judged through `signoff sim` on their schematics at every corner. The attempt
-that meets the most rows, then the most with a tenth of the limit to spare, is kept, and the offset
-is then sized within the rows it meets. The bound table gives, for each candidate structure, the
-least gain spread and offset that the mirror constant allows at 50 MHz and at the bandwidth the
-design reaches. The last section sets every row of the redesign on its schematic, from
-`make schematic`, beside the first design's figure after extraction from the latest whole run of
-`make signoff BLOCK=mul4q`, which must have run before.
+The study sizes the redesign, the MUL4Q entry of jalquad/blocks/sizes.py. The block is built from
+that entry, and CI signs off its layout. The first design is the FIRST entry. Its layout no longer
+exists, and its figures after extraction are kept in doc/first_layout_sky130.toml. The study takes
+the redesign's steps in the order of the plan's section Speed-accuracy bound. Its attempts at the
+nominal rows (gain, THD, bandwidth and supply current) each change the first design at one lever
+and are judged through `signoff sim` on their schematics at every corner. The attempt that meets
+the most rows, then the most with a tenth of the limit to spare, is kept, and the offset is then
+sized within the rows it meets. The bound table gives, for each candidate structure, the least
+gain spread and offset that the mirror constant allows at 50 MHz and at the bandwidth the design
+reaches.
+
+The last section gives every row of the configuration at its worst corner in three columns.
+
+| column | source | option | default |
+|---|---|---|---|
+| redesign, schematic | the redesign's run on its schematic, from `make schematic KIT=sky130` | `--redesign-run` | build/signoff/mul4q_sky130.schematic |
+| redesign, extracted | the latest whole run of the redesign's layout, from `make signoff BLOCK=mul4q KIT=sky130` | `--layout-run` | build/signoff/mul4q_sky130 |
+| first design, extracted | the record of the first layout's last whole run | `--first` | doc/first_layout_sky130.toml |
+
+Both runs must exist before the study starts, and the layout's must be a whole run. The record
+gives its `source` and holds, in its table `rows`, each row as `name = [value, "where"]` under a
+name that the configuration has. A missing run or record, a run on the other netlist, a layout run
+that left a step out, or a record entry other than a finite value with its corner stops the study
+before it simulates.
 
 On SKY130 `make sizing` first builds and extracts mul4q and runs `make schematic`. The study adds
-the first layout's extracted wiring capacitance to its pole table.
+the redesign's extracted wiring capacitance to its pole table.
 
 `make bound KIT=...` measures the mirror constant Kn of the kit's NMOS and PMOS from the kit's
 mismatch models, on simple mirrors over current, ratio, length and gm/ID, and writes that kit's
