@@ -1,11 +1,12 @@
-mul4q dc: gain ratio at the four points, supply current over the grid, input resistance, Iout(0, 0) and the family of Iout against Ix
-.param ib=10u
+* mul4q dc: gain ratio at the four points, supply current over the grid, input resistance, Iout(0, 0) and the family of Iout against Ix, iout held at the kit's output level, 0.30 V on SKY130
+* The title is a comment as well, because benches/dc_sg13g2.sp includes this deck and sets its own level.
+.param ib=10u level=0.3
 Vdd vdd 0 {vdd}
 Vref ref 0 {vdd}
 Iref ref iref {ib}
 Ix 0 ix dc 0
 Iy 0 iy dc 0
-Vout iout 0 0.3
+Vout iout 0 {level}
 Xdut ix iy iout iref vdd 0 mul4q
 
 .control

@@ -10,6 +10,9 @@ from .blocks.squaring import SquaringLoop
 
 TOOLS = ("signoff", "ngspice", "magic", "netgen", "klayout")
 
+# mul4q on SG13G2 is sized on its schematic and not drawn yet, so the build writes its SPICE view alone
+SCHEMATIC_ONLY = {("mul4q", "sg13g2")}
+
 
 def multiplier(k):
     """mul4q at the sizes of the sizing study: its loop is one unit pair, of one finger a side."""
@@ -43,7 +46,7 @@ def main(argv=None):
     out = args.out if args.out is not None else f"build/{chosen.name}"
     for block in blocks(chosen):
         try:
-            written = block.write(out)
+            written = block.write(out, ("spice",) if (block.name, chosen.name) in SCHEMATIC_ONLY else None)
         except ValueError as error:
             sys.exit(f"build: {error}")
         except OSError as error:

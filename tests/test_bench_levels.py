@@ -13,8 +13,6 @@ GROUND = ("0", "gnd")
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[fpnumkgt])?[a-z]*", re.I)
 SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
 CONFIGS = sorted(path for path in (ROOT / "signoff").glob("*.toml") if not path.name.endswith(".limits.toml"))
-UNBUILT = {"mul4q_sg13g2": "mul4q is not built on SG13G2 yet, so its configuration names no bench; benches/dc.sp, "
-                           "ac.sp, thd.sp and mc.sp hold iout at 0.30 V, the SKY130 level"}
 
 
 def statements(deck, parents=()):
@@ -114,11 +112,15 @@ def problems(config):
     return found
 
 
-@pytest.mark.parametrize("config", [
-    pytest.param(path, id=path.stem, marks=[pytest.mark.xfail(strict=True, reason=UNBUILT[path.stem])] if path.stem in UNBUILT else [])
-    for path in CONFIGS])
+@pytest.mark.parametrize("config", [pytest.param(path, id=path.stem) for path in CONFIGS])
 def test_each_deck_holds_the_output_at_its_kits_level(config):
     assert problems(config) == []
+
+
+@pytest.mark.parametrize("bench", ["dc", "ac", "thd", "mc"])
+def test_the_sg13g2_multiplier_decks_hold_iout_at_0_60_volts(bench):
+    assert held(ROOT / "benches" / f"{bench}_sg13g2.sp") == [("iout", pytest.approx(0.60, abs=1e-9))]
+    assert held(ROOT / "benches" / f"{bench}.sp") == [("iout", pytest.approx(0.30, abs=1e-9))]
 
 
 def test_the_sg13g2_law_deck_holds_io_at_0_60_volts():

@@ -27,7 +27,7 @@ def real_case():
 def synthetic(design, drop=()):
     """Every instance of the design's schematic, less those named by a prefix in drop, each with a bias and an
     arbitrary sensitivity at zero input and the four points."""
-    kit = SimpleNamespace(device=lambda role: SimpleNamespace(name=role))
+    kit = SimpleNamespace(device=lambda role: SimpleNamespace(name=role), length_suffix="")
     _, instances = schematic.multiplier(kit, design)
     instances = [one for one in instances if not one.name.startswith(tuple(drop))]
     devices = {one.name: {"gm": 5e-5 + 1e-7 * index, "id": 5e-6} for index, one in enumerate(instances)}

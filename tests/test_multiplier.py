@@ -35,7 +35,8 @@ def loop(sky130):
 def flat(text, cell="mul4q"):
     """The summed W / L of the transistors of cell between each pair of nets, through the subcircuits, keyed by model,
     drain and source, gate and body, with each instance's nets mapped to the top's. Dummies and spare legs with drain
-    and source on one net are left out, and devices in parallel add, as LVS merges them."""
+    and source on one net are left out, and devices in parallel add, as LVS merges them. A size in microns may carry
+    the unit u, as SG13G2's do."""
     ports, bodies, lines = {}, {}, []
     for line in text.splitlines():
         words = line.split()
@@ -55,7 +56,7 @@ def flat(text, cell="mul4q"):
             drain, gate, source, body = (nets.get(net, path + net) for net in words[1:5])
             if drain != source:
                 sizes = dict(word.split("=") for word in words[6:])
-                ratios[(words[5], frozenset((drain, source)), gate, body)] += float(sizes["w"]) / float(sizes["l"])
+                ratios[(words[5], frozenset((drain, source)), gate, body)] += float(sizes["w"].rstrip("u")) / float(sizes["l"].rstrip("u"))
     walk(cell, {}, "")
     return ratios
 
@@ -185,7 +186,8 @@ def test_tree_of_unwhole_sink_names_the_sizes_not_the_count(sky130, monkeypatch)
         BiasTree(sky130, outputs=5)
 
 
-def test_tree_on_a_kit_without_mul4q_names_the_kits_with_sizes(sg13g2):
+def test_tree_on_a_kit_without_mul4q_names_the_kits_with_sizes(sg13g2, monkeypatch):
+    monkeypatch.delitem(sizes.MUL4Q, "sg13g2")
     with pytest.raises(ValueError) as error:
         BiasTree(sg13g2, outputs=5)
     text = str(error.value)

@@ -10,7 +10,7 @@ import sympy as sp
 
 from jalquad import build, kit as kits
 from jalquad.analysis import hand, model, ngspice, proof
-from jalquad.blocks import Multiplier4Q, SquaringLoop
+from jalquad.blocks import Multiplier4Q, SquaringLoop, sizes
 from jalquad.emit import veriloga
 from jalquad.measure import bandwidth
 
@@ -222,6 +222,11 @@ def test_written_model_compiles(tmp_path):
 def test_every_built_block_has_model(name):
     for block in build.blocks(kits.load(name)):
         text = block.behaviour()
+
+        # a block on its schematic alone has no extracted figures for a model yet
+        if (block.name, name) in build.SCHEMATIC_ONLY:
+            assert text is None, block.name
+            continue
         assert text is not None, block.name
         assert f"module {block.name}({', '.join(block.pins)});" in text
         assert f"parameter real ib = {block.sizes()['ib']:g} from" in text
@@ -289,6 +294,7 @@ def test_characterisation_fails_on_bad_netlist(tmp_path, capsys, netlist, said):
     assert said in capsys.readouterr().err
 
 
-def test_characterisation_refuses_kit_without_sizes(tmp_path, capsys):
+def test_characterisation_refuses_kit_without_sizes(tmp_path, capsys, monkeypatch):
+    monkeypatch.delitem(sizes.MUL4Q, "sg13g2")
     assert veriloga.main(["mul4q", str(CASES / "sqloop_standin.spice"), "--kit", "sg13g2", "--work", str(tmp_path)]) == 1
     assert "no sizes for kit sg13g2" in capsys.readouterr().err

@@ -53,7 +53,9 @@ class Netlist:
                 gate = f"g_{one.name}"
                 found.append(f"Vg_{one.name} {one.gate} {gate} 0")
             device = self.kit.device(one.unit.polarity).name
-            found.append(f"X{one.name} {one.drain} {gate} {one.source} {one.body} {device} w={one.unit.w * 1e6:.4g} l={one.unit.l * 1e6:.4g}")
+            unit = self.kit.length_suffix
+            found.append(f"X{one.name} {one.drain} {gate} {one.source} {one.body} {device} w={one.unit.w * 1e6:.4g}{unit} "
+                         f"l={one.unit.l * 1e6:.4g}{unit}")
         return found
 
 
@@ -73,14 +75,14 @@ def multiplier(kit, table, name="mul4q", probes=False):
         if ratio == 1:
             fingers[kind] = dataclasses.replace(units_of[kind], w=units_of[kind].w / 2)
             continue
-        width, length = copy_fingers(units_of[kind].w, units_of[kind].l, ratio)
+        width, length = copy_fingers(units_of[kind].w, units_of[kind].l, ratio, table.get("trim_fingers", 2))
         fingers[kind] = dataclasses.replace(units_of[kind], w=width)
         trims[kind] = dataclasses.replace(units_of[kind], w=width, l=length)
     pair, full, conveyor = table["pair_units"], table["loop_units"], table["conveyor_units"]
     if full % 2:
         raise ValueError(f"a full-scale loop of {full} units has no half")
     cell = Netlist(kit, probes)
-    shared = "s"
+    shared = "vss" if table["loop_body"] == "substrate" else "s"
 
     def body(node):
         return node if table["loop_body"] == "source" else shared
@@ -100,8 +102,9 @@ def multiplier(kit, table, name="mul4q", probes=False):
         cell.device(f"md{operand}p", fingers["copy_p"], 4, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
         cell.device(f"md{operand}n", fingers["copy_n"], 4, f"cn{operand}", f"cn{operand}", "vss", "vss")
         if trims:
-            cell.device(f"mt{operand}p", trims["copy_p"], 2, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
-            cell.device(f"mt{operand}n", trims["copy_n"], 2, f"cn{operand}", f"cn{operand}", "vss", "vss")
+            count = table.get("trim_fingers", 2)
+            cell.device(f"mt{operand}p", trims["copy_p"], count, f"cp{operand}", f"cp{operand}", "vdd", "vdd")
+            cell.device(f"mt{operand}n", trims["copy_n"], count, f"cn{operand}", f"cn{operand}", "vss", "vss")
 
         # copies: the operand negated into L2's source node at ratio 1, and at ratio 1/2 into L3 or L4
         half = "s3" if operand == "x" else "s4"

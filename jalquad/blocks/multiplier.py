@@ -19,13 +19,13 @@ def snapped(value, kit):
     return round(value * 1e9 / kit.grid) * kit.grid * 1e-9
 
 
-def copy_fingers(width, length, ratio):
+def copy_fingers(width, length, ratio, trims=2):
     """The finger width and the trim fingers' length of a copy whose diode the sizing study gives as two fingers of
-    width by length, and whose leg to L2 has ratio to it: four such fingers in the leg and in the diode, and two of
-    the trim length in the diode, with 4 / (4 + 2 length / trim) = ratio."""
+    width by length, and whose leg to L2 has ratio to it: four such fingers in the leg and in the diode, and trims of
+    the trim length in the diode, with 4 / (4 + trims length / trim) = ratio."""
     if not 0 < ratio < 1:
         raise ValueError(f"a copy ratio of {ratio:g} is not between 0 and 1, which the diode's trim fingers need")
-    return 2 * width * ratio / 4, 2 * length / (4 / ratio - 4)
+    return 2 * width * ratio / 4, trims * length / (4 / ratio - 4)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -72,11 +72,12 @@ class Multiplier4Q(Primitive):
         table = self.sizes()
         ratio = table["input_scale"] * table["trim"]
         found = {}
+        trims = table.get("trim_fingers", 2)
         for key in ("copy_p", "copy_n"):
             polarity, width, length = table[key]
-            finger, trim = copy_fingers(width, length, ratio)
+            finger, trim = copy_fingers(width, length, ratio, trims)
             found[key] = MultiMirror(self.kit, polarity, w=snapped(finger, self.kit), l=length, diode=2, legs=(2, 1),
-                                     l_trim=snapped(trim, self.kit))
+                                     l_trim=snapped(trim, self.kit), trim_fingers=trims)
         return found
 
     def path_b(self):
@@ -99,6 +100,13 @@ class Multiplier4Q(Primitive):
                 ("pair", table["pair_units"], "gp", "s"), ("loop4", half, "b", "s4"), ("loop2", whole, "iout", "s2"),
                 ("conveyy", conveyor, "cny", "iy")]
 
+    def body(self):
+        """The loops' NMOS body: the bias pair's source s in an isolated p-well, or the substrate."""
+        body = self.sizes()["loop_body"]
+        if body not in ("pocket", "substrate"):
+            raise ValueError(f"Multiplier4Q: loop_body = {body!r} is not pocket or substrate")
+        return "s" if body == "pocket" else "vss"
+
     def loop_rows(self):
         """The pairs' devices as FingerRows: each group's PMOS in an n-well of its own on its source, and the NMOS
         of every loop in one diffusion between the conveyors' NMOS, which stand in for dummy fingers at its ends.
@@ -118,11 +126,12 @@ class Multiplier4Q(Primitive):
             if units % 2:
                 raise ValueError(f"Multiplier4Q: {name} has {units} units, and the loops' NMOS share source columns in twos")
             chain += [source, "vdd"] * (units // 2)
+        body = self.body()
         nmos = [FingerRow(self.kit, "nmos", w=wn, l=ln, columns=alternate(drain, source, units), drains=(drain,), gate="vdd",
-                          body="s", title=f"{name}n")
+                          body=body, title=f"{name}n")
                 for name, units, drain, source in (("conveyx", table["conveyor_units"], "cpx", "ix"),
                                                    ("conveyy", table["conveyor_units"], "cpy", "iy"))]
-        nmos.insert(1, FingerRow(self.kit, "nmos", w=wn, l=ln, columns=tuple(chain), drains=("vdd",), gate="vdd", body="s",
+        nmos.insert(1, FingerRow(self.kit, "nmos", w=wn, l=ln, columns=tuple(chain), drains=("vdd",), gate="vdd", body=body,
                                  title="loopsn"))
         return pmos, nmos
 
@@ -167,5 +176,5 @@ class Multiplier4Q(Primitive):
 
     def draw(self):
         rows = self.parts()
-        members = tuple(one.name for one in rows[4])
-        return Floor(self.kit, self.name, rows, self.pins, pockets=[(4, "vdd", members)]).lay_out()
+        pockets = [(4, "vdd", tuple(one.name for one in rows[4]))] if self.body() == "s" else []
+        return Floor(self.kit, self.name, rows, self.pins, pockets=pockets).lay_out()

@@ -44,3 +44,21 @@ MUL4Q = {
         path_b=("nmos", 2e-6, 1e-6), cascode=("nmos", 2e-6, 0.35e-6),
     ),
 }
+
+# mul4q on SG13G2, the SKY130 redesign's structure at 3.3 V with sg13_hv_nmos and sg13_hv_pmos, sized on its schematic
+# through signoff sim. The loop unit is a quarter of the SG13G2 squaring loop's pair, so that the bias pair of four units
+# runs at that pair's density, and the loops' NMOS bodies are the substrate, as SG13G2 has no isolated p-well short of an
+# n-buried layer. The NMOS copies at L 2 um take out the skew that their output conductance put between the gain at
+# (+10, +10) and at (-10, -10) uA, and path B's cascode of 16 units meets the replica's density at the middle of its
+# input's range, so that its input drain follows iout over that range. Each copy's diode takes one trim finger, since
+# two at the NMOS copies' length would be longer than the kit's longest device.
+MUL4Q["sg13g2"] = {
+    "ib": 10e-6, "pair_units": 4, "loop_units": 4, "conveyor_units": 2, "input_scale": 1.0, "trim": 0.95, "trim_fingers": 1,
+    "loop_n": ("nmos", 0.375e-6, 0.9e-6), "loop_p": ("pmos", 2.25e-6, 0.9e-6), "loop_body": "substrate",
+    "sink": ("nmos", 8e-6, 2e-6), "sink_units": 2, "sink_trim": ("nmos", 1e-6, 2e-6),
+    "copy_p": ("pmos", 2.5e-6, 0.5e-6), "copy_n": ("nmos", 1e-6, 2e-6),
+    "path_b": ("nmos", 2e-6, 1e-6), "path_b_units": 2, "path_b_input": "tracking",
+    "cascode": ("nmos", 2e-6, 0.5e-6), "cascode_units": 16,
+    "replica_sink": ("nmos", 4e-6, 2e-6), "replica_source": ("pmos", 4e-6, 2e-6), "replica_units": 2,
+    "offset_trim": ("nmos", 0.6e-6, 2e-6),
+}

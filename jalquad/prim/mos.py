@@ -111,13 +111,19 @@ def device_field(polarity, size):
                     high=lambda obj: getattr(obj.kit.device(obj.polarity if polarity is None else polarity), size + "max"))
 
 
+def fingered_width(obj):
+    """The widest that a device of the object's fingers may be: the kit's widest finger, once for each finger."""
+    fingers = obj.fingers if isinstance(obj.fingers, int) and not isinstance(obj.fingers, bool) and obj.fingers > 0 else 1
+    return obj.kit.device(obj.polarity).wmax * fingers
+
+
 @dataclasses.dataclass(frozen=True)
 class Mos(Primitive):
     """One transistor of one or more fingers, its body tied to its source, or with tied = False on its own pin b."""
 
     kit: Kit
     polarity: str
-    w: float = device_field(None, "w")
+    w: float = quantity("m", low=lambda obj: obj.kit.device(obj.polarity).wmin, high=fingered_width)
     l: float = device_field(None, "l")
     fingers: int = 1
     tied: bool = True

@@ -26,6 +26,7 @@ class MultiMirror(Primitive):
     legs: tuple = (1,)
     l_trim: float = quantity("m", low=lambda obj: obj.l if obj.l_trim else None, high=lambda obj: obj.kit.device(obj.polarity).lmax,
                              default=0.0)
+    trim_fingers: int = 2
 
     def __post_init__(self):
         mos.check_polarity(self)
@@ -40,6 +41,8 @@ class MultiMirror(Primitive):
         for index, count in enumerate(self.legs):
             if isinstance(count, bool) or not isinstance(count, int) or not 1 <= count <= 32:
                 raise ValueError(f"MultiMirror.legs[{index}] = {count!r} is not a whole number from 1 to 32")
+        if self.trim_fingers not in (1, 2) or isinstance(self.trim_fingers, bool):
+            raise ValueError(f"MultiMirror.trim_fingers = {self.trim_fingers!r} is not 1 or 2")
         mos.finger_width(self, "w", 1)
         self.array()
 
@@ -51,6 +54,7 @@ class MultiMirror(Primitive):
     def name(self):
         legs = "x".join(str(count) for count in self.legs)
         trim = f"_t{mos.spice.microns(self.nm('l_trim'))}" if self.l_trim else ""
+        trim += "f1" if self.l_trim and self.trim_fingers == 1 else ""
         return (f"multimirror_{self.polarity}_w{mos.spice.microns(self.nm('w'))}_l{mos.spice.microns(self.nm('l'))}"
                 f"_d{self.diode}_o{legs}{trim}").replace(".", "p")
 
@@ -63,15 +67,15 @@ class MultiMirror(Primitive):
         return {"g": "in", "rail": "rail", "d1": "in", **legs}
 
     def trim(self):
-        return mos.Fingers(self.polarity, self.nm("w"), self.nm("l_trim"), ("rail", "in", "rail"), {"in": 1, "rail": -1},
-                           gate="in", tie="rail")
+        columns = ("rail", "in", "rail")[:self.trim_fingers + 1]
+        return mos.Fingers(self.polarity, self.nm("w"), self.nm("l_trim"), columns, {"in": 1, "rail": -1}, gate="in", tie="rail")
 
     def elements(self):
         found = self.array().elements_as(self.roles())
         if self.l_trim:
             trim = self.trim()
             found += [mos.element(self.kit, f"XT{index}", ("in", "in", "rail", "rail"), self.polarity, trim.width, trim.length)
-                      for index in range(2)]
+                      for index in range(self.trim_fingers)]
         return found
 
     def draw(self):

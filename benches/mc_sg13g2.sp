@@ -1,0 +1,4 @@
+mul4q mc on SG13G2: the SKY130 deck with iout held at 0.60 V
+.include mc.sp
+.param level=0.6
+.end

@@ -1,0 +1,69 @@
+import re
+
+import pytest
+
+from jalquad import build, kit
+from jalquad.analysis import schematic
+from jalquad.blocks import sizes
+from jalquad.prim import Mos
+from jalquad.prim.multimirror import MultiMirror
+from test_multiplier import flat
+
+SG13G2 = kit.load("sg13g2")
+
+
+@pytest.fixture(scope="module")
+def block():
+    return build.multiplier(SG13G2)
+
+
+def test_the_loops_nmos_bodies_are_the_substrate(block):
+    _, nmos = block.loop_rows()
+    assert {row.body for row in nmos} == {"vss"}
+    assert all(line.split()[4] == "vss" for line in block.spice().splitlines() if " sg13_hv_nmos " in line and line.startswith("XM")
+               and line.split()[2] == "vdd" and line.split()[1] == "vdd")
+
+
+def test_the_block_holds_the_study_s_devices(block):
+    found = flat(block.spice())
+    study, _ = schematic.multiplier(SG13G2, sizes.MUL4Q["sg13g2"])
+    expected = flat(re.sub(r"\bpr\b", "feed", study))
+
+    # The block's copies are fingers on the kit's grid, where the study's carry the exact ratio in their widths.
+    assert set(found) == set(expected)
+    for key, ratio in expected.items():
+        assert found[key] == pytest.approx(ratio, rel=5e-3), key
+
+
+def test_the_study_s_schematic_gives_lengths_in_microns_on_sg13g2():
+    text, _ = schematic.multiplier(SG13G2, sizes.MUL4Q["sg13g2"])
+    assert re.search(r" sg13_hv_nmos w=[\d.]+u l=[\d.]+u$", text, re.M)
+
+
+@pytest.mark.parametrize("fingers, count", [(1, 1), (2, 2)])
+def test_a_copy_takes_its_trim_in_one_or_two_fingers(fingers, count):
+    mirror = MultiMirror(SG13G2, "nmos", w=0.475e-6, l=2e-6, diode=2, legs=(2, 1), l_trim=9.5e-6,
+                         trim_fingers=fingers)
+    assert sum(element.name.startswith("XT") for element in mirror.elements()) == count
+
+
+@pytest.mark.parametrize("fingers", [0, 3, True])
+def test_a_trim_of_other_finger_counts_is_refused(fingers):
+    with pytest.raises(ValueError, match="trim_fingers"):
+        MultiMirror(SG13G2, "nmos", w=0.475e-6, l=2e-6, diode=2, legs=(2, 1), l_trim=9.5e-6, trim_fingers=fingers)
+
+
+def test_a_device_may_be_as_wide_as_its_fingers_allow():
+    assert Mos(SG13G2, "nmos", w=32e-6, l=0.5e-6, fingers=4).finger_width() == 8000
+    with pytest.raises(ValueError, match="Mos.w = 32 µm is above its limit 30 µm"):
+        Mos(SG13G2, "nmos", w=32e-6, l=0.5e-6, fingers=3)
+
+
+def test_the_build_writes_the_sg13g2_multiplier_s_spice_alone(tmp_path):
+    assert build.main(["--kit", "sg13g2", "--out", str(tmp_path)]) is None
+    assert sorted(path.name for path in tmp_path.glob("mul4q.*")) == ["mul4q.spice"]
+
+
+def test_a_view_of_no_known_kind_is_refused(block, tmp_path):
+    with pytest.raises(ValueError, match="views gerber are not"):
+        block.write(tmp_path, ("spice", "gerber"))

@@ -49,11 +49,13 @@ and each goal runs in turn.
 | `make schematic` | `signoff sim` of mul4q's redesign on its schematic, every bench at every corner | build/signoff/mul4q_$(KIT).schematic |
 | `make bound` | the mirror speed-accuracy constant of the kit's devices, into doc/bound.toml and doc/bound.md | build/bound/$(KIT) |
 
-A block whose configuration names no layout is not built on that kit. mul4q on SG13G2 is such a
-block. For it `make sim`, `drc`, `lvs`, `pex`, `datasheet` and `mc` stop before anything runs, with a
-message read from the configuration, such as "mul4q is not built on sg13g2 yet:
-signoff/mul4q_sg13g2.toml names no layout". `make signoff` still runs it whole, because that run
-prints each of the block's rows with its reason in signoff/pending.
+A block whose configuration names no layout is not laid out on that kit. mul4q on SG13G2 is such a
+block: the build writes its SPICE view alone, and signoff judges every row on that schematic, an item
+ROW/schematic beside each row, which waits for the layout. For it `make sim`, `drc`, `lvs`, `pex`,
+`datasheet` and `mc` stop before anything runs, with a message read from the configuration, such as
+"mul4q is not built on sg13g2 yet: signoff/mul4q_sg13g2.toml names no layout". `make signoff` still
+runs it whole, because that run prints each of the block's rows on its schematic, with its reason
+in signoff/pending.
 
 ### Monte Carlo
 
@@ -358,6 +360,33 @@ The sizes live in jalquad/blocks/sizes.py.
 | iref mirror, each side | 24 / 4, two fingers |
 | iref mirror, trim finger of the leg | 1.45 / 4 |
 
+## mul4q on SG13G2
+
+mul4q on SG13G2 is the same class at the sizes of the SG13G2 entry of jalquad/blocks/sizes.py, with
+sg13_hv_nmos and sg13_hv_pmos at 3.3 V and iout held at 0.60 V. `build.multiplier(kit.load("sg13g2"))`
+gives it, and `mul.write(folder, ("spice",))` writes its SPICE view from the same pin list as on
+SKY130. Its layout is not drawn yet. The loops' NMOS bodies are the substrate, and the loop unit is
+a quarter of the SG13G2 squaring loop's pair.
+
+| part | SKY130 | SG13G2 |
+|---|---|---|
+| loop unit, NMOS and PMOS (um) | 0.42 / 1.8 and 3.02 / 1.8 | 0.375 / 0.9 and 2.25 / 0.9 |
+| loop NMOS body | isolated p-well on s | substrate |
+| copies, PMOS and NMOS (um) | 2.5 / 0.5 and 1.5 / 0.5 | 2.5 / 0.5 and 1 / 2 |
+| trim fingers of each copy's diode | 2 | 1 |
+| path B cascode units | 4 | 16 |
+| bias tree sink, each unit (um) | 12 / 4 | 8 / 2 |
+
+The NMOS copies are long on SG13G2 because their output conductance skews the gain between
+(+10, +10) and (-10, -10) uA. At tt, through `signoff sim` of the dc bench on the schematic, the
+gain there is 1.64 and 0.53 with the copies at L 0.5 um and 4 cascode units, and 0.98 and 0.85 at
+the sizes above, in the run of signoff/mul4q_sg13g2.toml. A copy's diode takes one trim finger there, since two at that length would be longer than
+the kit's longest device. Path B's cascode at 16 units meets the replica's current density at the
+middle of path B's input range, so that the input drain follows iout on both sides of it.
+
+The decks benches/dc_sg13g2.sp, ac_sg13g2.sp, thd_sg13g2.sp and mc_sg13g2.sp include the SKY130 decks
+and set the level of iout to 0.60 V.
+
 ## sqloop on SG13G2
 
 The SG13G2 loop is the same class at the sizes of the SG13G2 entry of jalquad/blocks/sizes.py,
@@ -401,9 +430,8 @@ loops and the two conveyors are built. The bias tree's first leg, with its trim 
 at gp, and its outputs sink a quarter of IB each. mul4q uses two of them for path B's replica and
 ties any others to vss. A tree of fewer than two outputs raises a ValueError naming that count, and
 a tree of more outputs than its one `CentroidArray` holds, 14, is refused when it is made. A loop
-or tree of another kit than the multiplier's raises a one-line ValueError naming both kits. mul4q
-has sizes on SKY130 only, as it is not built on SG13G2 yet, so a `BiasTree` on SG13G2 raises a
-ValueError saying so.
+or tree of another kit than the multiplier's raises a one-line ValueError naming both kits, and a
+`BiasTree` on a kit without mul4q's sizes raises a ValueError naming the kits that have them.
 The tree is two cells that the block places: a two-row `CentroidArray` of fingers half an output's
 width, the diode and the pair's leg interleaved around the outputs and their units split between the
 rows, and the trim finger as a device of its own. Its netlist lists the same fingers, so the
@@ -603,7 +631,7 @@ write the document when the two differ by more than 30 mV.
 
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
 with its reason. The configuration mul4q_sg13g2 names no layout yet, and CI runs it so that each
-of its rows prints with its pending reason. No release is cut while it
+of its rows prints on the schematic with its pending reason. No release is cut while it
 holds any row but those out of reach after three recorded attempts, and a row is called out of
 reach only where a bound computed by the project's own code shows that no design of the block
 meets it. No row is out of reach now.
