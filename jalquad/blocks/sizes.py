@@ -62,3 +62,7 @@ MUL4Q["sg13g2"] = {
     "replica_sink": ("nmos", 4e-6, 2e-6), "replica_source": ("pmos", 4e-6, 2e-6), "replica_units": 2,
     "offset_trim": ("nmos", 0.6e-6, 2e-6),
 }
+
+# mul4q's first sizes on SG13G2, from which the sizing study of mul4q on SG13G2 starts: the SKY130 redesign's copies and
+# path B at SG13G2's lengths, whose NMOS copies skew the gain between (+10, +10) and (-10, -10) uA.
+FIRST["sg13g2"] = dict(MUL4Q["sg13g2"], copy_n=("nmos", 1.5e-6, 0.5e-6), cascode_units=4, trim_fingers=2)
