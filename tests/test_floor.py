@@ -1,6 +1,6 @@
 import pytest
 
-from jalquad.blocks.floor import Floor
+from jalquad.blocks.floor import SHIFT, SHIFTS, Crossing, Floor
 from jalquad.layout import Box, Drawing
 from jalquad.kit import load
 
@@ -117,3 +117,45 @@ def test_one_via_serves_wires_of_one_net_closer_than_the_via_pitch(apart, count)
     found.vias = [(1, "a", 500, 1000), (1, "a", 500, 1000 + apart), (1, "b", 980, 1000)]
     found.draw_tracks()
     assert len([box for layer, box in found.drawing.shapes if layer == "via" and box.cy == 500]) == count
+
+
+def test_a_row_moves_aside_until_its_channels_have_an_order(monkeypatch):
+    found = floor()
+    upper, lower = Row("diff"), Row("diff")
+    for one in (upper, lower):
+        one.x = one.y = 0
+        one.my = 1
+        one.name = "one"
+    found.rows = [[lower], [upper]]
+    crossings = iter([Crossing("test", 0), Crossing("test", 2), None])
+
+    def plan():
+        crossing = next(crossings)
+        if crossing:
+            raise crossing
+
+    monkeypatch.setattr(found, "plan_channels", plan)
+    monkeypatch.setattr(found, "place_rows", lambda: None)
+    monkeypatch.setattr(found, "draw_tracks", lambda: None)
+    monkeypatch.setattr(found, "draw_spines", lambda: None)
+    monkeypatch.setattr(found, "draw_ring", lambda: None)
+    monkeypatch.setattr(found, "draw_labels", lambda: None)
+    found.lay_out()
+    assert (lower.x, upper.x) == (SHIFT, SHIFT)
+
+
+def test_wires_that_cross_after_every_step_fail(monkeypatch):
+    found = floor()
+    one = Row("diff")
+    one.x = one.y = 0
+    one.my = 1
+    one.name = "one"
+    found.rows = [[one]]
+
+    def plan():
+        raise Crossing("the wires of a, b cross in channel 1 whatever their order", 1)
+
+    monkeypatch.setattr(found, "plan_channels", plan)
+    with pytest.raises(Crossing, match="cross in channel 1"):
+        found.lay_out()
+    assert one.x == SHIFTS * SHIFT

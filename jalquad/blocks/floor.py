@@ -15,6 +15,16 @@ GAP = 1300
 TIGHT_GAP = 700
 RING_CLEARANCE = 600
 PAD = 400
+SHIFT = 400
+SHIFTS = 20
+
+
+class Crossing(ValueError):
+    """Wires that cross in a channel whatever the order of their nets."""
+
+    def __init__(self, message, channel):
+        super().__init__(message)
+        self.channel = channel
 
 
 @dataclasses.dataclass
@@ -78,7 +88,19 @@ class Floor:
                 x += box.width + (self.gap if following is None else self.beside(one, following, pocket_of))
         for row, net, members in self.pockets:
             self.add_pocket(row, net, members)
-        self.plan_channels()
+
+        # Where the wires of two nets cross in a channel whatever their order, the row above it moves aside by a step
+        # (the row below, for the top channel) until every channel has an order.
+        for attempt in range(SHIFTS + 1):
+            try:
+                self.plan_channels()
+                break
+            except Crossing as crossing:
+                if attempt == SHIFTS:
+                    raise
+                row = crossing.channel if crossing.channel < len(self.rows) else crossing.channel - 1
+                for one in self.rows[row]:
+                    one.x += SHIFT
         self.place_rows()
         self.draw_tracks()
         self.draw_spines()
@@ -186,7 +208,7 @@ class Floor:
         while left:
             ready = [net for net in left if not below.get(net, set()) - set(found)]
             if not ready:
-                raise ValueError(f"{self.name}: the wires of {', '.join(left)} cross in channel {channel} whatever their order")
+                raise Crossing(f"{self.name}: the wires of {', '.join(left)} cross in channel {channel} whatever their order", channel)
             found.append(ready[0])
             left.remove(ready[0])
         return found
