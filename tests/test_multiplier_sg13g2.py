@@ -67,3 +67,18 @@ def test_the_build_writes_the_sg13g2_multiplier_s_spice_alone(tmp_path):
 def test_a_view_of_no_known_kind_is_refused(block, tmp_path):
     with pytest.raises(ValueError, match="views gerber are not"):
         block.write(tmp_path, ("spice", "gerber"))
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda plan: plan[:-1], "leaves out copyyn"),
+    (lambda plan: plan + [("copyyn",)], "or names one twice"),
+    (lambda plan: plan + [("nokit",)], "names nokit beyond"),
+], ids=["missing", "twice", "stranger"])
+def test_a_floor_plan_must_name_every_instance_once(monkeypatch, change, words):
+    monkeypatch.setitem(sizes.FLOOR, "sg13g2", tuple(change(list(sizes.FLOOR["sg13g2"]))))
+    with pytest.raises(ValueError, match=words):
+        build.multiplier(SG13G2)
+
+
+def test_the_copies_at_ratio_1_take_no_trim_fingers(block):
+    assert all(not copy.l_trim for copy in block.copies().values())

@@ -1,5 +1,6 @@
 import dataclasses
 
+from . import sizes
 from .bias import BiasTree, table
 from .squaring import SquaringLoop
 from .floor import Floor, Instance
@@ -75,6 +76,11 @@ class Multiplier4Q(Primitive):
         trims = table.get("trim_fingers", 2)
         for key in ("copy_p", "copy_n"):
             polarity, width, length = table[key]
+
+            # at ratio 1 the legs equal the diode, which then needs no trim fingers
+            if ratio == 1:
+                found[key] = MultiMirror(self.kit, polarity, w=snapped(width / 2, self.kit), l=length, diode=2, legs=(2, 1))
+                continue
             finger, trim = copy_fingers(width, length, ratio, trims)
             found[key] = MultiMirror(self.kit, polarity, w=snapped(finger, self.kit), l=length, diode=2, legs=(2, 1),
                                      l_trim=snapped(trim, self.kit), trim_fingers=trims)
@@ -135,35 +141,36 @@ class Multiplier4Q(Primitive):
                                  title="loopsn"))
         return pmos, nmos
 
-    def parts(self):
-        """The floor's rows from the bottom: the PMOS copies beside the x conveyor's PMOS, the other pairs' PMOS, the
-        NMOS copies with the offset trim, the pairs' NMOS in the isolated p-well, the bias tree's array, and path B
-        with the bias tree's trim finger.
-
-        The NMOS copies lie between the pairs' PMOS and NMOS, in the room that the deep n-well's spacing to the
-        PMOS wells needs anyway. The rows above the pairs lie upside down, so that their drains face the pairs.
-        """
+    def instances(self):
+        """Every instance of the block, by name. The rows above the pairs' PMOS lie upside down, so that their drains
+        face the pairs."""
         copies = self.copies()
         polarity, width, length = self.sizes()["offset_trim"]
         pmos, nmos = self.loop_rows()
-        loops_p = [Instance(cell.title, cell, {pin: pin for pin in cell.pins}) for cell in pmos]
-
-        # the x conveyor's PMOS sits beside the copies, whose row is the shorter
-        copies_p = [loops_p.pop(0), Instance("copyxp", copies["copy_p"], {"in": "cpx", "out1": "s2", "out2": "s3", "rail": "vdd"}),
-                    Instance("copyyp", copies["copy_p"], {"in": "cpy", "out1": "s2", "out2": "s4", "rail": "vdd"})]
-        loops_n = [Instance(cell.title, cell, {pin: pin for pin in cell.pins}) for cell in nmos]
+        found = [Instance(cell.title, cell, {pin: pin for pin in cell.pins}) for cell in (*pmos, *nmos)]
+        found += [Instance("copyxp", copies["copy_p"], {"in": "cpx", "out1": "s2", "out2": "s3", "rail": "vdd"}),
+                  Instance("copyyp", copies["copy_p"], {"in": "cpy", "out1": "s2", "out2": "s4", "rail": "vdd"})]
         spare = {f"out{index}": "vss" for index in range(OUTPUTS + 1, self.bias.outputs + 1)}
         nets = {"iref": "iref", "gp": "gp", "out1": "feed", "out2": "iout", "vss": "vss", **spare}
-        bias = [Instance(f"bias_{name}", cell, {pin: nets[net] for pin, net in pins.items()}) for name, cell, pins in self.bias.cells()]
-        trim = bias.pop()
-        trim.my = -1
-        copies_n = [Instance("copyxn", copies["copy_n"], {"in": "cnx", "out1": "s2", "out2": "s3", "rail": "vss"}, my=-1),
-                    Instance("copyyn", copies["copy_n"], {"in": "cny", "out1": "s2", "out2": "s4", "rail": "vss"}, my=-1),
-                    Instance("offsettrim", Mos(self.kit, polarity, w=width, l=length), {"d": "iout", "g": "iref", "s": "vss"}, my=-1)]
+        found += [Instance(f"bias_{name}", cell, {pin: nets[net] for pin, net in pins.items()}, my=-1 if name == "trim" else 1)
+                  for name, cell, pins in self.bias.cells()]
+        found += [Instance("copyxn", copies["copy_n"], {"in": "cnx", "out1": "s2", "out2": "s3", "rail": "vss"}, my=-1),
+                  Instance("copyyn", copies["copy_n"], {"in": "cny", "out1": "s2", "out2": "s4", "rail": "vss"}, my=-1),
+                  Instance("offsettrim", Mos(self.kit, polarity, w=width, l=length), {"d": "iout", "g": "iref", "s": "vss"}, my=-1)]
         nets = {"in": "b", "out": "iout", "feed": "feed", "vdd": "vdd", "vss": "vss", "x": "x", "vc": "vc"}
-        path_b = [Instance(f"pathb_{name}", cell, {pin: nets[net] for pin, net in pins.items()}, my=-1)
+        found += [Instance(f"pathb_{name}", cell, {pin: nets[net] for pin, net in pins.items()}, my=-1)
                   for name, cell, pins in self.path_b().cells()]
-        return [copies_p, loops_p, path_b + [trim], bias, loops_n, copies_n]
+        return {one.name: one for one in found}
+
+    def parts(self):
+        """The floor's rows from the bottom, as the floor plan of the kit's sizes names their instances."""
+        instances, plan = self.instances(), sizes.FLOOR[self.kit.name]
+        named = [name for row in plan for name in row]
+        if sorted(named) != sorted(instances):
+            missing, extra = sorted(set(instances) - set(named)), sorted(set(named) - set(instances))
+            raise ValueError(f"Multiplier4Q: the floor plan of {self.kit.name} leaves out {', '.join(missing) or 'nothing'} "
+                             f"and names {', '.join(extra) or 'nothing'} beyond the block's instances, or names one twice")
+        return [[instances[name] for name in row] for row in plan]
 
     def children(self):
         return list({one.cell.name: one.cell for row in self.parts() for one in row}.values())
@@ -176,5 +183,6 @@ class Multiplier4Q(Primitive):
 
     def draw(self):
         rows = self.parts()
-        pockets = [(4, "vdd", tuple(one.name for one in rows[4]))] if self.body() == "s" else []
+        loops = next(index for index, row in enumerate(rows) if any(one.name == "loopsn" for one in row))
+        pockets = [(loops, "vdd", tuple(one.name for one in rows[loops]))] if self.body() == "s" else []
         return Floor(self.kit, self.name, rows, self.pins, pockets=pockets).lay_out()

@@ -50,10 +50,10 @@ MUL4Q = {
 # runs at that pair's density, and the loops' NMOS bodies are the substrate, as SG13G2 has no isolated p-well short of an
 # n-buried layer. The NMOS copies at L 2 um take out the skew that their output conductance put between the gain at
 # (+10, +10) and at (-10, -10) uA, and path B's cascode of 16 units meets the replica's density at the middle of its
-# input's range, so that its input drain follows iout over that range. Each copy's diode takes one trim finger, since
-# two at the NMOS copies' length would be longer than the kit's longest device.
+# input's range, so that its input drain follows iout over that range. The copies run at ratio 1, without trim fingers,
+# which centres the gain over the corners.
 MUL4Q["sg13g2"] = {
-    "ib": 10e-6, "pair_units": 4, "loop_units": 4, "conveyor_units": 2, "input_scale": 1.0, "trim": 0.95, "trim_fingers": 1,
+    "ib": 10e-6, "pair_units": 4, "loop_units": 4, "conveyor_units": 2, "input_scale": 1.0, "trim": 1.0,
     "loop_n": ("nmos", 0.375e-6, 0.9e-6), "loop_p": ("pmos", 2.25e-6, 0.9e-6), "loop_body": "substrate",
     "sink": ("nmos", 8e-6, 2e-6), "sink_units": 2, "sink_trim": ("nmos", 1e-6, 2e-6),
     "copy_p": ("pmos", 2.5e-6, 0.5e-6), "copy_n": ("nmos", 1e-6, 2e-6),
@@ -66,3 +66,13 @@ MUL4Q["sg13g2"] = {
 # mul4q's first sizes on SG13G2, from which the sizing study of mul4q on SG13G2 starts: the SKY130 redesign's copies and
 # path B at SG13G2's lengths, whose NMOS copies skew the gain between (+10, +10) and (-10, -10) uA.
 FIRST["sg13g2"] = dict(MUL4Q["sg13g2"], copy_n=("nmos", 1.5e-6, 0.5e-6), cascode_units=4, trim_fingers=2)
+
+# mul4q's floor plan on each kit: the instances of each row from the bottom
+FLOOR = {
+    "sky130": (("conveyxp", "copyxp", "copyyp"), ("loop1p", "loop3p", "pairp", "loop4p", "loop2p", "conveyyp"),
+               ("pathb_mirror", "pathb_cascode", "pathb_replica", "pathb_source", "bias_trim"), ("bias_array",),
+               ("conveyxn", "loopsn", "conveyyn"), ("copyxn", "copyyn", "offsettrim")),
+    "sg13g2": (("conveyxp", "copyxp", "copyyp"), ("loop1p", "loop3p", "pairp", "loop4p", "loop2p", "conveyyp"),
+               ("pathb_mirror", "pathb_cascode", "pathb_replica"), ("pathb_source", "bias_array"),
+               ("conveyxn", "loopsn", "conveyyn", "bias_trim", "offsettrim"), ("copyxn",), ("copyyn",)),
+}

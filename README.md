@@ -373,16 +373,17 @@ a quarter of the SG13G2 squaring loop's pair.
 | loop unit, NMOS and PMOS (um) | 0.42 / 1.8 and 3.02 / 1.8 | 0.375 / 0.9 and 2.25 / 0.9 |
 | loop NMOS body | isolated p-well on s | substrate |
 | copies, PMOS and NMOS (um) | 2.5 / 0.5 and 1.5 / 0.5 | 2.5 / 0.5 and 1 / 2 |
-| trim fingers of each copy's diode | 2 | 1 |
+| copy ratio | 0.95, by two trim fingers in each copy's diode | 1, without trim fingers |
 | path B cascode units | 4 | 16 |
 | bias tree sink, each unit (um) | 12 / 4 | 8 / 2 |
 
 The NMOS copies are long on SG13G2 because their output conductance skews the gain between
 (+10, +10) and (-10, -10) uA. At tt, through `signoff sim` of the dc bench on the schematic, the
-gain there is 1.64 and 0.53 with the copies at L 0.5 um and 4 cascode units, and 0.98 and 0.85 at
-the sizes above, in the run of signoff/mul4q_sg13g2.toml. A copy's diode takes one trim finger there, since two at that length would be longer than
-the kit's longest device. Path B's cascode at 16 units meets the replica's current density at the
-middle of path B's input range, so that the input drain follows iout on both sides of it.
+gain there is 1.64 and 0.53 with the copies at L 0.5 um, 4 cascode units and a ratio of 0.95, and
+1.05 and 0.90 at the sizes above, in the run of signoff/mul4q_sg13g2.toml. Path B's cascode at 16
+units meets the replica's current density at the middle of path B's input range, so that the input
+drain follows iout on both sides of it. At ratio 1 the gain is centred over the corners, and the
+copies need no trim fingers.
 
 The decks benches/dc_sg13g2.sp, ac_sg13g2.sp, thd_sg13g2.sp and mc_sg13g2.sp include the SKY130 decks
 and set the level of iout to 0.60 V.
@@ -465,7 +466,9 @@ share one diffusion whose drain columns are all vdd, so that two fingers share e
 and the conveyors' NMOS lie in their own diffusions at its ends. All of them share one isolated
 p-well on s.
 
-The layout is six rows inside one guard ring, 54.84 um by 43.86 um. Nets whose tracks do not overlap share a lane of a
+The layout is six rows inside one guard ring, 54.84 um by 43.86 um. The floor plan of each kit, the
+entry of `FLOOR` in jalquad/blocks/sizes.py, names the instances of each row from the bottom, and the
+block refuses a plan that leaves out one of its instances or names one twice. Nets whose tracks do not overlap share a lane of a
 wiring channel, and a net in more than one channel has a metal3 spine over the rows near its
 terminals. A narrow sink from iout, W 0.85 um and L 4 um on iref, takes out the systematic excess of
 path B's replica over its sink (design review, finding 29).
