@@ -24,7 +24,7 @@ ifeq ($(wildcard $(CONFIG)),)
 $(error BLOCK=$(BLOCK) and KIT=$(KIT) name no configuration $(CONFIG); the configurations, as BLOCK_KIT, are $(call listed,$(CONFIGS)))
 endif
 endif
-ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing bound schematic mc,$(MAKECMDGOALS)),)
+ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing bias bound schematic mc,$(MAKECMDGOALS)),)
 ifneq ($(words $(KIT)) $(filter $(KITS),$(KIT)),1 $(strip $(KIT)))
 $(error KIT='$(KIT)' is not a known kit; the known kits are $(call listed,$(KITS)))
 endif
@@ -40,7 +40,7 @@ $(error make mc runs the mc bench, and $(CONFIG) has none; its benches are $(cal
 endif
 endif
 
-.PHONY: setup build test signoff drc lvs pex sim mc closure rules datasheet proof analysis sizing headroom schematic bound
+.PHONY: setup build test signoff drc lvs pex sim mc closure rules datasheet proof analysis sizing bias headroom schematic bound
 
 setup: .venv/installed
 
@@ -85,8 +85,8 @@ rules: build
 datasheet: setup
 	$(PYTHON) -m jalquad.datasheet $(CONFIG) $(RUNS) --utilisation --out doc/$(BLOCK)_$(KIT).md --made-by "make signoff BLOCK=$(BLOCK) KIT=$(KIT)"
 
-# the extracted squaring loop, and the extracted multiplier where it is laid out, against the numpy model at tt
-PROOF = sqloop $(if $(filter sky130,$(KIT)),mul4q)
+# the extracted squaring loop and multiplier against the numpy model at tt
+PROOF = sqloop mul4q
 proof: build
 	for block in $(PROOF); do \
 	    signoff extract signoff/$${block}_$(KIT).toml $$block && \
@@ -97,20 +97,26 @@ proof: build
 analysis: proof
 	$(PYTHON) -m jalquad.analysis.document build/analysis/sqloop_$(KIT).json --out doc/analysis.md
 
-# The redesign on the study's schematic at every locked corner, with the mc bench's samples. signoff sim exits 1 where
+# mul4q's sizes on the study's schematic at every locked corner, with the mc bench's samples. signoff sim exits 1 where
 # a row is missed, which the study reports.
 REDESIGN = build/$(KIT)/redesign/mul4q.spice
 schematic: setup
 	$(PYTHON) -m jalquad.analysis.schematic --kit $(KIT) --out $(REDESIGN)
 	signoff sim signoff/mul4q_$(KIT).toml dc ac thd mc --schematic -D schematic=$(REDESIGN) -j $(WORKERS) --out build/signoff/mul4q_$(KIT).schematic; test $$? -le 1
 
-# The sizing study, from ngspice runs at every corner: of mul4q on SKY130, of sqloop's bias direction on SG13G2. On
-# SKY130 it adds the layout's extracted wiring to its poles, and sets the redesign on its schematic beside the layout's
-# latest whole run, which make signoff BLOCK=mul4q leaves, and the first layout's record.
-SIZING = $(if $(filter sg13g2,$(KIT)),jalquad.analysis.bias,jalquad.analysis.sizing)
-sizing: $(if $(filter sky130,$(KIT)),build schematic,setup)
+# The sizing study of mul4q, from ngspice runs at every corner and its schematic's run above. On SKY130 it adds the
+# layout's extracted wiring to its poles, and sets the redesign beside the layout's latest whole run, which make signoff
+# BLOCK=mul4q leaves, and the first layout's record. On SG13G2, where mul4q has no layout, it runs the mc bench at 300
+# samples as well, and sets its rows beside SKY130's, from make schematic KIT=sky130 and that whole run.
+sizing: $(if $(filter sky130,$(KIT)),build) schematic
 	$(if $(filter sky130,$(KIT)),signoff extract signoff/mul4q_sky130.toml mul4q)
-	$(PYTHON) -m $(SIZING) --kit $(KIT) --workers $(WORKERS) --out doc/sizing_$(KIT).md
+	$(PYTHON) -m jalquad.analysis.sizing --kit $(KIT) --workers $(WORKERS) --out doc/sizing_$(KIT).md
+
+# the bias direction study of sqloop, which weighs its bottom feed against top-fed variants; on SKY130 the sizing
+# study holds its own
+bias: setup
+	@test "$(KIT)" = sg13g2 || { echo "make bias: SKY130's bias direction study is part of make sizing; use KIT=sg13g2" >&2; exit 2; }
+	$(PYTHON) -m jalquad.analysis.bias --kit $(KIT) --workers $(WORKERS) --out doc/bias_$(KIT).md
 
 # the mirror speed-accuracy constant of the kit's devices, into doc/bound.toml, and doc/bound.md for every kit there
 bound: setup

@@ -10,9 +10,6 @@ from .blocks.squaring import SquaringLoop
 
 TOOLS = ("signoff", "ngspice", "magic", "netgen", "klayout")
 
-# mul4q on SG13G2 is sized on its schematic and not drawn yet, so the build writes its SPICE view alone
-SCHEMATIC_ONLY = {("mul4q", "sg13g2")}
-
 
 def multiplier(k):
     """mul4q at the sizes of the sizing study: its loop is one unit pair, of one finger a side."""
@@ -46,7 +43,7 @@ def main(argv=None):
     out = args.out if args.out is not None else f"build/{chosen.name}"
     for block in blocks(chosen):
         try:
-            written = block.write(out, ("spice",) if (block.name, chosen.name) in SCHEMATIC_ONLY else None)
+            written = block.write(out)
         except ValueError as error:
             sys.exit(f"build: {error}")
         except OSError as error:

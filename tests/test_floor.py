@@ -159,3 +159,8 @@ def test_wires_that_cross_after_every_step_fail(monkeypatch):
     with pytest.raises(Crossing, match="cross in channel 1"):
         found.lay_out()
     assert one.x == SHIFTS * SHIFT
+
+
+def test_spines_keep_the_kit_s_spacing_beside_wide_metal():
+    assert floor().spine_space() == KIT.rules["met3_space"]
+    assert Floor(load("sg13g2"), "test", [], ()).spine_space() == 240

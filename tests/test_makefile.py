@@ -157,17 +157,24 @@ def test_goals_of_one_make_build_once_and_each_run(project, kit, block):
 NOT_BUILT = "mul4q is not built on sg13g2 yet: signoff/mul4q_sg13g2.toml names no layout"
 
 
+def unbuilt(project):
+    """The project's copy with mul4q on SG13G2 named without a layout, as a block on its schematic alone is."""
+    config = project / "signoff" / "mul4q_sg13g2.toml"
+    text = config.read_text()
+    assert 'layout = "build/sg13g2/mul4q.gds"' in text
+    config.write_text(text.replace('layout = "build/sg13g2/mul4q.gds"', 'layout = ""'))
+
+
 @pytest.mark.parametrize("goals", [["sim"], ["drc"], ["lvs"], ["pex"], ["datasheet"], ["mc"],
                                    ["sim", "drc", "lvs", "pex", "datasheet"]], ids=lambda goals: "_".join(goals))
 def test_block_not_built_stops_before_anything_runs(project, goals):
+    unbuilt(project)
     done = make(project, "-n", *goals, "KIT=sg13g2", "BLOCK=mul4q")
     assert done.returncode != 0 and done.stdout == ""
     assert NOT_BUILT in done.stderr
 
 
 def test_not_built_is_read_from_the_configuration(project):
-    config = project / "signoff" / "mul4q_sg13g2.toml"
-    config.write_text(config.read_text().replace('layout = ""', 'layout = "build/sg13g2/mul4q.gds"'))
     done = make(project, "-n", "drc", "KIT=sg13g2", "BLOCK=mul4q")
     assert done.returncode == 0, done.stderr
     assert "signoff run signoff/mul4q_sg13g2.toml --only drc" in done.stdout

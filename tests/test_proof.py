@@ -1,6 +1,7 @@
 import json
 import shutil
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -142,8 +143,6 @@ def test_deck_holds_the_specified_load_and_sweep():
     assert "Iin 0 iin dc 0\n" in text
 
 
-@pytest.mark.xfail(strict=True, reason="the proof's operating-point probes are named as on SKY130, and ngspice finds no "
-                                       "m.xdut.x11.msg13_hv_nmos in an SG13G2 netlist")
 def test_loop_on_sg13g2_runs(tmp_path, capsys):
     record = tmp_path / "record.json"
     code = proof.main(["sqloop", "--kit", "sg13g2", "--netlist", str(CASES / "sqloop_sg13g2_devices.spice"),
@@ -151,3 +150,14 @@ def test_loop_on_sg13g2_runs(tmp_path, capsys):
     out, err = capsys.readouterr()
     assert "no such device" not in err
     assert code == 0 and out.rstrip().endswith("proof sqloop: PASS"), err
+
+
+def test_the_probes_follow_the_kit():
+    assert proof_simulation.probe_names(kit.load("sg13g2")) == ("n", "ids")
+    assert proof_simulation.printed_names("@n.xdut.x1.nsg13_hv_nmos") == ("gm", "ids")
+    assert proof_simulation.printed_names("@m.xdut.x1.msky130_fd_pr__nfet_01v8_lvt") == ("gm", "id")
+
+
+def test_a_kit_without_probes_fails():
+    with pytest.raises(proof_simulation.ProofError, match="knows no transistor of kit nokit"):
+        proof_simulation.probe_names(SimpleNamespace(name="nokit"))

@@ -52,3 +52,13 @@ def test_a_body_among_the_sources_is_tied_by_the_tap():
 def test_bad_rows_are_refused(changes, message):
     with pytest.raises(ValueError, match=message):
         row(**changes)
+
+
+def test_a_long_substrate_tie_on_sg13g2_has_a_contact_within_6_um_of_every_point():
+    row = FingerRow(load("sg13g2"), "nmos", w=0.375e-6, l=0.9e-6, columns=("vdd", "s1", "vdd", "s2") * 5 + ("vdd",),
+                    drains=("vdd",), gate="vdd", body="vss", title="loops")
+    shapes = list(row.drawing.flat())
+    (tap,) = [box for layer, box in shapes if layer == "tap" and not any(other.overlaps(box) for name, other in shapes if name == "poly")]
+    contacts = sorted(box.cx for layer, box in shapes if layer == "licon" and tap.contains(box))
+    assert contacts and contacts[0] - tap.x0 <= 6000 and tap.x1 - contacts[-1] <= 6000
+    assert all(b - a <= 12000 for a, b in zip(contacts, contacts[1:]))

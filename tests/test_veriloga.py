@@ -222,11 +222,6 @@ def test_written_model_compiles(tmp_path):
 def test_every_built_block_has_model(name):
     for block in build.blocks(kits.load(name)):
         text = block.behaviour()
-
-        # a block on its schematic alone has no extracted figures for a model yet
-        if (block.name, name) in build.SCHEMATIC_ONLY:
-            assert text is None, block.name
-            continue
         assert text is not None, block.name
         assert f"module {block.name}({', '.join(block.pins)});" in text
         assert f"parameter real ib = {block.sizes()['ib']:g} from" in text

@@ -4,7 +4,7 @@ from ..blocks import sizes
 from ..blocks.multiplier import Multiplier4Q
 from ..build import multiplier
 from . import model, ngspice
-from .proof_simulation import CORNER, ProofError, largest, simulate, transistors
+from .proof_simulation import CORNER, ProofError, largest, printed_names, simulate, transistors
 
 IB = 10e-6
 STEP = 2.5e-6
@@ -63,7 +63,7 @@ def deck(kit, netlist, probes):
         ".control",
         "op",
     ]
-    lines += [f"print {probe}[{name}]" for probe in probes for name in ("gm", "id")]
+    lines += [f"print {probe}[{name}]" for probe in probes for name in printed_names(probe)]
     lines += [
         f"dc Iix {GRID[0]:g} {GRID[-1]:g} {STEP:g} Iiy {GRID[0]:g} {GRID[-1]:g} {STEP:g}",
         "set wr_singlescale",

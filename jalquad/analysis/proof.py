@@ -11,7 +11,7 @@ import numpy as np
 from .. import kit as kits
 from ..blocks.squaring import SquaringLoop
 from . import hand, model, ngspice, product
-from .proof_simulation import CORNER, ProofError, largest, simulate, transistors
+from .proof_simulation import CORNER, ProofError, largest, printed_names, simulate, transistors
 
 IB = 10e-6
 STEP = 2.5e-6
@@ -51,7 +51,7 @@ def deck(kit, netlist, probes):
         ".control",
         "op",
     ]
-    lines += [f"print {probe}[{name}]" for probe in probes for name in ("gm", "id")]
+    lines += [f"print {probe}[{name}]" for probe in probes for name in printed_names(probe)]
     lines += [
         f"dc Iin {POINTS[0]:g} {POINTS[-1]:g} {STEP:g}",
         "set wr_singlescale",

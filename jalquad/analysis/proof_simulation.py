@@ -9,6 +9,10 @@ from . import ngspice
 
 CORNER = "tt"
 
+# Each kit's device subcircuit holds one transistor: a MOSFET named m and the device on SKY130, whose drain current is id,
+# and an OSDI PSP device named n and the device on SG13G2, whose drain current is ids.
+PROBES = {"sky130": ("m", "id"), "sg13g2": ("n", "ids")}
+
 
 class ProofError(Exception):
     pass
@@ -40,8 +44,8 @@ def transistors(netlist, kit, cell, pins):
         drain, gate, source, _body, device = words[1:6]
         kind = polarity.get(device)
         if kind is not None:
-            # each of the kit's device subcircuits holds one MOSFET named after it
-            prefix = f"@m.xdut.{words[0]}.m{device}" if words[0][0] == "x" else f"@m.xdut.{words[0]}"
+            letter = probe_names(kit)[0] if words[0][0] == "x" else "m"
+            prefix = f"@{letter}.xdut.{words[0]}.{letter}{device}" if words[0][0] == "x" else f"@m.xdut.{words[0]}"
             found.append((words[0], drain, gate, source, kind, prefix))
     if ports is None:
         raise ProofError(f"{netlist} holds no subcircuit {cell}")
@@ -50,8 +54,21 @@ def transistors(netlist, kit, cell, pins):
     return found
 
 
+def probe_names(kit):
+    """The kit's transistor's instance letter and the name of its drain current, or a ProofError for another kit."""
+    if kit.name not in PROBES:
+        raise ProofError(f"the proof knows no transistor of kit {kit.name}; it knows those of {', '.join(sorted(PROBES))}")
+    return PROBES[kit.name]
+
+
+def printed_names(probe):
+    """The names under which a deck prints a probe's gm and drain current: id for a MOSFET, ids for a PSP device."""
+    return ("gm", "ids") if probe.startswith("@n.") else ("gm", "id")
+
+
 def simulate(kit, text, work, probes):
-    """Run a proof's deck in work, and read the gm and id that it printed for each probe, with ngspice's version."""
+    """Run a proof's deck in work, and read the gm and the drain current that it printed for each probe, the latter
+    under the name id, with ngspice's version."""
     try:
         ngspice.run(kit, text, work)
         version = ngspice.version()
@@ -60,9 +77,9 @@ def simulate(kit, text, work, probes):
     printed = dict(re.findall(r"^(@\S+) = (\S+)\s*$", (work / "run.log").read_text(), re.M))
     values = {}
     for probe in probes:
-        for name in ("gm", "id"):
-            key = f"{probe}[{name}]"
-            values[key] = number(printed.get(key), key, work)
+        for name, printed_name in zip(("gm", "id"), printed_names(probe)):
+            key = f"{probe}[{printed_name}]"
+            values[f"{probe}[{name}]"] = number(printed.get(key), key, work)
     return values, version
 
 

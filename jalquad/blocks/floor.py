@@ -228,6 +228,13 @@ class Floor:
             lanes[net] = lane
         return lanes
 
+    def spine_space(self):
+        """The room between two spines: the metal3 spacing, or the kit's spacing beside wide metal where a spine is wide."""
+        rules = self.kit.rules
+        if SPINE > rules.get("metal_wide_width", SPINE):
+            return max(rules["met3_space"], rules["metal_wide_space"])
+        return rules["met3_space"]
+
     def plan_spines(self, reach, wires):
         """A spine for each net in more than one channel or at a pad, vss aside: one at each pad, or else one near the
         middle of the net's terminals, each clear of the others by the metal3 spacing."""
@@ -241,7 +248,7 @@ class Floor:
             for net, _, box in found:
                 xs.setdefault(net, []).append(box.cx)
         self.spines = []
-        pitch = SPINE + self.kit.rules["met3_space"]
+        pitch = SPINE + self.spine_space()
         for net, box, row in self.pads:
             if net != "vss" and len(channels.get(net, ())) + sum(other == net for other, _, _ in self.pads) >= 2:
                 self.spines.append({"net": net, "x": box.cx, "channels": sorted(channels.get(net, ())), "pads": [(box, row)]})

@@ -48,6 +48,8 @@ RULES = {
     "via2_space": 220,
     "met3_width": 200,
     "met3_space": 210,
+    "metal_wide_width": 390,
+    "metal_wide_space": 240,
     "implant_enclosure": 180,
     "implant_space": 180,
     "nwell_pdiff_enclosure": 620,

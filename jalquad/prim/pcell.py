@@ -1,3 +1,4 @@
+import fcntl
 import functools
 import hashlib
 import json
@@ -19,6 +20,7 @@ PCELLS = {"nmos": "nmosHV", "pmos": "pmosHV"}
 KEPT = ("diff", "poly", "licon", "met1", "psdm", "nwell", "tgo")
 
 BAR_GAP = 300
+TIE_PAD = 300
 PAD_SHIFT = 330
 OWN_TAP = 600
 PAD = 300
@@ -64,7 +66,11 @@ def run(kit, cells, path):
     if klayout is None:
         raise PCellError("klayout is not on PATH; the SG13G2 transistors come from its PCells")
     path.parent.mkdir(parents=True, exist_ok=True)
-    with tempfile.TemporaryDirectory(dir=path.parent) as work:
+
+    # The kit's PCell library writes and then deletes a file of a fixed name under /tmp as it loads, so two KLayout
+    # runs at once can break each other. Builds that run side by side take turns through a lock in the cache.
+    with open(path.parent / "klayout.lock", "w") as lock, tempfile.TemporaryDirectory(dir=path.parent) as work:
+        fcntl.flock(lock, fcntl.LOCK_EX)
         requests, out = Path(work, "requests.json"), Path(work, "out.gds")
         requests.write_text(json.dumps({"technology": kit.name, "library": kit.pcells, "cells": cells}))
         done = subprocess.run([klayout, "-zz", "-r", str(Path(__file__).with_name("klayout_pcells.py")),
@@ -158,4 +164,11 @@ def draw(kit, spec, name):
         x = tap.x0 + rules["licon_diff_enclosure"] + 60 + contact // 2
         drawing.add("licon", centred(x, tap.cy, contact, contact))
         strip(drawing, "b", x, tap.cy - 145, tap.cy + 145, spec.tap, edge)
+
+        # The kit's latch-up rule lets a substrate tie reach no further than 6 um beyond a contact, so a long tap
+        # takes one more contact, on a pad of its own, under each column whose strip leaves away from the tap.
+        for x, role in zip(column_x, spec.columns):
+            if spec.sides[role] != spec.tap:
+                drawing.add("licon", centred(x, tap.cy, contact, contact))
+                drawing.add("met1", centred(x, tap.cy, TIE_PAD, TIE_PAD))
     return drawing

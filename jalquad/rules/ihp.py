@@ -7,6 +7,7 @@ from typing import NamedTuple
 import klayout.db as db
 
 from .guardring import chosen, read
+from ..kit import sg13g2
 
 LAYERS = {
     "Activ": (1, 0),
@@ -42,7 +43,8 @@ COARSE_CORNERS = 64
 SPACINGS = (
     Spacing("M1.wide", ("Metal1",), space=0.22, width=0.3, run=1.0),
     Spacing("M1.wide10", ("Metal1",), space=0.6, width=10.0, run=10.0),
-    Spacing("Mx.wide", ("Metal2", "Metal3", "Metal4", "Metal5"), space=0.24, width=0.39, run=1.0),
+    Spacing("Mx.wide", ("Metal2", "Metal3", "Metal4", "Metal5"), space=sg13g2.RULES["metal_wide_space"] / 1000,
+            width=sg13g2.RULES["metal_wide_width"] / 1000, run=1.0),
     Spacing("Mx.wide10", ("Metal2", "Metal3", "Metal4", "Metal5"), space=0.6, width=10.0, run=10.0),
     Spacing("TM2.wide", ("TopMetal2",), space=5.0, width=5.0, run=50.0),
 )

@@ -49,13 +49,12 @@ and each goal runs in turn.
 | `make schematic` | `signoff sim` of mul4q's redesign on its schematic, every bench at every corner | build/signoff/mul4q_$(KIT).schematic |
 | `make bound` | the mirror speed-accuracy constant of the kit's devices, into doc/bound.toml and doc/bound.md | build/bound/$(KIT) |
 
-A block whose configuration names no layout is not laid out on that kit. mul4q on SG13G2 is such a
-block: the build writes its SPICE view alone, and signoff judges every row on that schematic, an item
-ROW/schematic beside each row, which waits for the layout. For it `make sim`, `drc`, `lvs`, `pex`,
-`datasheet` and `mc` stop before anything runs, with a message read from the configuration, such as
-"mul4q is not built on sg13g2 yet: signoff/mul4q_sg13g2.toml names no layout". `make signoff` still
-runs it whole, because that run prints each of the block's rows on its schematic, with its reason
-in signoff/pending.
+A block whose configuration names no layout is not laid out on that kit, and signoff judges every
+row on its schematic, an item ROW/schematic beside each row, which waits for the layout. For such a
+block `make sim`, `drc`, `lvs`, `pex`, `datasheet` and `mc` stop before anything runs, with a message
+read from the configuration, such as "mul4q is not built on sg13g2 yet: signoff/mul4q_sg13g2.toml
+names no layout". `make signoff` still runs it whole, because that run prints each of the block's rows
+on its schematic, with its reason in signoff/pending. Every block is laid out on both kits now.
 
 ### Monte Carlo
 
@@ -231,14 +230,14 @@ on another machine.
 | vdd | supply current `supply` times ib, and the output current | the output current |
 | vss | return of the inputs, the supply current and iref | the same |
 
-| parameter | meaning | mul4q, SKY130 | sqloop, SKY130 | sqloop, SG13G2 |
-|---|---|---|---|---|
-| ib | bias current IB, the current into iref | 10 uA | 10 uA | 10 uA |
-| k | K at which (13) gives the measured Rin | 126.1 uA/V^2 | 208.9 uA/V^2 | 136.9 uA/V^2 |
-| drop | input's rest voltage below vdd | 0.783 V | 0.696 V | 1.318 V |
-| vref | voltage of iref | 0.544 V | 0.532 V | 0.918 V |
-| pole | pole of the product part | 76.3 MHz | | |
-| supply | supply current at zero input over ib | 7.184 | | |
+| parameter | meaning | mul4q, SKY130 | mul4q, SG13G2 | sqloop, SKY130 | sqloop, SG13G2 |
+|---|---|---|---|---|---|
+| ib | bias current IB, the current into iref | 10 uA | 10 uA | 10 uA | 10 uA |
+| k | K at which (13) gives the measured Rin | 126.1 uA/V^2 | 133.6 uA/V^2 | 208.9 uA/V^2 | 136.9 uA/V^2 |
+| drop | input's rest voltage below vdd | 0.783 V | 1.320 V | 0.696 V | 1.318 V |
+| vref | voltage of iref | 0.544 V | 0.741 V | 0.532 V | 0.918 V |
+| pole | pole of the product part | 76.3 MHz | 80.1 MHz | | |
+| supply | supply current at zero input over ib | 7.184 | 7.533 | | |
 
 The default of `ib` is the block's own `ib`. A user who sets `ib` on the model card gets a model at that bias, in
 which the product, Rin, the input limit and the supply current follow `ib`, and `drop` and `pole` stay as
@@ -319,6 +318,7 @@ run's.
 | block | kit | device diffusion (um^2) | area (um^2) | utilisation |
 |---|---|---|---|---|
 | mul4q | SKY130 | 603.2 | 2405 | 0.251 |
+| mul4q | SG13G2 | 329.7 | 2815 | 0.117 |
 | sqloop | SKY130 | 411.8 | 982.7 | 0.419 |
 | sqloop | SG13G2 | 59.2 | 394.6 | 0.150 |
 
@@ -364,9 +364,11 @@ The sizes live in jalquad/blocks/sizes.py.
 
 mul4q on SG13G2 is the same class at the sizes of the SG13G2 entry of jalquad/blocks/sizes.py, with
 sg13_hv_nmos and sg13_hv_pmos at 3.3 V and iout held at 0.60 V. `build.multiplier(kit.load("sg13g2"))`
-gives it, and `mul.write(folder, ("spice",))` writes its SPICE view from the same pin list as on
-SKY130. Its layout is not drawn yet. The loops' NMOS bodies are the substrate, and the loop unit is
-a quarter of the SG13G2 squaring loop's pair.
+gives it, and `mul.write(folder)` writes its views from the same pin list as on SKY130. The loops'
+NMOS bodies are the substrate, and the loop unit is a quarter of the SG13G2 squaring loop's pair.
+Its layout is seven rows in one guard ring, 50.66 um by 55.56 um: the copies of x and y in their own
+rows at the top, because each is 30.6 um long at the NMOS copies' length, and path B's PMOS source
+beside the bias tree's array.
 
 | part | SKY130 | SG13G2 |
 |---|---|---|
@@ -563,12 +565,12 @@ The proof simulates the extracted netlist with ngspice at tt, with io held at 0.
 percentage of the loop's 40 uA full scale. The residual is reported and not judged. The proof
 then compares Rin at Iin = 0, from the slope of V(iin), with (13) at the K and IB of the operating
 point, and fails when their ratio leaves 0.75 to 1.33. It fails as well when the netlist, ngspice
-or any value it reads is missing. CI runs it after the build, on SKY130 only. On SG13G2 the proof
-does not run yet, because it probes each transistor's gm and id under the name that a SKY130 device
-subcircuit gives its MOSFET, and tests/test_proof.py holds that case as an expected failure.
+or any value it reads is missing. CI runs it after the build on both kits. It probes each
+transistor's gm and drain current under the name that the kit's device subcircuit gives it, a
+MOSFET m with id on SKY130 and a PSP device n with ids on SG13G2.
 
-On SKY130 `make proof` then extracts mul4q and runs `.venv/bin/python -m jalquad.analysis.proof mul4q`.
-It simulates the extracted netlist at tt, with iout held at 0.30 V, over Ix and Iy from -10 to
+`make proof` then extracts mul4q and runs `.venv/bin/python -m jalquad.analysis.proof mul4q`.
+It simulates the extracted netlist at tt, with iout held at the kit's output level, over Ix and Iy from -10 to
 +10 uA in 2.5 uA steps, and prints at each point the residual of two models as a percentage of the
 1.25 uA product at 10 uA by 10 uA. The first model has IB at 10 uA and equal K, the second the
 bias pair's K mismatch and current from the operating point, summed over every finger of the pair

@@ -2,7 +2,7 @@
 
 # sqloop_sg13g2
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sg13g2/sqloop.gds (sha256 7dd6028b66c7). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sg13g2/sqloop.gds (sha256 e2fc7d5a256e). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
@@ -15,10 +15,10 @@ These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF P
 | sqloop.area_um2 | 394.6 |
 | sqloop.diffusion_um2 | 59.19 |
 | sqloop.utilisation | 0.15 |
-| sqloop.wiring_fF | 25.9 |
+| sqloop.wiring_fF | 25.92 |
 
 ## Plots
 
 ![The law bench's rows at every corner, with the row's limits dashed](sqloop_sg13g2_law.svg)
 
-The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sg13g2/sqloop.gds (sha256 7dd6028b66c7).
+The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sg13g2/sqloop.gds (sha256 e2fc7d5a256e).
