@@ -115,4 +115,21 @@ def test_bias_tree_array_and_netlist_agree():
             drain, gate, source, _ = (nets[node] for node in element.nodes)
             assert gate == "iref" and source == "vss"
             widths[drain] = widths.get(drain, 0) + float(dict(element.params)["w"])
-    assert widths == {"vss": 12.0, "iref": 24.0, "gp": 25.45, "out1": 6.0, "out2": 6.0, "out3": 6.0, "out4": 6.0, "out5": 6.0}
+    # the row of six units ends in two dummy fingers more than the row of seven
+    assert widths == {"vss": 18.0, "iref": 24.0, "gp": 25.45, "out1": 6.0, "out2": 6.0, "out3": 6.0, "out4": 6.0, "out5": 6.0}
+
+
+def test_the_shorter_row_of_a_two_row_array_ends_in_dummies():
+    array = CentroidArray(KIT, "nmos", w=0.5e-6, l=2e-6, counts=(2, 2, 1), rows=2)
+    assert len(array.columns(0)) == len(array.columns(1))
+    assert array.columns(1)[-3:] == ("rail", "rail", "rail")
+
+
+def test_the_rails_of_a_two_row_array_end_on_the_shared_tap():
+    # no two metal1 shapes above one another stand closer than the kit's metal1 spacing without touching
+    kit = load("sg13g2")
+    drawing = CentroidArray(kit, "nmos", w=0.5e-6, l=2e-6, counts=(2, 2, 1), rows=2).drawing
+    metal = [box for layer, box in drawing.flat() if layer == "met1"]
+    gaps = [max(b.y0 - a.y1, a.y0 - b.y1) for index, a in enumerate(metal) for b in metal[index + 1:]
+            if a.x0 < b.x1 and b.x0 < a.x1]
+    assert not [gap for gap in gaps if 0 < gap < kit.rules["met1_space"]]

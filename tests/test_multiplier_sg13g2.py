@@ -70,7 +70,7 @@ def test_a_view_of_no_known_kind_is_refused(block, tmp_path):
 
 
 @pytest.mark.parametrize("change, words", [
-    (lambda plan: plan[:-1], "leaves out copyyn"),
+    (lambda plan: plan[:-1], "leaves out copyxn, copyyn"),
     (lambda plan: plan + [("copyyn",)], "or names one twice"),
     (lambda plan: plan + [("nokit",)], "names nokit beyond"),
 ], ids=["missing", "twice", "stranger"])
@@ -82,3 +82,9 @@ def test_a_floor_plan_must_name_every_instance_once(monkeypatch, change, words):
 
 def test_the_copies_at_ratio_1_take_no_trim_fingers(block):
     assert all(not copy.l_trim for copy in block.copies().values())
+
+
+def test_the_nmos_copies_lie_in_two_rows(block):
+    copy = block.copies()["copy_n"]
+    assert copy.rows == 2 and copy.name.endswith("_r2") and copy.array().rows == 2
+    assert block.copies()["copy_p"].rows == 1

@@ -78,12 +78,14 @@ class Multiplier4Q(Primitive):
             polarity, width, length = table[key]
 
             # at ratio 1 the legs equal the diode, which then needs no trim fingers
+            rows = table.get(f"{key}_rows", 1)
             if ratio == 1:
-                found[key] = MultiMirror(self.kit, polarity, w=snapped(width / 2, self.kit), l=length, diode=2, legs=(2, 1))
+                found[key] = MultiMirror(self.kit, polarity, w=snapped(width / 2, self.kit), l=length, diode=2, legs=(2, 1),
+                                         rows=rows)
                 continue
             finger, trim = copy_fingers(width, length, ratio, trims)
             found[key] = MultiMirror(self.kit, polarity, w=snapped(finger, self.kit), l=length, diode=2, legs=(2, 1),
-                                     l_trim=snapped(trim, self.kit), trim_fingers=trims)
+                                     l_trim=snapped(trim, self.kit), trim_fingers=trims, rows=rows)
         return found
 
     def path_b(self):

@@ -95,11 +95,15 @@ class CentroidArray(Primitive):
         return f"centroid_{self.polarity}_w{mos.spice.microns(self.nm('w'))}_l{mos.spice.microns(self.nm('l'))}_u{counts}{rows}".replace(".", "p")
 
     def columns(self, row=0):
-        """Each column's role left to right. In a two-row array the outer column is the role edge, rail leaving outward."""
+        """Each column's role left to right. In a two-row array the outer column is the role edge, rail leaving outward,
+        and the row of fewer units ends in dummy fingers on rail, so that no column of one row meets a column of another
+        net in the other across the shared tap."""
         found = ["edge" if self.rows == 2 else "rail", "rail"]
         counts = split(self.counts, row) if self.rows == 2 else self.counts
         for index in order(counts, row):
             found += [f"d{index + 1}", "rail"]
+        if self.rows == 2:
+            found += ["rail", "rail"] * (max(sum(split(self.counts, other)) for other in (0, 1)) - sum(counts))
         return tuple(found + ["rail"])
 
     def elements(self):
@@ -128,6 +132,14 @@ class CentroidArray(Primitive):
             cut = "mcon" if "mcon" in self.kit.layers else "licon"
             for row in rows:
                 tap = next(box for layer, box in row.shapes if layer == "tap")
+
+                # The rails end at the tap's far side, so that the other row's rails meet them on the tap and reach no
+                # strip of another net in this row beyond it.
+                for terminal in list(row.terminals):
+                    if terminal.side < 0 and terminal.box.y0 < tap.y0:
+                        clipped = Box(terminal.box.x0, tap.y0, terminal.box.x1, terminal.box.y1)
+                        row.shapes[row.shapes.index(("met1", terminal.box))] = ("met1", clipped)
+                        row.terminals[row.terminals.index(terminal)] = dataclasses.replace(terminal, box=clipped)
                 edge = next(terminal.box for terminal in row.terminals if terminal.role == "edge")
                 row.add(cut, centred(edge.cx, tap.cy, rules[cut], rules[cut]))
                 row.add("met1", Box(edge.x0, tap.cy - mos.STRIP // 2, edge.x1, edge.y0))

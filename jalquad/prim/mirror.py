@@ -132,8 +132,8 @@ def add_trim(kit, drawing, spec, name, top):
 
 
 def join(kit, drawing, role, low):
-    """Every strip of role joined by one metal2 bar from low, over the strips between them."""
-    strips = [t.box for t in drawing.terminals if t.role == role]
+    """Every strip of role that reaches the bar joined by one metal2 bar from low, over the strips between them."""
+    strips = [t.box for t in drawing.terminals if t.role == role and t.box.y0 <= low and t.box.y1 >= low + 300]
     for box in strips:
         drawing.add("via", centred(box.cx, low + 150, kit.rules["via"], kit.rules["via"]))
     drawing.add("met2", Box(min(box.x0 for box in strips) - 50, low, max(box.x1 for box in strips) + 50, low + 300))

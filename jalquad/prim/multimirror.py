@@ -27,6 +27,7 @@ class MultiMirror(Primitive):
     l_trim: float = quantity("m", low=lambda obj: obj.l if obj.l_trim else None, high=lambda obj: obj.kit.device(obj.polarity).lmax,
                              default=0.0)
     trim_fingers: int = 2
+    rows: int = 1
 
     def __post_init__(self):
         mos.check_polarity(self)
@@ -55,11 +56,12 @@ class MultiMirror(Primitive):
         legs = "x".join(str(count) for count in self.legs)
         trim = f"_t{mos.spice.microns(self.nm('l_trim'))}" if self.l_trim else ""
         trim += "f1" if self.l_trim and self.trim_fingers == 1 else ""
+        trim += "_r2" if self.rows == 2 else ""
         return (f"multimirror_{self.polarity}_w{mos.spice.microns(self.nm('w'))}_l{mos.spice.microns(self.nm('l'))}"
                 f"_d{self.diode}_o{legs}{trim}").replace(".", "p")
 
     def array(self):
-        return CentroidArray(self.kit, self.polarity, w=self.w, l=self.l, counts=(self.diode, *self.legs))
+        return CentroidArray(self.kit, self.polarity, w=self.w, l=self.l, counts=(self.diode, *self.legs), rows=self.rows)
 
     def roles(self):
         """The mirror's pin for each pin of its array."""

@@ -283,8 +283,8 @@ that the run does not print.
 | `FingerRow` | the nets of its columns, gate and body | fingers of one polarity and size in one diffusion under one gate line, each source or drain column on a net of the block, the body tapped below, a PMOS row in its own n-well |
 | `Mirror` | in out rail | simple mirror, diode and leg interdigitated, one dummy finger at each end, and any trim fingers of the leg in their own diffusion |
 | `GuardRing` | vss | p-tap ring with contacts, local interconnect and metal1, closed around a box |
-| `CentroidArray` | g rail d1 ... dN | matched devices of one size on one gate and rail, each of a given number of two-finger units, in common-centroid order (ABBA) with a dummy finger at each end, or in two rows mirrored about one shared tap (ABBA over BAAB) |
-| `MultiMirror` | in out1 ... outN rail | one diode and several legs of given unit counts in one `CentroidArray`, and where the ratio needs it two longer trim fingers of the diode in their own diffusion |
+| `CentroidArray` | g rail d1 ... dN | matched devices of one size on one gate and rail, each of a given number of two-finger units, in common-centroid order (ABBA) with a dummy finger at each end, or with the units split between two rows mirrored about one shared tap (ABBA over BAAB), the shorter row ending in dummy fingers |
+| `MultiMirror` | in out1 ... outN rail | one diode and several legs of given unit counts in one `CentroidArray` of one or two rows, and where the ratio needs it one or two longer trim fingers of the diode in their own diffusion |
 | `TrackingMirror` | in out feed vdd vss | NMOS mirror at twice its input, its input drain held at out's voltage; four cells that a block places, with SPICE of its own |
 | `Pocket` | well | deep n-well under a box, closed by an n-well ring, an isolated p-well inside |
 
@@ -318,7 +318,7 @@ run's.
 | block | kit | device diffusion (um^2) | area (um^2) | utilisation |
 |---|---|---|---|---|
 | mul4q | SKY130 | 603.2 | 2405 | 0.251 |
-| mul4q | SG13G2 | 329.7 | 2815 | 0.117 |
+| mul4q | SG13G2 | 339.5 | 2611 | 0.130 |
 | sqloop | SKY130 | 411.8 | 982.7 | 0.419 |
 | sqloop | SG13G2 | 59.2 | 394.6 | 0.150 |
 
@@ -366,9 +366,9 @@ mul4q on SG13G2 is the same class at the sizes of the SG13G2 entry of jalquad/bl
 sg13_hv_nmos and sg13_hv_pmos at 3.3 V and iout held at 0.60 V. `build.multiplier(kit.load("sg13g2"))`
 gives it, and `mul.write(folder)` writes its views from the same pin list as on SKY130. The loops'
 NMOS bodies are the substrate, and the loop unit is a quarter of the SG13G2 squaring loop's pair.
-Its layout is seven rows in one guard ring, 50.66 um by 55.56 um: the copies of x and y in their own
-rows at the top, because each is 30.6 um long at the NMOS copies' length, and path B's PMOS source
-beside the bias tree's array.
+Its layout is six rows in one guard ring, 48.14 um by 54.23 um. The NMOS copies are two-row arrays
+side by side at the top, since each would be 30.6 um long in one row at their length, and path B's
+PMOS source stands beside the PMOS copies at the bottom.
 
 | part | SKY130 | SG13G2 |
 |---|---|---|

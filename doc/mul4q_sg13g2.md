@@ -2,56 +2,56 @@
 
 # mul4q_sg13g2
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 543569a7e0f7). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 ca342feab532). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
 | gain | at least 0.8 and at most 1.2 | 1.050, 1.016, 1.016, 0.904 | 1.056, 1.036, 1.036, 0.929 | 0.999, 1.015, 1.015, 0.966 | 1.021, 0.986, 0.986, 0.881 | 1.055, 1.035, 1.035, 0.915 | 1.062, 1.018, 1.018, 0.897 | 1.037, 1.014, 1.014, 0.912 |
-| thd | at most 3 | 0.617 | 0.281 | 1.744 | 1.564 | 0.509 | 0.228 | 1.041 |
-| thd_stretch | at most 1 | 0.617 | 0.281 | 1.744 | 1.564 | 0.509 | 0.228 | 1.041 |
-| bandwidth | at least 50 | 74.774 to 2835.750 | 62.342 to 10000.000 | 91.017 to 1960.230 | 95.772 to 1587.710 | 61.049 to 4337.200 | 74.291 to 2814.130 | 75.070 to 2764.120 |
+| thd | at most 3 | 0.616 | 0.280 | 1.743 | 1.563 | 0.505 | 0.228 | 1.039 |
+| thd_stretch | at most 1 | 0.616 | 0.280 | 1.743 | 1.563 | 0.505 | 0.228 | 1.039 |
+| bandwidth | at least 50 | 69.584 to 283.195 | 58.183 to 240.024 | 85.139 to 437.930 | 88.971 to 364.383 | 56.917 to 237.538 | 69.267 to 271.314 | 69.735 to 295.554 |
 | supply_current | at most 100 | 73.011 to 94.426 | 71.051 to 92.731 | 69.881 to 91.750 | 75.476 to 96.613 | 72.883 to 94.393 | 73.023 to 94.492 | 73.001 to 94.331 |
-| offset | at least -1 and at most 1 | -2.995, 2.647 | -2.513, 2.153 | -3.619, 3.012 | -3.824, 3.410 | -2.664, 2.296 | -2.964, 2.629 | -3.026, 2.666 |
-| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.548, 1.537 | 0.627, 1.475 | 0.418, 1.558 | 0.414, 1.605 | 0.599, 1.497 | 0.557, 1.551 | 0.537, 1.521 |
-| gain_mismatch_pm | at least 0.8 and at most 1.2 | 0.605, 1.365 | 0.666, 1.348 | 0.562, 1.397 | 0.522, 1.380 | 0.648, 1.364 | 0.600, 1.372 | 0.608, 1.356 |
-| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.647, 1.461 | 0.703, 1.435 | 0.614, 1.503 | 0.574, 1.484 | 0.685, 1.452 | 0.642, 1.470 | 0.652, 1.451 |
-| gain_mismatch_mm | at least 0.8 and at most 1.2 | 0.412, 1.450 | 0.501, 1.398 | 0.405, 1.594 | 0.298, 1.538 | 0.461, 1.418 | 0.403, 1.446 | 0.422, 1.455 |
-| offset_stretch | at least -0.25 and at most 0.25 | -2.995, 2.647 |  |  |  |  |  |  |
+| offset | at least -1 and at most 1 | -2.259, 2.393 | -1.905, 1.953 | -2.772, 2.686 | -2.887, 3.055 | -2.013, 2.081 | -2.239, 2.385 | -2.281, 2.401 |
+| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.493, 1.511 | 0.571, 1.460 | 0.375, 1.514 | 0.366, 1.560 | 0.545, 1.475 | 0.498, 1.528 | 0.487, 1.491 |
+| gain_mismatch_pm | at least 0.8 and at most 1.2 | 0.587, 1.480 | 0.650, 1.453 | 0.543, 1.527 | 0.505, 1.506 | 0.633, 1.468 | 0.583, 1.489 | 0.591, 1.471 |
+| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.570, 1.436 | 0.632, 1.415 | 0.528, 1.474 | 0.490, 1.455 | 0.615, 1.429 | 0.565, 1.444 | 0.575, 1.427 |
+| gain_mismatch_mm | at least 0.8 and at most 1.2 | 0.308, 1.617 | 0.397, 1.562 | 0.301, 1.763 | 0.200, 1.704 | 0.356, 1.584 | 0.296, 1.617 | 0.321, 1.618 |
+| offset_stretch | at least -0.25 and at most 0.25 | -2.259, 2.393 |  |  |  |  |  |  |
 | rin_flatness | at least 0.8 and at most 1.2 | 0.910 to 1.070 | 0.901 to 1.099 | 0.949 to 1.045 | 0.967 to 1.021 | 0.890 to 1.077 | 0.900 to 1.084 | 0.921 to 1.061 |
-| bandwidth_x_pos | at least 50 | 2835.750 | 10000.000 | 1960.230 | 1587.710 | 4337.200 | 2814.130 | 2764.120 |
-| bandwidth_x_neg | at least 50 | 1108.490 | 1350.930 | 1633.250 | 1028.820 | 1094.780 | 1032.280 | 1188.130 |
-| bandwidth_y_pos | at least 50 | 356.595 | 303.638 | 405.787 | 434.168 | 312.311 | 355.633 | 356.278 |
-| bandwidth_y_neg | at least 50 | 177.685 | 139.836 | 307.138 | 263.222 | 142.709 | 159.850 | 196.793 |
-| bandwidth_x_product | at least 50 | 80.101 | 67.015 | 96.736 | 101.795 | 65.572 | 79.743 | 80.255 |
-| bandwidth_y_product | at least 50 | 74.774 | 62.342 | 91.017 | 95.772 | 61.049 | 74.291 | 75.070 |
+| bandwidth_x_pos | at least 50 | 242.133 | 207.623 | 278.772 | 291.108 | 223.705 | 241.728 | 241.520 |
+| bandwidth_x_neg | at least 50 | 283.195 | 240.024 | 437.930 | 364.383 | 237.538 | 271.314 | 295.554 |
+| bandwidth_y_pos | at least 50 | 144.311 | 120.693 | 165.920 | 177.339 | 121.858 | 144.733 | 142.994 |
+| bandwidth_y_neg | at least 50 | 109.578 | 89.448 | 184.772 | 152.204 | 89.554 | 102.532 | 117.098 |
+| bandwidth_x_product | at least 50 | 69.584 | 58.183 | 85.139 | 88.971 | 56.917 | 69.267 | 69.735 |
+| bandwidth_y_product | at least 50 | 71.457 | 59.975 | 86.736 | 90.665 | 58.183 | 71.202 | 71.519 |
 
 | row | limits | value | where |
 |---|---|---|---|
-| area | at most 2500 | 2815 um2 | the bounding box of mul4q |
+| area | at most 2500 | 2611 um2 | the bounding box of mul4q |
 
 | figure | value |
 |---|---|
-| mul4q.area_um2 | 2815 |
-| mul4q.diffusion_um2 | 329.7 |
-| mul4q.utilisation | 0.1171 |
-| mul4q.wiring_fF | 276.9 |
+| mul4q.area_um2 | 2611 |
+| mul4q.diffusion_um2 | 339.5 |
+| mul4q.utilisation | 0.13 |
+| mul4q.wiring_fF | 279.8 |
 
 ## Plots
 
 ![Iout against Ix at each Iy of the dc bench's family at tt](mul4q_sg13g2_dc.svg)
 
-Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 543569a7e0f7).
+Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 ca342feab532).
 
 ![The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt](mul4q_sg13g2_ac.svg)
 
-The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 543569a7e0f7).
+The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 ca342feab532).
 
 ![The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them](mul4q_sg13g2_thd.svg)
 
-The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 543569a7e0f7).
+The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 ca342feab532).
 
 ![Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed](mul4q_sg13g2_mc.svg)
 
-Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 543569a7e0f7).
+Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sg13g2/mul4q.gds (sha256 ca342feab532).

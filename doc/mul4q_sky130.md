@@ -2,7 +2,7 @@
 
 # mul4q_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 3 sigma.
 
@@ -42,16 +42,16 @@ A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 
 
 ![Iout against Ix at each Iy of the dc bench's family at tt](mul4q_sky130_dc.svg)
 
-Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).
+Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
 
 ![The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt](mul4q_sky130_ac.svg)
 
-The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).
+The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
 
 ![The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them](mul4q_sky130_thd.svg)
 
-The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).
+The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
 
 ![Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed](mul4q_sky130_mc.svg)
 
-Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a).
+Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
