@@ -40,6 +40,10 @@ after extraction, ngspice operating points of the extracted netlist at tt at (-1
 (+10, +10) uA, AC runs at ss_hot with the wiring of one net removed at a time, attempts at path B on
 the study's schematic through ``signoff sim``, and the proof of the extracted cell.
 
+Findings 42 to 48 came from mul4q on SG13G2: ``signoff sim`` of the dc, ac and thd benches on its
+schematic at every locked corner with one lever changed at a time, the DRC of its layout, the
+project's IHP rules, and its whole signoff run with faults.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 22 30 8 36 20
@@ -415,3 +419,60 @@ the study's schematic through ``signoff sim``, and the proof of the extracted ce
      - the proof counts a finger of the bias pair with its gate on either terminal and s on the
        other, and fits IB at 10.33 uA
      - the proof's tests with the pair's device written in both orders
+   * - 42
+     - The NMOS copies' output conductance skews the gain on SG13G2
+     - with the copies at L 0.5 um the schematic gives a gain of 1.64 at (+10, +10) uA and 0.53 at
+       (-10, -10) uA at tt. The PMOS copies at L 2 um change nothing, the NMOS copies at L 2 um give
+       1.03 and 0.78
+     - serious
+     - the NMOS copies run at L 2 um and W 1 um, and the copies at ratio 1, which centres the gain at
+       0.881 to 1.062 over the corners after extraction
+     - mul4q gain on SG13G2 at every corner in every whole run
+   * - 43
+     - Path B's input drain follows iout only at one current
+     - the cascode at 4 units meets the replica's current density at 5 uA, where path B's input runs
+       from 5.6 to 15.9 uA; on SG13G2 16 units put that point at the middle of the range and raise the
+       worst gain from 0.78 to 0.86 on the schematic with the copies at L 2 um. On SKY130 the same
+       lever gives 0.654 at sf and 65.3 MHz on the schematic, which the wiring would take below 50 MHz
+     - medium
+     - path B's cascode has 16 units on SG13G2 and 4 on SKY130, where the gain row is unmet and
+       pending
+     - mul4q gain and bandwidth on both kits in every whole run
+   * - 44
+     - The kit's PCell library shares one file under /tmp between KLayout runs
+     - the library writes and deletes a file of a fixed name under /tmp as it loads, and two fault
+       builds that drew a new PCell at once broke each other, so the fault bias_ratio_doubled ended
+       in an error rather than a catch
+     - medium
+     - the PCell runs take turns through a lock in the cache folder, and all seven faults of mul4q on
+       SG13G2 ran
+     - the faults of mul4q on SG13G2 in every whole run
+   * - 45
+     - A long substrate tie breaks the kit's latch-up reach
+     - a tap of its own on a 16-finger device or a 23 um diffusion had one contact at its end, and
+       the kit's rule lets a tie reach no more than 6 um beyond a contact
+     - medium
+     - such a tap takes a contact on a pad of its own under each column whose strip leaves away from
+       it
+     - the DRC of every SG13G2 layout; the test of a long tie's contacts
+   * - 46
+     - The spines are wide metal under the project's IHP rule
+     - spines 0.4 um wide stood 0.21 to 0.23 um apart, where metal beside a line wider than 0.39 um
+       needs 0.24 um over a run of 1 um
+     - low
+     - spines keep the wide-metal spacing on a kit that has the rule
+     - ``make rules KIT=sg13g2`` on every SG13G2 layout
+   * - 47
+     - The rows of a two-row array meet across the tap
+     - in a two-row array whose rows hold different numbers of units, a rail strip of one row ran
+       across the tap to 80 nm from a drain strip of the other on SG13G2's taller cells
+     - medium
+     - the shorter row ends in dummy fingers on rail, and every rail ends on the tap's far side
+     - the DRC of both multipliers; the test of a two-row array's metal1 spacing
+   * - 48
+     - mul4q on SG13G2 does not fit the area row
+     - the layout is 2611 um2, of which the six wiring channels take a third of the height, and
+       each of six PMOS groups keeps an n-well enclosure of 0.62 um and a spacing of 1.8 um
+     - medium
+     - the area row is unmet and pending with its three attempts
+     - mul4q area on SG13G2 in every whole run
