@@ -1,33 +1,10 @@
 import argparse
 import sys
-from pathlib import Path
 
 import klayout.db as db
 
 from ..kit import load
-
-GDS_HEADER = b"\x00\x06\x00\x02"
-
-
-def read(path):
-    path = Path(path)
-    if not path.is_file():
-        raise ValueError(f"{path}: no such file")
-
-    # Check the stream header first, because klayout also reads other formats and would take some other file for a layout.
-    try:
-        with path.open("rb") as stream:
-            header = stream.read(len(GDS_HEADER))
-    except OSError as error:
-        raise ValueError(f"{path}: unreadable ({error.strerror or error})") from None
-    if header != GDS_HEADER:
-        raise ValueError(f"{path}: not a GDS stream")
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise ValueError(f"{path}: unreadable GDS ({str(error).strip()})") from None
-    return layout
+from ..rules.guardring import read
 
 
 def region(cell, layer):

@@ -100,9 +100,13 @@ def read(path):
         raise ValueError(f"{path}: no such file")
 
     # Check the stream header first, because klayout also reads other formats and would take some other file for a layout.
-    with path.open("rb") as stream:
-        if stream.read(len(GDS_HEADER)) != GDS_HEADER:
-            raise ValueError(f"{path}: not a GDS stream")
+    try:
+        with path.open("rb") as stream:
+            header = stream.read(len(GDS_HEADER))
+    except OSError as error:
+        raise ValueError(f"{path}: unreadable ({error.strerror or error})") from None
+    if header != GDS_HEADER:
+        raise ValueError(f"{path}: not a GDS stream")
     layout = db.Layout()
     try:
         layout.read(str(path))
