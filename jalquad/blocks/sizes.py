@@ -1,8 +1,10 @@
+# The SKY130 loop's PMOS is 20 um wide rather than the 17.5 um of its first sizes, because the crossings of the
+# specification's ranges found the linear term at 0.896 with fs transistors at -40 C, below the row.
 SQLOOP = {
     "sky130": {
         "ib": 10e-6,
         "wn": 2.74e-6, "ln": 1.92e-6, "nfingers": 1,
-        "wp": 17.5e-6, "lp": 1.92e-6, "pfingers": 4,
+        "wp": 20e-6, "lp": 1.92e-6, "pfingers": 4,
         "w_sink": 24e-6, "l_sink": 4e-6, "units_sink": 1, "trim_sink": 1, "w_trim_sink": 1.45e-6,
         "body": "pocket",
     },

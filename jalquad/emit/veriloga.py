@@ -21,8 +21,8 @@ from ..analysis import hand, ngspice
 # writes.
 MEASURED = {
     ("sqloop", "sky130"): {
-        "cell": {"wn": 2.74e-6, "ln": 1.92e-6, "wp": 17.5e-6, "lp": 1.92e-6, "nfingers": 1, "pfingers": 4},
-        "ib": 10e-6, "rin": 5469.15, "drop": 0.69639, "iref": 0.531759,
+        "cell": {"wn": 2.74e-6, "ln": 1.92e-6, "wp": 20e-6, "lp": 1.92e-6, "nfingers": 1, "pfingers": 4},
+        "ib": 10e-6, "rin": 5332.68, "drop": 0.696557, "iref": 0.531759,
     },
     ("sqloop", "sg13g2"): {
         "cell": {"wn": 1.5e-6, "ln": 0.9e-6, "wp": 9e-6, "lp": 0.9e-6, "nfingers": 1, "pfingers": 2},

@@ -111,7 +111,7 @@ The library runs in the set-up's environment. After `make setup` (or `make signo
 from jalquad import kit, blocks
 
 k = kit.load("sky130")
-sq = blocks.SquaringLoop(k, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=17.5e-6, lp=1.92e-6, pfingers=4)
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=2.74e-6, ln=1.92e-6, wp=20e-6, lp=1.92e-6, pfingers=4)
 sq.write("build/sky130")
 ```
 
@@ -233,8 +233,8 @@ on another machine.
 | parameter | meaning | mul4q, SKY130 | mul4q, SG13G2 | sqloop, SKY130 | sqloop, SG13G2 |
 |---|---|---|---|---|---|
 | ib | bias current IB, the current into iref | 10 uA | 10 uA | 10 uA | 10 uA |
-| k | K at which (13) gives the measured Rin | 126.1 uA/V^2 | 133.6 uA/V^2 | 208.9 uA/V^2 | 136.9 uA/V^2 |
-| drop | input's rest voltage below vdd | 0.783 V | 1.320 V | 0.696 V | 1.318 V |
+| k | K at which (13) gives the measured Rin | 126.1 uA/V^2 | 133.6 uA/V^2 | 219.8 uA/V^2 | 136.9 uA/V^2 |
+| drop | input's rest voltage below vdd | 0.783 V | 1.320 V | 0.697 V | 1.318 V |
 | vref | voltage of iref | 0.544 V | 0.741 V | 0.532 V | 0.918 V |
 | pole | pole of the product part | 76.3 MHz | 80.1 MHz | | |
 | supply | supply current at zero input over ib | 7.184 | 7.533 | | |
@@ -319,7 +319,7 @@ run's.
 |---|---|---|---|---|
 | mul4q | SKY130 | 603.2 | 2405 | 0.251 |
 | mul4q | SG13G2 | 339.5 | 2611 | 0.130 |
-| sqloop | SKY130 | 411.8 | 982.7 | 0.419 |
+| sqloop | SKY130 | 423.2 | 1005 | 0.421 |
 | sqloop | SG13G2 | 59.2 | 394.6 | 0.150 |
 
 The figures are from `make datasheet` on the whole runs of `make signoff` named in each datasheet.
@@ -343,6 +343,11 @@ square row misses at ss_cold. With the trim finger of W 1.45 um, IB / iref runs 
 over the locked corners, and the square and quiescent rows keep about equal margins at their worst
 corners, ss_cold and ff_hot_low.
 
+The loop PMOS is 20 um wide. At the 17.5 um of its first sizes the crossings of the specification's
+ranges found the linear term at 0.896 with fs transistors at 1.71 V and -40 C, a corner that the
+locked ones do not hold. The configuration keeps that corner, fs_cold, as one of its own, where the
+whole run now gives 0.921.
+
 | port | meaning |
 |---|---|
 | iin | input current into the loop's source node |
@@ -356,7 +361,7 @@ The sizes live in jalquad/blocks/sizes.py.
 | device | W / L (um) |
 |---|---|
 | loop and bias pair NMOS | 2.74 / 1.92 |
-| loop and bias pair PMOS | 17.5 / 1.92, four fingers |
+| loop and bias pair PMOS | 20 / 1.92, four fingers |
 | iref mirror, each side | 24 / 4, two fingers |
 | iref mirror, trim finger of the leg | 1.45 / 4 |
 

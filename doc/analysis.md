@@ -86,42 +86,42 @@ The printed value is (34) with THD taken as 1 % (18.83). The input range is the 
 
 ## The extracted squaring loop against the model
 
-These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-24 21:55 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 21028871c5c8) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
+These figures come from `python -m jalquad.analysis.proof sqloop --kit sky130`, run on 2026-12-25 02:30 UTC with ngspice-45 on the netlist build/extracted/sqloop.spice (sha256 ca2ab0c6b646) that `signoff extract` wrote from the layout. The run is at tt (1.8 V, 27 C) with iref at 10 uA and io held at 0.30 V. Each residual is the ngspice current less the numpy model's, as a percentage of the loop's full scale of 40 uA. The second model takes IB as the loop's own Io(0), so that it shows the law apart from the bias delivered. The residual is reported, not judged.
 
-| Iin (uA) | Io (uA) | model at 10 uA | residual (%) | model at 10.432 uA | residual (%) |
+| Iin (uA) | Io (uA) | model at 10 uA | residual (%) | model at 10.447 uA | residual (%) |
 |---|---|---|---|---|---|
-| -37.5 | 1.018 | 0.039 | +2.448 | 0.107 | +2.278 |
-| -35.0 | 1.235 | 0.156 | +2.696 | 0.271 | +2.409 |
-| -32.5 | 1.492 | 0.352 | +2.850 | 0.510 | +2.453 |
-| -30.0 | 1.793 | 0.625 | +2.921 | 0.824 | +2.423 |
-| -27.5 | 2.145 | 0.977 | +2.922 | 1.213 | +2.331 |
-| -25.0 | 2.552 | 1.406 | +2.865 | 1.677 | +2.189 |
-| -22.5 | 3.018 | 1.914 | +2.761 | 2.215 | +2.007 |
-| -20.0 | 3.548 | 2.500 | +2.619 | 2.829 | +1.797 |
-| -17.5 | 4.144 | 3.164 | +2.451 | 3.517 | +1.568 |
-| -15.0 | 4.811 | 3.906 | +2.263 | 4.280 | +1.327 |
-| -12.5 | 5.552 | 4.727 | +2.062 | 5.118 | +1.083 |
-| -10.0 | 6.368 | 5.625 | +1.857 | 6.031 | +0.841 |
-| -7.5 | 7.262 | 6.602 | +1.651 | 7.019 | +0.606 |
-| -5.0 | 8.236 | 7.656 | +1.450 | 8.082 | +0.385 |
-| -2.5 | 9.293 | 8.789 | +1.259 | 9.220 | +0.182 |
-| +0.0 | 10.432 | 10.000 | +1.081 | 10.432 | +0.000 |
-| +2.5 | 11.657 | 11.289 | +0.920 | 11.720 | -0.157 |
-| +5.0 | 12.968 | 12.656 | +0.781 | 13.082 | -0.284 |
-| +7.5 | 14.368 | 14.102 | +0.665 | 14.519 | -0.379 |
-| +10.0 | 15.856 | 15.625 | +0.577 | 16.031 | -0.439 |
-| +12.5 | 17.434 | 17.227 | +0.520 | 17.618 | -0.460 |
-| +15.0 | 19.104 | 18.906 | +0.495 | 19.280 | -0.440 |
-| +17.5 | 20.866 | 20.664 | +0.504 | 21.017 | -0.379 |
-| +20.0 | 22.718 | 22.500 | +0.546 | 22.829 | -0.276 |
-| +22.5 | 24.661 | 24.414 | +0.616 | 24.715 | -0.137 |
-| +25.0 | 26.689 | 26.406 | +0.708 | 26.677 | +0.032 |
-| +27.5 | 28.800 | 28.477 | +0.809 | 28.713 | +0.217 |
-| +30.0 | 30.985 | 30.625 | +0.901 | 30.824 | +0.403 |
-| +32.5 | 33.237 | 32.852 | +0.963 | 33.010 | +0.567 |
-| +35.0 | 35.545 | 35.156 | +0.972 | 35.271 | +0.684 |
-| +37.5 | 37.900 | 37.539 | +0.902 | 37.607 | +0.732 |
+| -37.5 | 0.913 | 0.039 | +2.185 | 0.110 | +2.007 |
+| -35.0 | 1.117 | 0.156 | +2.402 | 0.276 | +2.104 |
+| -32.5 | 1.362 | 0.352 | +2.527 | 0.516 | +2.116 |
+| -30.0 | 1.654 | 0.625 | +2.573 | 0.831 | +2.057 |
+| -27.5 | 1.998 | 0.977 | +2.554 | 1.221 | +1.942 |
+| -25.0 | 2.400 | 1.406 | +2.484 | 1.686 | +1.785 |
+| -22.5 | 2.864 | 1.914 | +2.376 | 2.226 | +1.597 |
+| -20.0 | 3.396 | 2.500 | +2.241 | 2.840 | +1.391 |
+| -17.5 | 4.000 | 3.164 | +2.089 | 3.529 | +1.176 |
+| -15.0 | 4.678 | 3.906 | +1.929 | 4.293 | +0.962 |
+| -12.5 | 5.434 | 4.727 | +1.769 | 5.132 | +0.756 |
+| -10.0 | 6.270 | 5.625 | +1.613 | 6.045 | +0.563 |
+| -7.5 | 7.188 | 6.602 | +1.467 | 7.033 | +0.387 |
+| -5.0 | 8.190 | 7.656 | +1.334 | 8.096 | +0.233 |
+| -2.5 | 9.276 | 8.789 | +1.217 | 9.234 | +0.104 |
+| +0.0 | 10.447 | 10.000 | +1.117 | 10.447 | -0.000 |
+| +2.5 | 11.704 | 11.289 | +1.037 | 11.734 | -0.076 |
+| +5.0 | 13.047 | 12.656 | +0.978 | 13.096 | -0.123 |
+| +7.5 | 14.477 | 14.102 | +0.940 | 14.533 | -0.140 |
+| +10.0 | 15.994 | 15.625 | +0.924 | 16.045 | -0.127 |
+| +12.5 | 17.598 | 17.227 | +0.929 | 17.632 | -0.083 |
+| +15.0 | 19.289 | 18.906 | +0.957 | 19.293 | -0.010 |
+| +17.5 | 21.066 | 20.664 | +1.004 | 21.029 | +0.091 |
+| +20.0 | 22.927 | 22.500 | +1.068 | 22.840 | +0.218 |
+| +22.5 | 24.872 | 24.414 | +1.145 | 24.726 | +0.366 |
+| +25.0 | 26.896 | 26.406 | +1.225 | 26.686 | +0.526 |
+| +27.5 | 28.996 | 28.477 | +1.299 | 28.721 | +0.687 |
+| +30.0 | 31.165 | 30.625 | +1.351 | 30.831 | +0.835 |
+| +32.5 | 33.397 | 32.852 | +1.365 | 33.016 | +0.954 |
+| +35.0 | 35.684 | 35.156 | +1.320 | 35.276 | +1.022 |
+| +37.5 | 38.018 | 37.539 | +1.196 | 37.610 | +1.019 |
 
-The largest residual is +2.922 % at Iin = -27.5 uA against the model at 10 uA, and +2.453 % at Iin = -32.5 uA against the model at the loop's own IB.
+The largest residual is +2.573 % at Iin = -30.0 uA against the model at 10 uA, and +2.116 % at Iin = -32.5 uA against the model at the loop's own IB.
 
-Rin at Iin = 0 is 5469 ohm from the slope of V(iin) between -2.5 and +2.5 uA. (13) with K = 168.7 uA/V^2 (gm^2 / (4 ID) of the loop NMOS and PMOS, 160.4 and 177.1 uA/V^2) and IB = 10.432 uA from the operating point gives 5960 ohm. The ratio is 0.918, and the proof passes when it lies within 0.75 to 1.33. The loop NMOS has its body on the bias pair's source, so its body transconductance lowers the measured value.
+Rin at Iin = 0 is 5332 ohm from the slope of V(iin) between -2.5 and +2.5 uA. (13) with K = 177.9 uA/V^2 (gm^2 / (4 ID) of the loop NMOS and PMOS, 160.4 and 196.2 uA/V^2) and IB = 10.447 uA from the operating point gives 5800 ohm. The ratio is 0.919, and the proof passes when it lies within 0.75 to 1.33. The loop NMOS has its body on the bias pair's source, so its body transconductance lowers the measured value.

@@ -17,13 +17,13 @@ Each entry comes from the operating point of single devices at IB with the kit's
 
 | kit | corner | VDD (V) | VGS(N) (V) | VSG(P) (V) | V(GP) predicted (V) | VDSAT(sink) (V) | margin (mV) |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| sky130 | tt | 1.80 | 0.691 | 0.664 | 0.445 | 0.109 | +335 |
-| sky130 | ss_hot | 1.71 | 0.704 | 0.657 | 0.349 | 0.128 | +221 |
-| sky130 | ss_cold | 1.71 | 0.728 | 0.837 | 0.145 | 0.088 | +57 |
-| sky130 | ff_cold | 1.89 | 0.682 | 0.685 | 0.523 | 0.087 | +436 |
-| sky130 | ff_hot_low | 1.71 | 0.656 | 0.504 | 0.550 | 0.127 | +422 |
-| sky130 | sf | 1.80 | 0.661 | 0.790 | 0.349 | 0.110 | +239 |
-| sky130 | fs | 1.80 | 0.721 | 0.538 | 0.541 | 0.109 | +432 |
+| sky130 | tt | 1.80 | 0.691 | 0.651 | 0.457 | 0.109 | +348 |
+| sky130 | ss_hot | 1.71 | 0.704 | 0.643 | 0.363 | 0.128 | +235 |
+| sky130 | ss_cold | 1.71 | 0.728 | 0.826 | 0.156 | 0.088 | +68 |
+| sky130 | ff_cold | 1.89 | 0.682 | 0.674 | 0.534 | 0.087 | +446 |
+| sky130 | ff_hot_low | 1.71 | 0.656 | 0.490 | 0.564 | 0.127 | +437 |
+| sky130 | sf | 1.80 | 0.661 | 0.778 | 0.361 | 0.110 | +252 |
+| sky130 | fs | 1.80 | 0.721 | 0.525 | 0.554 | 0.109 | +445 |
 | sg13g2 | tt | 3.30 | 1.317 | 0.883 | 1.100 | 0.272 | +828 |
 | sg13g2 | ss_hot | 2.97 | 1.338 | 0.897 | 0.735 | 0.306 | +428 |
 | sg13g2 | ss_cold | 2.97 | 1.304 | 0.983 | 0.683 | 0.247 | +436 |
@@ -32,7 +32,7 @@ Each entry comes from the operating point of single devices at IB with the kit's
 | sg13g2 | sf | 3.30 | 1.345 | 0.854 | 1.101 | 0.274 | +827 |
 | sg13g2 | fs | 3.30 | 1.288 | 0.912 | 1.100 | 0.270 | +830 |
 
-VGS(N) + VSG(P) reaches 1.565 V on SKY130 against 1.71 V at the lowest supply, and 2.287 V on SG13G2 against 2.97 V at the lowest supply. The least margin is 57 mV on SKY130 at ss_cold, and 428 mV on SG13G2 at ss_hot.
+VGS(N) + VSG(P) reaches 1.554 V on SKY130 against 1.71 V at the lowest supply, and 2.287 V on SG13G2 against 2.97 V at the lowest supply. The least margin is 68 mV on SKY130 at ss_cold, and 428 mV on SG13G2 at ss_hot.
 
 ## Full-cell check
 
@@ -40,7 +40,7 @@ At each kit's corner of least margin, the operating point of the built sqloop ne
 
 | kit | corner | V(GP) predicted (V) | V(GP) in the cell (V) | difference (mV) |
 | --- | --- | --- | --- | --- |
-| sky130 | ss_cold | 0.145 | 0.147 | +2 |
+| sky130 | ss_cold | 0.156 | 0.157 | +2 |
 | sg13g2 | ss_hot | 0.735 | 0.738 | +3 |
 
-These figures come from one run on 2026-12-24 with ngspice-45, whose runs are under build/headroom, and from the netlists build/sky130/sqloop.spice and build/sg13g2/sqloop.spice.
+These figures come from one run on 2026-12-25 with ngspice-45, whose runs are under build/headroom, and from the netlists build/sky130/sqloop.spice and build/sg13g2/sqloop.spice.

@@ -2,23 +2,23 @@
 
 # sqloop_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 64c854f285c8). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 1cfb1709daed). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
-| row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
-|---|---|---|---|---|---|---|---|---|
-| square_law | at least 0.8 and at most 1.2 | 1.087, 1.080 | 1.084, 1.079 | 1.162, 1.151 | 1.074, 1.073 | 1.049, 1.049 | 1.101, 1.091 | 1.067, 1.068 |
-| linear_term | at least 0.9 and at most 1.1 | 0.949, 0.959 | 0.978, 0.980 | 0.967, 0.974 | 0.914, 0.933 | 0.934, 0.947 | 0.978, 0.981 | 0.911, 0.930 |
-| quiescent | at least 0.9 and at most 1.1 | 1.043 | 1.032 | 0.983 | 1.053 | 1.061 | 1.036 | 1.051 |
+| row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs | fs_cold |
+|---|---|---|---|---|---|---|---|---|---|
+| square_law | at least 0.8 and at most 1.2 | 1.097, 1.086 | 1.095, 1.087 | 1.170, 1.155 | 1.083, 1.076 | 1.057, 1.053 | 1.112, 1.099 | 1.076, 1.071 | 1.107, 1.104 |
+| linear_term | at least 0.9 and at most 1.1 | 0.972, 0.977 | 1.001, 0.998 | 0.991, 0.991 | 0.939, 0.952 | 0.958, 0.965 | 1.002, 0.999 | 0.935, 0.948 | 0.921, 0.939 |
+| quiescent | at least 0.9 and at most 1.1 | 1.045 | 1.033 | 0.987 | 1.054 | 1.062 | 1.037 | 1.052 | 1.023 |
 
 | figure | value |
 |---|---|
-| sqloop.area_um2 | 982.7 |
-| sqloop.diffusion_um2 | 411.8 |
-| sqloop.utilisation | 0.419 |
-| sqloop.wiring_fF | 78.85 |
+| sqloop.area_um2 | 1005 |
+| sqloop.diffusion_um2 | 423.2 |
+| sqloop.utilisation | 0.4212 |
+| sqloop.wiring_fF | 81.19 |
 
 ## Plots
 
 ![The law bench's rows at every corner, with the row's limits dashed](sqloop_sky130_law.svg)
 
-The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 64c854f285c8).
+The law bench's rows at every corner, with the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF PASS, on the layout build/sky130/sqloop.gds (sha256 1cfb1709daed).
