@@ -269,6 +269,7 @@ def test_real_run_gives_a_section_with_every_candidate(table):
         assert title in text
     assert "not computed" in text
     assert "It is no better than the present structure" in text
+    assert "of SKY130, from the section Constants of the Mirror speed-accuracy constant." in text
 
 
 def test_real_run_fold_never_meets(table):

@@ -248,3 +248,118 @@ def test_the_first_layouts_record_holds_rows_of_the_configuration():
     assert rows["gain"] == (1.197, "ss_cold")
     assert rows["area"] == (9104.0, "the bounding box of mul4q")
     assert set(rows) == set(candidates.row_limits())
+
+
+def test_the_sg13g2_attempts_start_at_its_first_sizes_and_reach_its_sizes():
+    from jalquad import kit
+    nominal, steps = candidates.attempts("sg13g2")
+    assert candidates.design("sg13g2", nominal[0]) == sizes.FIRST["sg13g2"]
+    assert candidates.same_schematic(kit.load("sg13g2"), candidates.design("sg13g2", nominal[-1]), sizes.MUL4Q["sg13g2"])
+    assert [step.figure for step in steps] == ["offset", "gain"]
+    assert all(step.attempts[0].changes == {} for step in steps)
+
+
+def test_the_sky130_attempts_keep_their_one_step():
+    nominal, steps = candidates.attempts("sky130")
+    assert nominal == candidates.CANDIDATES and [step.attempts for step in steps] == [candidates.OFFSET_CANDIDATES]
+
+
+@pytest.mark.parametrize("call", [lambda: candidates.attempts("nokit"), lambda: candidates.config_of("nokit"),
+                                  lambda: candidates.design("nokit", candidates.CANDIDATES[0])],
+                         ids=["attempts", "config", "design"])
+def test_a_kit_without_attempts_is_refused(call):
+    with pytest.raises(StudyError, match="nokit"):
+        call()
+
+
+def test_design_applies_its_bases_in_order_and_refuses_an_unknown_name():
+    offset = next(one for one in candidates.SG13G2_OFFSET if one.name == "PMOS copies at 4 times the area")
+    gain = candidates.Candidate("wider", "", {"copy_p": 4})
+    found = candidates.design("sg13g2", gain, "cascode at 16 units", offset)
+    assert found["copy_p"] == ("pmos", pytest.approx(10e-6), pytest.approx(2e-6))
+    assert found["cascode_units"] == 16 and found["copy_n"] == ("nmos", 1.5e-6, 2e-6)
+    with pytest.raises(StudyError, match="sg13g2 has no attempt named 'nowhere'"):
+        candidates.design("sg13g2", gain, "nowhere")
+
+
+def test_an_area_multiple_scales_width_and_length_by_its_root():
+    table = {"copy_p": ("pmos", 2e-6, 0.5e-6), "copy_n": ("nmos", 1e-6, 2e-6), "path_b": ("nmos", 2e-6, 1e-6)}
+    found = candidates.scaled_changes(table, {"copies": 4, "path_b": 2, "cascode_units": 16})
+    assert found["copy_p"] == ("pmos", pytest.approx(4e-6), pytest.approx(1e-6))
+    assert found["copy_n"] == ("nmos", pytest.approx(2e-6), pytest.approx(4e-6))
+    assert found["path_b"][1] * found["path_b"][2] == pytest.approx(4e-12)
+    assert found["cascode_units"] == 16
+
+
+def test_a_row_the_attempts_do_not_move_passes_the_pick_to_the_next_worst_row():
+    low = {"gain": (0.87, "sf"), "thd": (1.7, "tt"), "bandwidth": (104.0, "tt"), "supply_current": (96.30669, "ff_cold")}
+    high = dict(low, gain=(0.90, "ff_cold"), bandwidth=(94.0, "tt"), supply_current=(96.30672, "ff_cold"))
+    for order in (("low", "high"), ("high", "low")):
+        assert candidates.pick({name: {"low": low, "high": high}[name] for name in order})[0] == "high"
+
+
+def shares_of(offset, spread):
+    return {"offset": offset, "spread": spread, "point": 3, "offset_groups": {}, "gain_groups": {}}
+
+
+def test_gain_pick_takes_the_least_spread_within_the_offset_in_either_order():
+    reference = {"gain": (0.9, "sf"), "thd": (2.0, "tt"), "bandwidth": (80.0, "tt"), "supply_current": (95.0, "tt")}
+    slow = dict(reference, bandwidth=(40.0, "tt"))
+    results = {"picked": reference, "slow": slow, "worse offset": reference, "kept": reference}
+    figures = {"picked": shares_of(3e-6, 0.7), "slow": shares_of(2e-6, 0.3), "worse offset": shares_of(3.1e-6, 0.4),
+               "kept": shares_of(2.9e-6, 0.6)}
+    for order in (list(results), list(reversed(results))):
+        assert candidates.pick_gain({name: results[name] for name in order}, figures, reference, 3e-6,
+                                    candidates.CONFIGS["sg13g2"]) == "kept"
+    with pytest.raises(StudyError, match="no attempt keeps the nominal rows and the offset"):
+        candidates.pick_gain({"slow": slow}, figures, reference, 3e-6)
+
+
+def fake_signoff(folder, status=1):
+    """A signoff that records its arguments and exits with status."""
+    folder.mkdir()
+    script = folder / "signoff"
+    script.write_text(f'#!/bin/sh\necho "$@" > "{folder}/arguments"\nexit {status}\n')
+    script.chmod(0o755)
+    return folder
+
+
+@pytest.mark.parametrize("status", [1, 2])
+def test_judge_schematic_runs_the_kits_configuration_with_its_samples(tmp_path, monkeypatch, status):
+    tools = fake_signoff(tmp_path / "tools", status)
+    monkeypatch.setenv("PATH", f"{tools}:/usr/bin:/bin")
+    run = lambda: candidates.judge_schematic(tmp_path / "mul4q.spice", tmp_path / "run", 6, candidates.config_of("sg13g2"),
+                                             ("mc",), 300)
+    if status == 2:
+        with pytest.raises(StudyError, match="exited 2"):
+            run()
+    else:
+        assert run() == tmp_path / "run" / "spec"
+    assert (tools / "arguments").read_text().split() == [
+        "sim", "signoff/mul4q_sg13g2.toml", "mc", "--schematic", "-D", f"schematic={tmp_path / 'mul4q.spice'}", "-j", "6",
+        "--samples", "300", "--out", str(tmp_path / "run")]
+
+
+def step_data(picked, offset_picked="as picked"):
+    judged = {"gain": (0.9, "sf"), "thd": (1.7, "tt"), "bandwidth": (90.0, "tt"), "supply_current": (96.0, "ff_cold")}
+    nominal, steps = candidates.attempts("sg13g2")
+    found = {}
+    for step, choice in zip(steps, (offset_picked, picked)):
+        found[step.figure] = {"results": {one.name: judged for one in step.attempts},
+                              "figures": {}, "picked": choice,
+                              "shares": {one.name: dict(shares_of(3e-6, 0.7), offset_groups={"path B mirror": 0.7e-6},
+                                                        gain_groups={"path B mirror": 0.17}) for one in step.attempts}}
+    return {"kit": "sg13g2", "results": {one.name: judged for one in nominal}, "chosen": "narrow NMOS copies",
+            "figures": {one.name: {"tt": {"gain": [1.0] * 4}} for one in nominal}, "steps": found}
+
+
+def test_the_steps_say_whether_sizes_py_carries_their_pick():
+    carried = "\n".join(candidates.candidates_section(step_data("as picked"), "sg13g2"))
+    assert "## Sizing attempts" in carried and "### Gain over mismatch within the nominal rows and the offset" in carried
+    assert "The study picks as picked, the least gain spread of the attempts that keep the nominal rows and the offset. " \
+           "jalquad/blocks/sizes.py carries it as mul4q's sizes on SG13G2." in carried
+    moved = "\n".join(candidates.candidates_section(step_data("as picked", "path B at 1.5 times the area"), "sg13g2"))
+    assert ("The study picks path B at 1.5 times the area, the least offset of the attempts that keep the nominal rows. "
+            "jalquad/blocks/sizes.py does not carry it as mul4q's sizes on SG13G2, which must be set again.") in moved
+    assert "| as picked | path B at W 2 um, L 1 um, the PMOS copies at W 2.5 um, L 0.5 um, the NMOS copies at W 1 um, " \
+           "L 2 um, the loop unit at W 0.375 um and 2.25 um, L 0.9 um |" in moved

@@ -43,3 +43,20 @@ def test_window_fails_for_a_level_not_in_the_sweep(level):
 def test_window_fails_for_more_currents_than_levels():
     with pytest.raises(study.StudyError):
         compliance.window(LEVELS, np.append(flat_currents(), 9e-6), 0.30, 0.25e-6)
+
+
+class Sweeps(Exception):
+    pass
+
+
+@pytest.mark.parametrize("name, top", [("sky130", "1.2"), ("sg13g2", "2.4")])
+def test_the_sweep_reaches_four_times_the_kits_level(monkeypatch, tmp_path, name, top):
+    from jalquad import kit
+    from jalquad.analysis import ngspice
+
+    def run_all(kit, decks, root, workers):
+        raise Sweeps([line for line in decks["tt"].splitlines() if line.startswith("dc Vout")])
+    monkeypatch.setattr(ngspice, "run_all", run_all)
+    with pytest.raises(Sweeps) as found:
+        compliance.compliance(kit.load(name), study.table(name), tmp_path)
+    assert found.value.args[0] == [f"dc Vout 0 {top} 0.02"] * 2

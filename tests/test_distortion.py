@@ -320,3 +320,13 @@ def test_distortion_data_refuses_a_garbled_corner_before_simulating(monkeypatch,
     with pytest.raises(study.StudyError, match="ml1p2 no current"):
         distortion.distortion_data(TWO_CORNERS, DESIGN, tmp_path, 2, op)
     assert calls == []
+
+
+def test_a_substrate_body_is_named_in_place_of_the_shared_p_well(monkeypatch, tmp_path, signoff_here):
+    monkeypatch.setattr(distortion, "static_transfer", fake_transfers([], failing=("a0.5",)))
+    op = {"tt": corner_point(zero_input()), "ff_cold": corner_point(swapped(zero_input()))}
+    on_sg13g2 = types.SimpleNamespace(name="sg13g2", corners=TWO_CORNERS.corners)
+    data = distortion.distortion_data(on_sg13g2, dict(DESIGN, loop_body="substrate"), tmp_path, 2, op)
+    text = "\n".join(distortion.distortion_section(data, list(CORNERS)))
+    assert "the body effect of the substrate gives +2.00 to +2.00 %" in text
+    assert "on its own source instead of the substrate" in text and "p-well" not in text

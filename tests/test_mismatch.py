@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 from types import SimpleNamespace
 
 import pytest
@@ -42,3 +45,47 @@ def test_group_of_follows_the_prefix(name, group):
 def test_group_of_fails_for_an_unknown_instance():
     with pytest.raises(study.StudyError, match="mzz1 belongs to no group"):
         mismatch.group_of("mzz1")
+
+
+def logs_of(stray=None):
+    """A stand-in for ngspice.run_all: each settling deck reaches Iout of 1 uA with every node at 1 V, and each
+    sensitivity deck leaves its log, Iout of 1 uA and 0.1 uA more for each instance's step, the sweep's first point on
+    the settled solution except for stray, and its nodesets."""
+    def run_all(kit, decks, root, workers):
+        found = {}
+        for name, deck in decks.items():
+            if 'echo "settled' in deck:
+                nodes = re.findall(r'echo "node(\d+) =', deck)
+                found[name] = {"settled": [1e-6], **{f"node{number}": [1.0] for number in nodes}}
+                continue
+            assert ".nodeset v(xdut.s2)=1\n" in deck
+            folder = Path(root) / name
+            folder.mkdir(parents=True)
+            names = re.findall(r'echo "held_(\w+) =', deck)
+            lines = [f"base = {(3e-6 if stray == 'the op' else 1e-6):g}"]
+            for one in names:
+                held = 1e-6 + (2e-6 if one == stray else 0.0)
+                lines += [f"held_{one} = {held:g}", f"sens_{one} = {held + 1e-7:g}"]
+            (folder / "run.log").write_text("\n".join(lines) + "\n")
+        return found
+    return run_all
+
+
+def test_sensitivities_take_each_step_against_its_sweeps_first_point(tmp_path, monkeypatch):
+    from jalquad import kit
+    monkeypatch.setattr(mismatch.ngspice, "run_all", logs_of())
+    sg13g2 = kit.load("sg13g2")
+    found, instances = mismatch.sensitivities(sg13g2, study.table("sg13g2"), tmp_path, corners=[sg13g2.corner("tt")])
+    assert len(found["tt"]) == 5
+    assert all(value == pytest.approx(1e-4) for point in found["tt"] for value in point.values())
+    assert set(found["tt"][0]) == {one.name for one in instances}
+    assert len(list((tmp_path / "sens").iterdir())) == 5 * -(-len(instances) // mismatch.CHUNK)
+
+
+@pytest.mark.parametrize("stray", ["mcxn1", "the op"])
+def test_a_step_that_settles_in_another_solution_is_no_sensitivity(tmp_path, monkeypatch, stray):
+    from jalquad import kit
+    monkeypatch.setattr(mismatch.ngspice, "run_all", logs_of(stray=stray))
+    sg13g2 = kit.load("sg13g2")
+    with pytest.raises(study.StudyError, match=f"settled away from the solution that the inputs reach from zero for {stray}"):
+        mismatch.sensitivities(sg13g2, study.table("sg13g2"), tmp_path, corners=[sg13g2.corner("tt")])

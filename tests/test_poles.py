@@ -38,3 +38,26 @@ def test_wiring_of_a_missing_netlist_fails(tmp_path):
 def test_poles_refuse_wiring_to_a_net_the_study_lacks(tmp_path):
     with pytest.raises(study.StudyError, match="nowhere"):
         poles.node_poles(kit.load("sky130"), study.table(), tmp_path, capacitors=[("b", "nowhere", 1e-15)])
+
+
+def point(figures):
+    devices = {"mbin1": dict(figures, gm=40e-6), "mbout1": dict(figures, gm=80e-6), "mcas1": figures, "ml3p1": figures}
+    return {"tt": {"devices": [devices]}}
+
+
+def test_node_b_takes_psp_overlaps_and_junctions_on_sg13g2():
+    figures = {"cgg": 10e-15, "cgsol": 1e-15, "cgdol": 2e-15, "cdd": -1e-18, "cjd": 3e-15}
+    gm, capacitance = poles.node_b(point(figures), "sg13g2")
+    assert gm == pytest.approx(40e-6)
+    assert capacitance == pytest.approx(2 * 13e-15 + 2 * 5.001e-15)
+    assert poles.node_b(point(figures), "sky130")[1] == pytest.approx(2 * 10e-15 + 2 * 1e-18)
+
+
+def test_sg13g2_poles_name_the_junctions_and_the_missing_wiring():
+    figures = {"cgg": 10e-15, "cgsol": 1e-15, "cgdol": 2e-15, "cdd": -1e-18, "cjd": 3e-15}
+    found = {"tt": {node: 2e8 for node in poles.NODES}}
+    lines = poles.pole_section(point(figures), found, {"tt": [1e8] * 6}, ["tt"], "sg13g2")
+    assert lines[-2].endswith("so the schematic carries junction capacitance but no wiring, and every pole here is high "
+                              "by the wiring's part.")
+    wiring = poles.no_wiring_section("sg13g2")
+    assert wiring[0] == "### Wiring" and wiring[2].startswith("The study takes no extracted layout on SG13G2")

@@ -7,6 +7,7 @@ import pytest
 
 from jalquad import kit
 from jalquad.analysis import mismatch_bandwidth, ngspice, schematic, sizing, study
+from jalquad.blocks import sizes
 
 CASES = Path(__file__).resolve().parent / "cases" / "sizing"
 KIT = kit.load("sky130")
@@ -128,23 +129,34 @@ RUNS = Path(__file__).parent / "cases" / "candidates"
 COMPARED = ["--redesign-run", str(RUNS), "--layout-run", str(RUNS / "layout"), "--first", str(RUNS / "record.toml")]
 
 
+def test_reuse_of_a_run_saved_in_an_earlier_form_fails(tmp_path, capsys):
+    data = made_up_run()
+    del data["layout"]
+    (tmp_path / "study.pickle").write_bytes(pickle.dumps(data))
+    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *COMPARED]) == 1
+    assert "was saved by an earlier form of the study" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.md").exists()
+
+
 def test_reuse_without_a_saved_run_fails(tmp_path, capsys):
     assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *COMPARED]) == 1
     assert "study.pickle is missing: run the study without --reuse first" in capsys.readouterr().err
     assert not (tmp_path / "sizing.md").exists()
 
 
-def made_up_run():
+def made_up_run(kit_name="sky130"):
     """Figures in the shape that collect gives, none of them simulated."""
-    design = study.table()
-    _, instances = schematic.multiplier(KIT, design)
+    design = study.table(kit_name)
+    _, instances = schematic.multiplier(kit.load(kit_name), design)
     corners = [corner.name for corner in KIT.corners]
     nodes = ("ix", "cpx", "cnx", "s2", "s3", "b", "x")
     vgs = np.linspace(0.0, 1.8, 181)
     ids = 1e-9 * np.exp(vgs / 0.1)
     tables = {f"{role}_{corner}": np.column_stack([vgs * (1 if role == "nmos" else -1), ids, np.gradient(ids, vgs)])
               for role in KIT.devices for corner in corners}
-    bias = {name: {"id": 5e-6, "vds": 0.5, "vdsat": 0.2, "gm": 5e-5, "cgg": 1e-14, "cdd": 1e-15} for name in
+    figures = {"id": 5e-6, "vds": 0.5, "vdsat": 0.2, "gm": 5e-5, "cgg": 1e-14, "cdd": 1e-15, "cgsol": 1e-16, "cgdol": 1e-16,
+               "cjd": 1e-15}
+    bias = {name: {figure: figures[figure] for figure in study.device_figures(kit_name)} for name in
             (one.name for one in instances)}
     op = {corner: {"iout": [0.1e-6, 1.35e-6, -1.4e-6, -1.4e-6, 1.07e-6], "idd": [6e-5] * 5, "vgp": [0.3] * 5, "vs": [0.8] * 5,
                    "devices": [bias] * 5} for corner in corners}
@@ -162,7 +174,7 @@ def made_up_run():
                          "offset": 1e-6, "bandwidth": 1e8} for path, copies in mismatch_bandwidth.AREAS],
             "rin": {corner: (0.9, 1.1) for corner in corners}, "bias": ["## Decision 1: bias direction", ""],
             "untrimmed": {corner: [0.9, 1.0, 1.0, 1.1] for corner in corners}, "path_b": np.full((3, 2), 1e-5),
-            "candidates": {}, "bound": {}, "distortion": {}}
+            "candidates": {}, "bound": {}, "distortion": {}, "layout": sizing.SAVED_LAYOUT}
 
 
 def section_stand_in(heading):
@@ -210,4 +222,74 @@ def test_a_layout_run_without_its_report_stops_the_study_before_it_simulates(tmp
     compared[compared.index("--layout-run") + 1] = str(tmp_path / "layout")
     assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *compared]) == 1
     assert "report.json is missing; run `make signoff BLOCK=mul4q KIT=sky130` first" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.md").exists()
+
+
+SG13G2 = kit.load("sg13g2")
+
+
+def sg13g2_runs(tmp_path):
+    """The SG13G2 schematic's run, on the study's schematic of its sizes, and the SKY130 runs of the candidates' case."""
+    run = tmp_path / "schematic"
+    shutil.copytree(RUNS / "spec", run / "spec")
+    (run / "netlists").mkdir()
+    (run / "netlists" / "mul4q.schematic.spice").write_text("* mul4q\n" + schematic.multiplier(SG13G2, study.table("sg13g2"))[0])
+    return ["--kit", "sg13g2", "--redesign-run", str(run), "--sky130-run", str(RUNS), "--layout-run", str(RUNS / "layout")]
+
+
+def test_sg13g2_reuse_writes_its_sections_in_the_documents_order(tmp_path, monkeypatch):
+    for name, heading in (("bound_section", "## Bound table"), ("distortion_section", "## Distortion"),
+                          ("candidates_section", "## Sizing attempts")):
+        monkeypatch.setattr(sizing, name, section_stand_in(heading))
+    monkeypatch.setattr(sizing.rows, "rows_section", section_stand_in("## Rows on the schematic"))
+    monkeypatch.setattr(sizing.rows, "beside_section", section_stand_in("## SG13G2 beside SKY130"))
+    data = made_up_run("sg13g2")
+    for key in ("wiring", "extracted", "poles_wired"):
+        del data[key]
+    data |= {"bias": sizing.bias_reference(SG13G2), "mismatch_run": {"run": "mc300", "values": []},
+             "first": sizes.FIRST["sg13g2"], "others": {}}
+    (tmp_path / "study.pickle").write_bytes(pickle.dumps(data))
+    out = tmp_path / "sizing.md"
+    assert sizing.main(["--reuse", "--root", str(tmp_path), "--out", str(out), *sg13g2_runs(tmp_path)]) == 0
+    text = out.read_text()
+    headings = [line for line in text.splitlines() if line.startswith("#")]
+    assert headings == ["# Sizing study of mul4q on SG13G2", "## Design", "## Devices", "## Operating point",
+                        "## Decision 1: bias direction", "## Copy trim", "## Headroom", "## Compliance", "## Supply",
+                        "## Offset", "## Gain over mismatch", "## Poles", "### Wiring", "## Area", "## Decision 2: path A",
+                        "## Decision 3: mismatch against bandwidth", "## Distortion", "## Predicted rows", "## Bound table",
+                        "## Sizing attempts", "## Rows on the schematic", "## SG13G2 beside SKY130"]
+    assert "The study takes no extracted layout on SG13G2, so it has no wiring to add to these poles." in text
+    assert "The Bias direction study of sqloop on SG13G2 weighs this against the top-fed variants" in text
+
+
+@pytest.mark.parametrize("option, value, message", [
+    ("--redesign-run", "nowhere", "run `make schematic KIT=sg13g2` first"),
+    ("--sky130-run", "nowhere", "run `make schematic KIT=sky130` first"),
+    ("--layout-run", "nowhere", "run `make signoff BLOCK=mul4q KIT=sky130` first"),
+    ("--first", "record.toml", "--first is no run of the study on sg13g2"),
+], ids=["schematic_run_missing", "sky130_run_missing", "layout_run_missing", "first_record_refused"])
+def test_sg13g2_stops_before_it_simulates_without_its_runs(tmp_path, capsys, monkeypatch, option, value, message):
+    monkeypatch.setattr(sizing, "collect", lambda *arguments: pytest.fail("the study simulated"))
+    arguments = sg13g2_runs(tmp_path)
+    if option in arguments:
+        arguments[arguments.index(option) + 1] = str(RUNS / value)
+    else:
+        arguments += [option, str(RUNS / value)]
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *arguments]) == 1
+    assert message in capsys.readouterr().err
+    assert not (tmp_path / "sizing.md").exists()
+
+
+def test_a_run_of_another_schematic_stops_the_sg13g2_study(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sizing, "collect", lambda *arguments: pytest.fail("the study simulated"))
+    arguments = sg13g2_runs(tmp_path)
+    netlist = tmp_path / "schematic" / "netlists" / "mul4q.schematic.spice"
+    netlist.write_text(netlist.read_text().replace("w=2u l=1u", "w=3u l=1.5u"))
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *arguments]) == 1
+    assert "took another schematic than that of the sizes in jalquad/blocks/sizes.py" in capsys.readouterr().err
+
+
+def test_a_kit_without_a_study_is_refused(tmp_path, capsys):
+    assert sizing.main(["--kit", "nokit", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md")]) == 1
+    assert "kit = 'nokit' is not a known kit" in capsys.readouterr().err
     assert not (tmp_path / "sizing.md").exists()

@@ -90,3 +90,44 @@ def test_probes_of_fails_for_a_device_without_a_parameter(text, message):
 def test_probes_of_fails_for_a_value_that_is_no_number():
     with pytest.raises((study.StudyError, ValueError)):
         study.probes_of(PROBES.replace("4.5e-01", "4.5e-O1"), [device("ml1n1"), device("ml1p1", "pmos")], ("id", "vds"))
+
+
+PSP = ("@n.xdut.xml1n1.nsg13_hv_nmos[ids] = 5.0e-06\n"
+       "@n.xdut.xml1n1.nsg13_hv_nmos[vdss] = 1.2e-01\n"
+       "@n.xdut.xml1p1.nsg13_hv_pmos[ids] = 5.0e-06\n"
+       "@n.xdut.xml1p1.nsg13_hv_pmos[vdss] = 2.0e-01\n")
+
+
+def test_probes_of_reads_the_psp_names_as_the_studys():
+    found = study.probes_of(PSP, [device("ml1n1"), device("ml1p1", "pmos")], ("id", "vdsat"), "sg13g2")
+    assert found == {"ml1n1": {"id": 5e-6, "vdsat": 0.12}, "ml1p1": {"id": 5e-6, "vdsat": 0.2}}
+
+
+@pytest.mark.parametrize("text, kit_name", [(PROBES, "sg13g2"), (PSP, "sky130")], ids=["bsim4_on_sg13g2", "psp_on_sky130"])
+def test_probes_of_refuses_another_kits_letter(text, kit_name):
+    with pytest.raises(study.StudyError, match="not under @"):
+        study.probes_of(text, [device("ml1n1"), device("ml1p1", "pmos")], ("id", "vds"), kit_name)
+
+
+def test_instance_probes_name_each_kits_figures():
+    from jalquad import kit
+    one = [device("ml1n1")]
+    assert study.instance_probes(kit.load("sg13g2"), one, ("id", "vdsat", "gm")) == [
+        "print @n.xdut.xml1n1.nsg13_hv_nmos[ids]", "print @n.xdut.xml1n1.nsg13_hv_nmos[vdss]",
+        "print @n.xdut.xml1n1.nsg13_hv_nmos[gm]"]
+    assert study.instance_probes(kit.load("sky130"), one, ("id",)) == ["print @m.xdut.xml1n1.msky130_fd_pr__nfet_01v8_lvt[id]"]
+
+
+def test_device_figures_add_the_psp_overlaps_and_junction():
+    assert study.device_figures("sky130") == ("id", "vds", "vdsat", "gm", "cgg", "cdd")
+    assert study.device_figures("sg13g2") == ("id", "vds", "vdsat", "gm", "cgg", "cgsol", "cgdol", "cdd", "cjd")
+    bias = {"cgg": 2e-15, "cgsol": 0.4e-15, "cgdol": 0.3e-15, "cdd": -1e-18, "cjd": 0.5e-15}
+    assert study.capacitances("sg13g2", bias) == (pytest.approx(2.7e-15), pytest.approx(0.801e-15))
+    assert study.capacitances("sky130", bias) == (pytest.approx(2e-15), pytest.approx(1e-18))
+
+
+@pytest.mark.parametrize("call", [study.table, study.probe_names, study.device_figures],
+                         ids=["table", "probe_names", "device_figures"])
+def test_a_kit_without_sizes_or_probes_is_refused(call):
+    with pytest.raises(study.StudyError, match="nokit"):
+        call("nokit")

@@ -692,7 +692,7 @@ def bound_section(data):
              f"{bands[1] / 1e6:.0f} MHz that the design reaches on its schematic, with the gate area that takes. The "
              "other candidates have no schematic, so they are taken at the same two bands. "
              f"The constants are {data['kn']['nmos']:.3g} /J for the NMOS and {data['kn']['pmos']:.3g} /J for the PMOS of "
-             f"{data['kit'].upper()} (doc/bound.md).", "",
+             f"{data['kit'].upper()}, from the section Constants of the Mirror speed-accuracy constant.", "",
              "### Method", "",
              "The present structure's shares are the study's own, at tt: each part's share of the offset and of the four "
              "gain ratios from the sensitivities of the section Gain over mismatch, and its threshold sigma from its devices, "

@@ -12,12 +12,14 @@ import tomllib
 from pathlib import Path
 
 from .. import configuration
+from .. import kit as kits
 from ..blocks import sizes
 from ..datasheet import identity
 from . import devices, mismatch, ngspice, schematic
 from .study import StudyError, heading, row
 
-CONFIG = "signoff/mul4q_sky130.toml"
+CONFIGS = {"sky130": "signoff/mul4q_sky130.toml", "sg13g2": "signoff/mul4q_sg13g2.toml"}
+CONFIG = CONFIGS["sky130"]
 BENCHES = ("dc", "ac", "thd")
 NOMINAL = ("gain", "thd", "bandwidth", "supply_current")
 POINTS = ("+10, +10", "+10, -10", "-10, +10", "-10, -10")
@@ -34,6 +36,16 @@ class Candidate:
     name: str
     lever: str
     changes: dict
+
+
+@dataclasses.dataclass(frozen=True)
+class Step:
+    """A step of the design order after the nominal rows: attempts on top of the pick before it, each judged by its
+    figure at tt from the shares, offset or gain, among those that keep the nominal rows."""
+    figure: str
+    title: str
+    levers: str
+    attempts: tuple
 
 
 def unit_loops(length, ratio, nmos_width=None):
@@ -79,27 +91,121 @@ OFFSET_CANDIDATES = (
               {"path_b": ("nmos", 4e-6, 1e-6), "copy_p": ("pmos", 3.5e-6, 0.7e-6), "copy_n": ("nmos", 2e-6, 0.7e-6)}),
 )
 
+LONG_NMOS_COPIES = {"copy_n": ("nmos", 1.5e-6, 2e-6)}
 
-def design(kit_name, candidate, base=None):
-    """The sizes of an attempt: its changes to the first design, or to the attempt named base."""
-    start = next(one for one in CANDIDATES if one.name == base).changes if base is not None else {}
-    return {**sizes.FIRST[kit_name], **start, **candidate.changes}
+# SG13G2's attempts at the nominal rows from its first sizes, in the order they were made. The first sizes' NMOS copies
+# at L 0.5 um skew the gain between (+10, +10) and (-10, -10) uA by their output conductance.
+SG13G2_CANDIDATES = (
+    Candidate("first sizes", "the NMOS copies at W 1.5 um, L 0.5 um and path B's cascode of 4 units, as on SKY130", {}),
+    Candidate("long copies", "the copies at L 1 um", {"copy_p": ("pmos", 2.5e-6, 1e-6), "copy_n": ("nmos", 1.5e-6, 1e-6)}),
+    Candidate("long PMOS copies", "the PMOS copies alone at L 2 um", {"copy_p": ("pmos", 2.5e-6, 2e-6)}),
+    Candidate("long NMOS copies", "the NMOS copies alone at L 2 um", LONG_NMOS_COPIES),
+    Candidate("cascode at 8 units", "as long NMOS copies, with path B's cascode of 8 units",
+              {**LONG_NMOS_COPIES, "cascode_units": 8}),
+    Candidate("cascode at 16 units", "as long NMOS copies, with path B's cascode of 16 units",
+              {**LONG_NMOS_COPIES, "cascode_units": 16}),
+    Candidate("narrow NMOS copies", "as cascode at 16 units, with the NMOS copies at W 1 um",
+              {"copy_n": ("nmos", 1e-6, 2e-6), "cascode_units": 16}),
+)
+
+# SG13G2's offset attempts on top of its nominal pick. Path B's mirror must sink from iout and the conveyors split each
+# operand into a PMOS and an NMOS current, so the structure puts no more of its matched ratios on the PMOS than the
+# PMOS copies; those are the attempts that lean on the PMOS.
+SG13G2_OFFSET = (
+    Candidate("as picked", "", {}),
+    Candidate("path B at 1.5 times the area", "path B at W 2.4 um, L 1.25 um", {"path_b": ("nmos", 2.4e-6, 1.25e-6)}),
+    Candidate("path B at 2.3 times the area", "path B at W 3 um, L 1.5 um", {"path_b": ("nmos", 3e-6, 1.5e-6)}),
+    Candidate("path B at 4 times the area", "path B at W 4 um, L 2 um", {"path_b": ("nmos", 4e-6, 2e-6)}),
+    Candidate("PMOS copies at 4 times the area", "the PMOS copies at W 5 um, L 1 um", {"copy_p": ("pmos", 5e-6, 1e-6)}),
+    Candidate("loops at 2 times the area", "the loop unit at W 0.53 um and 3.18 um, L 1.27 um",
+              {"loop_n": ("nmos", 0.53e-6, 1.27e-6), "loop_p": ("pmos", 3.18e-6, 1.27e-6)}),
+    Candidate("path B and PMOS copies larger", "path B at W 4 um, L 2 um, and the PMOS copies at W 5 um, L 1 um",
+              {"path_b": ("nmos", 4e-6, 2e-6), "copy_p": ("pmos", 5e-6, 1e-6)}),
+)
+
+# SG13G2's attempts at the gain over mismatch, last, on top of its offset pick, each area a multiple of the pick's
+SG13G2_GAIN = (
+    Candidate("as picked", "", {}),
+    Candidate("copies at 2 times the area", "each copy at 1.41 times its W and its L", {"copies": 2}),
+    Candidate("copies at 4 times the area", "each copy at twice its W and twice its L", {"copies": 4}),
+    Candidate("PMOS copies at 4 times the area", "the PMOS copies at twice their W and twice their L", {"copy_p": 4}),
+    Candidate("path B and copies at 4 times the area", "path B's mirror and each copy at twice its W and twice its L",
+              {"copies": 4, "path_b": 4}),
+)
+
+ATTEMPTS = {
+    "sky130": (CANDIDATES, (Step("offset", "Offset within the nominal rows", "by path B's and the copies' area",
+                                 OFFSET_CANDIDATES),)),
+    "sg13g2": (SG13G2_CANDIDATES, (
+        Step("offset", "Offset within the nominal rows", "by path B's, the PMOS copies' and the loops' area",
+             SG13G2_OFFSET),
+        Step("gain", "Gain over mismatch within the nominal rows and the offset", "by the copies' and path B's area",
+             SG13G2_GAIN))),
+}
 
 
-def simulate(kit, candidate, root, workers=2, base=None):
+def attempts(kit_name):
+    """The kit's attempts at the nominal rows and its steps after them."""
+    if kit_name not in ATTEMPTS or kit_name not in sizes.FIRST:
+        raise StudyError(f"mul4q has no first sizes and attempts on {kit_name}; it has them on {', '.join(sorted(ATTEMPTS))}")
+    return ATTEMPTS[kit_name]
+
+
+def scaled_changes(table, changes):
+    """An attempt's changes with each multiple of an area, {"copy_p": 4} or {"copies": 4}, as W and L each scaled by its
+    square root."""
+    found = {}
+    for key, value in changes.items():
+        if isinstance(value, (int, float)) and key in ("copies", "copy_p", "copy_n", "path_b"):
+            for name in (("copy_p", "copy_n") if key == "copies" else (key,)):
+                polarity, width, length = table[name]
+                factor = math.sqrt(value)
+                found[name] = (polarity, round(width * factor, 9), round(length * factor, 9))
+        else:
+            found[key] = value
+    return found
+
+
+def design(kit_name, candidate, *bases):
+    """The sizes of an attempt: its changes to the first sizes, after those of the attempts it builds on, in order. A base
+    named by a string is one of the kit's attempts at the nominal rows."""
+    nominal, _ = attempts(kit_name)
+    table = dict(sizes.FIRST[kit_name])
+    for base in (*bases, candidate):
+        if isinstance(base, str):
+            named = base
+            base = next((one for one in nominal if one.name == named), None)
+            if base is None:
+                raise StudyError(f"{kit_name} has no attempt named {named!r}")
+        table.update(scaled_changes(table, base.changes))
+    return table
+
+
+def same_schematic(kit, first, second):
+    """Whether two tables of sizes give one schematic."""
+    return schematic.multiplier(kit, first)[0] == schematic.multiplier(kit, second)[0]
+
+
+def simulate(kit, candidate, root, workers=2, bases=()):
     """Write the candidate's schematic under root and run the benches on it at every corner through signoff sim."""
     folder = Path(root) / slug(candidate.name)
     folder.mkdir(parents=True, exist_ok=True)
-    text, _ = schematic.multiplier(kit, design(kit.name, candidate, base))
+    text, _ = schematic.multiplier(kit, design(kit.name, candidate, *bases))
     (folder / "mul4q.spice").write_text(text)
-    return judge_schematic(folder / "mul4q.spice", folder / "run", workers)
+    return judge_schematic(folder / "mul4q.spice", folder / "run", workers, config_of(kit.name))
 
 
-def judge_schematic(netlist, out, workers=2):
+def config_of(kit_name):
+    if kit_name not in CONFIGS:
+        raise StudyError(f"mul4q has no configuration on {kit_name}; it has them on {', '.join(sorted(CONFIGS))}")
+    return CONFIGS[kit_name]
+
+
+def judge_schematic(netlist, out, workers=2, config=CONFIG, benches=BENCHES, samples=None):
     """signoff sim of the benches on a schematic, whose spec folder it returns. Exit 1 is a missed row; more is a run
     that signoff could not make."""
-    command = ["signoff", "sim", CONFIG, *BENCHES, "--schematic", "-D", f"schematic={netlist}", "-j", str(workers),
-               "--out", str(out)]
+    command = ["signoff", "sim", config, *benches, "--schematic", "-D", f"schematic={netlist}", "-j", str(workers),
+               *(["--samples", str(samples)] if samples is not None else []), "--out", str(out)]
     try:
         done = subprocess.run(command, capture_output=True, text=True)
     except FileNotFoundError:
@@ -153,14 +259,14 @@ def corner_rows(spec, corner):
             "supply_current": max(supply), "iout0": expect(dc, "iout0_ua", 1, f"the dc bench at {corner}") * 1e-6}
 
 
-def worst(figures):
+def worst(figures, config=CONFIG):
     """Each nominal row's worst figure over the corners, with its corner: the gain ratio farthest outside or nearest
     its window, the greatest THD and supply, the least bandwidth."""
     if not figures:
         raise StudyError("no corner was simulated")
     found = {}
     for name in NOMINAL:
-        low, high = nominal_limits()[name]
+        low, high = nominal_limits(config)[name]
         candidates = [(value, corner) for corner, rows in figures.items()
                       for value in (rows[name] if name == "gain" else [rows[name]])]
         found[name] = min(candidates, key=lambda item: room(item[0], low, high))
@@ -185,66 +291,109 @@ def room(value, low, high):
     return (high - value) / high
 
 
-def status(name, value):
-    low, high = nominal_limits()[name]
+def status(name, value, config=CONFIG):
+    low, high = nominal_limits(config)[name]
     distance = room(value, low, high)
     if distance < 0:
         return "missed"
     return "met with margin" if distance >= MARGIN - 1e-12 else "met"
 
 
-def score(judged):
-    """The key by which candidates rank: rows met, then rows met with margin, then the worst row's room."""
-    statuses = [status(name, value) for name, (value, _) in judged.items()]
-    rooms = [room(value, *nominal_limits()[name]) for name, (value, _) in judged.items()]
-    return (sum(state != "missed" for state in statuses), sum(state == "met with margin" for state in statuses), min(rooms))
+def score(judged, config=CONFIG):
+    """The key by which candidates rank: rows met, then rows met with margin, then the rooms from the worst row's up.
+
+    The rooms are rounded to a thousandth of their scale, so that a row which the attempts do not move, such as a
+    supply that differs in its fifth figure, passes the choice on to the next worst row."""
+    statuses = [status(name, value, config) for name, (value, _) in judged.items()]
+    rooms = sorted(round(room(value, *nominal_limits(config)[name]), 3) for name, (value, _) in judged.items())
+    return (sum(state != "missed" for state in statuses), sum(state == "met with margin" for state in statuses), tuple(rooms))
 
 
-def pick(results):
+def pick(results, config=CONFIG):
     """The candidate whose worst figures score best, as (name, judged rows)."""
     if not results:
         raise StudyError("no candidate was judged")
-    return max(results.items(), key=lambda item: score(item[1]))
+    return max(results.items(), key=lambda item: score(item[1], config))
 
 
-def offset_at_tt(kit, design, iout0, root, workers=2):
-    """|Iout(0, 0)| + 3 sigma at tt from the study's shares, with each group's sigma."""
+def tt_shares(kit, design, iout0, root, workers=2):
+    """The offset, |Iout(0, 0)| + 3 sigma, and the worst point's 3 sigma of the gain ratio at tt from the study's shares,
+    with each group's sigma of the offset and of the gain ratio at that point."""
     sens, instances = mismatch.sensitivities(kit, design, root, workers, corners=[kit.corner("tt")])
-    offset, _ = mismatch.shares(sens["tt"], instances, devices.mismatch_slopes(kit))
-    return abs(iout0) + 3 * mismatch.total(offset), offset
+    offset, gain = mismatch.shares(sens["tt"], instances, devices.mismatch_slopes(kit))
+    spreads = [3 * math.sqrt(sum(values[index] ** 2 for values in gain.values())) for index in range(len(POINTS))]
+    point = max(range(len(POINTS)), key=lambda index: spreads[index])
+    return {"offset": abs(iout0) + 3 * mismatch.total(offset), "offset_groups": offset, "spread": spreads[point],
+            "point": point, "gain_groups": {group: values[point] for group, values in gain.items()}}
 
 
-def keeps(judged, reference):
+def keeps(judged, reference, config=CONFIG):
     """Whether an attempt meets every nominal row that the reference meets, with the margin where the reference has it."""
     order = ("missed", "met", "met with margin")
-    return all(order.index(status(name, judged[name][0])) >= order.index(status(name, reference[name][0])) for name in NOMINAL)
+    return all(order.index(status(name, judged[name][0], config)) >= order.index(status(name, reference[name][0], config))
+               for name in NOMINAL)
 
 
-def pick_offset(results, offsets, reference):
+def pick_offset(results, offsets, reference, config=CONFIG):
     """The attempt with the least offset among those that keep the reference's nominal rows."""
-    kept = [name for name in results if keeps(results[name], reference)]
+    kept = [name for name in results if keeps(results[name], reference, config)]
     if not kept:
         raise StudyError("no attempt keeps the nominal rows that the nominal pick meets")
     return min(kept, key=lambda name: offsets[name])
 
 
+def pick_gain(results, figures, reference, offset, config=CONFIG):
+    """The attempt with the least gain spread among those that keep the reference's nominal rows and an offset within
+    offset, figures being each attempt's tt_shares."""
+    kept = [name for name in results if keeps(results[name], reference, config)
+            and figures[name]["offset"] <= offset * (1 + 1e-9)]
+    if not kept:
+        raise StudyError("no attempt keeps the nominal rows and the offset that the offset pick reaches")
+    return min(kept, key=lambda name: figures[name]["spread"])
+
+
+def step_pick(step, found, reference, offset, config=CONFIG):
+    """The attempt that a step picks from its results."""
+    if step.figure == "offset":
+        return pick_offset(found["results"], {name: one["offset"] for name, one in found["shares"].items()}, reference, config)
+    return pick_gain(found["results"], found["shares"], reference, offset, config)
+
+
 def candidates_data(kit, root, workers=2):
+    nominal, steps = attempts(kit.name)
+    config = config_of(kit.name)
     results, figures = {}, {}
-    for candidate in CANDIDATES:
+    for candidate in nominal:
         spec = simulate(kit, candidate, Path(root) / "candidates", workers)
         figures[candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
-        results[candidate.name] = worst(figures[candidate.name])
-    chosen, _ = pick(results)
-    offset_results, offset_figures, offsets, groups = {}, {}, {}, {}
-    for candidate in OFFSET_CANDIDATES:
-        spec = simulate(kit, candidate, Path(root) / "offset", workers, base=chosen)
-        offset_figures[candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
-        offset_results[candidate.name] = worst(offset_figures[candidate.name])
-        offsets[candidate.name], groups[candidate.name] = offset_at_tt(
-            kit, design(kit.name, candidate, chosen), offset_figures[candidate.name]["tt"]["iout0"],
-            Path(root) / "offset" / slug(candidate.name), workers)
-    return {"results": results, "figures": figures, "chosen": chosen, "offset_results": offset_results,
-            "offset_figures": offset_figures, "offsets": offsets, "groups": groups}
+        results[candidate.name] = worst(figures[candidate.name], config)
+    chosen, _ = pick(results, config)
+    bases, offset, found = [chosen], None, {}
+    for step in steps:
+        one = {"results": {}, "figures": {}, "shares": {}}
+        for candidate in step.attempts:
+            folder = Path(root) / step.figure / slug(candidate.name)
+            spec = simulate(kit, candidate, Path(root) / step.figure, workers, bases)
+            one["figures"][candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
+            one["results"][candidate.name] = worst(one["figures"][candidate.name], config)
+            one["shares"][candidate.name] = tt_shares(kit, design(kit.name, candidate, *bases),
+                                                      one["figures"][candidate.name]["tt"]["iout0"], folder, workers)
+        one["picked"] = step_pick(step, one, results[chosen], offset, config)
+        picked = next(candidate for candidate in step.attempts if candidate.name == one["picked"])
+        offset = one["shares"][picked.name]["offset"]
+        bases.append(picked)
+        found[step.figure] = one
+    return {"kit": kit.name, "results": results, "figures": figures, "chosen": chosen, "steps": found}
+
+
+def picks(kit_name, data):
+    """The nominal pick and each step's pick after it, in order."""
+    _, steps = attempts(kit_name)
+    found = [data["chosen"]]
+    for step in steps:
+        picked = data["steps"][step.figure]["picked"]
+        found.append(next(candidate for candidate in step.attempts if candidate.name == picked))
+    return found
 
 
 def shown(name, value):
@@ -253,24 +402,27 @@ def shown(name, value):
 
 def candidates_section(data, kit_name="sky130"):
     results, figures, chosen = data["results"], data["figures"], data["chosen"]
-    lines = ["## Redesign attempts", "",
-             "Each attempt changes the first design at one lever and is simulated on its schematic through signoff sim with "
+    nominal, steps = attempts(kit_name)
+    config = config_of(kit_name)
+    first = "first design" if kit_name == "sky130" else "first sizes"
+    lines = ["## Redesign attempts" if kit_name == "sky130" else "## Sizing attempts", "",
+             f"Each attempt changes the {first} at one lever and is simulated on its schematic through signoff sim with "
              "the dc, ac and thd benches at every locked corner. A row is met with margin where its figure keeps a tenth "
              "of a one-sided limit, or a tenth of the window's width from each side of the gain row. The study picks the "
              "attempt that meets the most nominal rows, then the most with margin, then the one whose worst row has the "
-             "most room.", ""]
+             "most room, and the next worst row where those are equal to a thousandth of their scale.", ""]
     lines += heading(["attempt", "change", "gain, least and greatest", "THD (%)", "bandwidth (MHz)", "supply (uA)",
                       "rows met"])
-    for candidate in CANDIDATES:
+    for candidate in nominal:
         judged = results[candidate.name]
         gains = [value for rows in figures[candidate.name].values() for value in rows["gain"]]
-        met, margin, _ = score(judged)
+        met, margin, _ = score(judged, config)
         lines.append(row([candidate.name, candidate.lever, f"{min(gains):.3f} to {max(gains):.3f}",
                           *(f"{shown(name, judged[name][0])} at {judged[name][1]}" for name in NOMINAL[1:]),
                           f"{met} of {len(NOMINAL)}, {margin} with margin"]))
     judged = results[chosen]
-    missed = [name for name in NOMINAL if status(name, judged[name][0]) == "missed"]
-    short = [name for name in NOMINAL if status(name, judged[name][0]) == "met"]
+    missed = [name for name in NOMINAL if status(name, judged[name][0], config) == "missed"]
+    short = [name for name in NOMINAL if status(name, judged[name][0], config) == "met"]
     lines += ["", f"The nominal rows pick {chosen}. "
               + (f"It misses {', '.join(missed)}" if missed else "It meets every nominal row")
               + (f", and meets {', '.join(short)} without the margin." if short else ".")]
@@ -278,35 +430,71 @@ def candidates_section(data, kit_name="sky130"):
     lines += heading(["corner", *POINTS])
     for corner, rows in figures[chosen].items():
         lines.append(row([corner, *(f"{value:.3f}" for value in rows["gain"])]))
-    lines += offset_lines(data, chosen, kit_name)
+    chain = picks(kit_name, data)
+    for index, step in enumerate(steps):
+        lines += step_lines(data, step, chain[:index + 1], kit_name, last=index == len(steps) - 1)
     return lines + [""]
 
 
-def offset_lines(data, chosen, kit_name):
-    """The offset's attempts on top of the nominal pick, and the one that sizes.py carries."""
-    results, offsets, groups = data["offset_results"], data["offsets"], data["groups"]
-    reference = data["results"][chosen]
-    picked = pick_offset(results, offsets, reference)
-    carried = next(candidate for candidate in OFFSET_CANDIDATES if candidate.name == picked)
-    same = design(kit_name, carried, chosen) == sizes.MUL4Q[kit_name]
-    lines = ["", "### Offset within the nominal rows", "",
-             f"The offset is sized next, on top of {chosen}, by path B's and the copies' area. Each attempt is judged on the "
-             "nominal rows as above and by |Iout(0, 0)| + 3 sigma at tt from the shares of the Offset section's method. "
-             "An attempt counts only where it keeps every nominal row that the pick meets, with the margin where the pick "
-             "has it.", ""]
-    lines += heading(["attempt", "change", "bandwidth (MHz)", "THD (%)", "keeps the nominal rows", "offset at tt (uA)",
-                      "largest share (uA)"])
-    for candidate in OFFSET_CANDIDATES:
+def sized_parts(table):
+    """The parts that the steps after the nominal rows size, in words."""
+    def part(key):
+        _, width, length = table[key]
+        return f"W {width * 1e6:g} um, L {length * 1e6:g} um"
+    _, nmos, length = table["loop_n"]
+    return (f"path B at {part('path_b')}, the PMOS copies at {part('copy_p')}, the NMOS copies at {part('copy_n')}, the "
+            f"loop unit at W {nmos * 1e6:g} um and {table['loop_p'][1] * 1e6:g} um, L {length * 1e6:g} um")
+
+
+def step_lines(data, step, bases, kit_name, last):
+    """A step's attempts on top of the pick before it, and its own pick, with whether sizes.py carries it."""
+    found = data["steps"][step.figure]
+    results, shares, picked = found["results"], found["shares"], found["picked"]
+    reference = data["results"][data["chosen"]]
+    config = config_of(kit_name)
+    before = bases[-1] if isinstance(bases[-1], str) else bases[-1].name
+    gain = step.figure == "gain"
+    if gain:
+        text = (f"The gain over mismatch is sized last, on top of {before}, {step.levers}. Each attempt is judged on the "
+                "nominal rows and the offset as above, and by the worst point's 3 sigma of the gain ratio at tt from the "
+                "shares of the Gain over mismatch section's method. An attempt counts only where it keeps every nominal "
+                "row that the nominal pick meets, with the margin where the pick has it, and keeps the offset within that "
+                "of the offset's pick.")
+    else:
+        text = (f"The offset is sized next, on top of {before}, {step.levers}. Each attempt is judged on the "
+                "nominal rows as above and by |Iout(0, 0)| + 3 sigma at tt from the shares of the Offset section's method. "
+                "An attempt counts only where it keeps every nominal row that the pick meets, with the margin where the pick "
+                "has it.")
+    lines = ["", f"### {step.title}", "", text, ""]
+    columns = ["attempt", "change", "bandwidth (MHz)", "THD (%)", "keeps the nominal rows", "offset at tt (uA)"]
+    columns += ["gain 3 sigma at tt", "largest share"] if gain else ["largest share (uA)"]
+    lines += heading(columns)
+    start = design(kit_name, bases[-1], *bases[:-1])
+    for candidate in step.attempts:
         judged = results[candidate.name]
-        largest = max(groups[candidate.name], key=groups[candidate.name].get)
-        lines.append(row([candidate.name, candidate.lever, f"{judged['bandwidth'][0]:.1f} at {judged['bandwidth'][1]}",
-                          f"{judged['thd'][0]:.2f} at {judged['thd'][1]}", "yes" if keeps(judged, reference) else "no",
-                          f"{offsets[candidate.name] * 1e6:.2f}",
-                          f"{largest}, {groups[candidate.name][largest] * 1e6:.2f}"]))
-    lines += ["", f"The study picks {picked}, the least offset of the attempts that keep the nominal rows. "
-              + ("jalquad/blocks/sizes.py carries it as the redesign." if same else
-                 "jalquad/blocks/sizes.py does not carry it as the redesign, which must be set again.")]
-    return lines
+        one = shares[candidate.name]
+        cells = [candidate.name, candidate.lever or sized_parts(start),
+                 f"{judged['bandwidth'][0]:.1f} at {judged['bandwidth'][1]}", f"{judged['thd'][0]:.2f} at {judged['thd'][1]}",
+                 "yes" if keeps(judged, reference, config) else "no", f"{one['offset'] * 1e6:.2f}"]
+        if gain:
+            largest = max(one["gain_groups"], key=one["gain_groups"].get)
+            cells += [f"{one['spread']:.3f} at {POINTS[one['point']]}", f"{largest}, {one['gain_groups'][largest]:.4f}"]
+        else:
+            largest = max(one["offset_groups"], key=one["offset_groups"].get)
+            cells += [f"{largest}, {one['offset_groups'][largest] * 1e6:.2f}"]
+        lines.append(row(cells))
+    chosen = next(candidate for candidate in step.attempts if candidate.name == picked)
+    sized = design(kit_name, chosen, *bases)
+    kit = kits.load(kit_name)
+    same = same_schematic(kit, sized, sizes.MUL4Q[kit_name])
+    carried = "the redesign" if kit_name == "sky130" else f"mul4q's sizes on {kit_name.upper()}"
+    least = "the least gain spread of the attempts that keep the nominal rows and the offset" if gain else \
+        "the least offset of the attempts that keep the nominal rows"
+    sentence = f"The study picks {picked}, {least}."
+    if last or not same:
+        sentence += (f" jalquad/blocks/sizes.py carries it as {carried}." if same else
+                     f" jalquad/blocks/sizes.py does not carry it as {carried}, which must be set again.")
+    return lines + ["", sentence]
 
 
 def read_values(spec, netlist=None):

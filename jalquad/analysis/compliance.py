@@ -11,10 +11,12 @@ from .study import StudyError, at_point, deck, heading, read_columns, row
 def compliance(kit, design, root, workers=2, tolerance=0.25e-6):
     """The window of V(iout) over which Iout(0, 0) and Iout(-10, -10) stay within tolerance of their values at the
     specified level."""
-    levels = np.round(np.arange(0.0, 1.2001, 0.02), 4)
+    # the sweep reaches four times the specified level, 1.2 V on SKY130 and 2.4 V on SG13G2, below either's least VDD
+    top = round(4 * kit.output_level, 4)
+    levels = np.round(np.arange(0.0, top + 1e-4, 0.02), 4)
     control = []
     for index, (x, y) in enumerate(((0.0, 0.0), (-10e-6, -10e-6))):
-        control += at_point(x, y) + [f"dc Vout 0 1.2 0.02", "set wr_singlescale", f"wrdata window{index}.txt i(vout)"]
+        control += at_point(x, y) + [f"dc Vout 0 {top:g} 0.02", "set wr_singlescale", f"wrdata window{index}.txt i(vout)"]
     decks = {corner.name: deck(kit, corner, design, control) for corner in kit.corners}
     ngspice.run_all(kit, decks, Path(root) / "compliance", workers)
     found = {}

@@ -25,9 +25,13 @@ SAMPLES = 256
 # L1's bias over IB, a, for the THD of (31) against the input scale, each with inputs scaled by s = sqrt(a)
 SCALES = (0.25, 0.5, 0.75, 1.0)
 
-# the design at a = 0.5 as the first design ran it and at a = 1 as the redesign runs it: L1 and L2 at a of the bias
-# pair's units, the copies at input_scale times trim
-VARIANTS = {0.5: {"input_scale": 0.7071, "trim": 0.984}, 1.0: {"input_scale": 1.0, "trim": 0.95}}
+# The design at a = 0.5 and at a = 1 on each kit: L1 and L2 at a of the bias pair's units, the copies at input_scale
+# times trim. SKY130 takes the first design's copies at a = 0.5 and the redesign's at a = 1; SG13G2's copies run at
+# ratio 1 at either.
+VARIANTS = {
+    "sky130": {0.5: {"input_scale": 0.7071, "trim": 0.984}, 1.0: {"input_scale": 1.0, "trim": 0.95}},
+    "sg13g2": {0.5: {"input_scale": 0.7071, "trim": 1.0}, 1.0: {"input_scale": 1.0, "trim": 1.0}},
+}
 
 SIGNOFF = Path("signoff")
 
@@ -203,12 +207,18 @@ def thd_limits(kit, root=None):
     return found["thd"], found["thd_stretch"]
 
 
-def variant(design, a):
-    """The design with L1 and L2 at a of the bias pair's units and the copies of VARIANTS[a]."""
+def variants_of(kit_name):
+    if kit_name not in VARIANTS:
+        raise StudyError(f"there are no settings of a to compare on {kit_name}")
+    return VARIANTS[kit_name]
+
+
+def variant(design, a, kit_name="sky130"):
+    """The design with L1 and L2 at a of the bias pair's units and the kit's copies at a."""
     units = design["pair_units"] * a
     if units != int(units) or int(units) % 2:
         raise StudyError(f"{design['pair_units']} pair units give no even loop at a = {a:g}")
-    return dict(design, loop_units=int(units), **VARIANTS[a])
+    return dict(design, loop_units=int(units), **variants_of(kit_name)[a])
 
 
 def trim_note(design):
@@ -230,6 +240,7 @@ def distortion_data(kit, design, root, workers, op):
     corners = [corner.name for corner in kit.corners]
     a, s = structure(design)
     limits = thd_limits(kit)
+    settings = variants_of(kit.name)
     missing = [name for name in corners if name not in op]
     if missing:
         raise StudyError(f"the operating points hold no {', '.join(missing)}")
@@ -253,8 +264,8 @@ def distortion_data(kit, design, root, workers, op):
                        "ratios": harmonics(inputs, outputs, AMPLITUDE).tolist(), "clipped": clipped})
 
     variants = {}
-    for scale in VARIANTS:
-        other = variant(design, scale)
+    for scale in settings:
+        other = variant(design, scale, kit.name)
         one = {"settings": {key: other[key] for key in ("loop_units", "input_scale", "trim")}, "is_design": other == design}
         if other == design:
             one["thd"] = {name: thd_of(static[name]) for name in corners}
@@ -271,7 +282,7 @@ def distortion_data(kit, design, root, workers, op):
         variants[scale] = one
 
     return {"a": a, "s": s, "mismatch": mismatch, "model": model, "static": static, "body": body, "worst": worst,
-            "scales": scales, "variants": variants, "limits": limits}
+            "scales": scales, "variants": variants, "limits": limits, "loop_body": design["loop_body"]}
 
 
 def thd_of(ratios):
@@ -287,6 +298,7 @@ def distortion_section(data, corners):
     a, s, mismatch, model, static, body = data["a"], data["s"], data["mismatch"], data["model"], data["static"], data["body"]
     limit, stretch = data["limits"]
     worst = data["worst"]
+    shared = "the substrate" if data.get("loop_body") == "substrate" else "the shared p-well"
     verdict = lambda value, bound: "meets" if value <= bound else "misses"
     lines = ["## Distortion", "",
              f"THD is taken for Ix = {AMPLITUDE * 1e6:g} uA sin at Iy = {IY * 1e6:g} uA DC over harmonics 2 to 9, as the thd "
@@ -307,9 +319,9 @@ def distortion_section(data, corners):
 
     lines += ["", "Each harmonic is signed against the fundamental, so that a term c Ix^k of the transfer gives the sign of "
               "c over the gain. The rest is the static spectrum less that of (31), each over its own fundamental: what (31) "
-              "does not give, which belongs to the terms it leaves out (the inversion level, the body effect of the shared "
-              "p-well, channel-length modulation) and to the rest of the cell. The last column is the static HD2 of the same "
-              "cell with each loop and conveyor NMOS's body on its own source instead of the shared p-well, which takes the "
+              f"does not give, which belongs to the terms it leaves out (the inversion level, the body effect of {shared}, "
+              "channel-length modulation) and to the rest of the cell. The last column is the static HD2 of the same "
+              f"cell with each loop and conveyor NMOS's body on its own source instead of {shared}, which takes the "
               "body effect out of the loops; the conveyors' copies are exact by KCL whatever their law.", ""]
     lines += heading(["corner", "THD of (31) (%)", "HD2 of (31) (%)", "static THD (%)", "static HD2 (%)", "static HD3 (%)",
                       "rest THD (%)", "rest HD2 (%)", "static HD2, bodies on sources (%)"])
@@ -336,7 +348,8 @@ def distortion_section(data, corners):
     lines += ["", f"The static THD is worst at {static_worst}, {thd_of(static[static_worst]):.2f} %, where (31) gives "
               f"{thd_of(model[static_worst]['ratios']):.2f} % from delta {mismatch[static_worst]['delta']:+.3f}."]
     if against:
-        lines[-1] += (f" At {listed(against)} the HD2 of (31) has the opposite sign to the static HD2, so (31) explains "
+        where = "every corner" if len(against) == len(corners) else listed(against)
+        lines[-1] += (f" At {where} the HD2 of (31) has the opposite sign to the static HD2, so (31) explains "
                       "none of that HD2, and the rest's HD2 is larger than the static HD2 itself.")
     if beyond:
         lines[-1] += f" At {listed(beyond)} (31) gives more HD2 than the static transfer has, and the rest takes back the excess."
@@ -351,7 +364,7 @@ def distortion_section(data, corners):
             lines[-1] += (" (31) therefore gives the spread of the HD2 over the corners but not its level, which the rest "
                           f"sets: an HD2 of {span(rest.values())}.")
     lines[-1] += (f" With the loop and conveyor NMOS bodies on their sources the static HD2 moves by {span(body_shift.values())}, so "
-                  f"the body effect of the shared p-well gives {span(body_part.values())} of the rest's HD2, and the "
+                  f"the body effect of {shared} gives {span(body_part.values())} of the rest's HD2, and the "
                   f"inversion level, channel-length modulation and the rest of the cell give {span(remaining.values())}.")
     clipped = [name for name in corners if model[name]["clipped"]]
     if clipped:

@@ -1,6 +1,7 @@
 """The Offset and Gain over mismatch sections of the sizing study: each group's share of the offset and of the gain
 spread from the thresholds' sensitivities, checked by Monte Carlo of the whole cell and of path B alone."""
 
+import itertools
 import math
 import re
 import statistics
@@ -9,11 +10,23 @@ from pathlib import Path
 import numpy as np
 
 from . import ngspice, schematic
-from .study import IB, POINTS, StudyError, at_point, deck, figures_at, gain_ratios, heading, row, split_points
+from .study import IB, POINTS, StudyError, at_point, deck, figures_at, gain_ratios, heading, row
 
 SAMPLES = 30
 SENSITIVITY = re.compile(r"^sens_(\w+) = (\S+)\s*$", re.M)
+HELD = re.compile(r"^held_(\w+) = (\S+)\s*$", re.M)
 STEP = 1e-3
+
+# The most that an op or a sweep's first point may differ in Iout from the solution that the inputs reach from zero
+# and still be that solution: ngspice's tolerances leave a fraction of a nA between them, and another solution lies
+# microamperes away.
+SETTLED = 10e-9
+
+# the steps of each input from zero to a point, on the way to the solution that the sensitivities start from
+SWEEP = 5
+
+# the instances of one sensitivity deck
+CHUNK = 40
 
 # the groups of the offset and gain tables, by instance prefix
 GROUPS = {
@@ -34,35 +47,76 @@ def group_of(name):
 
 def sensitivities(kit, design, root, workers=2, corners=None):
     """dIout/dVTH of every instance at (0, 0) and at the four points, at every corner, each from a 1 mV step of a
-    source in its gate. ngspice's own sens perturbs every model length too, which the kit's BSIM4 models refuse."""
+    source in its gate. ngspice's own sens perturbs every model length too, which the kit's BSIM4 models refuse.
+
+    Each point at each corner takes decks of its own, CHUNK instances each, so that a single corner's run spreads
+    over the workers."""
     points = ((0.0, 0.0),) + POINTS
     _, instances = schematic.multiplier(kit, design)
-    control = []
-    for index, (x, y) in enumerate(points):
-        control += at_point(x, y) + [f'echo "point = {index}"', "op", "let base = i(vout)", 'echo "base = $&base"']
-        for one in instances:
-            # a step of the gate source lowers the gate, as a higher threshold does on an NMOS; a PMOS sees the opposite
-            sign = 1 if one.unit.polarity == "nmos" else -1
-            control += [f"alter v.xdut.vg_{one.name} dc = {sign * STEP:g}", "op", "let moved = i(vout)",
-                        f'echo "sens_{one.name} = $&moved"', f"alter v.xdut.vg_{one.name} dc = 0"]
     chosen = corners or kit.corners
-    decks = {corner.name: deck(kit, corner, design, control, probes=True) for corner in chosen}
+    settled = settle(kit, design, root, workers, chosen)
+    chunks = [instances[start:start + CHUNK] for start in range(0, len(instances), CHUNK)]
+    decks = {}
+    for corner, (index, (x, y)), (part, chunk) in itertools.product(chosen, enumerate(points), enumerate(chunks)):
+        control = at_point(x, y) + ["op", "let base = i(vout)", 'echo "base = $&base"']
+        for one in chunk:
+            # A step of the gate source lowers the gate, as a higher threshold does on an NMOS; a PMOS sees the
+            # opposite. The step is a DC sweep rather than a second op, so that it follows the first point's solution.
+            sign = 1 if one.unit.polarity == "nmos" else -1
+            control += [f"dc v.xdut.vg_{one.name} 0 {sign * STEP:g} {sign * STEP:g}", "let held = i(vout)[0]",
+                        "let moved = i(vout)[1]", f'echo "held_{one.name} = $&held"', f'echo "sens_{one.name} = $&moved"']
+        decks[f"{corner.name}_{index}_{part}"] = deck(kit, corner, design, control, probes=True,
+                                                      nodesets=settled[corner.name][index]["nodes"])
     ngspice.run_all(kit, decks, Path(root) / "sens", workers)
     found = {}
     for corner in chosen:
-        log = (Path(root) / "sens" / corner.name / "run.log").read_text()
-        parts = split_points(log, len(points))
         per_point = []
-        for part in parts:
-            base = re.search(r"^base = (\S+)\s*$", part, re.M)
-            if base is None:
-                raise StudyError(f"sens at {corner.name} printed no base current")
-            values = {name: (float(value) - float(base[1])) / STEP for name, value in SENSITIVITY.findall(part)}
-            if missing := [one.name for one in instances if one.name not in values]:
+        for index in range(len(points)):
+            reference = settled[corner.name][index]["iout"]
+            values = {}
+            for part in range(len(chunks)):
+                log = (Path(root) / "sens" / f"{corner.name}_{index}_{part}" / "run.log").read_text()
+                base = re.findall(r"^base = (\S+)\s*$", log, re.M)
+                if len(base) != 1:
+                    raise StudyError(f"sens at {corner.name}, point {index} printed {len(base)} base currents, not 1")
+                held = {name: float(value) for name, value in HELD.findall(log)}
+                held["the op"] = float(base[0])
+                if strays := [name for name, value in held.items() if abs(value - reference) > SETTLED]:
+                    raise StudyError(f"sens at {corner.name}, point {index} settled away from the solution that the "
+                                     f"inputs reach from zero for {', '.join(strays[:3])}")
+                values |= {name: (float(value) - held.get(name, math.nan)) / STEP for name, value in SENSITIVITY.findall(log)}
+            if missing := [one.name for one in instances if not math.isfinite(values.get(one.name, math.nan))]:
                 raise StudyError(f"sens at {corner.name} gave nothing for {', '.join(missing[:3])}")
             per_point.append(values)
         found[corner.name] = per_point
     return found, instances
+
+
+def settle(kit, design, root, workers, corners):
+    """Iout and every node's voltage at (0, 0) and at the four points, each point reached by sweeping both inputs up
+    from zero. An op started afresh at a point can settle in another of the cell's solutions, which a DC sweep from zero
+    input, as the dc bench runs, does not reach; the sensitivity decks start their op from these voltages."""
+    points = ((0.0, 0.0),) + POINTS
+    _, instances = schematic.multiplier(kit, design)
+    inner = sorted({net for one in instances for net in (one.drain, one.gate, one.source, one.body)} - set(schematic.PINS))
+    nodes = [f"xdut.{net}" for net in inner] + ["ix", "iy", "iref"]
+    decks = {}
+    for corner, (index, (x, y)) in itertools.product(corners, enumerate(points)):
+        # zero input is the first point of a sweep of two, so that its figures are vectors as the others' are
+        sweep = (["dc Ix 0 1n 1n", "let last = 0"] if index == 0 else
+                 [f"dc Ix 0 {x:g} {x / SWEEP:g} Iy 0 {y:g} {y / SWEEP:g}", "let last = length(i(vout)) - 1"])
+        control = sweep + ["let settled = i(vout)[last]", 'echo "settled = $&settled"']
+        for number, node in enumerate(nodes):
+            control += [f"let node = v({node})[last]", f'echo "node{number} = $&node"']
+        decks[f"{corner.name}_{index}"] = deck(kit, corner, design, control)
+    runs = ngspice.run_all(kit, decks, Path(root) / "settle", workers)
+    found = {}
+    for corner, index in itertools.product(corners, range(len(points))):
+        figures = runs[f"{corner.name}_{index}"]
+        found.setdefault(corner.name, []).append({
+            "iout": ngspice.expect(figures, "settled"),
+            "nodes": {node: ngspice.expect(figures, f"node{number}") for number, node in enumerate(nodes)}})
+    return found
 
 
 def shares(per_point, instances, slopes):

@@ -4,12 +4,12 @@ the copies at several gate areas."""
 import math
 from pathlib import Path
 
-from . import ngspice, schematic
+from . import schematic
 from .area import area_estimate
 from .devices import mismatch_slopes
-from .mismatch import sensitivities, shares, total
+from .mismatch import sensitivities, settle, shares, total
 from .poles import path_bandwidths
-from .study import POINTS, deck, figures_at, gain_ratios, heading, row
+from .study import POINTS, gain_ratios, heading, row
 
 
 def scaled(design, path=1.0, copies=1.0):
@@ -33,7 +33,7 @@ def trade_off(kit, design, root, workers=2):
         variant = scaled(design, path, copies)
         folder = Path(root) / "trade" / f"path{path:g}_copies{copies:g}"
         sens, instances = sensitivities(kit, variant, folder, workers, corners=tt)
-        op = iout_at(kit, variant, folder, tt[0])
+        op = iout_at(kit, variant, folder, tt[0], workers)
         offset, gain = shares(sens["tt"], instances, slopes)
         spread = [3 * math.sqrt(sum(values[i] ** 2 for values in gain.values())) for i in range(len(POINTS))]
         nominal = gain_ratios(op)
@@ -45,14 +45,12 @@ def trade_off(kit, design, root, workers=2):
     return found
 
 
-def iout_at(kit, design, root, corner):
-    """Iout at (0, 0) and at the four points, at one corner."""
-    points = ((0.0, 0.0),) + POINTS
-    found = ngspice.run(kit, deck(kit, corner, design, figures_at(points)), Path(root) / "op" / corner.name)
-    return ngspice.expect(found, "iout", len(points))
+def iout_at(kit, design, root, corner, workers=2):
+    """Iout at (0, 0) and at the four points, at one corner, each point reached from zero input."""
+    return [point["iout"] for point in settle(kit, design, root, workers, [corner])[corner.name]]
 
 
-def trade_off_section(data, offset_shares):
+def trade_off_section(data, offset_shares, first_design):
     options = data["options"]
     lines = ["## Decision 3: mismatch against bandwidth", "",
              "Path B's mirror and the copies at several multiples of their present gate area, W/L kept so that gm/ID "
@@ -77,6 +75,12 @@ def trade_off_section(data, offset_shares):
               "the gain stays, the product rises by 1/sqrt(a) against the linear terms, and each path carries a times its "
               f"DC current. L2 reaches its input limit (10) at |Ix + Iy| = 4 sqrt(a) IB. The design takes a = {scale:g}, at "
               f"which that limit is {4 * math.sqrt(scale) * 10:.0f} uA and L2's input at the specified 20 uA is "
-              f"{2 / math.sqrt(scale):.2f} times its bias. The first design took a = 0.5 to halve path B's DC current, and the "
-              "Distortion section shows what its input of 2.83 times the bias cost.", ""]
-    return lines
+              f"{2 / math.sqrt(scale):.2f} times its bias."]
+    taken = first_design["loop_units"] / first_design["pair_units"]
+    if taken < scale:
+        cut = "halve" if scale == 2 * taken else f"cut by {scale / taken:g}"
+        lines[-1] += (f" The first design took a = {taken:g} to {cut} path B's DC current, and the "
+                      f"Distortion section shows what its input of {2 / math.sqrt(taken):.2f} times the bias cost.")
+    else:
+        lines[-1] += f" The first design took a = {taken:g} as well."
+    return lines + [""]

@@ -6,7 +6,7 @@ from pathlib import Path
 
 from ..measure.bandwidth import ResponseError, bandwidths as measured_bandwidths
 from . import ngspice, schematic
-from .study import IB, StudyError, at_point, deck, heading, row
+from .study import IB, StudyError, at_point, capacitances, deck, heading, row
 
 BANDWIDTH_LIMIT = 50e6
 NODES = ("ix", "cpx", "cnx", "s2", "s3", "b", "x")
@@ -98,16 +98,26 @@ def path_bandwidths(kit, design, root, corners=None, workers=2):
     return found
 
 
-def node_b(op):
+def node_b(op, kit_name="sky130"):
     """The transconductance and the gate and drain capacitance at path B's mirror gate b, at tt and zero input."""
     devices = op["tt"]["devices"][0]
     gm = sum(bias["gm"] for name, bias in devices.items() if name.startswith("mbin"))
-    capacitance = (sum(bias["cgg"] for name, bias in devices.items() if name.startswith(("mbin", "mbout")))
-                   + sum(abs(bias["cdd"]) for name, bias in devices.items() if name.startswith(("mcas", "ml3p", "ml4p"))))
+    capacitance = (sum(capacitances(kit_name, bias)[0] for name, bias in devices.items() if name.startswith(("mbin", "mbout")))
+                   + sum(capacitances(kit_name, bias)[1] for name, bias in devices.items()
+                         if name.startswith(("mcas", "ml3p", "ml4p"))))
     return gm, capacitance
 
 
-def pole_section(op, poles, bands, corners):
+# what the schematic's devices carry besides their gates: SKY130's instances give no diffusion, so its models add no
+# junctions, while SG13G2's subcircuit gives each instance the diffusion of its default drawing
+STRAYS = {
+    "sky130": "The schematic carries no junction or wiring capacitance, so every pole here is high.",
+    "sg13g2": "The kit's subcircuit gives each device the junctions of its default diffusion, so the schematic carries "
+              "junction capacitance but no wiring, and every pole here is high by the wiring's part.",
+}
+
+
+def pole_section(op, poles, bands, corners, kit_name="sky130"):
     nodes = list(poles[corners[0]])
     lines = ["## Poles", "",
              "Each signal node's own pole is where the impedance that a small current into it sees falls 3 dB, at zero "
@@ -123,19 +133,25 @@ def pole_section(op, poles, bands, corners):
     lines += heading(["case", *corners])
     for index, label in enumerate(LABELS):
         lines.append(row([label, *(f"{bands[corner][index] / 1e6:.0f}" for corner in corners)]))
-    gm, capacitance = node_b(op)
+    gm, capacitance = node_b(op, kit_name)
     estimate = gm / (2 * math.pi * capacitance)
     lines += ["", f"At tt the mirror's gate node b has gm = {gm * 1e6:.1f} uS of the input devices and "
               f"{capacitance * 1e15:.1f} fF of gate and drain capacitance from the operating point, so its pole is "
-              f"{estimate / 1e6:.0f} MHz, against {poles['tt']['b'] / 1e6:.0f} MHz from the AC run. The schematic carries no "
-              "junction or wiring capacitance, so every pole here is high.", ""]
+              f"{estimate / 1e6:.0f} MHz, against {poles['tt']['b'] / 1e6:.0f} MHz from the AC run. {STRAYS[kit_name]}", ""]
     return lines
 
 
-def wiring_section(op, capacitors, poles, wired, extracted, corners):
+def no_wiring_section(kit_name):
+    """The wiring part of the Poles section on a kit whose study takes the schematic alone."""
+    return ["### Wiring", "",
+            f"The study takes no extracted layout on {kit_name.upper()}, so it has no wiring to add to these poles. The "
+            "bandwidth row's figures here and in the sections below are those of the schematic.", ""]
+
+
+def wiring_section(op, capacitors, poles, wired, extracted, corners, kit_name="sky130"):
     nodes = list(wired[corners[0]])
     own = node_wiring(capacitors, nodes)
-    gm, capacitance = node_b(op)
+    gm, capacitance = node_b(op, kit_name)
     estimate = gm / (2 * math.pi * (capacitance + own["b"]))
     lines = ["### Poles with the extracted wiring", "",
              f"The layout's wiring, from {extracted} ({len(capacitors)} capacitors, {sum(c for _, _, c in capacitors) * 1e15:.1f} fF "

@@ -39,6 +39,15 @@ def headroom_section(kit, op, tables, design, corners):
     for label in groups:
         if all(label in found[corner] for corner in corners):
             lines.append(row([label, *(f"{found[corner][label] * 1e3:+.0f}" for corner in corners)]))
+    low = min(kit.corner(name).vdd for name in corners)
+    starved = [name for name in corners if kit.corner(name).vdd == low]
+    least = min(((found[name][label], label, name) for name in starved for label in groups if label in found[name]),
+                key=lambda item: item[0])
+    triode = [label for label in groups if any(found[name].get(label, 0.0) < 0 for name in starved)]
+    lines += ["", f"At the low supply, VDD = {low:g} V at {listed(starved)}, the least entry is {least[1]} at {least[2]}, "
+              f"{least[0] * 1e3:+.0f} mV. "
+              + (f"{sentence(listed(triode))} {'is' if len(triode) == 1 else 'are'} in triode at one of those corners."
+                 if triode else "No group is in triode at those corners.")]
     corner = kit.corner("ss_cold")
     unit_n, unit_p = design["loop_n"], design["loop_p"]
     nmos = gate_voltage(tables, "nmos", corner.name, IB, design["pair_units"] * unit_n[1])
@@ -48,5 +57,19 @@ def headroom_section(kit, op, tables, design, corners):
     lines += ["", "The bias pair's sum is VDD = VGS(N) + VSG(P) + V(GP). At ss_cold the device tables give "
               f"VGS(N) = {nmos:.3f} V and VSG(P) = {pmos:.3f} V at 10 uA, so V(GP) = {predicted:.3f} V, against "
               f"{cell:.3f} V in the full cell's operating point. The tables take the NMOS body on its source and VDS at "
-              "0.6 V, where the pair's NMOS has VDS = VGS.", ""]
-    return lines
+              "0.6 V, where the pair's NMOS has VDS = VGS."]
+    if design["loop_body"] == "substrate":
+        source = op["ss_cold"]["vs"][0]
+        lines[-1] += (f" The pair's NMOS has its body on the substrate, and its source s sits at {source:.3f} V, so its "
+                      f"VGS of {corner.vdd - source:.3f} V in the cell is {corner.vdd - source - nmos:.3f} V above the "
+                      "table's by the body effect.")
+    return lines + [""]
+
+
+def listed(names):
+    names = list(names)
+    return ", ".join(names[:-1]) + " and " + names[-1] if len(names) > 1 else "".join(names)
+
+
+def sentence(text):
+    return text[:1].upper() + text[1:]

@@ -9,8 +9,23 @@ from . import ngspice, schematic
 
 IB = 10e-6
 POINTS = ((10e-6, 10e-6), (10e-6, -10e-6), (-10e-6, 10e-6), (-10e-6, -10e-6))
-PROBE = re.compile(r"^@m\.xdut\.x(\w+)\.m\w+\[(\w+)\] = (\S+)\s*$", re.M)
+PROBE = re.compile(r"^@([mn])\.xdut\.x(\w+)\.[mn]\w+\[(\w+)\] = (\S+)\s*$", re.M)
 MARK = re.compile(r"^point = (\d+)\s*$", re.M)
+
+# ngspice names a device inside its model's subcircuit by the model's letter. PSP 103, which SG13G2 loads through
+# OSDI, names the drain current and the saturation voltage apart from BSIM4.
+PROBES = {
+    "sky130": ("m", {}),
+    "sg13g2": ("n", {"id": "ids", "vdsat": "vdss"}),
+}
+
+# The figures whose sum is a device's gate and its drain capacitance. PSP 103 gives cgg and cdd without the overlaps
+# and the junctions, so SG13G2 adds them from their own figures.
+CAPACITANCE = {
+    "sky130": (("cgg",), ("cdd",)),
+    "sg13g2": (("cgg", "cgsol", "cgdol"), ("cdd", "cgdol", "cjd")),
+}
+OPERATING = ("id", "vds", "vdsat", "gm")
 
 
 class StudyError(Exception):
@@ -18,8 +33,31 @@ class StudyError(Exception):
 
 
 def table(kit_name="sky130"):
-    """The design that the study sizes: the redesign, which the first layout's study led to."""
+    """The design that the study sizes: the sizes that mul4q is built from on the kit."""
+    if kit_name not in sizes.MUL4Q:
+        raise StudyError(f"mul4q has no sizes on {kit_name}; it has them on {', '.join(sorted(sizes.MUL4Q))}")
     return sizes.MUL4Q[kit_name]
+
+
+def probe_names(kit_name):
+    """The device's letter and the kit's name of each figure that the study reads."""
+    if kit_name not in PROBES:
+        raise StudyError(f"there are no probe names for the devices of {kit_name}")
+    return PROBES[kit_name]
+
+
+def device_figures(kit_name):
+    """The figures that the operating point reads of every device: bias, gm and the parts of its capacitances."""
+    if kit_name not in CAPACITANCE:
+        raise StudyError(f"there are no capacitance figures for the devices of {kit_name}")
+    gate, drain = CAPACITANCE[kit_name]
+    return OPERATING + tuple(dict.fromkeys(gate + drain))
+
+
+def capacitances(kit_name, bias):
+    """A device's gate and drain capacitance from its operating point."""
+    gate, drain = CAPACITANCE[kit_name]
+    return sum(bias[name] for name in gate), sum(abs(bias[name]) for name in drain)
 
 
 def read_columns(path, count):
@@ -29,11 +67,13 @@ def read_columns(path, count):
         raise StudyError(str(error)) from None
 
 
-def deck(kit, corner, design, control, probes=False, seed=None):
+def deck(kit, corner, design, control, probes=False, seed=None, nodesets=None):
+    """The cell at a corner with its sources, running control. nodesets, {node: volts}, start its op there."""
     text, _ = schematic.multiplier(kit, design, probes=probes)
     lines = ["mul4q sizing study", *ngspice.header(kit, corner, mismatch=seed is not None, seed=seed), text,
              f"Vdd vdd 0 {corner.vdd:g}", f"Vref ref 0 {corner.vdd:g}", f"Iref ref iref {IB:g}",
              "Ix 0 ix dc 0", "Iy 0 iy dc 0", f"Vout iout 0 {kit.output_level:g}", "Xdut ix iy iout iref vdd 0 mul4q",
+             *(f".nodeset v({node})={volts:.9g}" for node, volts in (nodesets or {}).items()),
              ".control", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -51,7 +91,9 @@ def figures_at(points, extra=()):
 
 
 def instance_probes(kit, instances, names):
-    return [f"print @m.xdut.x{one.name}.m{kit.device(one.unit.polarity).name}[{name}]" for one in instances for name in names]
+    letter, renamed = probe_names(kit.name)
+    return [f"print @{letter}.xdut.x{one.name}.{letter}{kit.device(one.unit.polarity).name}[{renamed.get(name, name)}]"
+            for one in instances for name in names]
 
 
 def split_points(log, count):
@@ -63,9 +105,14 @@ def split_points(log, count):
     return [log[mark.end():end] for mark, end in zip(marks, ends)]
 
 
-def probes_of(text, instances, names):
+def probes_of(text, instances, names, kit_name="sky130"):
+    letter, renamed = probe_names(kit_name)
+    ours = {theirs: name for name, theirs in renamed.items()}
     found = {}
-    for name, parameter, value in PROBE.findall(text):
+    for printed, name, parameter, value in PROBE.findall(text):
+        if printed != letter:
+            raise StudyError(f"the run printed {parameter} of {name} under @{printed}, not under @{letter} as {kit_name} names it")
+        parameter = ours.get(parameter, parameter)
         try:
             found.setdefault(name, {})[parameter] = float(value)
         except ValueError:
@@ -80,7 +127,7 @@ def operating_points(kit, design, root, workers=2):
     """At every corner and at (0, 0) and the four points: Iout, the supply current and each device's bias."""
     points = ((0.0, 0.0),) + POINTS
     _, instances = schematic.multiplier(kit, design)
-    names = ("id", "vds", "vdsat", "gm", "cgg", "cdd")
+    names = device_figures(kit.name)
     extra = instance_probes(kit, instances, names) + ['echo "vgp = $&v(xdut.gp)"', 'echo "vs = $&v(xdut.s)"']
     decks = {corner.name: deck(kit, corner, design, figures_at(points, extra)) for corner in kit.corners}
     runs = ngspice.run_all(kit, decks, Path(root) / "op", workers)
@@ -94,7 +141,7 @@ def operating_points(kit, design, root, workers=2):
             "idd": ngspice.expect(figures, "idd", len(points)),
             "vgp": ngspice.expect(figures, "vgp", len(points)),
             "vs": ngspice.expect(figures, "vs", len(points)),
-            "devices": [probes_of(part, instances, names) for part in parts],
+            "devices": [probes_of(part, instances, names, kit.name) for part in parts],
         }
     return found, instances
 

@@ -49,42 +49,42 @@ Fed from the top, the iref mirror (W 24 um, L 4 um in 2 fingers a side) feeds a 
 
 | corner | square 10 | square 20 | linear 10 | linear 20 | quiescent | V(gn) | V(gp) | margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.098 | 1.092 | 0.948 | 0.958 | 1.032 | 1.375 V | 0.011 V | 273 mV |
-| ss_hot | 1.103 | 1.098 | 0.976 | 0.980 | 1.014 | 1.381 V | 0.015 V | 164 mV |
-| ss_cold | 1.205 | 1.191 | 0.965 | 0.973 | 0.951 | 1.563 V | 0.007 V | 30 mV |
-| ff_cold | 1.076 | 1.075 | 0.913 | 0.932 | 1.051 | 1.385 V | 0.008 V | 370 mV |
-| ff_hot_low | 1.077 | 1.076 | 0.953 | 0.968 | 0.998 | 1.189 V | 0.016 V | 337 mV |
-| sf | 1.119 | 1.108 | 0.976 | 0.980 | 1.020 | 1.466 V | 0.010 V | 196 mV |
-| fs | 1.085 | 1.086 | 0.920 | 0.939 | 1.020 | 1.284 V | 0.013 V | 346 mV |
+| tt | 1.107 | 1.097 | 0.971 | 0.976 | 1.034 | 1.362 V | 0.011 V | 285 mV |
+| ss_hot | 1.112 | 1.104 | 0.999 | 0.997 | 1.016 | 1.367 V | 0.015 V | 177 mV |
+| ss_cold | 1.207 | 1.190 | 0.989 | 0.990 | 0.959 | 1.554 V | 0.007 V | 39 mV |
+| ff_cold | 1.084 | 1.077 | 0.938 | 0.951 | 1.053 | 1.374 V | 0.008 V | 381 mV |
+| ff_hot_low | 1.079 | 1.074 | 0.979 | 0.988 | 0.999 | 1.175 V | 0.017 V | 352 mV |
+| sf | 1.130 | 1.116 | 1.000 | 0.997 | 1.021 | 1.454 V | 0.010 V | 208 mV |
+| fs | 1.091 | 1.085 | 0.943 | 0.957 | 1.022 | 1.271 V | 0.013 V | 360 mV |
 
 Fed from the bottom, the leg of the iref mirror (W 24 um, L 4 um in 2 fingers a side) and one trim finger of W 1.45 um beside it sink IB at gp, and the pair's NMOS has gate and drain on vdd.
 
 | corner | square 10 | square 20 | linear 10 | linear 20 | quiescent | V(gn) | V(gp) | margin |
 |---|---|---|---|---|---|---|---|---|
-| tt | 1.087 | 1.080 | 0.949 | 0.959 | 1.043 | 1.800 V | 0.435 V | 326 mV |
-| ss_hot | 1.084 | 1.079 | 0.978 | 0.980 | 1.032 | 1.710 V | 0.341 V | 213 mV |
-| ss_cold | 1.162 | 1.151 | 0.967 | 0.974 | 0.983 | 1.710 V | 0.147 V | 60 mV |
-| ff_cold | 1.074 | 1.073 | 0.914 | 0.933 | 1.053 | 1.890 V | 0.514 V | 426 mV |
-| ff_hot_low | 1.049 | 1.049 | 0.934 | 0.947 | 1.061 | 1.710 V | 0.535 V | 408 mV |
-| sf | 1.101 | 1.091 | 0.978 | 0.981 | 1.036 | 1.800 V | 0.341 V | 231 mV |
-| fs | 1.067 | 1.068 | 0.911 | 0.930 | 1.051 | 1.800 V | 0.530 V | 421 mV |
+| tt | 1.097 | 1.086 | 0.972 | 0.977 | 1.045 | 1.800 V | 0.448 V | 339 mV |
+| ss_hot | 1.095 | 1.087 | 1.001 | 0.998 | 1.033 | 1.710 V | 0.355 V | 227 mV |
+| ss_cold | 1.170 | 1.155 | 0.991 | 0.991 | 0.987 | 1.710 V | 0.157 V | 70 mV |
+| ff_cold | 1.083 | 1.076 | 0.939 | 0.952 | 1.054 | 1.890 V | 0.525 V | 437 mV |
+| ff_hot_low | 1.057 | 1.053 | 0.958 | 0.965 | 1.062 | 1.710 V | 0.550 V | 423 mV |
+| sf | 1.112 | 1.099 | 1.002 | 0.999 | 1.037 | 1.800 V | 0.353 V | 243 mV |
+| fs | 1.076 | 1.071 | 0.935 | 0.948 | 1.052 | 1.800 V | 0.544 V | 434 mV |
 
-sqloop is fed from the bottom. Its worst square ratio is 1.162 at ss_cold, against 1.205 at ss_cold from the top. Its sink has 198 um^2 of gate against 1392 um^2 in the top's two mirrors, it draws no second branch of 10 uA from vdd, and its margin is at least 60 mV against 30 mV.
+sqloop is fed from the bottom. Its worst square ratio is 1.170 at ss_cold, against 1.207 at ss_cold from the top. Its sink has 198 um^2 of gate against 1392 um^2 in the top's two mirrors, it draws no second branch of 10 uA from vdd, and its margin is at least 70 mV against 39 mV.
 
 ### Trim of the sink
 
-Without a trim, the sink's leg sits at V(gp) = 0.155 V at ss_cold and the pair carries 0.952 of iref. The bottom direction was simulated again at every corner with one trim finger of each width below, of L 4 um, beside the leg. IB / iref is the pair's current over iref. The least margin is the least distance of any value of the law rows to the limits that signoff/sqloop_sky130.toml sets.
+Without a trim, the sink's leg sits at V(gp) = 0.165 V at ss_cold and the pair carries 0.955 of iref. The bottom direction was simulated again at every corner with one trim finger of each width below, of L 4 um, beside the leg. IB / iref is the pair's current over iref. The least margin is the least distance of any value of the law rows to the limits that signoff/sqloop_sky130.toml sets.
 
 | trim finger | square 10 at ss_cold | square 20 at ss_cold | quiescent at ss_cold | greatest quiescent | IB / iref | least margin to a limit |
 |---|---|---|---|---|---|---|
-| none | 1.211 | 1.197 | 0.947 | 1.013 at ff_hot_low | 0.952 to 1.004 | -0.011, square_law at ss_cold |
-| W 0.42 um | 1.202 | 1.188 | 0.953 | 1.026 at ff_hot_low | 0.958 to 1.017 | -0.002, square_law at ss_cold |
-| W 0.8 um | 1.187 | 1.175 | 0.964 | 1.038 at ff_hot_low | 0.969 to 1.029 | 0.010, linear_term at fs |
-| W 1.2 um | 1.172 | 1.160 | 0.975 | 1.052 at ff_hot_low | 0.981 to 1.043 | 0.011, linear_term at fs |
-| W 1.45 um | 1.162 | 1.151 | 0.983 | 1.061 at ff_hot_low | 0.988 to 1.052 | 0.011, linear_term at fs |
-| W 2 um | 1.141 | 1.130 | 1.000 | 1.081 at ff_hot_low | 1.005 to 1.072 | 0.012, linear_term at fs |
+| none | 1.220 | 1.202 | 0.950 | 1.015 at ff_hot_low | 0.955 to 1.005 | -0.020, square_law at ss_cold |
+| W 0.42 um | 1.211 | 1.193 | 0.957 | 1.027 at ff_hot_low | 0.962 to 1.017 | -0.011, square_law at ss_cold |
+| W 0.8 um | 1.196 | 1.179 | 0.967 | 1.039 at ff_hot_low | 0.972 to 1.030 | 0.004, square_law at ss_cold |
+| W 1.2 um | 1.180 | 1.165 | 0.979 | 1.053 at ff_hot_low | 0.984 to 1.044 | 0.020, square_law at ss_cold |
+| W 1.45 um | 1.170 | 1.155 | 0.987 | 1.062 at ff_hot_low | 0.992 to 1.053 | 0.030, square_law at ss_cold |
+| W 2 um | 1.148 | 1.134 | 1.004 | 1.083 at ff_hot_low | 1.010 to 1.073 | 0.017, quiescent at ff_hot_low |
 
-sqloop carries one trim finger of W 1.45 um, the width of those studied at which the smaller of the square row's margin (0.038 at ss_cold) and the quiescent row's (0.039 at ff_hot_low) is largest. From W 0.8 um up, the least margin of any row is linear_term at fs, which stays between 0.010 and 0.012.
+sqloop carries one trim finger of W 1.45 um, the width of those studied at which the smaller of the square row's margin (0.030 at ss_cold) and the quiescent row's (0.038 at ff_hot_low) is largest.
 
 ## Copy trim
 
@@ -109,6 +109,8 @@ Each entry is the least VDS - Vdsat of the group over Iout(0, 0) and the four po
 | path B input | +83 | +47 | +133 | +127 | +48 | +85 | +81 |
 | path B cascode | +230 | +207 | +273 | +257 | +174 | +192 | +267 |
 | path B output leg | +134 | +105 | +175 | +171 | +106 | +136 | +133 |
+
+At the low supply, VDD = 1.71 V at ss_hot, ss_cold and ff_hot_low, the least entry is conveyor NMOS at ss_cold, -140 mV. Bias sink at gp, L3 and L4 PMOS into path B and conveyor NMOS are in triode at one of those corners.
 
 The bias pair's sum is VDD = VGS(N) + VSG(P) + V(GP). At ss_cold the device tables give VGS(N) = 0.761 V and VSG(P) = 0.883 V at 10 uA, so V(GP) = 0.066 V, against 0.068 V in the full cell's operating point. The tables take the NMOS body on its source and VDS at 0.6 V, where the pair's NMOS has VDS = VGS.
 
@@ -151,7 +153,7 @@ Each group's share is the root sum of squares over its instances of dIout/dVTH, 
 | conveyors | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 | 0.000 |
 | copy diodes | 0.003 | 0.002 | 0.002 | 0.004 | 0.001 | 0.008 | 0.005 |
 | copies to L2 | 0.388 | 0.361 | 0.348 | 0.424 | 0.366 | 0.349 | 0.381 |
-| copies to L3 and L4 | 0.554 | 0.508 | 0.490 | 0.606 | 0.519 | 0.505 | 0.531 |
+| copies to L3 and L4 | 0.554 | 0.508 | 0.490 | 0.605 | 0.519 | 0.505 | 0.531 |
 | L1 | 0.131 | 0.112 | 0.135 | 0.157 | 0.120 | 0.135 | 0.125 |
 | L2 | 0.131 | 0.112 | 0.135 | 0.157 | 0.120 | 0.135 | 0.126 |
 | L3 | 0.184 | 0.146 | 0.182 | 0.223 | 0.169 | 0.192 | 0.170 |
@@ -170,100 +172,100 @@ The nominal gain ratio and its 3 sigma spread at the four points. The row holds 
 
 | corner | +10, +10 | +10, -10 | -10, +10 | -10, -10 |
 | --- | --- | --- | --- | --- |
-| tt | 0.989 +- 1.116 | 1.012 +- 1.177 | 1.012 +- 1.177 | 0.605 +- 1.605 |
+| tt | 0.989 +- 1.117 | 1.012 +- 1.178 | 1.012 +- 1.178 | 0.605 +- 1.605 |
 | ss_hot | 0.905 +- 1.042 | 0.972 +- 1.103 | 0.972 +- 1.103 | 0.506 +- 1.515 |
-| ss_cold | 1.104 +- 1.329 | 1.164 +- 1.515 | 1.164 +- 1.515 | 0.798 +- 2.141 |
-| ff_cold | 0.946 +- 1.252 | 1.016 +- 1.304 | 1.016 +- 1.304 | 0.752 +- 1.813 |
+| ss_cold | 1.104 +- 1.329 | 1.164 +- 1.515 | 1.164 +- 1.515 | 0.798 +- 2.142 |
+| ff_cold | 0.946 +- 1.252 | 1.016 +- 1.304 | 1.016 +- 1.304 | 0.752 +- 1.814 |
 | ff_hot_low | 0.898 +- 1.004 | 1.032 +- 1.036 | 1.032 +- 1.036 | 0.581 +- 1.421 |
-| sf | 1.165 +- 1.129 | 0.990 +- 1.274 | 0.990 +- 1.274 | 0.449 +- 1.742 |
-| fs | 0.771 +- 1.063 | 1.048 +- 1.103 | 1.048 +- 1.103 | 0.850 +- 1.519 |
+| sf | 1.165 +- 1.128 | 0.990 +- 1.274 | 0.990 +- 1.274 | 0.449 +- 1.743 |
+| fs | 0.771 +- 1.064 | 1.048 +- 1.103 | 1.048 +- 1.103 | 0.850 +- 1.520 |
 
 Each group's sigma of the gain ratio at tt:
 
 | group | +10, +10 | +10, -10 | -10, +10 | -10, -10 |
 | --- | --- | --- | --- | --- |
 | bias sink | 0.0110 | 0.0114 | 0.0114 | 0.0088 |
-| bias pair | 0.0119 | 0.0127 | 0.0127 | 0.0111 |
-| conveyors | 0.0013 | 0.0008 | 0.0008 | 0.0009 |
-| copy diodes | 0.0865 | 0.0900 | 0.0900 | 0.0481 |
-| copies to L2 | 0.1768 | 0.2121 | 0.2121 | 0.3128 |
-| copies to L3 and L4 | 0.2408 | 0.3161 | 0.3161 | 0.3856 |
-| L1 | 0.0001 | 0.0000 | 0.0000 | 0.0000 |
-| L2 | 0.0282 | 0.0003 | 0.0003 | 0.0190 |
-| L3 | 0.0134 | 0.0132 | 0.0057 | 0.0040 |
-| L4 | 0.0134 | 0.0057 | 0.0132 | 0.0040 |
+| bias pair | 0.0120 | 0.0127 | 0.0127 | 0.0111 |
+| conveyors | 0.0012 | 0.0008 | 0.0008 | 0.0009 |
+| copy diodes | 0.0866 | 0.0901 | 0.0901 | 0.0482 |
+| copies to L2 | 0.1765 | 0.2121 | 0.2121 | 0.3128 |
+| copies to L3 and L4 | 0.2410 | 0.3162 | 0.3162 | 0.3857 |
+| L1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| L2 | 0.0281 | 0.0003 | 0.0003 | 0.0190 |
+| L3 | 0.0135 | 0.0133 | 0.0057 | 0.0040 |
+| L4 | 0.0135 | 0.0057 | 0.0133 | 0.0040 |
 | path B mirror | 0.2007 | 0.0231 | 0.0231 | 0.1901 |
-| path B cascode and replica | 0.0109 | 0.0019 | 0.0019 | 0.0265 |
+| path B cascode and replica | 0.0109 | 0.0020 | 0.0020 | 0.0266 |
 
 Each group's sigma of the gain ratio at (+10, +10) at every corner:
 
 | group | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
 | bias sink | 0.0110 | 0.0150 | 0.0070 | 0.0102 | 0.0089 | 0.0113 | 0.0119 |
-| bias pair | 0.0119 | 0.0160 | 0.0091 | 0.0111 | 0.0094 | 0.0127 | 0.0124 |
-| conveyors | 0.0013 | 0.0013 | 0.0011 | 0.0012 | 0.0016 | 0.0005 | 0.0018 |
-| copy diodes | 0.0865 | 0.0823 | 0.1107 | 0.0909 | 0.0734 | 0.0960 | 0.0757 |
-| copies to L2 | 0.1768 | 0.1680 | 0.1878 | 0.1935 | 0.1629 | 0.1628 | 0.1711 |
-| copies to L3 and L4 | 0.2408 | 0.2238 | 0.2786 | 0.2712 | 0.2186 | 0.2461 | 0.2287 |
-| L1 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0001 | 0.0001 |
-| L2 | 0.0282 | 0.0269 | 0.0428 | 0.0304 | 0.0229 | 0.0334 | 0.0231 |
-| L3 | 0.0134 | 0.0112 | 0.0179 | 0.0151 | 0.0121 | 0.0156 | 0.0110 |
-| L4 | 0.0134 | 0.0112 | 0.0179 | 0.0151 | 0.0121 | 0.0156 | 0.0110 |
+| bias pair | 0.0120 | 0.0161 | 0.0091 | 0.0111 | 0.0093 | 0.0128 | 0.0124 |
+| conveyors | 0.0012 | 0.0013 | 0.0011 | 0.0012 | 0.0016 | 0.0004 | 0.0018 |
+| copy diodes | 0.0866 | 0.0823 | 0.1107 | 0.0909 | 0.0734 | 0.0959 | 0.0759 |
+| copies to L2 | 0.1765 | 0.1680 | 0.1879 | 0.1936 | 0.1629 | 0.1625 | 0.1712 |
+| copies to L3 and L4 | 0.2410 | 0.2238 | 0.2784 | 0.2709 | 0.2186 | 0.2462 | 0.2287 |
+| L1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0001 |
+| L2 | 0.0281 | 0.0269 | 0.0428 | 0.0304 | 0.0229 | 0.0333 | 0.0231 |
+| L3 | 0.0135 | 0.0112 | 0.0178 | 0.0152 | 0.0121 | 0.0157 | 0.0110 |
+| L4 | 0.0135 | 0.0112 | 0.0178 | 0.0152 | 0.0121 | 0.0157 | 0.0110 |
 | path B mirror | 0.2007 | 0.1845 | 0.2618 | 0.2309 | 0.1765 | 0.2080 | 0.1928 |
-| path B cascode and replica | 0.0109 | 0.0140 | 0.0079 | 0.0085 | 0.0149 | 0.0107 | 0.0108 |
+| path B cascode and replica | 0.0109 | 0.0141 | 0.0079 | 0.0085 | 0.0150 | 0.0107 | 0.0109 |
 
 Each group's sigma of the gain ratio at (+10, -10) at every corner:
 
 | group | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bias sink | 0.0114 | 0.0107 | 0.0059 | 0.0137 | 0.0105 | 0.0109 | 0.0124 |
-| bias pair | 0.0127 | 0.0118 | 0.0080 | 0.0153 | 0.0117 | 0.0128 | 0.0132 |
+| bias sink | 0.0114 | 0.0107 | 0.0059 | 0.0137 | 0.0105 | 0.0110 | 0.0124 |
+| bias pair | 0.0127 | 0.0119 | 0.0080 | 0.0154 | 0.0118 | 0.0128 | 0.0132 |
 | conveyors | 0.0008 | 0.0006 | 0.0004 | 0.0010 | 0.0011 | 0.0006 | 0.0013 |
-| copy diodes | 0.0900 | 0.0777 | 0.1141 | 0.1047 | 0.0816 | 0.0891 | 0.0878 |
-| copies to L2 | 0.2121 | 0.2031 | 0.2731 | 0.2324 | 0.1867 | 0.2306 | 0.2006 |
-| copies to L3 and L4 | 0.3161 | 0.2951 | 0.4068 | 0.3501 | 0.2773 | 0.3437 | 0.2935 |
-| L1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0001 | 0.0000 |
-| L2 | 0.0003 | 0.0003 | 0.0006 | 0.0003 | 0.0003 | 0.0005 | 0.0003 |
-| L3 | 0.0132 | 0.0141 | 0.0198 | 0.0146 | 0.0114 | 0.0147 | 0.0122 |
+| copy diodes | 0.0901 | 0.0777 | 0.1141 | 0.1047 | 0.0816 | 0.0891 | 0.0877 |
+| copies to L2 | 0.2121 | 0.2030 | 0.2732 | 0.2324 | 0.1866 | 0.2307 | 0.2006 |
+| copies to L3 and L4 | 0.3162 | 0.2951 | 0.4069 | 0.3500 | 0.2774 | 0.3438 | 0.2935 |
+| L1 | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| L2 | 0.0003 | 0.0003 | 0.0006 | 0.0002 | 0.0003 | 0.0005 | 0.0003 |
+| L3 | 0.0133 | 0.0141 | 0.0198 | 0.0145 | 0.0114 | 0.0147 | 0.0122 |
 | L4 | 0.0057 | 0.0045 | 0.0094 | 0.0082 | 0.0058 | 0.0050 | 0.0069 |
 | path B mirror | 0.0231 | 0.0186 | 0.0365 | 0.0285 | 0.0203 | 0.0229 | 0.0233 |
-| path B cascode and replica | 0.0019 | 0.0027 | 0.0015 | 0.0014 | 0.0031 | 0.0018 | 0.0021 |
+| path B cascode and replica | 0.0020 | 0.0027 | 0.0015 | 0.0013 | 0.0031 | 0.0019 | 0.0021 |
 
 Each group's sigma of the gain ratio at (-10, +10) at every corner:
 
 | group | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bias sink | 0.0114 | 0.0107 | 0.0059 | 0.0137 | 0.0105 | 0.0109 | 0.0124 |
-| bias pair | 0.0127 | 0.0118 | 0.0080 | 0.0153 | 0.0117 | 0.0128 | 0.0132 |
+| bias sink | 0.0114 | 0.0107 | 0.0059 | 0.0137 | 0.0105 | 0.0110 | 0.0124 |
+| bias pair | 0.0127 | 0.0119 | 0.0080 | 0.0154 | 0.0118 | 0.0128 | 0.0132 |
 | conveyors | 0.0008 | 0.0006 | 0.0004 | 0.0010 | 0.0011 | 0.0006 | 0.0013 |
-| copy diodes | 0.0900 | 0.0777 | 0.1141 | 0.1047 | 0.0816 | 0.0891 | 0.0878 |
-| copies to L2 | 0.2121 | 0.2031 | 0.2731 | 0.2324 | 0.1867 | 0.2306 | 0.2006 |
-| copies to L3 and L4 | 0.3161 | 0.2951 | 0.4068 | 0.3501 | 0.2773 | 0.3437 | 0.2935 |
-| L1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0001 | 0.0000 |
-| L2 | 0.0003 | 0.0003 | 0.0006 | 0.0003 | 0.0003 | 0.0005 | 0.0003 |
+| copy diodes | 0.0901 | 0.0777 | 0.1141 | 0.1047 | 0.0816 | 0.0891 | 0.0877 |
+| copies to L2 | 0.2121 | 0.2030 | 0.2732 | 0.2324 | 0.1866 | 0.2307 | 0.2006 |
+| copies to L3 and L4 | 0.3162 | 0.2951 | 0.4069 | 0.3500 | 0.2774 | 0.3438 | 0.2935 |
+| L1 | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0000 |
+| L2 | 0.0003 | 0.0003 | 0.0006 | 0.0002 | 0.0003 | 0.0005 | 0.0003 |
 | L3 | 0.0057 | 0.0045 | 0.0094 | 0.0082 | 0.0058 | 0.0050 | 0.0069 |
-| L4 | 0.0132 | 0.0141 | 0.0198 | 0.0146 | 0.0114 | 0.0147 | 0.0122 |
+| L4 | 0.0133 | 0.0141 | 0.0198 | 0.0145 | 0.0114 | 0.0147 | 0.0122 |
 | path B mirror | 0.0231 | 0.0186 | 0.0365 | 0.0285 | 0.0203 | 0.0229 | 0.0233 |
-| path B cascode and replica | 0.0019 | 0.0027 | 0.0015 | 0.0014 | 0.0031 | 0.0018 | 0.0021 |
+| path B cascode and replica | 0.0020 | 0.0027 | 0.0015 | 0.0013 | 0.0031 | 0.0019 | 0.0021 |
 
 Each group's sigma of the gain ratio at (-10, -10) at every corner:
 
 | group | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| bias sink | 0.0088 | 0.0042 | 0.0020 | 0.0129 | 0.0110 | 0.0082 | 0.0095 |
-| bias pair | 0.0111 | 0.0064 | 0.0036 | 0.0152 | 0.0145 | 0.0108 | 0.0114 |
-| conveyors | 0.0009 | 0.0006 | 0.0003 | 0.0013 | 0.0012 | 0.0007 | 0.0007 |
-| copy diodes | 0.0481 | 0.0238 | 0.0639 | 0.0765 | 0.0352 | 0.0431 | 0.0509 |
-| copies to L2 | 0.3128 | 0.2870 | 0.4227 | 0.3613 | 0.2734 | 0.3375 | 0.2995 |
-| copies to L3 and L4 | 0.3856 | 0.3766 | 0.5105 | 0.4180 | 0.3434 | 0.4274 | 0.3573 |
-| L1 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 0.0001 |
-| L2 | 0.0190 | 0.0139 | 0.0266 | 0.0271 | 0.0209 | 0.0164 | 0.0233 |
-| L3 | 0.0040 | 0.0016 | 0.0101 | 0.0073 | 0.0024 | 0.0031 | 0.0060 |
-| L4 | 0.0040 | 0.0016 | 0.0101 | 0.0073 | 0.0024 | 0.0031 | 0.0060 |
-| path B mirror | 0.1901 | 0.1664 | 0.2550 | 0.2298 | 0.1657 | 0.1942 | 0.1869 |
-| path B cascode and replica | 0.0265 | 0.0489 | 0.0140 | 0.0146 | 0.0478 | 0.0257 | 0.0270 |
+| bias sink | 0.0088 | 0.0041 | 0.0020 | 0.0129 | 0.0110 | 0.0082 | 0.0095 |
+| bias pair | 0.0111 | 0.0063 | 0.0036 | 0.0152 | 0.0145 | 0.0108 | 0.0114 |
+| conveyors | 0.0009 | 0.0006 | 0.0003 | 0.0013 | 0.0011 | 0.0007 | 0.0007 |
+| copy diodes | 0.0482 | 0.0238 | 0.0639 | 0.0765 | 0.0353 | 0.0430 | 0.0509 |
+| copies to L2 | 0.3128 | 0.2870 | 0.4226 | 0.3613 | 0.2734 | 0.3375 | 0.2997 |
+| copies to L3 and L4 | 0.3857 | 0.3767 | 0.5107 | 0.4182 | 0.3435 | 0.4275 | 0.3574 |
+| L1 | 0.0000 | 0.0000 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 0.0001 |
+| L2 | 0.0190 | 0.0139 | 0.0266 | 0.0271 | 0.0208 | 0.0164 | 0.0233 |
+| L3 | 0.0040 | 0.0016 | 0.0102 | 0.0073 | 0.0024 | 0.0032 | 0.0060 |
+| L4 | 0.0040 | 0.0016 | 0.0102 | 0.0073 | 0.0024 | 0.0032 | 0.0060 |
+| path B mirror | 0.1901 | 0.1664 | 0.2550 | 0.2298 | 0.1656 | 0.1942 | 0.1868 |
+| path B cascode and replica | 0.0266 | 0.0491 | 0.0141 | 0.0147 | 0.0481 | 0.0258 | 0.0272 |
 
-The 30-sample Monte Carlo at tt gives a gain ratio at (-10, -10) of 0.683 mean and 0.4289 sigma, against 0.5350 from the shares.
+The 30-sample Monte Carlo at tt gives a gain ratio at (-10, -10) of 0.683 mean and 0.4289 sigma, against 0.5351 from the shares.
 
 The path B entries against path B alone: a Monte Carlo of its mirror, cascode and replica over 30 samples at tt, fed with the 10.56 uA and 16.10 uA that L3 and L4 give at (0, 0) and at (-10, -10), with iout held as in the cell.
 
@@ -339,13 +341,13 @@ Path B's mirror and the copies at several multiples of their present gate area, 
 | path B area | copy area | gain 3 sigma | gain reach | offset (uA) | bandwidth (MHz) |
 | --- | --- | --- | --- | --- | --- |
 | 1x | 1x | 1.605 | -1.000 to 2.210 | 3.57 | 109 |
-| 1x | 4x | 1.019 | -0.360 to 1.879 | 3.04 | 46 |
+| 1x | 4x | 1.020 | -0.360 to 1.878 | 3.04 | 46 |
 | 1x | 16x | 0.711 | -0.012 to 1.743 | 2.90 | 14 |
-| 4x | 1x | 1.518 | -0.856 to 2.181 | 2.73 | 16 |
+| 4x | 1x | 1.519 | -0.856 to 2.181 | 2.73 | 16 |
 | 4x | 4x | 0.883 | -0.169 to 1.686 | 2.04 | 41 |
-| 4x | 16x | 0.503 | 0.250 to 1.472 | 1.83 | 14 |
+| 4x | 16x | 0.503 | 0.249 to 1.472 | 1.83 | 14 |
 | 16x | 1x | 1.490 | -0.777 to 2.203 | 2.47 | 4 |
-| 16x | 4x | 0.841 | -0.078 to 1.677 | 1.68 | 5 |
+| 16x | 4x | 0.841 | -0.079 to 1.677 | 1.68 | 5 |
 | 16x | 16x | 0.432 | 0.369 to 1.358 | 1.42 | 5 |
 
 The design point is the first row. Even at 16 times path B's area and 16 times the copies' the gain reaches 0.369 to 1.358 at 5 MHz, with 2.8 times the diffusion, so neither lever closes gain_mismatch within the area row, and each one costs bandwidth. The row it predicts to miss, and by how much, is in the next part.
@@ -431,7 +433,7 @@ The design point is the one in the Design table. Each row's figure at its worst 
 
 ## Bound table
 
-The plan's section Speed-accuracy bound asks which rows a better design of this family can meet. For each candidate structure the table counts every stage that carries a loop's terms, with its current, its pole and its share, and gives from the mirror constant Kn the least 3 sigma of the gain ratio at the four points and the least offset (|mean| + 3 sigma) at 50 MHz and at the 109 MHz that the design reaches on its schematic, with the gate area that takes. The other candidates have no schematic, so they are taken at the same two bands. The constants are 1.29e+18 /J for the NMOS and 7.42e+17 /J for the PMOS of SKY130 (doc/bound.md).
+The plan's section Speed-accuracy bound asks which rows a better design of this family can meet. For each candidate structure the table counts every stage that carries a loop's terms, with its current, its pole and its share, and gives from the mirror constant Kn the least 3 sigma of the gain ratio at the four points and the least offset (|mean| + 3 sigma) at 50 MHz and at the 109 MHz that the design reaches on its schematic, with the gate area that takes. The other candidates have no schematic, so they are taken at the same two bands. The constants are 1.29e+18 /J for the NMOS and 7.42e+17 /J for the PMOS of SKY130, from the section Constants of the Mirror speed-accuracy constant.
 
 ### Method
 
@@ -459,20 +461,20 @@ Each part of the present structure's stages at tt, and the replica source and si
 
 | part | instances | current at zero input (uA) | gm/ID (1/V) | sigma(VTH) (mV) | offset sigma (uA) | gain sigma at +10, +10 | gain sigma at +10, -10 | gain sigma at -10, +10 | gain sigma at -10, -10 | offset over hand | gain over hand |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| path B mirror, diode | mbin1 to mbin2 (2) | 10.56 | 12.2 | 2.73 | 0.702 | 0.1634 | 0.0189 | 0.0189 | 0.1547 | 1.05 | 0.55 at -10, -10 |
+| path B mirror, diode | mbin1 to mbin2 (2) | 10.56 | 12.2 | 2.73 | 0.702 | 0.1633 | 0.0189 | 0.0189 | 0.1547 | 1.05 | 0.55 at -10, -10 |
 | path B mirror, leg 1 | mbout1 to mbout4 (4) | 21.29 | 12.2 | 1.93 | 0.499 | 0.1166 | 0.0133 | 0.0133 | 0.1105 | 1.06 | 0.55 at -10, -10 |
-| copies of X, PMOS, diode | mdxp1 to mtxp2 (6) | 4.94 | 10.5 | 6.91 | 0.002 | 0.0135 | 0.0161 | 0.0579 | 0.0331 | none carried | 0.45 at -10, -10 |
-| copies of X, PMOS, leg 1 | mkxp1 to mkxp4 (4) | 5.54 | 10.1 | 7.07 | 0.200 | 0.1241 | 0.0914 | 0.1015 | 0.2051 | 1.18 | 0.65 at -10, -10 |
-| copies of X, PMOS, leg 2 | mhxp1 to mhxp2 (2) | 2.77 | 10.1 | 9.99 | 0.286 | 0.1546 | 0.1541 | 0.2312 | 0.2398 | 1.19 | 0.68 at -10, +10 |
+| copies of X, PMOS, diode | mdxp1 to mtxp2 (6) | 4.94 | 10.5 | 6.91 | 0.002 | 0.0138 | 0.0163 | 0.0579 | 0.0332 | none carried | 0.45 at -10, -10 |
+| copies of X, PMOS, leg 1 | mkxp1 to mkxp4 (4) | 5.54 | 10.1 | 7.07 | 0.200 | 0.1240 | 0.0914 | 0.1017 | 0.2052 | 1.18 | 0.65 at -10, -10 |
+| copies of X, PMOS, leg 2 | mhxp1 to mhxp2 (2) | 2.77 | 10.1 | 9.99 | 0.286 | 0.1548 | 0.1542 | 0.2315 | 0.2399 | 1.19 | 0.68 at -10, +10 |
 | copies of X, NMOS, diode | mdxn1 to mtxn2 (6) | 4.94 | 17.0 | 4.16 | 0.001 | 0.0597 | 0.0664 | 0.0098 | 0.0078 | none carried | 0.92 at +10, -10 |
-| copies of X, NMOS, leg 1 | mkxn1 to mkxn4 (4) | 4.72 | 17.2 | 4.57 | 0.188 | 0.0145 | 0.1243 | 0.1043 | 0.0826 | 1.00 | 0.66 at +10, -10 |
-| copies of X, NMOS, leg 2 | mhxn1 to mhxn2 (2) | 2.36 | 17.2 | 6.46 | 0.268 | 0.0713 | 0.0740 | 0.1312 | 0.1297 | 1.01 | 0.47 at +10, +10 |
-| copies of Y, PMOS, diode | mdyp1 to mtyp2 (6) | 4.94 | 10.5 | 6.91 | 0.002 | 0.0135 | 0.0579 | 0.0161 | 0.0331 | none carried | 0.45 at -10, -10 |
-| copies of Y, PMOS, leg 1 | mkyp1 to mkyp4 (4) | 5.54 | 10.1 | 7.07 | 0.200 | 0.1241 | 0.1015 | 0.0914 | 0.2051 | 1.18 | 0.65 at -10, -10 |
-| copies of Y, PMOS, leg 2 | mhyp1 to mhyp2 (2) | 2.77 | 10.1 | 9.99 | 0.286 | 0.1546 | 0.2312 | 0.1541 | 0.2398 | 1.19 | 0.68 at +10, -10 |
+| copies of X, NMOS, leg 1 | mkxn1 to mkxn4 (4) | 4.72 | 17.2 | 4.57 | 0.188 | 0.0146 | 0.1242 | 0.1043 | 0.0826 | 1.00 | 0.66 at +10, -10 |
+| copies of X, NMOS, leg 2 | mhxn1 to mhxn2 (2) | 2.36 | 17.2 | 6.46 | 0.268 | 0.0711 | 0.0737 | 0.1312 | 0.1296 | 1.01 | 0.47 at +10, +10 |
+| copies of Y, PMOS, diode | mdyp1 to mtyp2 (6) | 4.94 | 10.5 | 6.91 | 0.002 | 0.0138 | 0.0579 | 0.0163 | 0.0332 | none carried | 0.45 at -10, -10 |
+| copies of Y, PMOS, leg 1 | mkyp1 to mkyp4 (4) | 5.54 | 10.1 | 7.07 | 0.200 | 0.1240 | 0.1017 | 0.0914 | 0.2052 | 1.18 | 0.65 at -10, -10 |
+| copies of Y, PMOS, leg 2 | mhyp1 to mhyp2 (2) | 2.77 | 10.1 | 9.99 | 0.286 | 0.1548 | 0.2315 | 0.1542 | 0.2399 | 1.19 | 0.68 at +10, -10 |
 | copies of Y, NMOS, diode | mdyn1 to mtyn2 (6) | 4.94 | 17.0 | 4.16 | 0.001 | 0.0597 | 0.0098 | 0.0664 | 0.0078 | none carried | 0.92 at -10, +10 |
-| copies of Y, NMOS, leg 1 | mkyn1 to mkyn4 (4) | 4.72 | 17.2 | 4.57 | 0.188 | 0.0145 | 0.1043 | 0.1243 | 0.0826 | 1.00 | 0.66 at -10, +10 |
-| copies of Y, NMOS, leg 2 | mhyn1 to mhyn2 (2) | 2.36 | 17.2 | 6.46 | 0.268 | 0.0713 | 0.1312 | 0.0740 | 0.1297 | 1.01 | 0.47 at +10, +10 |
+| copies of Y, NMOS, leg 1 | mkyn1 to mkyn4 (4) | 4.72 | 17.2 | 4.57 | 0.188 | 0.0146 | 0.1043 | 0.1242 | 0.0826 | 1.00 | 0.66 at -10, +10 |
+| copies of Y, NMOS, leg 2 | mhyn1 to mhyn2 (2) | 2.36 | 17.2 | 6.46 | 0.268 | 0.0711 | 0.1312 | 0.0737 | 0.1296 | 1.01 | 0.47 at +10, +10 |
 | replica source and sink | mrsk1 to mrst1 (5) | 10.12 | 11.3 | 1.07 | 0.131 | 0.0037 | 0.0007 | 0.0007 | 0.0091 |  |  |
 
 ### 1: path A direct, path B a ratio-2 NMOS mirror
@@ -492,37 +494,37 @@ At 50 MHz:
 | row | pole (MHz) | least ratio sigma (%) | offset sigma (uA) | gain sigma at +10, +10 | gain sigma at +10, -10 | gain sigma at -10, +10 | gain sigma at -10, -10 | gate area (um^2) | note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | path B mirror | 238 | 3.10 | 0.654 | 0.1525 | 0.0176 | 0.0176 | 0.1445 | 20.8 | at the bound, one path |
-| copies of X, PMOS | 100 | 3.77 | 0.132 | 0.0754 | 0.0683 | 0.0981 | 0.1204 | 45.6 | at the bound, common |
+| copies of X, PMOS | 100 | 3.77 | 0.132 | 0.0755 | 0.0683 | 0.0982 | 0.1204 | 45.6 | at the bound, common |
 | copies of X, NMOS | 100 | 3.65 | 0.109 | 0.0323 | 0.0536 | 0.0557 | 0.0511 | 32.3 | at the bound, common |
-| copies of Y, PMOS | 100 | 3.77 | 0.132 | 0.0754 | 0.0981 | 0.0683 | 0.1204 | 45.6 | at the bound, common |
+| copies of Y, PMOS | 100 | 3.77 | 0.132 | 0.0755 | 0.0982 | 0.0683 | 0.1204 | 45.6 | at the bound, common |
 | copies of Y, NMOS | 100 | 3.65 | 0.109 | 0.0323 | 0.0557 | 0.0536 | 0.0511 | 32.3 | at the bound, common |
-| L1 |  |  | 0.131 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
-| L2 |  |  | 0.131 | 0.0282 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
-| L3 |  |  | 0.184 | 0.0134 | 0.0132 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
-| L4 |  |  | 0.184 | 0.0134 | 0.0057 | 0.0132 | 0.0040 | 12.4 | kept at its present share |
-| bias pair |  |  | 0.006 | 0.0119 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
+| L1 |  |  | 0.131 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
+| L2 |  |  | 0.131 | 0.0281 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
+| L3 |  |  | 0.184 | 0.0135 | 0.0133 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
+| L4 |  |  | 0.184 | 0.0135 | 0.0057 | 0.0133 | 0.0040 | 12.4 | kept at its present share |
+| bias pair |  |  | 0.006 | 0.0120 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
 | bias sink |  |  | 0.005 | 0.0110 | 0.0114 | 0.0114 | 0.0088 | 197.8 | kept at its present share |
-| conveyors |  |  | 0.000 | 0.0013 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
-| path B cascode and replica |  |  | 0.134 | 0.0109 | 0.0019 | 0.0019 | 0.0265 | 71.6 | the drain-voltage term of path B's input, held by the cascode; fixed replica source and sink |
-| 3 sigma |  |  | 2.337 | 0.587 | 0.436 | 0.436 | 0.712 | 570 | root sum of squares of the rows computed |
+| conveyors |  |  | 0.000 | 0.0012 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
+| path B cascode and replica |  |  | 0.134 | 0.0109 | 0.0020 | 0.0020 | 0.0266 | 71.6 | the drain-voltage term of path B's input, held by the cascode; fixed replica source and sink |
+| 3 sigma |  |  | 2.337 | 0.587 | 0.436 | 0.436 | 0.713 | 570 | root sum of squares of the rows computed |
 
 At 109 MHz:
 
 | row | pole (MHz) | least ratio sigma (%) | offset sigma (uA) | gain sigma at +10, +10 | gain sigma at +10, -10 | gain sigma at -10, +10 | gain sigma at -10, -10 | gate area (um^2) | note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | path B mirror | 519 | 4.58 | 0.966 | 0.2251 | 0.0259 | 0.0259 | 0.2133 | 9.5 | at the bound, one path |
-| copies of X, PMOS | 218 | 5.57 | 0.195 | 0.1113 | 0.1007 | 0.1448 | 0.1777 | 20.9 | at the bound, common |
-| copies of X, NMOS | 218 | 5.39 | 0.160 | 0.0477 | 0.0792 | 0.0823 | 0.0755 | 14.8 | at the bound, common |
-| copies of Y, PMOS | 218 | 5.57 | 0.195 | 0.1113 | 0.1448 | 0.1007 | 0.1777 | 20.9 | at the bound, common |
-| copies of Y, NMOS | 218 | 5.39 | 0.160 | 0.0477 | 0.0823 | 0.0792 | 0.0755 | 14.8 | at the bound, common |
-| L1 |  |  | 0.131 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
-| L2 |  |  | 0.131 | 0.0282 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
-| L3 |  |  | 0.184 | 0.0134 | 0.0132 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
-| L4 |  |  | 0.184 | 0.0134 | 0.0057 | 0.0132 | 0.0040 | 12.4 | kept at its present share |
-| bias pair |  |  | 0.006 | 0.0119 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
+| copies of X, PMOS | 218 | 5.57 | 0.195 | 0.1114 | 0.1008 | 0.1450 | 0.1777 | 20.9 | at the bound, common |
+| copies of X, NMOS | 218 | 5.39 | 0.160 | 0.0476 | 0.0791 | 0.0823 | 0.0754 | 14.8 | at the bound, common |
+| copies of Y, PMOS | 218 | 5.57 | 0.195 | 0.1114 | 0.1450 | 0.1008 | 0.1777 | 20.9 | at the bound, common |
+| copies of Y, NMOS | 218 | 5.39 | 0.160 | 0.0476 | 0.0823 | 0.0791 | 0.0754 | 14.8 | at the bound, common |
+| L1 |  |  | 0.131 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
+| L2 |  |  | 0.131 | 0.0281 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
+| L3 |  |  | 0.184 | 0.0135 | 0.0133 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
+| L4 |  |  | 0.184 | 0.0135 | 0.0057 | 0.0133 | 0.0040 | 12.4 | kept at its present share |
+| bias pair |  |  | 0.006 | 0.0120 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
 | bias sink |  |  | 0.005 | 0.0110 | 0.0114 | 0.0114 | 0.0088 | 197.8 | kept at its present share |
-| conveyors |  |  | 0.000 | 0.0013 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
-| path B cascode and replica |  |  | 0.134 | 0.0109 | 0.0019 | 0.0019 | 0.0265 | 71.6 | the drain-voltage term of path B's input, held by the cascode; fixed replica source and sink |
+| conveyors |  |  | 0.000 | 0.0012 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
+| path B cascode and replica |  |  | 0.134 | 0.0109 | 0.0020 | 0.0020 | 0.0266 | 71.6 | the drain-voltage term of path B's input, held by the cascode; fixed replica source and sink |
 | 3 sigma |  |  | 3.259 | 0.857 | 0.639 | 0.639 | 1.045 | 474 | root sum of squares of the rows computed |
 
 ### 2: both paths through equal mirrors
@@ -548,23 +550,23 @@ At 50 MHz:
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | path A mirror | 88 | 1.29 | 0.272 | 0.0000 | 0.0666 | 0.0410 | 0.0000 | 106.8 | at the bound, matched paths |
 | path B mirror | 88 | 2.36 | 0.498 | 0.0117 | 0.1100 | 0.0866 | 0.0117 | 105.2 | at the bound, matched paths |
-| copies of X, PMOS | 100 | 3.75 | 0.132 | 0.0421 | 0.0398 | 0.0375 | 0.0558 | 46.1 | at the bound, common |
-| copies of X, NMOS | 100 | 3.63 | 0.108 | 0.0755 | 0.0990 | 0.0391 | 0.0364 | 32.6 | at the bound, common |
-| copies of Y, PMOS | 100 | 3.75 | 0.132 | 0.0469 | 0.1173 | 0.0491 | 0.0975 | 46.1 | at the bound, common |
-| copies of Y, NMOS | 100 | 3.63 | 0.108 | 0.0529 | 0.0309 | 0.0340 | 0.0336 | 32.6 | at the bound, common |
-| inverting stage of X into L2, PMOS | 238 | 5.33 | 0.127 | 0.0841 | 0.1559 | 0.0584 | 0.0504 | 18.4 | at the bound, one path |
+| copies of X, PMOS | 100 | 3.75 | 0.132 | 0.0421 | 0.0399 | 0.0375 | 0.0558 | 46.1 | at the bound, common |
+| copies of X, NMOS | 100 | 3.63 | 0.108 | 0.0753 | 0.0989 | 0.0390 | 0.0363 | 32.6 | at the bound, common |
+| copies of Y, PMOS | 100 | 3.75 | 0.132 | 0.0469 | 0.1174 | 0.0491 | 0.0976 | 46.1 | at the bound, common |
+| copies of Y, NMOS | 100 | 3.63 | 0.108 | 0.0529 | 0.0308 | 0.0339 | 0.0335 | 32.6 | at the bound, common |
+| inverting stage of X into L2, PMOS | 238 | 5.33 | 0.127 | 0.0840 | 0.1558 | 0.0584 | 0.0504 | 18.4 | at the bound, one path |
 | inverting stage of X into L2, NMOS | 238 | 5.15 | 0.145 | 0.0480 | 0.0404 | 0.0116 | 0.0800 | 13.0 | at the bound, one path |
-| inverting stage of Y into L4, PMOS | 238 | 7.53 | 0.181 | 0.0482 | 0.0465 | 0.0482 | 0.0465 | 9.2 | at the bound, one path |
-| inverting stage of Y into L4, NMOS | 238 | 7.29 | 0.207 | 0.0759 | 0.1674 | 0.0759 | 0.1674 | 6.5 | at the bound, one path |
-| L1 |  |  | 0.131 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
-| L2 |  |  | 0.131 | 0.0282 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
-| L3 |  |  | 0.184 | 0.0134 | 0.0132 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
-| L4 |  |  | 0.184 | 0.0134 | 0.0057 | 0.0132 | 0.0040 | 12.4 | kept at its present share |
-| bias pair |  |  | 0.006 | 0.0119 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
+| inverting stage of Y into L4, PMOS | 238 | 7.53 | 0.181 | 0.0481 | 0.0464 | 0.0481 | 0.0464 | 9.2 | at the bound, one path |
+| inverting stage of Y into L4, NMOS | 238 | 7.29 | 0.207 | 0.0760 | 0.1675 | 0.0760 | 0.1675 | 6.5 | at the bound, one path |
+| L1 |  |  | 0.131 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
+| L2 |  |  | 0.131 | 0.0281 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
+| L3 |  |  | 0.184 | 0.0135 | 0.0133 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
+| L4 |  |  | 0.184 | 0.0135 | 0.0057 | 0.0133 | 0.0040 | 12.4 | kept at its present share |
+| bias pair |  |  | 0.006 | 0.0120 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
 | bias sink |  |  | 0.005 | 0.0110 | 0.0114 | 0.0114 | 0.0088 | 197.8 | kept at its present share |
-| conveyors |  |  | 0.000 | 0.0013 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
-| path A mirror's cascode and replica |  |  | 0.134 | 0.0109 | 0.0019 | 0.0019 | 0.0265 | 71.6 | as path B's cascode and replica in the present structure |
-| path B mirror's level-shifted input and replica |  |  | 0.134 | 0.0109 | 0.0019 | 0.0019 | 0.0265 | 71.6 | as path B's cascode and replica in the present structure |
+| conveyors |  |  | 0.000 | 0.0012 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
+| path A mirror's cascode and replica |  |  | 0.134 | 0.0109 | 0.0020 | 0.0020 | 0.0266 | 71.6 | as path B's cascode and replica in the present structure |
+| path B mirror's level-shifted input and replica |  |  | 0.134 | 0.0109 | 0.0020 | 0.0020 | 0.0266 | 71.6 | as path B's cascode and replica in the present structure |
 | 3 sigma |  |  | 2.382 | 0.534 | 0.945 | 0.500 | 0.712 | 882 | root sum of squares of the rows computed |
 
 At 109 MHz:
@@ -573,23 +575,23 @@ At 109 MHz:
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
 | path A mirror | 191 | 1.91 | 0.402 | 0.0000 | 0.0982 | 0.0605 | 0.0000 | 49.0 | at the bound, matched paths |
 | path B mirror | 191 | 3.49 | 0.735 | 0.0172 | 0.1623 | 0.1279 | 0.0172 | 48.3 | at the bound, matched paths |
-| copies of X, PMOS | 218 | 5.54 | 0.194 | 0.0621 | 0.0588 | 0.0553 | 0.0823 | 21.2 | at the bound, common |
-| copies of X, NMOS | 218 | 5.36 | 0.160 | 0.1114 | 0.1461 | 0.0577 | 0.0537 | 15.0 | at the bound, common |
-| copies of Y, PMOS | 218 | 5.54 | 0.194 | 0.0692 | 0.1731 | 0.0725 | 0.1439 | 21.2 | at the bound, common |
-| copies of Y, NMOS | 218 | 5.36 | 0.160 | 0.0781 | 0.0455 | 0.0501 | 0.0496 | 15.0 | at the bound, common |
-| inverting stage of X into L2, PMOS | 519 | 7.86 | 0.188 | 0.1240 | 0.2301 | 0.0862 | 0.0744 | 8.5 | at the bound, one path |
+| copies of X, PMOS | 218 | 5.54 | 0.194 | 0.0621 | 0.0588 | 0.0554 | 0.0823 | 21.2 | at the bound, common |
+| copies of X, NMOS | 218 | 5.36 | 0.159 | 0.1111 | 0.1459 | 0.0576 | 0.0536 | 15.0 | at the bound, common |
+| copies of Y, PMOS | 218 | 5.54 | 0.194 | 0.0692 | 0.1732 | 0.0725 | 0.1440 | 21.2 | at the bound, common |
+| copies of Y, NMOS | 218 | 5.36 | 0.159 | 0.0780 | 0.0455 | 0.0501 | 0.0495 | 15.0 | at the bound, common |
+| inverting stage of X into L2, PMOS | 519 | 7.86 | 0.188 | 0.1239 | 0.2299 | 0.0861 | 0.0744 | 8.5 | at the bound, one path |
 | inverting stage of X into L2, NMOS | 519 | 7.60 | 0.214 | 0.0709 | 0.0596 | 0.0171 | 0.1181 | 6.0 | at the bound, one path |
-| inverting stage of Y into L4, PMOS | 519 | 11.11 | 0.267 | 0.0712 | 0.0687 | 0.0712 | 0.0687 | 4.2 | at the bound, one path |
-| inverting stage of Y into L4, NMOS | 519 | 10.75 | 0.305 | 0.1120 | 0.2470 | 0.1120 | 0.2470 | 3.0 | at the bound, one path |
-| L1 |  |  | 0.131 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
-| L2 |  |  | 0.131 | 0.0282 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
-| L3 |  |  | 0.184 | 0.0134 | 0.0132 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
-| L4 |  |  | 0.184 | 0.0134 | 0.0057 | 0.0132 | 0.0040 | 12.4 | kept at its present share |
-| bias pair |  |  | 0.006 | 0.0119 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
+| inverting stage of Y into L4, PMOS | 519 | 11.11 | 0.267 | 0.0710 | 0.0685 | 0.0710 | 0.0685 | 4.2 | at the bound, one path |
+| inverting stage of Y into L4, NMOS | 519 | 10.75 | 0.305 | 0.1122 | 0.2473 | 0.1122 | 0.2473 | 3.0 | at the bound, one path |
+| L1 |  |  | 0.131 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
+| L2 |  |  | 0.131 | 0.0281 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
+| L3 |  |  | 0.184 | 0.0135 | 0.0133 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
+| L4 |  |  | 0.184 | 0.0135 | 0.0057 | 0.0133 | 0.0040 | 12.4 | kept at its present share |
+| bias pair |  |  | 0.006 | 0.0120 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
 | bias sink |  |  | 0.005 | 0.0110 | 0.0114 | 0.0114 | 0.0088 | 197.8 | kept at its present share |
-| conveyors |  |  | 0.000 | 0.0013 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
-| path A mirror's cascode and replica |  |  | 0.134 | 0.0109 | 0.0019 | 0.0019 | 0.0265 | 71.6 | as path B's cascode and replica in the present structure |
-| path B mirror's level-shifted input and replica |  |  | 0.134 | 0.0109 | 0.0019 | 0.0019 | 0.0265 | 71.6 | as path B's cascode and replica in the present structure |
+| conveyors |  |  | 0.000 | 0.0012 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
+| path A mirror's cascode and replica |  |  | 0.134 | 0.0109 | 0.0020 | 0.0020 | 0.0266 | 71.6 | as path B's cascode and replica in the present structure |
+| path B mirror's level-shifted input and replica |  |  | 0.134 | 0.0109 | 0.0020 | 0.0020 | 0.0266 | 71.6 | as path B's cascode and replica in the present structure |
 | 3 sigma |  |  | 3.302 | 0.777 | 1.393 | 0.735 | 1.041 | 656 | root sum of squares of the rows computed |
 
 ### 3: L3 and L4 folded through a PMOS common gate
@@ -611,45 +613,45 @@ At 50 MHz:
 
 | row | pole (MHz) | least ratio sigma (%) | offset sigma (uA) | gain sigma at +10, +10 | gain sigma at +10, -10 | gain sigma at -10, +10 | gain sigma at -10, -10 | gate area (um^2) | note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| copies of X, PMOS | 100 | 4.10 | 0.117 | 0.0441 | 0.0411 | 0.0825 | 0.1091 | 46.1 | at the bound, common |
-| copies of X, NMOS | 100 | 3.97 | 0.096 | 0.0324 | 0.0550 | 0.0323 | 0.0288 | 32.6 | at the bound, common |
-| copies of Y, PMOS | 100 | 4.10 | 0.117 | 0.0441 | 0.0825 | 0.0411 | 0.1091 | 46.1 | at the bound, common |
-| copies of Y, NMOS | 100 | 3.97 | 0.096 | 0.0324 | 0.0323 | 0.0550 | 0.0288 | 32.6 | at the bound, common |
-| inverting stage of X into L3, PMOS | 238 | 5.33 | 0.128 | 0.0341 | 0.0341 | 0.0329 | 0.0329 | 18.4 | at the bound, one path |
-| inverting stage of X into L3, NMOS | 238 | 5.15 | 0.146 | 0.0537 | 0.0537 | 0.1183 | 0.1183 | 13.0 | at the bound, one path |
-| inverting stage of Y into L4, PMOS | 238 | 5.33 | 0.128 | 0.0341 | 0.0329 | 0.0341 | 0.0329 | 18.4 | at the bound, one path |
-| inverting stage of Y into L4, NMOS | 238 | 5.15 | 0.146 | 0.0537 | 0.1183 | 0.0537 | 0.1183 | 13.0 | at the bound, one path |
-| L1 |  |  | 0.131 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
-| L2 |  |  | 0.131 | 0.0282 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
-| L3 |  |  | 0.184 | 0.0134 | 0.0132 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
-| L4 |  |  | 0.184 | 0.0134 | 0.0057 | 0.0132 | 0.0040 | 12.4 | kept at its present share |
-| bias pair |  |  | 0.006 | 0.0119 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
+| copies of X, PMOS | 100 | 4.10 | 0.117 | 0.0441 | 0.0411 | 0.0826 | 0.1091 | 46.1 | at the bound, common |
+| copies of X, NMOS | 100 | 3.97 | 0.096 | 0.0323 | 0.0549 | 0.0322 | 0.0288 | 32.6 | at the bound, common |
+| copies of Y, PMOS | 100 | 4.10 | 0.117 | 0.0441 | 0.0826 | 0.0411 | 0.1091 | 46.1 | at the bound, common |
+| copies of Y, NMOS | 100 | 3.97 | 0.096 | 0.0323 | 0.0322 | 0.0549 | 0.0288 | 32.6 | at the bound, common |
+| inverting stage of X into L3, PMOS | 238 | 5.33 | 0.128 | 0.0340 | 0.0340 | 0.0328 | 0.0328 | 18.4 | at the bound, one path |
+| inverting stage of X into L3, NMOS | 238 | 5.15 | 0.146 | 0.0537 | 0.0537 | 0.1185 | 0.1185 | 13.0 | at the bound, one path |
+| inverting stage of Y into L4, PMOS | 238 | 5.33 | 0.128 | 0.0340 | 0.0328 | 0.0340 | 0.0328 | 18.4 | at the bound, one path |
+| inverting stage of Y into L4, NMOS | 238 | 5.15 | 0.146 | 0.0537 | 0.1185 | 0.0537 | 0.1185 | 13.0 | at the bound, one path |
+| L1 |  |  | 0.131 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
+| L2 |  |  | 0.131 | 0.0281 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
+| L3 |  |  | 0.184 | 0.0135 | 0.0133 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
+| L4 |  |  | 0.184 | 0.0135 | 0.0057 | 0.0133 | 0.0040 | 12.4 | kept at its present share |
+| bias pair |  |  | 0.006 | 0.0120 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
 | bias sink |  |  | 0.005 | 0.0110 | 0.0114 | 0.0114 | 0.0088 | 197.8 | kept at its present share |
-| conveyors |  |  | 0.000 | 0.0013 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
-| fold source and sink |  |  | 0.487 | 0.0138 | 0.0025 | 0.0025 | 0.0339 | 930.6 | the present replica source and sink scaled to 35 uA; 22044 um^2 would hold it to 0.1 uA sigma |
+| conveyors |  |  | 0.000 | 0.0012 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
+| fold source and sink |  |  | 0.487 | 0.0138 | 0.0025 | 0.0025 | 0.0338 | 930.6 | the present replica source and sink scaled to 35 uA; 22041 um^2 would hold it to 0.1 uA sigma |
 | drain-voltage terms at the fold node and the L1 and L2 drains |  |  | not computed | not computed | not computed | not computed | not computed |  | not computed: it needs a fold schematic; finding 35 found Iout(0, 0) moved by +0.29 to +0.38 uA and the gain at (-10, -10) by +0.07 to +0.42 over five corners |
-| 3 sigma |  |  | at least 2.035 | at least 0.376 | at least 0.538 | at least 0.538 | at least 0.719 | 1473 | root sum of squares of the rows computed |
+| 3 sigma |  |  | at least 2.035 | at least 0.376 | at least 0.539 | at least 0.539 | at least 0.719 | 1473 | root sum of squares of the rows computed |
 
 At 109 MHz:
 
 | row | pole (MHz) | least ratio sigma (%) | offset sigma (uA) | gain sigma at +10, +10 | gain sigma at +10, -10 | gain sigma at -10, +10 | gain sigma at -10, -10 | gate area (um^2) | note |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| copies of X, PMOS | 218 | 6.06 | 0.173 | 0.0651 | 0.0607 | 0.1218 | 0.1609 | 21.2 | at the bound, common |
-| copies of X, NMOS | 218 | 5.86 | 0.142 | 0.0478 | 0.0811 | 0.0476 | 0.0425 | 15.0 | at the bound, common |
-| copies of Y, PMOS | 218 | 6.06 | 0.173 | 0.0651 | 0.1218 | 0.0607 | 0.1609 | 21.2 | at the bound, common |
-| copies of Y, NMOS | 218 | 5.86 | 0.142 | 0.0478 | 0.0476 | 0.0811 | 0.0425 | 15.0 | at the bound, common |
-| inverting stage of X into L3, PMOS | 519 | 7.86 | 0.189 | 0.0503 | 0.0503 | 0.0486 | 0.0486 | 8.5 | at the bound, one path |
-| inverting stage of X into L3, NMOS | 519 | 7.60 | 0.216 | 0.0792 | 0.0792 | 0.1747 | 0.1747 | 6.0 | at the bound, one path |
-| inverting stage of Y into L4, PMOS | 519 | 7.86 | 0.189 | 0.0503 | 0.0486 | 0.0503 | 0.0486 | 8.5 | at the bound, one path |
-| inverting stage of Y into L4, NMOS | 519 | 7.60 | 0.216 | 0.0792 | 0.1747 | 0.0792 | 0.1747 | 6.0 | at the bound, one path |
-| L1 |  |  | 0.131 | 0.0001 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
-| L2 |  |  | 0.131 | 0.0282 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
-| L3 |  |  | 0.184 | 0.0134 | 0.0132 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
-| L4 |  |  | 0.184 | 0.0134 | 0.0057 | 0.0132 | 0.0040 | 12.4 | kept at its present share |
-| bias pair |  |  | 0.006 | 0.0119 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
+| copies of X, PMOS | 218 | 6.06 | 0.173 | 0.0651 | 0.0607 | 0.1219 | 0.1610 | 21.2 | at the bound, common |
+| copies of X, NMOS | 218 | 5.86 | 0.142 | 0.0477 | 0.0810 | 0.0476 | 0.0425 | 15.0 | at the bound, common |
+| copies of Y, PMOS | 218 | 6.06 | 0.173 | 0.0651 | 0.1219 | 0.0607 | 0.1610 | 21.2 | at the bound, common |
+| copies of Y, NMOS | 218 | 5.86 | 0.142 | 0.0477 | 0.0476 | 0.0810 | 0.0425 | 15.0 | at the bound, common |
+| inverting stage of X into L3, PMOS | 519 | 7.86 | 0.189 | 0.0502 | 0.0502 | 0.0484 | 0.0484 | 8.5 | at the bound, one path |
+| inverting stage of X into L3, NMOS | 519 | 7.60 | 0.216 | 0.0793 | 0.0793 | 0.1748 | 0.1748 | 6.0 | at the bound, one path |
+| inverting stage of Y into L4, PMOS | 519 | 7.86 | 0.189 | 0.0502 | 0.0484 | 0.0502 | 0.0484 | 8.5 | at the bound, one path |
+| inverting stage of Y into L4, NMOS | 519 | 7.60 | 0.216 | 0.0793 | 0.1748 | 0.0793 | 0.1748 | 6.0 | at the bound, one path |
+| L1 |  |  | 0.131 | 0.0000 | 0.0000 | 0.0000 | 0.0000 | 24.8 | kept at its present share |
+| L2 |  |  | 0.131 | 0.0281 | 0.0003 | 0.0003 | 0.0190 | 24.8 | kept at its present share |
+| L3 |  |  | 0.184 | 0.0135 | 0.0133 | 0.0057 | 0.0040 | 12.4 | kept at its present share |
+| L4 |  |  | 0.184 | 0.0135 | 0.0057 | 0.0133 | 0.0040 | 12.4 | kept at its present share |
+| bias pair |  |  | 0.006 | 0.0120 | 0.0127 | 0.0127 | 0.0111 | 24.8 | kept at its present share |
 | bias sink |  |  | 0.005 | 0.0110 | 0.0114 | 0.0114 | 0.0088 | 197.8 | kept at its present share |
-| conveyors |  |  | 0.000 | 0.0013 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
-| fold source and sink |  |  | 0.487 | 0.0138 | 0.0025 | 0.0025 | 0.0339 | 930.6 | the present replica source and sink scaled to 35 uA; 22044 um^2 would hold it to 0.1 uA sigma |
+| conveyors |  |  | 0.000 | 0.0012 | 0.0008 | 0.0008 | 0.0009 | 24.8 | kept at its present share |
+| fold source and sink |  |  | 0.487 | 0.0138 | 0.0025 | 0.0025 | 0.0338 | 930.6 | the present replica source and sink scaled to 35 uA; 22041 um^2 would hold it to 0.1 uA sigma |
 | drain-voltage terms at the fold node and the L1 and L2 drains |  |  | not computed | not computed | not computed | not computed | not computed |  | not computed: it needs a fold schematic; finding 35 found Iout(0, 0) moved by +0.29 to +0.38 uA and the gain at (-10, -10) by +0.07 to +0.42 over five corners |
 | 3 sigma |  |  | at least 2.331 | at least 0.539 | at least 0.791 | at least 0.791 | at least 1.052 | 1353 | root sum of squares of the rows computed |
 
@@ -659,22 +661,22 @@ Gain 3 sigma at each point against 0.2, offset against 1.0 uA, supply at (-10, -
 
 | candidate | band (MHz) | gain 3 sigma at +10, +10 | gain 3 sigma at +10, -10 | gain 3 sigma at -10, +10 | gain 3 sigma at -10, -10 | offset (uA) | bound stages' gate area (um^2) | supply (uA) | gain_mismatch | offset row | supply row |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| 1 | 50 | 0.587 | 0.436 | 0.436 | 0.712 | 2.462 | 177 | 88.2 | misses at every point | misses | meets |
+| 1 | 50 | 0.587 | 0.436 | 0.436 | 0.713 | 2.462 | 177 | 88.2 | misses at every point | misses | meets |
 | 1 | 109 | 0.857 | 0.639 | 0.639 | 1.045 | 3.385 | 81 | 88.2 | misses at every point | misses | meets |
 | 2 | 50 | 0.534 | 0.945 | 0.500 | 0.712 | 2.507 | 417 | 129.9 | misses at every point | misses | misses |
 | 2 | 109 | 0.777 | 1.393 | 0.735 | 1.041 | 3.427 | 191 | 129.9 | misses at every point | misses | misses |
-| 3 | 50 | at least 0.376 | at least 0.538 | at least 0.538 | at least 0.719 | at least 2.161 | 220 | at least 127.8 | misses at every point, and more with the terms not computed | misses, and more with the terms not computed | misses, and more with the terms not computed |
+| 3 | 50 | at least 0.376 | at least 0.539 | at least 0.539 | at least 0.719 | at least 2.161 | 220 | at least 127.8 | misses at every point, and more with the terms not computed | misses, and more with the terms not computed | misses, and more with the terms not computed |
 | 3 | 109 | at least 0.539 | at least 0.791 | at least 0.791 | at least 1.052 | at least 2.456 | 101 | at least 127.8 | misses at every point, and more with the terms not computed | misses, and more with the terms not computed | misses, and more with the terms not computed |
 
 At 50 MHz, by the worst point's gain 3 sigma the best is 1 and the worst not decided (of the candidates computed in full, 1 is the best and 2 the worst); by the offset the best is not decided and the worst not decided (of the candidates computed in full, 1 is the best and 2 the worst).
 
 At 109 MHz, by the worst point's gain 3 sigma the best is 1 and the worst not decided (of the candidates computed in full, 1 is the best and 2 the worst); by the offset the best is not decided and the worst not decided (of the candidates computed in full, 1 is the best and 2 the worst).
 
-At 50 MHz the fold's figures, lower bounds without its drain-voltage terms, are 0.719 of worst-point gain 3 sigma and 2.161 uA of offset, against 0.712 and 2.462 uA for the present structure, and it draws at least 127.8 uA at (-10, -10). It is no better than the present structure: its worst-point gain 3 sigma already reach the present structure's without those terms; its supply breaks the 100 uA row, which the present structure meets; it misses the offset and the gain_mismatch rows even without them, as the present structure does.
+At 50 MHz the fold's figures, lower bounds without its drain-voltage terms, are 0.719 of worst-point gain 3 sigma and 2.161 uA of offset, against 0.713 and 2.462 uA for the present structure, and it draws at least 127.8 uA at (-10, -10). It is no better than the present structure: its worst-point gain 3 sigma already reach the present structure's without those terms; its supply breaks the 100 uA row, which the present structure meets; it misses the offset and the gain_mismatch rows even without them, as the present structure does.
 
 ## Redesign attempts
 
-Each attempt changes the first design at one lever and is simulated on its schematic through signoff sim with the dc, ac and thd benches at every locked corner. A row is met with margin where its figure keeps a tenth of a one-sided limit, or a tenth of the window's width from each side of the gain row. The study picks the attempt that meets the most nominal rows, then the most with margin, then the one whose worst row has the most room.
+Each attempt changes the first design at one lever and is simulated on its schematic through signoff sim with the dc, ac and thd benches at every locked corner. A row is met with margin where its figure keeps a tenth of a one-sided limit, or a tenth of the window's width from each side of the gain row. The study picks the attempt that meets the most nominal rows, then the most with margin, then the one whose worst row has the most room, and the next worst row where those are equal to a thousandth of their scale.
 
 | attempt | change | gain, least and greatest | THD (%) | bandwidth (MHz) | supply (uA) | rows met |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -719,7 +721,7 @@ The study picks path B at 1.3 times the area, the least offset of the attempts t
 
 ## Redesign on the schematic and after extraction
 
-Every row of the configuration is given at its worst corner in three columns. The redesign on its schematic comes from `make schematic KIT=sky130` (build/signoff/mul4q_sky130.schematic). The redesign after extraction comes from the latest whole run of `make signoff BLOCK=mul4q KIT=sky130` (build/signoff/mul4q_sky130), which is one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 5ebff9abe03a). The first design after extraction comes from its record (doc/first_layout_sky130.toml). Both runs take the mc bench's 30 samples at every corner, and rows over mismatch give mean - 3 sigma or mean + 3 sigma, whichever is worse.
+Every row of the configuration is given at its worst corner in three columns. The redesign on its schematic comes from `make schematic KIT=sky130` (build/signoff/mul4q_sky130.schematic). The redesign after extraction comes from the latest whole run of `make signoff BLOCK=mul4q KIT=sky130` (build/signoff/mul4q_sky130), which is one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497). The first design after extraction comes from its record (doc/first_layout_sky130.toml). Both runs take the mc bench's 30 samples at every corner, and rows over mismatch give mean - 3 sigma or mean + 3 sigma, whichever is worse.
 
 The record holds the first design's layout figures after extraction, each at its worst corner, from that layout's last whole run of signoff 1.6c (SIGNOFF OPEN, layout sha256 c78e64cd10a1), as the section Redesign on the schematic of the Sizing study of mul4q on SKY130 printed them before the redesign's layout replaced it.
 
