@@ -24,7 +24,7 @@ ifeq ($(wildcard $(CONFIG)),)
 $(error BLOCK=$(BLOCK) and KIT=$(KIT) name no configuration $(CONFIG); the configurations, as BLOCK_KIT, are $(call listed,$(CONFIGS)))
 endif
 endif
-ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing bias bound schematic mc,$(MAKECMDGOALS)),)
+ifneq ($(filter build signoff drc lvs pex sim closure rules datasheet proof analysis sizing bias bound schematic mc crossings,$(MAKECMDGOALS)),)
 ifneq ($(words $(KIT)) $(filter $(KITS),$(KIT)),1 $(strip $(KIT)))
 $(error KIT='$(KIT)' is not a known kit; the known kits are $(call listed,$(KITS)))
 endif
@@ -40,7 +40,7 @@ $(error make mc runs the mc bench, and $(CONFIG) has none; its benches are $(cal
 endif
 endif
 
-.PHONY: setup build test signoff drc lvs pex sim mc closure rules datasheet proof analysis sizing bias headroom schematic bound
+.PHONY: setup build test signoff drc lvs pex sim mc closure rules datasheet proof analysis sizing bias headroom schematic bound crossings
 
 setup: .venv/installed
 
@@ -106,7 +106,7 @@ schematic: setup
 
 # The sizing study of mul4q, from ngspice runs at every corner and its schematic's run above. On SKY130 it adds the
 # layout's extracted wiring to its poles, and sets the redesign beside the layout's latest whole run, which make signoff
-# BLOCK=mul4q leaves, and the first layout's record. On SG13G2, where mul4q has no layout, it runs the mc bench at 300
+# BLOCK=mul4q leaves, and the first layout's record. On SG13G2 it takes the schematic alone, runs the mc bench at 300
 # samples as well, and sets its rows beside SKY130's, from make schematic KIT=sky130 and that whole run.
 sizing: $(if $(filter sky130,$(KIT)),build) schematic
 	$(if $(filter sky130,$(KIT)),signoff extract signoff/mul4q_sky130.toml mul4q)
@@ -127,3 +127,8 @@ headroom: setup
 	$(PYTHON) -m jalquad.build --kit sky130
 	$(PYTHON) -m jalquad.build --kit sg13g2
 	$(PYTHON) -m jalquad.analysis.headroom --out doc/headroom.md
+
+# each block's nominal bench on its layout at every crossing of the process, supply, temperature and passive corners,
+# into doc/crossings_$(KIT).md, with WORKERS runs at once on one core each
+crossings: build
+	$(PYTHON) -m jalquad.analysis.crossings --kit $(KIT) --workers $(WORKERS)

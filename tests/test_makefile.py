@@ -127,7 +127,7 @@ def test_block_without_configuration_stops_before_anything_runs(project, goal):
 
 
 @pytest.mark.parametrize("value", ["", "nokit", "sky130 sg13g2"], ids=["empty", "unknown", "two"])
-@pytest.mark.parametrize("goal", ["build", "closure", "rules", "proof", "analysis", "sizing"])
+@pytest.mark.parametrize("goal", ["build", "closure", "rules", "proof", "analysis", "sizing", "bias", "schematic"])
 def test_kit_that_is_not_known_stops_before_anything_runs(project, goal, value):
     done = make(project, "-n", goal, f"KIT={value}")
     assert done.returncode != 0 and done.stdout == ""
@@ -239,3 +239,44 @@ def test_mc_stops_where_signoff_cannot_run(project, tmp_path):
     done = make(project, "-o", "build", "mc", "BLOCK=mul4q", "SAMPLES=3", path=path)
     assert done.returncode != 0
     assert "-m jalquad.measure.montecarlo" not in done.stdout
+
+
+@pytest.mark.parametrize("kit", ["sky130", "sg13g2"])
+def test_schematic_runs_the_kits_sizes_into_its_own_folder(project, kit):
+    done = make(project, "-n", "schematic", f"KIT={kit}")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == [
+        f"{sys.executable} -m jalquad.analysis.schematic --kit {kit} --out build/{kit}/redesign/mul4q.spice",
+        f"signoff sim signoff/mul4q_{kit}.toml dc ac thd mc --schematic -D schematic=build/{kit}/redesign/mul4q.spice -j 2 "
+        f"--out build/signoff/mul4q_{kit}.schematic; test $? -le 1"]
+
+
+def test_sizing_on_sg13g2_runs_its_schematic_then_the_study_without_a_layout(project):
+    done = make(project, "-n", "sizing", "KIT=sg13g2", "WORKERS=6")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert not [line for line in lines if "jalquad.build" in line or "signoff extract" in line or "jalquad.analysis.bias" in line]
+    assert lines[1].startswith("signoff sim signoff/mul4q_sg13g2.toml dc ac thd mc --schematic")
+    assert lines[-1] == f"{sys.executable} -m jalquad.analysis.sizing --kit sg13g2 --workers 6 --out doc/sizing_sg13g2.md"
+
+
+def test_sizing_on_sky130_builds_and_extracts_first(project):
+    done = make(project, "-n", "sizing", "KIT=sky130")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert lines[0] == f"{sys.executable} -m jalquad.build --kit sky130"
+    assert lines[-2:] == ["signoff extract signoff/mul4q_sky130.toml mul4q",
+                          f"{sys.executable} -m jalquad.analysis.sizing --kit sky130 --workers 2 --out doc/sizing_sky130.md"]
+
+
+def test_bias_writes_sqloops_bias_direction_study(project):
+    done = make(project, "-n", "bias", "KIT=sg13g2")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines()[-1] == (f"{sys.executable} -m jalquad.analysis.bias --kit sg13g2 --workers 2 "
+                                            "--out doc/bias_sg13g2.md")
+
+
+def test_bias_refuses_sky130_whose_study_is_part_of_sizing(project):
+    done = make(project, "bias", "KIT=sky130")
+    assert done.returncode != 0
+    assert "make bias: SKY130's bias direction study is part of make sizing; use KIT=sg13g2" in done.stderr

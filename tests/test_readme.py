@@ -71,7 +71,7 @@ def test_run_time_is_quoted_only_with_the_command_that_timed_it():
     times = r"\b(?:\d+(?:\.\d+)? ?(?:ms|s)|\d+ min|(?:\d+(?:\.\d+)?|a|a few|half a) (?:milliseconds?|seconds?|minutes?|hours?))\b"
     quoted = [paragraph for paragraph in README.split("\n\n") if re.search(times, paragraph)]
     assert [paragraph for paragraph in quoted if "`time " not in paragraph] == []
-    assert len(quoted) == 1 and "make mc" in quoted[0]
+    assert len(quoted) == 2 and "make mc" in quoted[0] and "make crossings" in quoted[1]
 
 
 def test_trim_figures_are_the_sizing_studys():
@@ -81,7 +81,7 @@ def test_trim_figures_are_the_sizing_studys():
     assert "doc/sizing_sky130.md" in paragraph and "`make sizing`" in paragraph
     figures = re.findall(r"\d+\.\d+(?: V)?", paragraph)
     assert figures and [figure for figure in figures if figure not in trim] == []
-    assert "V(gp) = 0.155 V at ss_cold" in trim and "0.952 of iref" in trim
+    assert "V(gp) = 0.165 V at ss_cold" in trim and "0.955 of iref" in trim
 
 
 def test_tree_limit_is_the_trees():

@@ -46,7 +46,9 @@ and each goal runs in turn.
 | `make drc`, `make lvs`, `make pex` | `signoff run --only` that check | build/signoff/$(BLOCK)_$(KIT).drc, .lvs, .pex |
 | `make mc` | `signoff sim` of the mc bench with 300 samples, then its summary | build/signoff/$(BLOCK)_$(KIT).mc |
 | `make datasheet` | doc/$(BLOCK)_$(KIT).md from the whole run that `make signoff` left | none of its own |
-| `make schematic` | `signoff sim` of mul4q's redesign on its schematic, every bench at every corner | build/signoff/mul4q_$(KIT).schematic |
+| `make schematic` | `signoff sim` of mul4q's sizes on the study's schematic, every bench at every corner | build/signoff/mul4q_$(KIT).schematic |
+| `make bias` | the bias direction study of sqloop on SG13G2, into doc/bias_sg13g2.md | build/sizing/bias/sg13g2 |
+| `make crossings` | `signoff sim` of sqloop's law bench and mul4q's dc bench at every crossing, into doc/crossings_$(KIT).md | build/crossings/$(KIT) |
 | `make bound` | the mirror speed-accuracy constant of the kit's devices, into doc/bound.toml and doc/bound.md | build/bound/$(KIT) |
 
 A block whose configuration names no layout is not laid out on that kit, and signoff judges every
@@ -83,6 +85,35 @@ failed, so a run that signoff voided stops the summary.
 
 On this machine, `time taskset -c 2-7 make mc BLOCK=mul4q KIT=sky130 WORKERS=4` took 3 min 34 s
 in a clean copy of the repository, build included, for 2100 runs of the bench.
+
+### Crossings
+
+`make crossings KIT=sky130` runs each block's nominal bench, sqloop's law bench and mul4q's dc bench,
+on its extracted layout at every crossing of the five process corners with both ends of the supply,
+both ends of the temperature and both settings of res and cap. The ends are those of the locked
+corners. Every process meets both passive settings, so the slow transistors meet the fast passives
+as well as the slow ones that the locked corners give them, and res and cap move together. That makes
+40 crossings for each block on each kit, 80 runs of `signoff sim` in all. Each run uses one core and
+a folder of its own under build/crossings/$(KIT), and `WORKERS` runs go at once, 2 unless given. The
+crossings are corners of a configuration that the goal writes beside the runs, the block's own
+without its faults, which includes the block's locked limits.
+
+The goal writes the document Crossings on SKY130 (or on SG13G2). It gives each crossing's figure of
+every row and whether the row is met there, the worst crossing of each row, and at each block's
+worst crossing the law bench's figures for sqloop and one more run of the mc and ac benches for
+mul4q. A run that fails, that gives no value of a row, or on which signoff's verdict differs from
+the document's, stops the goal before it writes anything, and so does a layout that changes during
+the runs. A kit without crossings, or a kit that the Makefile does not know, stops before anything
+runs. The document's section Judging gives the rule for the worst crossing.
+
+On this machine, `time taskset -c 2-7 make crossings KIT=sky130 WORKERS=4` took 71 s, build
+included, and `make crossings KIT=sg13g2 WORKERS=4` took 48 s.
+
+The crossings on SKY130 found sqloop's linear term below its row with fs transistors at -40 C,
+which the wider loop PMOS mended, and the configuration keeps that crossing as its corner fs_cold.
+They find mul4q's gain below its row at 32 of 40 crossings, a row that the locked corners miss too
+and that signoff/pending lists with its worst crossing. On SG13G2 no row misses at a crossing. The
+passive corners change no figure, because neither block holds a resistor or a capacitor.
 
 ### Required tools
 
@@ -338,8 +369,8 @@ spacing to the PMOS wells.
 
 The sink's leg is 6 % wider than its diode, by one trim finger beside its own two. The sizing
 study's trim of the sink (doc/sizing_sky130.md, written by `make sizing`) finds that without it the
-leg's drain sits at V(gp) = 0.155 V at ss_cold and the pair carries 0.952 of iref there, so that the
-square row misses at ss_cold. With the trim finger of W 1.45 um, IB / iref runs from 0.988 to 1.052
+leg's drain sits at V(gp) = 0.165 V at ss_cold and the pair carries 0.955 of iref there, so that the
+square row misses at ss_cold. With the trim finger of W 1.45 um, IB / iref runs from 0.992 to 1.053
 over the locked corners, and the square and quiescent rows keep about equal margins at their worst
 corners, ss_cold and ff_hot_low.
 
@@ -624,10 +655,44 @@ mismatch models, on simple mirrors over current, ratio, length and gm/ID, and wr
 table in doc/bound.toml and the document doc/bound.md for every kit in it. The bound table of the
 sizing study reads its constants from there.
 
-On SG13G2, `make sizing KIT=sg13g2` runs `.venv/bin/python -m jalquad.analysis.bias --kit sg13g2`,
-which compares the squaring loop's bias pair fed from the top, through a PMOS mirror into gn with
-a level device on gp, against the pair fed from the bottom, at every locked corner, and writes
-doc/sizing_sg13g2.md.
+On SG13G2, `make sizing KIT=sg13g2` runs `make schematic KIT=sg13g2` and then
+`.venv/bin/python -m jalquad.analysis.sizing --kit sg13g2`, which writes doc/sizing_sg13g2.md. The
+runs go under build/sizing/sg13g2. The study has the sections of the SKY130 study, with mul4q's
+SG13G2 entries of jalquad/blocks/sizes.py: its attempts at the nominal rows start from the FIRST
+entry, and the offset and then the gain over mismatch are sized on top of the nominal pick, each
+attempt judged through `signoff sim` of signoff/mul4q_sg13g2.toml on its schematic. The study takes
+no extracted wiring on SG13G2, so its poles and bandwidth are the schematic's. It runs the mc bench
+at 300 samples at every corner itself and gives every row at every corner, the rows over mismatch at
+30 and at 300 samples. Its last section sets each row's worst figure beside the SKY130 redesign's on
+its schematic and after extraction.
+
+| column | source | option | default |
+|---|---|---|---|
+| SG13G2, schematic | mul4q's SG13G2 sizes on their schematic, from `make schematic KIT=sg13g2` | `--redesign-run` | build/signoff/mul4q_sg13g2.schematic |
+| SG13G2, 300 samples | the study's own run of the mc bench | none | build/sizing/sg13g2/rows/mc300 |
+| SKY130, schematic | the redesign's run on its schematic, from `make schematic KIT=sky130` | `--sky130-run` | build/signoff/mul4q_sky130.schematic |
+| SKY130, extracted | the latest whole run of the redesign's layout, from `make signoff BLOCK=mul4q KIT=sky130` | `--layout-run` | build/signoff/mul4q_sky130 |
+
+The three runs must exist before the study starts, and the SG13G2 run must have taken the schematic
+of the sizes in jalquad/blocks/sizes.py. A missing run, a run on the other netlist or of another
+schematic, or a layout run that left a step out stops the study before it simulates.
+
+The sensitivities of the Offset and Gain over mismatch sections start each point from the solution
+that a DC sweep of both inputs from zero reaches, through `.nodeset`, and refuse a step whose
+solution lies elsewhere, because an op started afresh at a point can settle in another of the cell's
+solutions on some sizes.
+
+`make bias KIT=sg13g2` runs `.venv/bin/python -m jalquad.analysis.bias --kit sg13g2`, which compares
+the squaring loop's bias pair fed from the top, through a PMOS mirror into gn with a level device on
+gp, against the pair fed from the bottom, at every locked corner, and writes doc/bias_sg13g2.md. The
+SG13G2 sizing study cites it for its decision 1. SKY130's bias direction study is part of its sizing
+study, so `make bias` refuses KIT=sky130.
+
+The SG13G2 study picks NMOS copies of W 1.5 um for the nominal rows, loops at twice the area for the
+offset and PMOS copies at four times the area for the gain over mismatch, and none of them meets the
+offset or gain_mismatch rows. jalquad/blocks/sizes.py keeps the nominal sizes of the layout, with
+NMOS copies of W 1 um, because those picks would widen a layout already above the area row for rows
+they do not meet. signoff/pending gives each unmet row with the study's figures.
 
 ## Headroom
 
