@@ -36,7 +36,8 @@ class Multiplier4Q(Primitive):
     The pair is fed from the bottom by the bias tree's leg at gp. Two conveyors take the inputs, and their copies
     give L2 the inputs' negated sum and L3 and L4 each a negated half of one, scaled as the sizing study chose. L1
     and L2 source into iout (path A), and L3 and L4 into a tracking mirror that sinks twice their current from iout
-    (path B). Every pair is a unit of loop's sizes; the loop NMOS share one isolated p-well on the pair's source s.
+    (path B). Every pair is a unit of loop's sizes. The loop NMOS share one isolated p-well on the pair's source s where
+    the kit's sizes give them one, and stand on the substrate elsewhere.
     """
 
     pins = ("ix", "iy", "iout", "iref", "vdd", "vss")
