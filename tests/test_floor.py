@@ -1,5 +1,6 @@
 import pytest
 
+from jalquad.blocks import floor as floor_module
 from jalquad.blocks.floor import SHIFT, SHIFTS, Crossing, Floor
 from jalquad.layout import Box, Drawing
 from jalquad.kit import load
@@ -164,3 +165,16 @@ def test_wires_that_cross_after_every_step_fail(monkeypatch):
 def test_spines_keep_the_kit_s_spacing_beside_wide_metal():
     assert floor().spine_space() == KIT.rules["met3_space"]
     assert Floor(load("sg13g2"), "test", [], ()).spine_space() == 240
+
+
+def test_a_spine_without_room_near_its_terminals_fails(monkeypatch):
+    monkeypatch.setattr(floor_module, "SPINE_STEPS", 1)
+    found = floor()
+    one = Row("diff")
+    one.x = one.y = 0
+    one.my = 1
+    found.rows = [[one]]
+    found.pads = [("p", Box(855, 0, 1145, 290), 0), ("p", Box(5855, 0, 6145, 290), 0)]
+    wires = [[("a", 1, Box(855, 0, 1145, 100))], [("a", -1, Box(855, 0, 1145, 100))]]
+    with pytest.raises(ValueError, match="no spine of a finds room within 50 nm of x 1000 nm"):
+        found.plan_spines([{"a": {1}}, {"a": {-1}}], wires)

@@ -59,16 +59,6 @@ def test_a_device_may_be_as_wide_as_its_fingers_allow():
         Mos(SG13G2, "nmos", w=32e-6, l=0.5e-6, fingers=3)
 
 
-def test_a_view_kind_list_writes_those_views_alone(block, tmp_path):
-    written = block.write(tmp_path, ("spice",))
-    assert sorted(path.name for path in tmp_path.iterdir()) == ["mul4q.spice"] and set(written) == {"spice"}
-
-
-def test_a_view_of_no_known_kind_is_refused(block, tmp_path):
-    with pytest.raises(ValueError, match="views gerber are not"):
-        block.write(tmp_path, ("spice", "gerber"))
-
-
 @pytest.mark.parametrize("change, words", [
     (lambda plan: plan[:-1], "leaves out copyxn, copyyn"),
     (lambda plan: plan + [("copyyn",)], "or names one twice"),

@@ -6,12 +6,9 @@ import re
 import numpy as np
 
 from . import ngspice
+from .bound import PROBES
 
 CORNER = "tt"
-
-# Each kit's device subcircuit holds one transistor: a MOSFET named m and the device on SKY130, whose drain current is id,
-# and an OSDI PSP device named n and the device on SG13G2, whose drain current is ids.
-PROBES = {"sky130": ("m", "id"), "sg13g2": ("n", "ids")}
 
 
 class ProofError(Exception):

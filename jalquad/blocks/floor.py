@@ -15,6 +15,7 @@ TIGHT_GAP = 700
 RING_CLEARANCE = 600
 PAD = 400
 SHIFT = 400
+SPINE_STEPS = 400
 SHIFTS = 20
 
 
@@ -260,15 +261,12 @@ class Floor:
             if net == "vss" or net in padded or len(channels[net]) < 2:
                 continue
             places = sorted(xs[net])
-            x = places[len(places) // 2]
-            for step in range(0, 400):
-                for candidate in (x + step * self.kit.grid * 10, x - step * self.kit.grid * 10):
-                    if all(abs(candidate - spine["x"]) >= pitch for spine in self.spines):
-                        break
-                else:
-                    continue
-                break
-            self.spines.append({"net": net, "x": candidate, "channels": sorted(channels[net]), "pads": []})
+            middle, step = places[len(places) // 2], self.kit.grid * 10
+            candidates = (middle + sign * step * count for count in range(SPINE_STEPS) for sign in (1, -1))
+            x = next((one for one in candidates if all(abs(one - spine["x"]) >= pitch for spine in self.spines)), None)
+            if x is None:
+                raise ValueError(f"{self.name}: no spine of {net} finds room within {SPINE_STEPS * step} nm of x {middle} nm")
+            self.spines.append({"net": net, "x": x, "channels": sorted(channels[net]), "pads": []})
 
     def place_rows(self):
         """Stack channel 0, row 0, channel 1 and so on from y = 0, then draw each row's instances and their wires.

@@ -82,26 +82,19 @@ class Primitive:
         """The Verilog-A model of the cell, or None for a cell without one."""
         return None
 
-    def write(self, folder, views=None):
+    def write(self, folder):
         """Write the SPICE, GDS, LEF and xschem symbol views into folder, and the Verilog-A model where the cell
-        has one, or only the kinds that views names: all of them, or none with an OSError naming the path."""
+        has one: all of them, or none with an OSError naming the path."""
         if not isinstance(folder, (str, os.PathLike)) or not str(folder).strip():
             raise ValueError(f"{type(self).__name__}.write: folder = {folder!r} names no folder; give one such as 'build/{self.kit.name}'")
         folder = Path(folder)
-        kinds = ("spice", "gds", "lef", "sym", "va") if views is None else tuple(views)
-        if unknown := sorted(set(kinds) - {"spice", "gds", "lef", "sym", "va"}):
-            raise ValueError(f"{type(self).__name__}.write: views {', '.join(unknown)} are not spice, gds, lef, sym or va")
-        netlist = self.spice()
-        macro = self.lef() if "lef" in kinds else None
-        icon = self.sym() if "sym" in kinds else None
-        model = self.behaviour() if "va" in kinds else None
+        netlist, macro, icon, model = self.spice(), self.lef(), self.sym(), self.behaviour()
         writers = {
             "spice": lambda path: path.write_text(netlist),
             "gds": self.gds,
             "lef": lambda path: path.write_text(macro),
             "sym": lambda path: path.write_text(icon),
         }
-        writers = {kind: writer for kind, writer in writers.items() if kind in kinds}
         if model is not None:
             writers["va"] = lambda path: path.write_text(model)
         paths = {kind: folder / f"{self.name}.{kind}" for kind in writers}

@@ -150,9 +150,8 @@ class CentroidArray(Primitive):
                 drawing.place(row, place)
                 drawing.terminals += [terminal.placed(place) for terminal in row.terminals]
             # the rails that end on the shared tap are tied there, so only the outer columns leave as rail
-            inner = [terminal for terminal in drawing.terminals if terminal.role == "rail"]
             drawing.terminals = [dataclasses.replace(terminal, role="rail") if terminal.role == "edge" else terminal
-                                 for terminal in drawing.terminals if not any(terminal is one for one in inner)]
+                                 for terminal in drawing.terminals if terminal.role != "rail"]
         mos.label_terminals(drawing, {pin: pin for pin in self.pins})
         return drawing
 
