@@ -247,7 +247,8 @@ def test_the_first_layouts_record_holds_rows_of_the_configuration():
     assert "c78e64cd10a1" in source
     assert rows["gain"] == (1.197, "ss_cold")
     assert rows["area"] == (9104.0, "the bounding box of mul4q")
-    assert set(rows) == set(candidates.row_limits())
+    # the crossing's row came after the first layout was gone, so its record cannot hold it
+    assert set(candidates.row_limits()) - set(rows) == {"thd_fs_cold"}
 
 
 def test_the_sg13g2_attempts_start_at_its_first_sizes_and_reach_its_sizes():
