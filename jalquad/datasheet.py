@@ -72,16 +72,20 @@ def read_run(folder, made_by=None):
 
 
 STATISTIC = re.compile(r"^(\w+), 3sigma of (\d+) samples$")
+SET_POINT = re.compile(r"^(\w+)(?: \w+=[-+.\w]+)+$")
 LAYOUT = "the bounding box of "
 
 
 def place(where, corners):
-    """The corner of a value and the samples it is taken over, or None and the layout figure's place."""
+    """The corner of a value and the samples it is taken over, or None and the place of a layout figure or of a value
+    at a corner whose supply or temperature its row sets."""
     if where in corners:
         return where, None
     if (found := STATISTIC.match(where)) and found[1] in corners:
         return found[1], int(found[2])
     if where.startswith(LAYOUT) and where[len(LAYOUT):].strip():
+        return None, where
+    if (found := SET_POINT.match(where)) and found[1] in corners:
         return None, where
     raise ValueError(f"a value at {where!r} lies at no corner of the run")
 
@@ -116,16 +120,25 @@ def render(report, values, corners, limits, command, plots=(), layout=None):
         lines += [f"A row over mismatch samples ({', '.join(map(str, samples))} at each corner) gives mean - 3 sigma and "
                   "mean + 3 sigma.", ""]
     lines += ["| row | limits | " + " | ".join(corners) + " |", "|---|---|" + "---|" * len(corners)]
-    layout_rows = []
+    layout_rows, set_rows = [], []
     for name in rows:
         mine = [(row, corner, extra) for row, corner, extra in placed if row["row"] == name]
-        if all(corner is None for _, corner, _ in mine):
+        if all(corner is None and extra.startswith(LAYOUT) for _, corner, extra in mine):
             layout_rows += [(name, row["value"], row["unit"], extra) for row, _, extra in mine]
+            continue
+        if all(corner is None and not extra.startswith(LAYOUT) for _, corner, extra in mine):
+            found = [(float(row["value"]), extra) for row, _, extra in mine]
+            set_rows.append((name, mine[0][0]["unit"], min(found), max(found), len(found)))
             continue
         if any(corner is None for _, corner, _ in mine):
             raise ValueError(f"row {name} has values both at corners and at {next(extra for _, c, extra in mine if c is None)}")
         found = {corner: [float(row["value"]) for row, at, _ in mine if at == corner] for corner in corners}
         lines.append(f"| {name} | {limits.get(name, '')} | " + " | ".join(shown(found[corner]) for corner in corners) + " |")
+    if set_rows:
+        lines += ["", "Rows that set their own supply or temperature give their least and greatest values, each where it lies.",
+                  "", "| row | limits | least | where | greatest | where | values |", "|---|---|---|---|---|---|---|"]
+        lines += [f"| {name} | {limits.get(name, '')} | {least:.4g} {unit} | {least_at} | {greatest:.4g} {unit} | "
+                  f"{greatest_at} | {count} |" for name, unit, (least, least_at), (greatest, greatest_at), count in set_rows]
     if layout_rows:
         lines += ["", "| row | limits | value | where |", "|---|---|---|---|"]
         lines += [f"| {name} | {limits.get(name, '')} | {float(value):.4g} {unit} | {where} |" for name, value, unit, where in layout_rows]

@@ -172,6 +172,17 @@ def test_generated_configuration_keeps_all_but_the_faults(tmp_path, root):
     assert done.returncode == 0, done.stdout + done.stderr
 
 
+def test_rows_that_set_their_own_supply_or_temperature_are_left_out(tmp_path, root):
+    own = tomllib.loads(CONFIG.read_text())
+    crossing = {"name": "square_cold", "figure": "law.square_ratio", "min": 0.9, "corners": ["tt"],
+                "at": {"vdd": 1.71, "temp": -40}, "reason": "a crossing of its own"}
+    added = crossings.crossings("sky130", configuration.read(CONFIG)["corner"])
+    text = crossings.configuration_text(dict(own, spec=own["spec"] + [crossing]), added, CONFIG, "make crossings")
+    assert tomllib.loads(text)["spec"] == own["spec"]
+    assert crossings.without_set_points({"spec": [crossing, {"name": "kept"}]}) == {"spec": [{"name": "kept"}]}
+    assert crossings.without_set_points({"cell": []}) == {"cell": []}
+
+
 def test_both_blocks_get_a_configuration_that_signoff_accepts(tmp_path, root):
     blocks = crossings.prepare("sky130", tmp_path, "python -m jalquad.analysis.crossings --kit sky130")
     assert [(block.name, block.bench, len(block.crossings)) for block in blocks] == [("sqloop", "law", 40), ("mul4q", "dc", 40)]

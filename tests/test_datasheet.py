@@ -109,6 +109,32 @@ def test_rows_over_samples_and_layout_figures_have_their_places(capsys, monkeypa
     assert "| area |  | 9086 um2 | the bounding box of mul4q |" in out
 
 
+@pytest.mark.parametrize("order", [(0, 1, 2), (2, 1, 0)], ids=["rising", "falling"])
+def test_a_row_at_set_points_gives_its_least_and_greatest_where_they_lie(capsys, monkeypatch, run, order):
+    points = [("ss_cold temp=85 vdd=1.71", 0.95), ("tt temp=-40 vdd=1.89", 1.02), ("tt temp=85 vdd=1.71", 1.15)]
+    (run / "spec" / "values.csv").write_text(
+        "row,where,value,unit,netlist\nsquare_law,tt,1.1,1,layout\n"
+        + "".join(f"square_law_crossings,{points[index][0]},{points[index][1]},1,layout\n" for index in order))
+    code, out, err = write(capsys, monkeypatch, run)
+    assert (code, err) == (0, "")
+    assert "| square_law_crossings |  | 0.95 1 | ss_cold temp=85 vdd=1.71 | 1.15 1 | tt temp=85 vdd=1.71 | 3 |" in out
+
+
+@pytest.mark.parametrize("where", ["fs temp=85 vdd=1.71", "tt temp=85 vdd", "tt, 85 C"], ids=["unknown", "garbled", "words"])
+def test_a_set_point_off_the_runs_corners_fails(capsys, monkeypatch, run, where):
+    (run / "spec" / "values.csv").write_text(f"row,where,value,unit,netlist\nsquare_law,tt,1.1,1,layout\n"
+                                             f"square_law_crossings,\"{where}\",0.95,1,layout\n")
+    code, out, err = write(capsys, monkeypatch, run)
+    assert code == 1 and out == "" and "lies at no corner of the run" in err
+
+
+def test_a_row_at_corners_and_at_set_points_fails(capsys, monkeypatch, run):
+    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nsquare_law,tt,1.1,1,layout\n"
+                                             "square_law,tt temp=85 vdd=1.71,0.95,1,layout\n")
+    code, out, err = write(capsys, monkeypatch, run)
+    assert code == 1 and "row square_law has values both at corners and at tt temp=85 vdd=1.71" in err
+
+
 @pytest.mark.parametrize("bounds, words", [("max = 3.0", "at most 3"), ("min = 50", "at least 50")], ids=["max", "min"])
 def test_a_row_with_one_limit_names_it(tmp_path, bounds, words):
     config = tmp_path / "config.toml"
