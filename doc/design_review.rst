@@ -381,10 +381,10 @@ project's IHP rules, and its whole signoff run with faults.
 
    * - 38
      - Path B's input drain follows the cascode and not iout
-     - at (-10, -10) uA at tt the extracted path B sinks 2.033 times its input of 16.1 uA, and at
-       (+10, +10) uA 2.006 times 6.2 uA, because its input drain sits one cascode VGS at that
-       current below a replica biased at a fixed current. The 0.53 uA excess gives a gain of 0.586
-       at (-10, -10) uA at tt and 0.426 at sf
+     - on the layout of 2405 um2, at (-10, -10) uA at tt the extracted path B sank 2.033 times its
+       input of 16.1 uA, and at (+10, +10) uA 2.006 times 6.2 uA, because its input drain sits one
+       cascode VGS at that current below a replica biased at a fixed current. The 0.53 uA excess
+       gave a gain of 0.586 at (-10, -10) uA at tt and 0.426 at sf
      - serious
      - the gain row is unmet and pending. Path B at L 1.5 and 2 um gave 0.481 and 0.512 at sf on the
        schematic with the bandwidth at 24.7 and 13.0 MHz, and a cascode on its output matched to
@@ -393,18 +393,18 @@ project's IHP rules, and its whole signoff run with faults.
      - mul4q gain at every corner in every whole run; the pending list's gain row
    * - 39
      - The wiring takes a third of the bandwidth
-     - on its schematic the redesign reaches 74.3 MHz at ss_hot. The first dense floor gave 44.0 MHz
+     - on its schematic the redesign reaches 75.4 MHz at ss_hot. The first dense floor gave 44.0 MHz
        after extraction, with 21 to 23 fF of wiring on path B's input b, and the run without b's
        wiring gave 62.7 MHz
      - serious
      - L3 and L4 lie next to the bias pair under path B, which puts b's wiring at 16.1 fF and the
-       bandwidth at 50.28 MHz at ss_hot after extraction, a margin of 0.6 %. With L3 and L4 side by
+       bandwidth at 50.73 MHz at ss_hot after extraction, a margin of 1.5 %. With L3 and L4 side by
        side and the bias pair at the end of the row the margin was 3 %, and the mirrored order was
        kept for the matching of each loop to the bias pair
      - mul4q bandwidth and its six conditions at every corner in every whole run
    * - 40
      - The utilisation stays below the density target
-     - the laid-out redesign holds 603 um2 of device diffusion in 2405 um2, a utilisation of 25.1 %,
+     - the laid-out redesign holds 609 um2 of device diffusion in 2419 um2, a utilisation of 25.2 %,
        against the library's target of 60 % (finding 37)
      - low
      - the area row is met because the redesign has less than half the first design's diffusion;
@@ -476,3 +476,9 @@ project's IHP rules, and its whole signoff run with faults.
      - medium
      - the area row is unmet and pending with its three attempts
      - mul4q area on SG13G2 in every whole run
+   * - 49
+     - THD misses at fs, 1.71 V and -40 C
+     - mul4q on SKY130 gave 3.15 % against 3 %
+     - low
+     - the loop PMOS widened to 3.15 um, and a row keeps the case
+     - thd_fs_cold in every whole run

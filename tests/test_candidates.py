@@ -129,9 +129,10 @@ def test_garbled_or_missing_values_fail(tmp_path):
         candidates.read_values(tmp_path)
 
 
-def test_the_chosen_attempt_is_the_redesign():
-    chosen = next(one for one in candidates.OFFSET_CANDIDATES if one.name == "path B at 1.3 times the area")
-    assert candidates.design("sky130", chosen, "stronger inversion") == sizes.MUL4Q["sky130"]
+def test_the_chosen_attempts_are_the_redesign():
+    offset = next(one for one in candidates.OFFSET_CANDIDATES if one.name == "path B at 1.3 times the area")
+    thd = next(one for one in candidates.THD_CANDIDATES if one.name == "loop PMOS at 3.15 um")
+    assert candidates.design("sky130", thd, "stronger inversion", offset) == sizes.MUL4Q["sky130"]
 
 
 def test_offset_pick_takes_the_least_offset_that_keeps_the_rows_in_either_order():
@@ -247,8 +248,8 @@ def test_the_first_layouts_record_holds_rows_of_the_configuration():
     assert "c78e64cd10a1" in source
     assert rows["gain"] == (1.197, "ss_cold")
     assert rows["area"] == (9104.0, "the bounding box of mul4q")
-    # the crossing's row came after the first layout was gone, so its record cannot hold it
-    assert set(candidates.row_limits()) - set(rows) == {"thd_fs_cold"}
+    # the crossings' rows came after the first layout was gone, so its record cannot hold them
+    assert set(candidates.row_limits()) - set(rows) == {"thd_fs_cold", "bandwidth_crossings"}
 
 
 def test_the_sg13g2_attempts_start_at_its_first_sizes_and_reach_its_sizes():
@@ -260,9 +261,51 @@ def test_the_sg13g2_attempts_start_at_its_first_sizes_and_reach_its_sizes():
     assert all(step.attempts[0].changes == {} for step in steps)
 
 
-def test_the_sky130_attempts_keep_their_one_step():
+def test_the_sky130_attempts_size_the_offset_and_then_the_thd():
     nominal, steps = candidates.attempts("sky130")
-    assert nominal == candidates.CANDIDATES and [step.attempts for step in steps] == [candidates.OFFSET_CANDIDATES]
+    assert nominal == candidates.CANDIDATES
+    assert [step.attempts for step in steps] == [candidates.OFFSET_CANDIDATES, candidates.THD_CANDIDATES]
+    assert [step.figure for step in steps] == ["offset", "thd"]
+
+
+def test_the_crossing_row_is_a_row_of_the_configuration():
+    assert candidates.CROSSING in candidates.row_limits(candidates.CONFIG)
+
+
+def test_thd_pick_takes_the_least_worst_thd_within_the_offset_in_either_order():
+    reference = {"gain": (0.4, "sf"), "thd": (2.4, "ss_hot"), "bandwidth": (74.0, "ss_hot"), "supply_current": (95.0, "tt")}
+    results = {"picked": reference, "balanced": dict(reference, thd=(2.7, "ss_hot")),
+               "corners only": dict(reference, thd=(2.5, "ss_hot")), "slow": dict(reference, bandwidth=(40.0, "ss_hot")),
+               "worse offset": dict(reference, thd=(2.6, "ss_hot"))}
+    crossing = {"picked": 3.14, "balanced": 2.72, "corners only": 2.9, "slow": 2.0, "worse offset": 2.65}
+    figures = {"picked": shares_of(3.0e-6, 0.7), "balanced": shares_of(3.29e-6, 0.7), "corners only": shares_of(3e-6, 0.7),
+               "slow": shares_of(3e-6, 0.7), "worse offset": shares_of(3.31e-6, 0.7)}
+    for order in (list(results), list(reversed(results))):
+        assert candidates.pick_thd({name: results[name] for name in order}, figures, crossing, reference, 3e-6) == "balanced"
+    higher = dict(results, balanced=dict(reference, thd=(2.95, "ss_hot")))
+    for order in (list(higher), list(reversed(higher))):
+        assert candidates.pick_thd({name: higher[name] for name in order}, figures, crossing, reference, 3e-6) == \
+            "corners only"
+    with pytest.raises(StudyError, match="no attempt keeps the nominal rows and the offset"):
+        candidates.pick_thd({"slow": results["slow"], "worse offset": results["worse offset"]}, figures, crossing,
+                            reference, 3e-6)
+
+
+def test_crossing_thd_takes_the_greatest_value_of_its_row_in_either_order(tmp_path):
+    for values in (("2.5", "2.7"), ("2.7", "2.5")):
+        (tmp_path / "values.csv").write_text(
+            "row,where,value,unit,netlist\nthd,fs,9.0,%,schematic\n"
+            + "".join(f"thd_fs_cold,fs temp=-40 vdd=1.71,{value},%,schematic\n" for value in values))
+        assert candidates.crossing_thd(tmp_path) == 2.7
+
+
+def test_a_run_without_the_crossing_row_fails(tmp_path):
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nthd,fs,1.8,%,schematic\n")
+    with pytest.raises(StudyError, match="no value of the row thd_fs_cold"):
+        candidates.crossing_thd(tmp_path)
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\nthd_fs_cold,fs,high,%,schematic\n")
+    with pytest.raises(StudyError, match="line 2"):
+        candidates.crossing_thd(tmp_path)
 
 
 @pytest.mark.parametrize("call", [lambda: candidates.attempts("nokit"), lambda: candidates.config_of("nokit"),
@@ -364,3 +407,30 @@ def test_the_steps_say_whether_sizes_py_carries_their_pick():
             "jalquad/blocks/sizes.py does not carry it as mul4q's sizes on SG13G2, which must be set again.") in moved
     assert "| as picked | path B at W 2 um, L 1 um, the PMOS copies at W 2.5 um, L 0.5 um, the NMOS copies at W 1 um, " \
            "L 2 um, the loop unit at W 0.375 um and 2.25 um, L 0.9 um |" in moved
+
+
+def sky130_step_data(thd_picked):
+    judged = {"gain": (0.42, "sf"), "thd": (2.4, "ss_hot"), "bandwidth": (74.0, "ss_hot"), "supply_current": (95.0, "tt")}
+    nominal, steps = candidates.attempts("sky130")
+    found = {}
+    for step, choice in zip(steps, ("path B at 1.3 times the area", thd_picked)):
+        found[step.figure] = {"results": {one.name: judged for one in step.attempts}, "figures": {}, "picked": choice,
+                              "crossing": {one.name: 2.8 for one in step.attempts},
+                              "shares": {one.name: dict(shares_of(3e-6, 0.7), offset_groups={"path B mirror": 0.9e-6})
+                                         for one in step.attempts}}
+    return {"kit": "sky130", "results": {one.name: judged for one in nominal}, "chosen": "stronger inversion",
+            "figures": {one.name: {"tt": {"gain": [1.0] * 4}} for one in nominal}, "steps": found}
+
+
+def test_the_thd_step_gives_the_crossing_and_says_whether_sizes_py_carries_the_chain():
+    carried = "\n".join(candidates.candidates_section(sky130_step_data("loop PMOS at 3.15 um"), "sky130"))
+    assert "### THD at the crossing within the nominal rows and the offset" in carried
+    assert "| loop PMOS at 3.15 um | the loop and conveyor PMOS at W 3.15 um | 74.0 at ss_hot | 2.40 at ss_hot | 2.80 | yes |" \
+        in carried
+    assert "The study picks path B at 1.3 times the area, the least offset of the attempts that keep the nominal rows.\n" \
+        in carried
+    assert carried.count("jalquad/blocks/sizes.py") == 1
+    assert "The study picks loop PMOS at 3.15 um, the least THD at the locked corners and the crossing of the attempts " \
+           "that keep the nominal rows and the offset. jalquad/blocks/sizes.py carries it as the redesign." in carried
+    moved = "\n".join(candidates.candidates_section(sky130_step_data("as picked"), "sky130"))
+    assert moved.count("does not carry it as the redesign, which must be set again") == 2

@@ -87,6 +87,35 @@ def test_beside_sets_both_sample_counts_beside_sky130(runs):
             "at ss_hot |") in lines
 
 
+def sky130_runs(tmp_path, extra):
+    """The case's SKY130 runs with one more value in each."""
+    found = []
+    for name, netlist in (("spec", "schematic"), ("layout/spec", "layout")):
+        folder = tmp_path / "sky130" / name
+        folder.mkdir(parents=True)
+        text = (CASES / name / "values.csv").read_text()
+        (folder / "values.csv").write_text(text + f"{extra},\"fs temp=-40 vdd=1.71\",2.7,%,{netlist}\n")
+    (tmp_path / "sky130" / "layout" / "report.json").write_text((CASES / "layout" / "report.json").read_text())
+    return tmp_path / "sky130", tmp_path / "sky130" / "layout"
+
+
+def test_a_row_that_only_sky130_holds_is_left_out(tmp_path, runs):
+    assert "thd_fs_cold" in study_rows("sky130") and "thd_fs_cold" not in study_rows("sg13g2")
+    lines = rows.beside_section("sg13g2", *runs, *sky130_runs(tmp_path, "thd_fs_cold"))
+    assert not any(line.startswith("| thd_fs_cold") for line in lines)
+    assert any(line.startswith("| thd |") for line in lines)
+
+
+def test_a_row_both_hold_at_other_limits_fails(runs):
+    limits = dict(study_rows("sg13g2"), thd=(None, 2.0, False))
+    with pytest.raises(study.StudyError, match="set different limits on thd"):
+        rows.beside_section("sg13g2", *runs, CASES, CASES / "layout", limits)
+
+
+def study_rows(kit_name):
+    return rows.row_limits(rows.config_of(kit_name))
+
+
 def netlist_run(tmp_path, text):
     (tmp_path / "run" / "netlists").mkdir(parents=True)
     (tmp_path / "run" / "netlists" / "mul4q.schematic.spice").write_text("* mul4q\n" + text)

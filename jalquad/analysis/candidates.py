@@ -133,9 +133,27 @@ SG13G2_GAIN = (
               {"copies": 4, "path_b": 4}),
 )
 
+# SKY130's attempts at the THD with fs transistors at 1.71 V and -40 C, on top of its offset pick. A wider loop PMOS
+# raises the loops' K mismatch delta, which moves the HD2 of every corner the same way.
+THD_CANDIDATES = (
+    Candidate("as picked", "", {}),
+    Candidate("loop PMOS at 3.1 um", "the loop and conveyor PMOS at W 3.1 um", {"loop_p": ("pmos", 3.1e-6, 1.8e-6)}),
+    Candidate("loop PMOS at 3.12 um", "the loop and conveyor PMOS at W 3.12 um", {"loop_p": ("pmos", 3.12e-6, 1.8e-6)}),
+    Candidate("loop PMOS at 3.15 um", "the loop and conveyor PMOS at W 3.15 um", {"loop_p": ("pmos", 3.15e-6, 1.8e-6)}),
+    Candidate("loop PMOS at 3.2 um", "the loop and conveyor PMOS at W 3.2 um", {"loop_p": ("pmos", 3.2e-6, 1.8e-6)}),
+)
+
+# the configuration's row that judges the thd bench at a crossing of the specification's ranges
+CROSSING = "thd_fs_cold"
+
+# the share of the offset pick's offset by which a later step's attempt may exceed it and still count
+OFFSET_ALLOWANCE = 0.1
+
 ATTEMPTS = {
     "sky130": (CANDIDATES, (Step("offset", "Offset within the nominal rows", "by path B's and the copies' area",
-                                 OFFSET_CANDIDATES),)),
+                                 OFFSET_CANDIDATES),
+                            Step("thd", "THD at the crossing within the nominal rows and the offset",
+                                 "by the loop PMOS's width", THD_CANDIDATES))),
     "sg13g2": (SG13G2_CANDIDATES, (
         Step("offset", "Offset within the nominal rows", "by path B's, the PMOS copies' and the loops' area",
              SG13G2_OFFSET),
@@ -352,10 +370,30 @@ def pick_gain(results, figures, reference, offset, config=CONFIG):
     return min(kept, key=lambda name: figures[name]["spread"])
 
 
+def crossing_thd(spec):
+    """The THD that a run's crossing row took, the greatest where it took more than one."""
+    found = [value for name, _, value in read_values(spec) if name == CROSSING]
+    if not found:
+        raise StudyError(f"{Path(spec) / 'values.csv'} holds no value of the row {CROSSING}")
+    return max(found)
+
+
+def pick_thd(results, figures, crossing, reference, offset, config=CONFIG):
+    """The attempt whose THD at the locked corners and the crossing is least at its worst, among those that keep the
+    reference's nominal rows and an offset within the allowance over offset."""
+    kept = [name for name in results if keeps(results[name], reference, config)
+            and figures[name]["offset"] <= offset * (1 + OFFSET_ALLOWANCE)]
+    if not kept:
+        raise StudyError("no attempt keeps the nominal rows and the offset that the offset pick reaches")
+    return min(kept, key=lambda name: max(results[name]["thd"][0], crossing[name]))
+
+
 def step_pick(step, found, reference, offset, config=CONFIG):
     """The attempt that a step picks from its results."""
     if step.figure == "offset":
         return pick_offset(found["results"], {name: one["offset"] for name, one in found["shares"].items()}, reference, config)
+    if step.figure == "thd":
+        return pick_thd(found["results"], found["shares"], found["crossing"], reference, offset, config)
     return pick_gain(found["results"], found["shares"], reference, offset, config)
 
 
@@ -370,11 +408,13 @@ def candidates_data(kit, root, workers=2):
     chosen, _ = pick(results, config)
     bases, offset, found = [chosen], None, {}
     for step in steps:
-        one = {"results": {}, "figures": {}, "shares": {}}
+        one = {"results": {}, "figures": {}, "shares": {}, "crossing": {}}
         for candidate in step.attempts:
             folder = Path(root) / step.figure / slug(candidate.name)
             spec = simulate(kit, candidate, Path(root) / step.figure, workers, bases)
             one["figures"][candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
+            if step.figure == "thd":
+                one["crossing"][candidate.name] = crossing_thd(spec)
             one["results"][candidate.name] = worst(one["figures"][candidate.name], config)
             one["shares"][candidate.name] = tt_shares(kit, design(kit.name, candidate, *bases),
                                                       one["figures"][candidate.name]["tt"]["iout0"], folder, workers)
@@ -432,7 +472,7 @@ def candidates_section(data, kit_name="sky130"):
         lines.append(row([corner, *(f"{value:.3f}" for value in rows["gain"])]))
     chain = picks(kit_name, data)
     for index, step in enumerate(steps):
-        lines += step_lines(data, step, chain[:index + 1], kit_name, last=index == len(steps) - 1)
+        lines += step_lines(data, step, chain[:index + 1], kit_name, index == len(steps) - 1, chain)
     return lines + [""]
 
 
@@ -446,50 +486,57 @@ def sized_parts(table):
             f"loop unit at W {nmos * 1e6:g} um and {table['loop_p'][1] * 1e6:g} um, L {length * 1e6:g} um")
 
 
-def step_lines(data, step, bases, kit_name, last):
-    """A step's attempts on top of the pick before it, and its own pick, with whether sizes.py carries it."""
+def step_lines(data, step, bases, kit_name, last, chain):
+    """A step's attempts on top of the pick before it, and its own pick, with whether sizes.py carries the picks of
+    chain, every step's, that it ends."""
     found = data["steps"][step.figure]
     results, shares, picked = found["results"], found["shares"], found["picked"]
     reference = data["results"][data["chosen"]]
     config = config_of(kit_name)
     before = bases[-1] if isinstance(bases[-1], str) else bases[-1].name
-    gain = step.figure == "gain"
-    if gain:
+    keeping = ("An attempt counts only where it keeps every nominal row that the nominal pick meets, with the margin where "
+               "the pick has it")
+    if step.figure == "gain":
         text = (f"The gain over mismatch is sized last, on top of {before}, {step.levers}. Each attempt is judged on the "
                 "nominal rows and the offset as above, and by the worst point's 3 sigma of the gain ratio at tt from the "
-                "shares of the Gain over mismatch section's method. An attempt counts only where it keeps every nominal "
-                "row that the nominal pick meets, with the margin where the pick has it, and keeps the offset within that "
-                "of the offset's pick.")
+                f"shares of the Gain over mismatch section's method. {keeping}, and keeps the offset within that of the "
+                "offset's pick.")
+        least = "the least gain spread of the attempts that keep the nominal rows and the offset"
+    elif step.figure == "thd":
+        text = (f"The THD at the crossing of the configuration's row {CROSSING} is sized last, on top of {before}, "
+                f"{step.levers}. Each attempt is judged on the nominal rows and the offset as above, and by the greater of "
+                f"its THD at the locked corners and its THD at the crossing. {keeping}, and keeps the offset within "
+                f"{OFFSET_ALLOWANCE:.0%} over that of the offset's pick.")
+        least = "the least THD at the locked corners and the crossing of the attempts that keep the nominal rows and the offset"
     else:
         text = (f"The offset is sized next, on top of {before}, {step.levers}. Each attempt is judged on the "
                 "nominal rows as above and by |Iout(0, 0)| + 3 sigma at tt from the shares of the Offset section's method. "
-                "An attempt counts only where it keeps every nominal row that the pick meets, with the margin where the pick "
-                "has it.")
+                f"{keeping}.")
+        least = "the least offset of the attempts that keep the nominal rows"
     lines = ["", f"### {step.title}", "", text, ""]
-    columns = ["attempt", "change", "bandwidth (MHz)", "THD (%)", "keeps the nominal rows", "offset at tt (uA)"]
-    columns += ["gain 3 sigma at tt", "largest share"] if gain else ["largest share (uA)"]
+    columns = ["attempt", "change", "bandwidth (MHz)", "THD (%)"]
+    columns += ["THD at the crossing (%)"] if step.figure == "thd" else []
+    columns += ["keeps the nominal rows", "offset at tt (uA)"]
+    columns += ["gain 3 sigma at tt", "largest share"] if step.figure == "gain" else ["largest share (uA)"]
     lines += heading(columns)
     start = design(kit_name, bases[-1], *bases[:-1])
     for candidate in step.attempts:
         judged = results[candidate.name]
         one = shares[candidate.name]
         cells = [candidate.name, candidate.lever or sized_parts(start),
-                 f"{judged['bandwidth'][0]:.1f} at {judged['bandwidth'][1]}", f"{judged['thd'][0]:.2f} at {judged['thd'][1]}",
-                 "yes" if keeps(judged, reference, config) else "no", f"{one['offset'] * 1e6:.2f}"]
-        if gain:
+                 f"{judged['bandwidth'][0]:.1f} at {judged['bandwidth'][1]}", f"{judged['thd'][0]:.2f} at {judged['thd'][1]}"]
+        cells += [f"{found['crossing'][candidate.name]:.2f}"] if step.figure == "thd" else []
+        cells += ["yes" if keeps(judged, reference, config) else "no", f"{one['offset'] * 1e6:.2f}"]
+        if step.figure == "gain":
             largest = max(one["gain_groups"], key=one["gain_groups"].get)
             cells += [f"{one['spread']:.3f} at {POINTS[one['point']]}", f"{largest}, {one['gain_groups'][largest]:.4f}"]
         else:
             largest = max(one["offset_groups"], key=one["offset_groups"].get)
             cells += [f"{largest}, {one['offset_groups'][largest] * 1e6:.2f}"]
         lines.append(row(cells))
-    chosen = next(candidate for candidate in step.attempts if candidate.name == picked)
-    sized = design(kit_name, chosen, *bases)
     kit = kits.load(kit_name)
-    same = same_schematic(kit, sized, sizes.MUL4Q[kit_name])
+    same = same_schematic(kit, design(kit_name, chain[-1], *chain[:-1]), sizes.MUL4Q[kit_name])
     carried = "the redesign" if kit_name == "sky130" else f"mul4q's sizes on {kit_name.upper()}"
-    least = "the least gain spread of the attempts that keep the nominal rows and the offset" if gain else \
-        "the least offset of the attempts that keep the nominal rows"
     sentence = f"The study picks {picked}, {least}."
     if last or not same:
         sentence += (f" jalquad/blocks/sizes.py carries it as {carried}." if same else

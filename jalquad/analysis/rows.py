@@ -129,24 +129,30 @@ def layout_rows(config):
 
 
 def beside_section(kit_name, first, second, schematic_run, layout_run, limits=None):
-    """Every row's worst figure on this kit's schematic, at both sample counts, beside SKY130's redesign on its
-    schematic and after extraction."""
+    """The worst figure of every row that both kits' configurations hold, on this kit's schematic at both sample counts,
+    beside SKY130's redesign on its schematic and after extraction."""
     limits = limits or row_limits(config_of(kit_name))
     other = row_limits(config_of("sky130"))
-    if other != limits:
-        raise StudyError(f"{config_of('sky130')} and {config_of(kit_name)} set different rows or limits, so their worst "
-                         "figures do not compare")
+    if differ := [name for name in limits if name in other and other[name] != limits[name]]:
+        raise StudyError(f"{config_of('sky130')} and {config_of(kit_name)} set different limits on {', '.join(differ)}, so "
+                         "their worst figures do not compare")
+    limits = {name: limits[name] for name in limits if name in other}
+
+    def shared(values):
+        return [value for value in values if value[0] in limits]
+
     ours = read_values(Path(first["run"]) / "spec", "schematic")
     counts = sampled_rows(ours)
-    columns = (row_worst(ours, limits),
-               row_worst(second["values"], limits),
-               row_worst(read_values(Path(schematic_run) / "spec", "schematic"), limits),
-               row_worst(read_values(Path(layout_run) / "spec", "layout"), limits))
+    columns = (row_worst(shared(ours), limits),
+               row_worst(shared(second["values"]), limits),
+               row_worst(shared(read_values(Path(schematic_run) / "spec", "schematic")), limits),
+               row_worst(shared(read_values(Path(layout_run) / "spec", "layout")), limits))
     run = whole_run(layout_run)
     ours_kit, theirs = kits.load(kit_name), kits.load("sky130")
     lines = [f"## {kit_name.upper()} beside SKY130", "",
-             f"Every row of the configuration at its worst corner: {kit_name.upper()} on its schematic with the mc bench at "
-             f"{next(iter(counts.values()), 0)} and at {SAMPLES} samples, as the section Rows on the schematic gives them, "
+             f"Every row that both configurations hold, at its worst corner: {kit_name.upper()} on its schematic with the mc "
+             f"bench at {next(iter(counts.values()), 0)} and at {SAMPLES} samples, as the section Rows on the schematic gives "
+             "them, "
              "beside the SKY130 redesign on its schematic from `make schematic KIT=sky130` "
              f"({schematic_run}) and after extraction from the latest whole run of `make signoff BLOCK=mul4q KIT=sky130` "
              f"({layout_run}), which is {run}. Both SKY130 runs take the mc bench's 30 samples at every corner, and rows "

@@ -48,7 +48,7 @@ DEFAULTS = {
 
 
 # The form of the saved figures, which a change to what collect keeps must raise, so that --reuse refuses older ones.
-SAVED_LAYOUT = 2
+SAVED_LAYOUT = 3
 
 
 def collect(kit, root, workers, extracted=None):

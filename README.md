@@ -111,9 +111,17 @@ included, and `make crossings KIT=sg13g2 WORKERS=4` took 48 s.
 
 The crossings on SKY130 found sqloop's linear term below its row with fs transistors at -40 C,
 which the wider loop PMOS mended, and the configuration keeps that crossing as its corner fs_cold.
-They find mul4q's gain below its row at 32 of 40 crossings, a row that the locked corners miss too
+They find mul4q's gain below its row at 36 of 40 crossings, a row that the locked corners miss too
 and that signoff/pending lists with its worst crossing. On SG13G2 no row misses at a crossing. The
 passive corners change no figure, because neither block holds a resistor or a capacitor.
+
+The goal runs no thd or ac bench, so mul4q's SKY130 configuration keeps those benches at crossings
+in rows of its own. thd_fs_cold holds the THD with fs transistors at 1.71 V and -40 C, the worst
+crossing of the thd bench. bandwidth_crossings holds the bandwidth at the 20 crossings of process,
+supply and temperature. It misses with fs transistors at 1.71 V and with ss transistors at 1.89 V
+and 85 C, and signoff/pending lists it. On SG13G2,
+`signoff sim signoff/mul4q_sg13g2.toml ac thd` at the same 20 crossings met the thd and bandwidth
+rows, with at most 2.18 % and at least 56.9 MHz.
 
 ### Required tools
 
@@ -264,11 +272,11 @@ on another machine.
 | parameter | meaning | mul4q, SKY130 | mul4q, SG13G2 | sqloop, SKY130 | sqloop, SG13G2 |
 |---|---|---|---|---|---|
 | ib | bias current IB, the current into iref | 10 uA | 10 uA | 10 uA | 10 uA |
-| k | K at which (13) gives the measured Rin | 126.1 uA/V^2 | 133.6 uA/V^2 | 219.8 uA/V^2 | 136.9 uA/V^2 |
+| k | K at which (13) gives the measured Rin | 128.6 uA/V^2 | 133.6 uA/V^2 | 219.8 uA/V^2 | 136.9 uA/V^2 |
 | drop | input's rest voltage below vdd | 0.783 V | 1.320 V | 0.697 V | 1.318 V |
 | vref | voltage of iref | 0.544 V | 0.741 V | 0.532 V | 0.918 V |
-| pole | pole of the product part | 76.3 MHz | 80.1 MHz | | |
-| supply | supply current at zero input over ib | 7.184 | 7.533 | | |
+| pole | pole of the product part | 76.1 MHz | 80.1 MHz | | |
+| supply | supply current at zero input over ib | 7.190 | 7.533 | | |
 
 The default of `ib` is the block's own `ib`. A user who sets `ib` on the model card gets a model at that bias, in
 which the product, Rin, the input limit and the supply current follow `ib`, and `drop` and `pole` stay as
@@ -279,7 +287,7 @@ transistor views do not change with it.
 
 The model carries no feedthrough from an input to iout, and its product part has one pole. Its gain ratio is 1 at
 every point, where the cell's misses the gain row at (-10, -10) uA. Its supply current is the value at zero input,
-71.8 uA, where the cell draws 69.1 to 91.5 uA over the grid at tt.
+71.9 uA, where the cell draws 69.2 to 91.6 uA over the grid at tt.
 
 #### Verification
 
@@ -290,12 +298,12 @@ strict expected failure until that row is met.
 
 | figure | model | transistor netlist | rule |
 |---|---|---|---|
-| gain ratio at (+10, +10) uA | 0.999 | 0.988 | each within the gain row |
-| gain ratio at (+10, -10) uA | 0.999 | 1.011 | each within the gain row |
-| gain ratio at (-10, +10) uA | 0.999 | 1.011 | each within the gain row |
-| gain ratio at (-10, -10) uA | 0.999 | 0.586 | each within the gain row |
-| Rin at Ix = 0 | 14.08 kohm | 14.08 kohm | ratio within the proof's band for Rin |
-| product part's -3 dB frequency | 76.26 MHz | 76.25 MHz | within 20 % |
+| gain ratio at (+10, +10) uA | 0.999 | 1.004 | each within the gain row |
+| gain ratio at (+10, -10) uA | 0.999 | 1.012 | each within the gain row |
+| gain ratio at (-10, +10) uA | 0.999 | 1.012 | each within the gain row |
+| gain ratio at (-10, -10) uA | 0.999 | 0.571 | each within the gain row |
+| Rin at Ix = 0 | 13.95 kohm | 13.95 kohm | ratio within the proof's band for Rin |
+| product part's -3 dB frequency | 76.10 MHz | 76.09 MHz | within 20 % |
 
 These figures are printed by `.venv/bin/python -m pytest -q -s tests/test_veriloga.py -k matches`. A model whose
 product is doubled, or whose pole is ten times higher, fails the comparison beyond what the cell misses on its own, and a garbled model fails to compile
@@ -348,7 +356,7 @@ run's.
 
 | block | kit | device diffusion (um^2) | area (um^2) | utilisation |
 |---|---|---|---|---|
-| mul4q | SKY130 | 603.2 | 2405 | 0.251 |
+| mul4q | SKY130 | 608.9 | 2419 | 0.252 |
 | mul4q | SG13G2 | 339.5 | 2611 | 0.130 |
 | sqloop | SKY130 | 423.2 | 1005 | 0.421 |
 | sqloop | SG13G2 | 59.2 | 394.6 | 0.150 |
@@ -408,7 +416,7 @@ PMOS source stands beside the PMOS copies at the bottom.
 
 | part | SKY130 | SG13G2 |
 |---|---|---|
-| loop unit, NMOS and PMOS (um) | 0.42 / 1.8 and 3.02 / 1.8 | 0.375 / 0.9 and 2.25 / 0.9 |
+| loop unit, NMOS and PMOS (um) | 0.42 / 1.8 and 3.15 / 1.8 | 0.375 / 0.9 and 2.25 / 0.9 |
 | loop NMOS body | isolated p-well on s | substrate |
 | copies, PMOS and NMOS (um) | 2.5 / 0.5 and 1.5 / 0.5 | 2.5 / 0.5 and 1 / 2 |
 | copy ratio | 0.95, by two trim fingers in each copy's diode | 1, without trim fingers |
@@ -459,7 +467,7 @@ the sizes of the sizing study and laid out as one cell. In the set-up's environm
 from jalquad import kit, blocks
 
 k = kit.load("sky130")
-sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.42e-6, ln=1.8e-6, wp=3.02e-6, lp=1.8e-6, nfingers=1, pfingers=1)
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.42e-6, ln=1.8e-6, wp=3.15e-6, lp=1.8e-6, nfingers=1, pfingers=1)
 mul = blocks.Multiplier4Q(k, loop=sq, bias=blocks.BiasTree(k, outputs=2))
 mul.write("build/sky130")
 ```
@@ -631,9 +639,11 @@ the redesign's steps in the order of the plan's section Speed-accuracy bound. It
 nominal rows (gain, THD, bandwidth and supply current) each change the first design at one lever
 and are judged through `signoff sim` on their schematics at every corner. The attempt that meets
 the most rows, then the most with a tenth of the limit to spare, is kept, and the offset is then
-sized within the rows it meets. The bound table gives, for each candidate structure, the least
-gain spread and offset that the mirror constant allows at 50 MHz and at the bandwidth the design
-reaches.
+sized within the rows it meets. The THD at the crossing that the configuration's row thd_fs_cold
+holds, fs transistors at 1.71 V and -40 C, is sized last by the loop PMOS's width, within the
+nominal rows and a tenth over the offset's pick. The bound table gives, for each candidate
+structure, the least gain spread and offset that the mirror constant allows at 50 MHz and at the
+bandwidth the design reaches.
 
 The last section gives every row of the configuration at its worst corner in three columns.
 
@@ -665,8 +675,8 @@ entry, and the offset and then the gain over mismatch are sized on top of the no
 attempt judged through `signoff sim` of signoff/mul4q_sg13g2.toml on its schematic. The study takes
 no extracted wiring on SG13G2, so its poles and bandwidth are the schematic's. It runs the mc bench
 at 300 samples at every corner itself and gives every row at every corner, the rows over mismatch at
-30 and at 300 samples. Its last section sets each row's worst figure beside the SKY130 redesign's on
-its schematic and after extraction.
+30 and at 300 samples. Its last section sets the worst figure of each row that both configurations
+hold beside the SKY130 redesign's on its schematic and after extraction.
 
 | column | source | option | default |
 |---|---|---|---|

@@ -32,7 +32,7 @@ where build/crossings/sky130/BLOCK.toml is the block's configuration without its
 | block | layout | sha256 |
 |---|---|---|
 | sqloop | build/sky130/sqloop.gds | 1cfb1709daeda4a40b44b2ff787532906a4146551e2842e35a0cda9006c55cda |
-| mul4q | build/sky130/mul4q.gds | 75d1bcfda49756cbfbc3aefc13727189f741e2fdc122d2f3e098b50a4b0561aa |
+| mul4q | build/sky130/mul4q.gds | 408677edd9c225183ee345479d8035c3b40218e34a483a22d9a725707492c379 |
 
 ## Judging
 
@@ -123,54 +123,54 @@ The dc bench holds these rows. Each crossing's figures come from its run in buil
 
 | crossing | gain | supply_current | rin_flatness |
 |---|---|---|---|
-| tt_low_1v71_cold | 0.76477 missed | 87.207 met | 0.73291 missed (stretch) |
-| tt_low_1v71_hot | 0.49519 missed | 92.372 met | 0.77678 missed (stretch) |
-| tt_low_1v89_cold | 0.64353 missed | 89.702 met | 0.74102 missed (stretch) |
-| tt_low_1v89_hot | 0.34151 missed | 94.002 met | 0.77762 missed (stretch) |
-| tt_high_1v71_cold | 0.76477 missed | 87.207 met | 0.73291 missed (stretch) |
-| tt_high_1v71_hot | 0.49519 missed | 92.372 met | 0.77678 missed (stretch) |
-| tt_high_1v89_cold | 0.64353 missed | 89.702 met | 0.74102 missed (stretch) |
-| tt_high_1v89_hot | 0.34151 missed | 94.002 met | 0.77762 missed (stretch) |
-| ss_low_1v71_cold | 0.80873 met | 78.174 met | 0.61779 missed (stretch) |
-| ss_low_1v71_hot | 0.50275 missed | 89.194 met | 0.72385 missed (stretch) |
-| ss_low_1v89_cold | 0.56879 missed | 86.708 met | 0.66842 missed (stretch) |
-| ss_low_1v89_hot | 0.24677 missed | 91.692 met | 0.7264 missed (stretch) |
-| ss_high_1v71_cold | 0.80873 met | 78.174 met | 0.61779 missed (stretch) |
-| ss_high_1v71_hot | 0.50275 missed | 89.194 met | 0.72385 missed (stretch) |
-| ss_high_1v89_cold | 0.56879 missed | 86.708 met | 0.66842 missed (stretch) |
-| ss_high_1v89_hot | 0.24677 missed | 91.692 met | 0.7264 missed (stretch) |
-| ff_low_1v71_cold | 0.81788 met | 90.708 met | 0.81137 met |
-| ff_low_1v71_hot | 0.55929 missed | 95.139 met | 0.82743 met |
-| ff_low_1v89_cold | 0.7341 missed | 92.577 met | 0.81815 met |
-| ff_low_1v89_hot | 0.46073 missed | 96.564 met | 0.8296 met |
-| ff_high_1v71_cold | 0.81788 met | 90.708 met | 0.81137 met |
-| ff_high_1v71_hot | 0.55929 missed | 95.139 met | 0.82743 met |
-| ff_high_1v89_cold | 0.7341 missed | 92.577 met | 0.81815 met |
-| ff_high_1v89_hot | 0.46073 missed | 96.564 met | 0.8296 met |
-| sf_low_1v71_cold | 0.60799 missed | 78.996 met | 0.54579 missed (stretch) |
-| sf_low_1v71_hot | 0.30194 missed | 88.563 met | 0.70275 missed (stretch) |
-| sf_low_1v89_cold | 0.48598 missed | 84.186 met | 0.59097 missed (stretch) |
-| sf_low_1v89_hot | 0.21242 missed | 90.106 met | 0.70487 missed (stretch) |
-| sf_high_1v71_cold | 0.60799 missed | 78.996 met | 0.54579 missed (stretch) |
-| sf_high_1v71_hot | 0.30194 missed | 88.563 met | 0.70275 missed (stretch) |
-| sf_high_1v89_cold | 0.48598 missed | 84.186 met | 0.59097 missed (stretch) |
-| sf_high_1v89_hot | 0.21242 missed | 90.106 met | 0.70487 missed (stretch) |
-| fs_low_1v71_cold | 0.57845 missed | 90.467 met | 0.80047 met |
-| fs_low_1v71_hot | 0.58254 missed | 95.191 met | 0.79963 missed (stretch) |
-| fs_low_1v89_cold | 0.81403 met | 93.231 met | 0.81887 met |
-| fs_low_1v89_hot | 0.56616 missed | 97.426 met | 0.80729 met |
-| fs_high_1v71_cold | 0.57845 missed | 90.467 met | 0.80047 met |
-| fs_high_1v71_hot | 0.58254 missed | 95.191 met | 0.79963 missed (stretch) |
-| fs_high_1v89_cold | 0.81403 met | 93.231 met | 0.81887 met |
-| fs_high_1v89_hot | 0.56616 missed | 97.426 met | 0.80729 met |
+| tt_low_1v71_cold | 0.74935 missed | 87.302 met | 0.72395 missed (stretch) |
+| tt_low_1v71_hot | 0.47649 missed | 92.429 met | 0.76707 missed (stretch) |
+| tt_low_1v89_cold | 0.63114 missed | 89.726 met | 0.73111 missed (stretch) |
+| tt_low_1v89_hot | 0.32541 missed | 94.028 met | 0.76747 missed (stretch) |
+| tt_high_1v71_cold | 0.74935 missed | 87.302 met | 0.72395 missed (stretch) |
+| tt_high_1v71_hot | 0.47649 missed | 92.429 met | 0.76707 missed (stretch) |
+| tt_high_1v89_cold | 0.63114 missed | 89.726 met | 0.73111 missed (stretch) |
+| tt_high_1v89_hot | 0.32541 missed | 94.028 met | 0.76747 missed (stretch) |
+| ss_low_1v71_cold | 0.78874 missed | 78.539 met | 0.61241 missed (stretch) |
+| ss_low_1v71_hot | 0.48586 missed | 89.336 met | 0.71507 missed (stretch) |
+| ss_low_1v89_cold | 0.55607 missed | 86.772 met | 0.65909 missed (stretch) |
+| ss_low_1v89_hot | 0.22909 missed | 91.737 met | 0.71667 missed (stretch) |
+| ss_high_1v71_cold | 0.78874 missed | 78.539 met | 0.61241 missed (stretch) |
+| ss_high_1v71_hot | 0.48586 missed | 89.336 met | 0.71507 missed (stretch) |
+| ss_high_1v89_cold | 0.55607 missed | 86.772 met | 0.65909 missed (stretch) |
+| ss_high_1v89_hot | 0.22909 missed | 91.737 met | 0.71667 missed (stretch) |
+| ff_low_1v71_cold | 0.80286 met | 90.737 met | 0.80162 met |
+| ff_low_1v71_hot | 0.54081 missed | 95.172 met | 0.81744 met |
+| ff_low_1v89_cold | 0.72142 missed | 92.585 met | 0.80787 met |
+| ff_low_1v89_hot | 0.44497 missed | 96.58 met | 0.81929 met |
+| ff_high_1v71_cold | 0.80286 met | 90.737 met | 0.80162 met |
+| ff_high_1v71_hot | 0.54081 missed | 95.172 met | 0.81744 met |
+| ff_high_1v89_cold | 0.72142 missed | 92.585 met | 0.80787 met |
+| ff_high_1v89_hot | 0.44497 missed | 96.58 met | 0.81929 met |
+| sf_low_1v71_cold | 0.59174 missed | 79.323 met | 0.53977 missed (stretch) |
+| sf_low_1v71_hot | 0.28628 missed | 88.636 met | 0.6931 missed (stretch) |
+| sf_low_1v89_cold | 0.47652 missed | 84.281 met | 0.58216 missed (stretch) |
+| sf_low_1v89_hot | 0.19995 missed | 90.144 met | 0.69507 missed (stretch) |
+| sf_high_1v71_cold | 0.59174 missed | 79.323 met | 0.53977 missed (stretch) |
+| sf_high_1v71_hot | 0.28628 missed | 88.636 met | 0.6931 missed (stretch) |
+| sf_high_1v89_cold | 0.47652 missed | 84.281 met | 0.58216 missed (stretch) |
+| sf_high_1v89_hot | 0.19995 missed | 90.144 met | 0.69507 missed (stretch) |
+| fs_low_1v71_cold | 0.59131 missed | 90.557 met | 0.79275 missed (stretch) |
+| fs_low_1v71_hot | 0.59432 missed | 95.279 met | 0.79137 missed (stretch) |
+| fs_low_1v89_cold | 0.82681 met | 93.253 met | 0.80903 met |
+| fs_low_1v89_hot | 0.54387 missed | 97.456 met | 0.79758 missed (stretch) |
+| fs_high_1v71_cold | 0.59131 missed | 90.557 met | 0.79275 missed (stretch) |
+| fs_high_1v71_hot | 0.59432 missed | 95.279 met | 0.79137 missed (stretch) |
+| fs_high_1v89_cold | 0.82681 met | 93.253 met | 0.80903 met |
+| fs_high_1v89_hot | 0.54387 missed | 97.456 met | 0.79758 missed (stretch) |
 
 ### Worst crossing of each row
 
 | row | crossing | figure | unit | met |
 |---|---|---|---|---|
-| gain | sf_low_1v89_hot | 0.21242 | 1 | no |
-| supply_current | fs_low_1v89_hot | 97.426 | uA | yes |
-| rin_flatness | sf_low_1v71_cold | 0.54579 | 1 | no |
+| gain | sf_low_1v89_hot | 0.19995 | 1 | no |
+| supply_current | fs_low_1v89_hot | 97.456 | uA | yes |
+| rin_flatness | sf_low_1v71_cold | 0.53977 | 1 | no |
 
 ### At the worst crossing, sf_low_1v89_hot
 
@@ -178,16 +178,16 @@ The mc and ac benches ran once in build/crossings/sky130/mul4q/worst, through `s
 
 | row | limits | values | unit | met |
 |---|---|---|---|---|
-| offset | at least -1 and at most 1 | -2.8038, 2.6266 | uA | no |
-| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.39015, 2.0295 | 1 | no |
-| gain_mismatch_pm | at least 0.8 and at most 1.2 | -0.13517, 1.873 | 1 | no |
-| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.021826, 2.1171 | 1 | no |
-| gain_mismatch_mm | at least 0.8 and at most 1.2 | -1.1334, 1.5567 | 1 | no |
-| offset_stretch (stretch) | at least -0.25 and at most 0.25 | -2.8038, 2.6266 | uA | no |
-| bandwidth | at least 50 | 63.673 to 10000 | MHz | yes |
-| bandwidth_x_pos | at least 50 | 434.12 | MHz | yes |
-| bandwidth_x_neg | at least 50 | 63.673 | MHz | yes |
+| offset | at least -1 and at most 1 | -3.2555, 3.3288 | uA | no |
+| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.066575, 2.3536 | 1 | no |
+| gain_mismatch_pm | at least 0.8 and at most 1.2 | -0.017089, 1.8131 | 1 | no |
+| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.20162, 1.9685 | 1 | no |
+| gain_mismatch_mm | at least 0.8 and at most 1.2 | -1.4447, 1.7581 | 1 | no |
+| offset_stretch (stretch) | at least -0.25 and at most 0.25 | -3.2555, 3.3288 | uA | no |
+| bandwidth | at least 50 | 60.36 to 10000 | MHz | yes |
+| bandwidth_x_pos | at least 50 | 441.5 | MHz | yes |
+| bandwidth_x_neg | at least 50 | 60.36 | MHz | yes |
 | bandwidth_y_pos | at least 50 | 10000 | MHz | yes |
-| bandwidth_y_neg | at least 50 | 124.02 | MHz | yes |
-| bandwidth_x_product | at least 50 | 72.606 | MHz | yes |
-| bandwidth_y_product | at least 50 | 75.922 | MHz | yes |
+| bandwidth_y_neg | at least 50 | 119.21 | MHz | yes |
+| bandwidth_x_product | at least 50 | 72.433 | MHz | yes |
+| bandwidth_y_product | at least 50 | 75.711 | MHz | yes |

@@ -2,56 +2,63 @@
 
 # mul4q_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 0.8 and at most 1.2 | 0.988, 1.011, 0.586 | 0.880, 0.964, 0.503 | 1.094, 1.172, 0.809 | 0.949, 1.013, 0.734 | 0.898, 1.027, 0.559 | 1.171, 0.991, 0.426 | 0.756, 1.042, 0.838 |
-| thd | at most 3 | 0.395 | 2.373 | 1.609 | 2.246 | 1.692 | 1.320 | 1.868 |
-| thd_stretch | at most 1 | 0.395 | 2.373 | 1.609 | 2.246 | 1.692 | 1.320 | 1.868 |
-| bandwidth | at least 50 | 76.257 to 331.371 | 50.285 to 72.464 | 10000.000, 72.508, 75.034 | 89.993 to 454.448 | 69.584 to 245.283 | 74.166 to 10000.000 | 68.576 to 366.518 |
-| supply_current | at most 100 | 69.091 to 91.546 | 66.667 to 89.194 | 54.051 to 78.174 | 69.903 to 92.577 | 71.302 to 95.139 | 65.906 to 86.938 | 69.347 to 94.270 |
-| offset | at least -1 and at most 1 | -2.746, 3.080 | -1.756, 3.318 | -2.346, 3.245 | -3.260, 3.520 | -2.580, 2.886 | -2.847, 2.831 | -2.251, 3.465 |
-| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.119, 1.859 | 0.066, 1.704 | 0.056, 2.116 | -0.028, 1.923 | 0.119, 1.677 | 0.280, 2.049 | -0.062, 1.579 |
-| gain_mismatch_pm | at least 0.8 and at most 1.2 | -0.123, 1.908 | -0.117, 1.828 | -0.298, 2.345 | -0.224, 1.987 | 0.042, 1.807 | -0.253, 1.983 | 0.003, 1.865 |
-| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.043, 2.146 | 0.051, 2.041 | -0.168, 2.734 | -0.059, 2.266 | 0.198, 1.998 | -0.117, 2.295 | 0.167, 2.067 |
-| gain_mismatch_mm | at least 0.8 and at most 1.2 | -0.794, 1.937 | -0.792, 1.791 | -1.156, 2.708 | -0.826, 2.236 | -0.599, 1.703 | -1.147, 1.970 | -0.420, 2.066 |
-| offset_stretch | at least -0.25 and at most 0.25 | -2.746, 3.080 |  |  |  |  |  |  |
-| rin_flatness | at least 0.8 and at most 1.2 | 0.767 to 1.093 | 0.724 to 1.171 | 0.618 to 1.132 | 0.818 to 1.026 | 0.827 to 1.019 | 0.663 to 1.135 | 0.807 to 1.010 |
-| bandwidth_x_pos | at least 50 | 104.655 | 50.285 | 10000.000 | 152.828 | 93.777 | 10000.000 | 68.576 |
-| bandwidth_x_neg | at least 50 | 207.009 | 54.664 | 10000.000 | 370.614 | 194.259 | 152.827 | 278.536 |
-| bandwidth_y_pos | at least 50 | 331.371 | 59.499 | 10000.000 | 370.770 | 134.013 | 10000.000 | 83.729 |
-| bandwidth_y_neg | at least 50 | 271.379 | 72.464 | 10000.000 | 454.448 | 245.283 | 245.070 | 366.518 |
-| bandwidth_x_product | at least 50 | 76.257 | 62.452 | 72.508 | 89.993 | 69.584 | 74.166 | 68.599 |
-| bandwidth_y_product | at least 50 | 79.976 | 64.952 | 75.034 | 94.500 | 73.100 | 77.263 | 71.966 |
+| gain | at least 0.8 and at most 1.2 | 1.004, 1.012, 0.571 | 0.899, 0.965, 0.486 | 1.109, 1.164, 0.789 | 0.962, 1.015, 0.721 | 0.913, 1.028, 0.541 | 1.189, 0.994, 0.415 | 0.771, 1.042, 0.821 |
+| thd | at most 3 | 0.307 | 2.694 | 2.003 | 1.971 | 1.448 | 1.594 | 1.576 |
+| thd_stretch | at most 1 | 0.307 | 2.694 | 2.003 | 1.971 | 1.448 | 1.594 | 1.576 |
+| bandwidth | at least 50 | 76.092 to 337.862 | 50.734 to 70.129 | 10000.000, 72.626, 75.147 | 89.623 to 436.949 | 69.385 to 236.175 | 74.005 to 10000.000 | 68.377 to 345.332 |
+| supply_current | at most 100 | 69.194 to 91.582 | 66.888 to 89.336 | 54.481 to 78.539 | 69.988 to 92.585 | 71.413 to 95.172 | 65.965 to 87.003 | 69.486 to 94.318 |
+| offset | at least -1 and at most 1 | -3.249, 3.844 | -2.227, 3.972 | -2.829, 3.988 | -3.827, 4.407 | -3.066, 3.600 | -3.316, 3.564 | -2.771, 4.209 |
+| gain_mismatch_pp | at least 0.8 and at most 1.2 | -0.206, 2.175 | -0.235, 1.999 | -0.383, 2.543 | -0.392, 2.271 | -0.162, 1.954 | -0.085, 2.419 | -0.363, 1.867 |
+| gain_mismatch_pm | at least 0.8 and at most 1.2 | 0.029, 1.808 | 0.002, 1.754 | -0.103, 2.194 | -0.024, 1.844 | 0.192, 1.699 | -0.121, 1.910 | 0.155, 1.755 |
+| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.236, 1.983 | 0.218, 1.896 | 0.130, 2.478 | 0.173, 2.072 | 0.361, 1.859 | 0.111, 2.107 | 0.333, 1.923 |
+| gain_mismatch_mm | at least 0.8 and at most 1.2 | -1.072, 2.143 | -1.069, 1.958 | -1.466, 2.929 | -1.112, 2.486 | -0.852, 1.869 | -1.458, 2.194 | -0.665, 2.247 |
+| offset_stretch | at least -0.25 and at most 0.25 | -3.249, 3.844 |  |  |  |  |  |  |
+| rin_flatness | at least 0.8 and at most 1.2 | 0.757 to 1.107 | 0.715 to 1.187 | 0.612 to 1.148 | 0.808 to 1.035 | 0.817 to 1.027 | 0.653 to 1.149 | 0.798 to 1.015 |
+| bandwidth_x_pos | at least 50 | 106.149 | 50.734 | 10000.000 | 153.894 | 95.430 | 10000.000 | 69.715 |
+| bandwidth_x_neg | at least 50 | 200.145 | 53.167 | 10000.000 | 358.618 | 188.106 | 146.922 | 267.003 |
+| bandwidth_y_pos | at least 50 | 337.862 | 59.995 | 10000.000 | 375.603 | 138.393 | 10000.000 | 85.419 |
+| bandwidth_y_neg | at least 50 | 260.574 | 70.129 | 10000.000 | 436.949 | 236.175 | 233.036 | 345.332 |
+| bandwidth_x_product | at least 50 | 76.092 | 62.245 | 72.626 | 89.623 | 69.385 | 74.005 | 68.377 |
+| bandwidth_y_product | at least 50 | 79.790 | 64.735 | 75.147 | 94.096 | 72.876 | 77.080 | 71.721 |
+
+Rows that set their own supply or temperature give their least and greatest values, each where it lies.
+
+| row | limits | least | where | greatest | where | values |
+|---|---|---|---|---|---|---|
+| thd_fs_cold | at most 3 | 2.734 % | fs temp=-40 vdd=1.71 | 2.734 % | fs temp=-40 vdd=1.71 | 1 |
+| bandwidth_crossings | at least 50 | 35.87 MHz | fs temp=85 vdd=1.71 | 1e+04 MHz | tt temp=-40 vdd=1.71 | 112 |
 
 | row | limits | value | where |
 |---|---|---|---|
-| area | at most 2500 | 2405 um2 | the bounding box of mul4q |
+| area | at most 2500 | 2419 um2 | the bounding box of mul4q |
 
 | figure | value |
 |---|---|
-| mul4q.area_um2 | 2405 |
-| mul4q.diffusion_um2 | 603.2 |
-| mul4q.utilisation | 0.2508 |
-| mul4q.wiring_fF | 347.4 |
+| mul4q.area_um2 | 2419 |
+| mul4q.diffusion_um2 | 608.9 |
+| mul4q.utilisation | 0.2517 |
+| mul4q.wiring_fF | 348.5 |
 
 ## Plots
 
 ![Iout against Ix at each Iy of the dc bench's family at tt](mul4q_sky130_dc.svg)
 
-Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
+Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
 
 ![The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt](mul4q_sky130_ac.svg)
 
-The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
+The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
 
 ![The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them](mul4q_sky130_thd.svg)
 
-The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
+The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
 
 ![Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed](mul4q_sky130_mc.svg)
 
-Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 75d1bcfda497).
+Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
