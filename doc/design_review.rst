@@ -482,3 +482,9 @@ project's IHP rules, and its whole signoff run with faults.
      - low
      - the loop PMOS widened to 3.15 um, and a row keeps the case
      - thd_fs_cold in every whole run
+   * - 50
+     - No input drive is named for the bandwidth
+     - 70 fF at each input fails the product part at fs, 1.71 V and 85 C
+     - low
+     - the README names the drive beside the bandwidth
+     - the README's mul4q section

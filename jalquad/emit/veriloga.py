@@ -169,8 +169,8 @@ def multiplier(block):
     figures = measured(block.name, block.kit, cell)
     if figures is None:
         return None
-    # The conveyor's NMOS runs in triode with its gate on vdd, so (13) at the K of the bias pair's operating point
-    # gives 11.5 kohm at ix where the cell has 15.7 kohm. The model takes the K at which (13) gives the measured value.
+    # (13) at the K of the bias pair's operating point does not give the cell's Rin at ix, so the model takes the K at
+    # which (13) gives the measured value.
     table = block.sizes()
     scale = sp.Rational(table["conveyor_units"], table["pair_units"])
     parameters = [("ib", loop.ib, "(0:inf)"), ("k", fitted_k(scale, figures["rin"], figures["ib"]), "(0:inf)"),

@@ -236,9 +236,9 @@ input together with the output current. sqloop's model gives Io from law (4) at 
 Rin from (13) and the limit (10) of 4 IB as the same soft clamp. On both blocks iref is a conductance that holds the
 pin at its measured voltage at any `ib`.
 
-The conveyor's NMOS runs in triode with its gate on vdd. For that reason (13) at the K of the bias pair's operating
-point gives 11.5 kohm at ix, while the cell has 15.7 kohm. Each model therefore takes the K at which (13) gives the
-measured Rin at 10 uA.
+On SKY130, (13) at 10 uA and at the K of the bias pair's NMOS at its operating point, 93.4 uA/V^2 in
+`make proof KIT=sky130`, gives 16.4 kohm at ix, while the cell has 13.9 kohm. Each model therefore takes the K at
+which (13) gives the measured Rin at 10 uA.
 
 #### Use
 
@@ -486,7 +486,7 @@ schematic and the layout hold the same devices.
 
 | port | meaning |
 |---|---|
-| ix, iy | operands, positive into the pin, +-10 uA specified |
+| ix, iy | operands, positive into the pin, +-10 uA specified, the bandwidth holding for ideal current sources (see the bandwidth below the benches) |
 | iout | product, positive out of the pin, held at 0.30 V by the load |
 | iref | bias reference, 10 uA into the pin |
 | vdd | 1.8 V |
@@ -557,6 +557,10 @@ never leaves the window is given the sweep's top, 10 GHz, and is judged on it. T
 an input is half the difference of its responses at the two signs of the other input, so that the
 input's feedthrough, which is common to both, drops out. The bandwidth row takes all six figures,
 and the configuration's own rows bandwidth_x_pos to bandwidth_y_product judge each alone.
+
+The bandwidth figures are for ideal current sources at ix and iy, which every bench uses. A source's
+capacitance at the pin lowers the bandwidth, and with 70 fF at each input the product part fails the
+bandwidth row with fs transistors at 1.71 V and 85 C.
 
 ## Datasheet
 
@@ -717,8 +721,6 @@ write the document when the two differ by more than 30 mV.
 ## Open items
 
 signoff/pending lists every figure not yet met and every row, cell and fault not yet built, each
-with its reason. The configuration mul4q_sg13g2 names no layout yet, and CI runs it so that each
-of its rows prints on the schematic with its pending reason. No release is cut while it
-holds any row but those out of reach after three recorded attempts, and a row is called out of
-reach only where a bound computed by the project's own code shows that no design of the block
-meets it. No row is out of reach now.
+with its reason. No release is cut while it holds any row but those out of reach after three
+recorded attempts, and a row is called out of reach only where a bound computed by the project's
+own code shows that no design of the block meets it. No row is out of reach now.
