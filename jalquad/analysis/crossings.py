@@ -396,7 +396,8 @@ def runs_section(blocks, root, details):
     for block in blocks:
         lines.append(f"signoff sim {block.generated} {block.bench} --corner NAME -j 1 --out {root}/{block.name}/NAME")
     lines += ["```", "",
-              f"where {root}/BLOCK.toml is the block's configuration without its faults, with the crossings added as "
+              f"where {root}/BLOCK.toml is the block's configuration without its faults and without the rows that set "
+              "their own supply or temperature, with the crossings added as "
               f"corners of its own. That makes {count} runs, all with {details['ngspice']}. A run that fails, or that "
               "gives no value of one of its bench's rows, fails the whole document. The layouts are those that make "
               "build writes, unchanged over the runs.", ""]

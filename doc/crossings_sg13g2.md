@@ -27,7 +27,7 @@ signoff sim build/crossings/sg13g2/sqloop.toml law --corner NAME -j 1 --out buil
 signoff sim build/crossings/sg13g2/mul4q.toml dc --corner NAME -j 1 --out build/crossings/sg13g2/mul4q/NAME
 ```
 
-where build/crossings/sg13g2/BLOCK.toml is the block's configuration without its faults, with the crossings added as corners of its own. That makes 80 runs, all with ngspice-45. A run that fails, or that gives no value of one of its bench's rows, fails the whole document. The layouts are those that make build writes, unchanged over the runs.
+where build/crossings/sg13g2/BLOCK.toml is the block's configuration without its faults and without the rows that set their own supply or temperature, with the crossings added as corners of its own. That makes 80 runs, all with ngspice-45. A run that fails, or that gives no value of one of its bench's rows, fails the whole document. The layouts are those that make build writes, unchanged over the runs.
 
 | block | layout | sha256 |
 |---|---|---|
