@@ -123,15 +123,17 @@ def render(report, values, corners, limits, command, plots=(), layout=None):
     layout_rows, set_rows = [], []
     for name in rows:
         mine = [(row, corner, extra) for row, corner, extra in placed if row["row"] == name]
-        if all(corner is None and extra.startswith(LAYOUT) for _, corner, extra in mine):
+        kinds = {"a corner" if corner else "the layout" if extra.startswith(LAYOUT) else "a set point"
+                 for _, corner, extra in mine}
+        if len(kinds) > 1:
+            raise ValueError(f"row {name} has values at {' and at '.join(sorted(kinds))}")
+        if kinds == {"the layout"}:
             layout_rows += [(name, row["value"], row["unit"], extra) for row, _, extra in mine]
             continue
-        if all(corner is None and not extra.startswith(LAYOUT) for _, corner, extra in mine):
+        if kinds == {"a set point"}:
             found = [(float(row["value"]), extra) for row, _, extra in mine]
             set_rows.append((name, mine[0][0]["unit"], min(found), max(found), len(found)))
             continue
-        if any(corner is None for _, corner, _ in mine):
-            raise ValueError(f"row {name} has values both at corners and at {next(extra for _, c, extra in mine if c is None)}")
         found = {corner: [float(row["value"]) for row, at, _ in mine if at == corner] for corner in corners}
         lines.append(f"| {name} | {limits.get(name, '')} | " + " | ".join(shown(found[corner]) for corner in corners) + " |")
     if set_rows:

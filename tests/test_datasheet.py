@@ -48,7 +48,7 @@ def test_generated_file_says_so(capsys, monkeypatch, run):
     (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nsquare_law,ff,1.1,1,layout\n"), "no corner"),
     (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\noffset,\"ff, 3sigma of 30 samples\",0.9,uA,layout\n"), "no corner"),
     (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\narea,the bounding box of ,900,um2,layout\n"), "no corner"),
-    (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\narea,tt,1,um2,layout\narea,the bounding box of x,900,um2,layout\n"), "both at corners"),
+    (lambda folder: (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\narea,tt,1,um2,layout\narea,the bounding box of x,900,um2,layout\n"), "values at a corner and at the layout"),
 ], ids=["values", "report", "garbled", "verdict", "number", "columns", "empty", "schematic", "corner", "statistic_corner",
         "layout_place", "mixed"])
 def test_damaged_run_fails(capsys, monkeypatch, run, damage, words):
@@ -128,11 +128,17 @@ def test_a_set_point_off_the_runs_corners_fails(capsys, monkeypatch, run, where)
     assert code == 1 and out == "" and "lies at no corner of the run" in err
 
 
-def test_a_row_at_corners_and_at_set_points_fails(capsys, monkeypatch, run):
-    (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nsquare_law,tt,1.1,1,layout\n"
-                                             "square_law,tt temp=85 vdd=1.71,0.95,1,layout\n")
-    code, out, err = write(capsys, monkeypatch, run)
-    assert code == 1 and "row square_law has values both at corners and at tt temp=85 vdd=1.71" in err
+@pytest.mark.parametrize("first, second, words", [
+    ("tt", "tt temp=85 vdd=1.71", "a corner and at a set point"),
+    ("the bounding box of mul4q", "tt temp=85 vdd=1.71", "a set point and at the layout"),
+    ("tt", "the bounding box of mul4q", "a corner and at the layout"),
+], ids=["corner_and_set_point", "layout_and_set_point", "corner_and_layout"])
+def test_a_row_at_two_kinds_of_place_fails(capsys, monkeypatch, run, first, second, words):
+    for where in ((first, second), (second, first)):
+        (run / "spec" / "values.csv").write_text("row,where,value,unit,netlist\nsquare_law,tt,1.1,1,layout\n"
+                                                 + "".join(f"area,{one},0.95,1,layout\n" for one in where))
+        code, out, err = write(capsys, monkeypatch, run)
+        assert code == 1 and f"row area has values at {words}" in err
 
 
 @pytest.mark.parametrize("bounds, words", [("max = 3.0", "at most 3"), ("min = 50", "at least 50")], ids=["max", "min"])

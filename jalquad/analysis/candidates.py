@@ -360,13 +360,20 @@ def pick_offset(results, offsets, reference, config=CONFIG):
     return min(kept, key=lambda name: offsets[name])
 
 
+def kept_within(results, figures, reference, offset, allowance, config=CONFIG):
+    """The attempts that keep the reference's nominal rows and an offset no more than the share allowance over offset,
+    figures being each attempt's tt_shares."""
+    kept = [name for name in results if keeps(results[name], reference, config)
+            and figures[name]["offset"] <= offset * (1 + allowance)]
+    if not kept:
+        raise StudyError("no attempt keeps the nominal rows and the offset that the offset pick reaches")
+    return kept
+
+
 def pick_gain(results, figures, reference, offset, config=CONFIG):
     """The attempt with the least gain spread among those that keep the reference's nominal rows and an offset within
     offset, figures being each attempt's tt_shares."""
-    kept = [name for name in results if keeps(results[name], reference, config)
-            and figures[name]["offset"] <= offset * (1 + 1e-9)]
-    if not kept:
-        raise StudyError("no attempt keeps the nominal rows and the offset that the offset pick reaches")
+    kept = kept_within(results, figures, reference, offset, 1e-9, config)
     return min(kept, key=lambda name: figures[name]["spread"])
 
 
@@ -381,10 +388,7 @@ def crossing_thd(spec):
 def pick_thd(results, figures, crossing, reference, offset, config=CONFIG):
     """The attempt whose THD at the locked corners and the crossing is least at its worst, among those that keep the
     reference's nominal rows and an offset within the allowance over offset."""
-    kept = [name for name in results if keeps(results[name], reference, config)
-            and figures[name]["offset"] <= offset * (1 + OFFSET_ALLOWANCE)]
-    if not kept:
-        raise StudyError("no attempt keeps the nominal rows and the offset that the offset pick reaches")
+    kept = kept_within(results, figures, reference, offset, OFFSET_ALLOWANCE, config)
     return min(kept, key=lambda name: max(results[name]["thd"][0], crossing[name]))
 
 

@@ -567,7 +567,7 @@ bandwidth row with fs transistors at 1.71 V and 85 C.
 
 `make datasheet` writes a plot for each bench of the configuration that has a kind of plot, beside the datasheet as doc/$(BLOCK)_$(KIT)_PLOT.svg. The datasheet shows each plot under its Plots heading with a line that names the run that made it, in the same words as the run line above the table. Plots are drawn with matplotlib on the Agg canvas and need no display.
 
-A row that sets its own supply or temperature at a corner, through `at`, has a table of its own below the corners' table, with its least and its greatest value and the corner, supply and temperature of each. A value at a place that is neither a corner of the run, a set point of one, nor a layout figure fails the datasheet, and so does a row with values both at corners and at set points.
+A row that sets its own supply or temperature at a corner, through `at`, has a table of its own below the corners' table, with its least and its greatest value and the corner, supply and temperature of each. A value at a place that is neither a corner of the run, a set point of one, nor a layout figure fails the datasheet, and so does a row whose values lie at two kinds of place, such as corners and set points.
 
 | plot | bench | corner | drawn from |
 |---|---|---|---|
