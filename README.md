@@ -96,8 +96,8 @@ as well as the slow ones that the locked corners give them, and res and cap move
 40 crossings for each block on each kit, 80 runs of `signoff sim` in all. Each run uses one core and
 a folder of its own under build/crossings/$(KIT), and `WORKERS` runs go at once, 2 unless given. The
 crossings are corners of a configuration that the goal writes beside the runs, the block's own
-without its faults and without the rows that set their own supply or temperature, which includes
-the block's locked limits.
+without its faults, without the rows that set their own supply or temperature and without the rows
+held to some of the locked corners, which includes the block's locked limits.
 
 The goal writes the document Crossings on SKY130 (or on SG13G2). It gives each crossing's figure of
 every row and whether the row is met there, the worst crossing of each row, and at each block's

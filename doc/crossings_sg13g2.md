@@ -27,7 +27,7 @@ signoff sim build/crossings/sg13g2/sqloop.toml law --corner NAME -j 1 --out buil
 signoff sim build/crossings/sg13g2/mul4q.toml dc --corner NAME -j 1 --out build/crossings/sg13g2/mul4q/NAME
 ```
 
-where build/crossings/sg13g2/BLOCK.toml is the block's configuration without its faults and without the rows that set their own supply or temperature, with the crossings added as corners of its own. That makes 80 runs, all with ngspice-45. A run that fails, or that gives no value of one of its bench's rows, fails the whole document. The layouts are those that make build writes, unchanged over the runs.
+where build/crossings/sg13g2/BLOCK.toml is the block's configuration without its faults, without the rows that set their own supply or temperature and without the rows held to some of the locked corners, with the crossings added as corners of its own. That makes 80 runs, all with ngspice-45. A run that fails, or that gives no value of one of its bench's rows, fails the whole document. The layouts are those that make build writes, unchanged over the runs.
 
 | block | layout | sha256 |
 |---|---|---|
@@ -174,7 +174,7 @@ The dc bench holds these rows. Each crossing's figures come from its run in buil
 
 ### At the worst crossing, ff_bcs_3v63_cold
 
-The mc and ac benches ran once in build/crossings/sg13g2/mul4q/worst, through `signoff sim build/crossings/sg13g2/mul4q.toml mc ac --corner ff_bcs_3v63_cold -j 4 --out build/crossings/sg13g2/mul4q/worst`. A row over mismatch samples takes 30 samples with signoff's fixed seeds and gives mean - 3 sigma and mean + 3 sigma.
+The mc and ac benches ran once in build/crossings/sg13g2/mul4q/worst, through `signoff sim build/crossings/sg13g2/mul4q.toml mc ac --corner ff_bcs_3v63_cold -j 2 --out build/crossings/sg13g2/mul4q/worst`. A row over mismatch samples takes 30 samples with signoff's fixed seeds and gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | values | unit | met |
 |---|---|---|---|---|
