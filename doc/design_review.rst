@@ -398,13 +398,13 @@ project's IHP rules, and its whole signoff run with faults.
        wiring gave 62.7 MHz
      - serious
      - L3 and L4 lie next to the bias pair under path B, which puts b's wiring at 16.1 fF and the
-       bandwidth at 50.73 MHz at ss_hot after extraction, a margin of 1.5 %. With L3 and L4 side by
+       bandwidth at 50.45 MHz at ss_hot after extraction, a margin of 0.9 %. With L3 and L4 side by
        side and the bias pair at the end of the row the margin was 3 %, and the mirrored order was
        kept for the matching of each loop to the bias pair
      - mul4q bandwidth and its six conditions at every corner in every whole run
    * - 40
      - The utilisation stays below the density target
-     - the laid-out redesign holds 609 um2 of device diffusion in 2419 um2, a utilisation of 25.2 %,
+     - the laid-out redesign holds 605 um2 of device diffusion in 2410 um2, a utilisation of 25.1 %,
        against the library's target of 60 % (finding 37)
      - low
      - the area row is met because the redesign has less than half the first design's diffusion;
@@ -480,7 +480,7 @@ project's IHP rules, and its whole signoff run with faults.
      - THD misses at fs, 1.71 V and -40 C
      - mul4q on SKY130 gave 3.15 % against 3 %
      - low
-     - the loop PMOS widened to 3.15 um, and a row keeps the case
+     - the loop PMOS widened to 3.07 um, and a row keeps the case
      - thd_fs_cold in every whole run
    * - 50
      - No input drive is named for the bandwidth
@@ -488,3 +488,9 @@ project's IHP rules, and its whole signoff run with faults.
      - low
      - the README names the drive beside the bandwidth
      - the README's mul4q section
+   * - 51
+     - A wider loop PMOS lost the gain at ss_cold
+     - 3.15 um gave 0.789 at (-10, -10) uA
+     - low
+     - the loop PMOS is 3.07 um, where both rows hold, and a row keeps the case
+     - gain_ss_cold in every whole run

@@ -131,7 +131,7 @@ def test_garbled_or_missing_values_fail(tmp_path):
 
 def test_the_chosen_attempts_are_the_redesign():
     offset = next(one for one in candidates.OFFSET_CANDIDATES if one.name == "path B at 1.3 times the area")
-    thd = next(one for one in candidates.THD_CANDIDATES if one.name == "loop PMOS at 3.15 um")
+    thd = next(one for one in candidates.THD_CANDIDATES if one.name == "loop PMOS at 3.07 um")
     assert candidates.design("sky130", thd, "stronger inversion", offset) == sizes.MUL4Q["sky130"]
 
 
@@ -248,8 +248,8 @@ def test_the_first_layouts_record_holds_rows_of_the_configuration():
     assert "c78e64cd10a1" in source
     assert rows["gain"] == (1.197, "ss_cold")
     assert rows["area"] == (9104.0, "the bounding box of mul4q")
-    # the crossings' rows came after the first layout was gone, so its record cannot hold them
-    assert set(candidates.row_limits()) - set(rows) == {"thd_fs_cold", "bandwidth_crossings"}
+    # these rows came after the first layout was gone, so its record cannot hold them
+    assert set(candidates.row_limits()) - set(rows) == {"thd_fs_cold", "bandwidth_crossings", "gain_ss_cold"}
 
 
 def test_the_sg13g2_attempts_start_at_its_first_sizes_and_reach_its_sizes():
@@ -272,23 +272,92 @@ def test_the_crossing_row_is_a_row_of_the_configuration():
     assert candidates.CROSSING in candidates.row_limits(candidates.CONFIG)
 
 
-def test_thd_pick_takes_the_least_worst_thd_within_the_offset_in_either_order():
+SHIFT = {"thd_fs_cold": (0.1, 0.1), "gain_ss_cold": (0.01, 0.005)}
+
+
+def test_the_held_row_is_a_row_of_the_configuration_at_one_corner():
+    assert candidates.HELD in candidates.row_limits(candidates.CONFIG)
+    assert candidates.held_corner() == "ss_cold"
+
+
+def test_a_held_row_missing_or_at_two_corners_fails(tmp_path):
+    config = tmp_path / "held.toml"
+    config.write_text('[[spec]]\nname = "gain"\nfigure = "dc.gain_ratio"\nmin = 0.8\n')
+    with pytest.raises(StudyError, match="has no row gain_ss_cold"):
+        candidates.held_corner(str(config))
+    config.write_text('[[spec]]\nname = "gain_ss_cold"\nfigure = "dc.gain_ratio"\nmin = 0.8\ncorners = ["ss_cold", "tt"]\n')
+    with pytest.raises(StudyError, match="holds 2 corners"):
+        candidates.held_corner(str(config))
+
+
+def test_thd_room_takes_the_worse_row_after_the_shift():
+    # 2.8 % moves to 2.9 %, a room of 0.1 / 3; 0.795 moves to 0.805, a room of 0.005 / 0.4
+    assert candidates.thd_room(2.8, [1.1, 1.16, 0.795], SHIFT) == pytest.approx(0.005 / 0.4)
+    assert candidates.thd_room(2.89, [1.1, 1.16, 0.799], SHIFT) == pytest.approx(0.01 / 3)
+    assert candidates.thd_room(2.91, [1.1, 1.16, 0.85], SHIFT) == pytest.approx(-0.01 / 3)
+    assert candidates.thd_room(2.5, [1.196, 0.9], SHIFT) == pytest.approx(-0.001 / 0.4)
+    assert candidates.thd_room(2.5, [0.789, 1.0], SHIFT) == pytest.approx(-0.001 / 0.4)
+
+
+def test_thd_room_without_a_row_fails():
+    with pytest.raises(StudyError, match="has no row gain_ss_cold"):
+        candidates.thd_room(2.5, [1.0], {"thd_fs_cold": (0.1, 0.1)})
+
+
+def test_thd_pick_takes_the_most_room_on_the_worse_row_within_the_offset_in_either_order():
     reference = {"gain": (0.4, "sf"), "thd": (2.4, "ss_hot"), "bandwidth": (74.0, "ss_hot"), "supply_current": (95.0, "tt")}
-    results = {"picked": reference, "balanced": dict(reference, thd=(2.7, "ss_hot")),
-               "corners only": dict(reference, thd=(2.5, "ss_hot")), "slow": dict(reference, bandwidth=(40.0, "ss_hot")),
-               "worse offset": dict(reference, thd=(2.6, "ss_hot"))}
-    crossing = {"picked": 3.14, "balanced": 2.72, "corners only": 2.9, "slow": 2.0, "worse offset": 2.65}
-    figures = {"picked": shares_of(3.0e-6, 0.7), "balanced": shares_of(3.29e-6, 0.7), "corners only": shares_of(3e-6, 0.7),
+    results = {"picked": reference, "balanced": reference, "wide": reference, "slow": dict(reference, bandwidth=(40.0, "ss_hot")),
+               "worse offset": reference}
+    crossing = {"picked": 3.0, "balanced": 2.86, "wide": 2.6, "slow": 2.8, "worse offset": 2.8}
+    held = {"picked": [1.1, 0.8], "balanced": [1.1, 0.795], "wide": [1.1, 0.78], "slow": [1.1, 0.81],
+            "worse offset": [1.1, 0.81]}
+    figures = {"picked": shares_of(3.0e-6, 0.7), "balanced": shares_of(3.29e-6, 0.7), "wide": shares_of(3e-6, 0.7),
                "slow": shares_of(3e-6, 0.7), "worse offset": shares_of(3.31e-6, 0.7)}
     for order in (list(results), list(reversed(results))):
-        assert candidates.pick_thd({name: results[name] for name in order}, figures, crossing, reference, 3e-6) == "balanced"
-    higher = dict(results, balanced=dict(reference, thd=(2.95, "ss_hot")))
-    for order in (list(higher), list(reversed(higher))):
-        assert candidates.pick_thd({name: higher[name] for name in order}, figures, crossing, reference, 3e-6) == \
-            "corners only"
+        assert candidates.pick_thd({name: results[name] for name in order}, figures, crossing, held, SHIFT, reference,
+                                   3e-6) == "balanced"
+    narrower = dict(held, wide=[1.1, 0.797])
+    for order in (list(results), list(reversed(results))):
+        assert candidates.pick_thd({name: results[name] for name in order}, figures, crossing, narrower, SHIFT,
+                                   reference, 3e-6) == "wide"
     with pytest.raises(StudyError, match="no attempt keeps the nominal rows and the offset"):
-        candidates.pick_thd({"slow": results["slow"], "worse offset": results["worse offset"]}, figures, crossing,
-                            reference, 3e-6)
+        candidates.pick_thd({"slow": results["slow"], "worse offset": results["worse offset"]}, figures, crossing, held,
+                            SHIFT, reference, 3e-6)
+
+
+def write_values(folder, netlist, rows):
+    (folder / "spec").mkdir(parents=True, exist_ok=True)
+    (folder / "spec" / "values.csv").write_text("row,where,value,unit,netlist\n" + "".join(
+        f"{name},{where},{value},1,{netlist}\n" for name, where, value in rows))
+
+
+def test_layout_shift_takes_each_rows_least_and_greatest_in_either_order(tmp_path):
+    crossing = ("thd_fs_cold", "fs temp=-40 vdd=1.71")
+    schematic = [crossing + (2.9,), ("gain_ss_cold", "ss_cold", 1.16), ("gain_ss_cold", "ss_cold", 0.79)]
+    layout = [crossing + (3.0,), ("gain_ss_cold", "ss_cold", 0.8), ("gain_ss_cold", "ss_cold", 1.17), ("gain", "sf", 0.4)]
+    for order in (1, -1):
+        write_values(tmp_path / "schematic", "schematic", schematic[::order])
+        write_values(tmp_path / "layout", "layout", layout[::order])
+        shift = candidates.layout_shift(tmp_path / "schematic", tmp_path / "layout")
+        assert shift["thd_fs_cold"] == pytest.approx((0.1, 0.1))
+        assert shift["gain_ss_cold"] == pytest.approx((0.01, 0.01))
+
+
+def test_layout_shift_without_a_row_or_from_the_wrong_netlist_fails(tmp_path):
+    write_values(tmp_path / "schematic", "schematic", [("thd_fs_cold", "fs", 2.9)])
+    write_values(tmp_path / "layout", "layout", [("thd_fs_cold", "fs", 3.0), ("gain_ss_cold", "ss_cold", 0.8)])
+    with pytest.raises(StudyError, match="holds no value of the row gain_ss_cold"):
+        candidates.layout_shift(tmp_path / "schematic", tmp_path / "layout")
+    with pytest.raises(StudyError, match="not the schematic"):
+        candidates.layout_shift(tmp_path / "layout", tmp_path / "schematic")
+    with pytest.raises(StudyError, match="missing"):
+        candidates.layout_shift(tmp_path / "nothing", tmp_path / "layout")
+
+
+def test_the_thd_step_needs_the_layouts_shift(tmp_path):
+    from jalquad import kit
+    with pytest.raises(StudyError, match="needs the layout's shift"):
+        candidates.candidates_data(kit.load("sky130"), tmp_path)
 
 
 def test_crossing_thd_takes_the_greatest_value_of_its_row_in_either_order(tmp_path):
@@ -416,6 +485,7 @@ def sky130_step_data(thd_picked):
     for step, choice in zip(steps, ("path B at 1.3 times the area", thd_picked)):
         found[step.figure] = {"results": {one.name: judged for one in step.attempts}, "figures": {}, "picked": choice,
                               "crossing": {one.name: 2.8 for one in step.attempts},
+                              "held": {one.name: [1.1, 1.16, 0.82] for one in step.attempts}, "shift": SHIFT,
                               "shares": {one.name: dict(shares_of(3e-6, 0.7), offset_groups={"path B mirror": 0.9e-6})
                                          for one in step.attempts}}
     return {"kit": "sky130", "results": {one.name: judged for one in nominal}, "chosen": "stronger inversion",
@@ -423,14 +493,17 @@ def sky130_step_data(thd_picked):
 
 
 def test_the_thd_step_gives_the_crossing_and_says_whether_sizes_py_carries_the_chain():
-    carried = "\n".join(candidates.candidates_section(sky130_step_data("loop PMOS at 3.15 um"), "sky130"))
+    carried = "\n".join(candidates.candidates_section(sky130_step_data("loop PMOS at 3.07 um"), "sky130"))
     assert "### THD at the crossing within the nominal rows and the offset" in carried
-    assert "| loop PMOS at 3.15 um | the loop and conveyor PMOS at W 3.15 um | 74.0 at ss_hot | 2.40 at ss_hot | 2.80 | yes |" \
-        in carried
+    assert "| loop PMOS at 3.15 um | the loop and conveyor PMOS at W 3.15 um | 74.0 at ss_hot | 2.40 at ss_hot | 2.80 | " \
+           "0.820 to 1.160 | +0.0333 | yes |" in carried
+    assert "(thd_fs_cold +0.100 at its least and +0.100 at its greatest; gain_ss_cold +0.010 at its least and +0.005 at " \
+           "its greatest)" in carried
     assert "The study picks path B at 1.3 times the area, the least offset of the attempts that keep the nominal rows.\n" \
         in carried
     assert carried.count("jalquad/blocks/sizes.py") == 1
-    assert "The study picks loop PMOS at 3.15 um, the least THD at the locked corners and the crossing of the attempts " \
-           "that keep the nominal rows and the offset. jalquad/blocks/sizes.py carries it as the redesign." in carried
+    assert "The study picks loop PMOS at 3.07 um, the most room on the worse of thd_fs_cold and gain_ss_cold after the " \
+           "layout's shift, of the attempts that keep the nominal rows and the offset. jalquad/blocks/sizes.py carries it " \
+           "as the redesign." in carried
     moved = "\n".join(candidates.candidates_section(sky130_step_data("as picked"), "sky130"))
     assert moved.count("does not carry it as the redesign, which must be set again") == 2

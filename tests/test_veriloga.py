@@ -134,7 +134,7 @@ def model_figures(multiplier, folder, fault=None):
     return figures(SKY130, deck(SKY130, "mul4q", behavioural(library, "mul4q"), multiplier_control()), folder / "run")
 
 
-@pytest.mark.xfail(strict=True, reason="the extracted multiplier's gain ratio at (-10, -10) uA, 0.571 at tt, misses the gain "
+@pytest.mark.xfail(strict=True, reason="the extracted multiplier's gain ratio at (-10, -10) uA, 0.580 at tt, misses the gain "
                                        "row (signoff/pending, mul4q_sky130:spec:gain)")
 def test_multiplier_model_matches_transistor_netlist(multiplier, netlist_figures, tmp_path):
     found = model_figures(multiplier, tmp_path)

@@ -134,17 +134,22 @@ SG13G2_GAIN = (
 )
 
 # SKY130's attempts at the THD with fs transistors at 1.71 V and -40 C, on top of its offset pick. A wider loop PMOS
-# raises the loops' K mismatch delta, which moves the HD2 of every corner the same way.
+# raises the loops' K mismatch delta, which moves the HD2 of every corner the same way and lowers the gain at (-10, -10)
+# uA at every corner.
 THD_CANDIDATES = (
     Candidate("as picked", "", {}),
+    Candidate("loop PMOS at 3.05 um", "the loop and conveyor PMOS at W 3.05 um", {"loop_p": ("pmos", 3.05e-6, 1.8e-6)}),
+    Candidate("loop PMOS at 3.07 um", "the loop and conveyor PMOS at W 3.07 um", {"loop_p": ("pmos", 3.07e-6, 1.8e-6)}),
     Candidate("loop PMOS at 3.1 um", "the loop and conveyor PMOS at W 3.1 um", {"loop_p": ("pmos", 3.1e-6, 1.8e-6)}),
     Candidate("loop PMOS at 3.12 um", "the loop and conveyor PMOS at W 3.12 um", {"loop_p": ("pmos", 3.12e-6, 1.8e-6)}),
     Candidate("loop PMOS at 3.15 um", "the loop and conveyor PMOS at W 3.15 um", {"loop_p": ("pmos", 3.15e-6, 1.8e-6)}),
     Candidate("loop PMOS at 3.2 um", "the loop and conveyor PMOS at W 3.2 um", {"loop_p": ("pmos", 3.2e-6, 1.8e-6)}),
 )
 
-# the configuration's row that judges the thd bench at a crossing of the specification's ranges
+# the configuration's row that judges the thd bench at a crossing of the specification's ranges, and its row that holds
+# the gain at the one corner where the widening costs it the row
 CROSSING = "thd_fs_cold"
+HELD = "gain_ss_cold"
 
 # the share of the offset pick's offset by which a later step's attempt may exceed it and still count
 OFFSET_ALLOWANCE = 0.1
@@ -385,11 +390,56 @@ def crossing_thd(spec):
     return max(found)
 
 
-def pick_thd(results, figures, crossing, reference, offset, config=CONFIG):
-    """The attempt whose THD at the locked corners and the crossing is least at its worst, among those that keep the
-    reference's nominal rows and an offset within the allowance over offset."""
+def held_corner(config=CONFIG):
+    """The one corner of the configuration's row HELD."""
+    found = [spec for spec in configuration.read(config).get("spec", []) if spec.get("name") == HELD]
+    if not found:
+        raise StudyError(f"{config} has no row {HELD}")
+    corners = found[0].get("corners", [])
+    if len(corners) != 1:
+        raise StudyError(f"the row {HELD} of {config} holds {len(corners)} corners, and the THD step takes one")
+    return corners[0]
+
+
+def layout_shift(redesign_run, layout_run, config=CONFIG):
+    """For CROSSING and HELD, the whole run's least and greatest value of the row less the schematic run's, at the sizes
+    that both runs take."""
+    runs = ((Path(redesign_run), "schematic"), (Path(layout_run), "layout"))
+    values = [read_values(run / "spec", netlist) for run, netlist in runs]
+    found = {}
+    for name in (CROSSING, HELD):
+        taken = []
+        for (run, _), one in zip(runs, values):
+            row_values = [value for row_name, _, value in one if row_name == name]
+            if not row_values:
+                raise StudyError(f"{run / 'spec' / 'values.csv'} holds no value of the row {name}")
+            taken.append(row_values)
+        schematic, layout = taken
+        found[name] = (min(layout) - min(schematic), max(layout) - max(schematic))
+    return found
+
+
+def thd_room(crossing, held, shift, config=CONFIG):
+    """The room that an attempt leaves on the worse of the rows CROSSING and HELD, each value moved by the layout's
+    shift of its row: the least by the least value's shift, the greatest by the greatest's."""
+    limits = row_limits(config)
+    rooms = []
+    for name, values in ((CROSSING, [crossing]), (HELD, held)):
+        if name not in limits:
+            raise StudyError(f"{config} has no row {name}")
+        if name not in shift:
+            raise StudyError(f"the layout's shift has no row {name}")
+        low, high, _ = limits[name]
+        least, greatest = shift[name]
+        rooms += [room(min(values) + least, low, high), room(max(values) + greatest, low, high)]
+    return min(rooms)
+
+
+def pick_thd(results, figures, crossing, held, shift, reference, offset, config=CONFIG):
+    """The attempt with the most room on the worse of its THD at the crossing and its gain at the held corner after the
+    layout's shift, among those that keep the reference's nominal rows and an offset within the allowance over offset."""
     kept = kept_within(results, figures, reference, offset, OFFSET_ALLOWANCE, config)
-    return min(kept, key=lambda name: max(results[name]["thd"][0], crossing[name]))
+    return max(kept, key=lambda name: thd_room(crossing[name], held[name], shift, config))
 
 
 def step_pick(step, found, reference, offset, config=CONFIG):
@@ -397,13 +447,17 @@ def step_pick(step, found, reference, offset, config=CONFIG):
     if step.figure == "offset":
         return pick_offset(found["results"], {name: one["offset"] for name, one in found["shares"].items()}, reference, config)
     if step.figure == "thd":
-        return pick_thd(found["results"], found["shares"], found["crossing"], reference, offset, config)
+        return pick_thd(found["results"], found["shares"], found["crossing"], found["held"], found["shift"], reference,
+                        offset, config)
     return pick_gain(found["results"], found["shares"], reference, offset, config)
 
 
-def candidates_data(kit, root, workers=2):
+def candidates_data(kit, root, workers=2, shift=None):
+    """Every attempt's figures and each step's pick. shift is the layout's shift of layout_shift, which a THD step needs."""
     nominal, steps = attempts(kit.name)
     config = config_of(kit.name)
+    if shift is None and any(step.figure == "thd" for step in steps):
+        raise StudyError(f"the THD step of mul4q on {kit.name} needs the layout's shift of the rows {CROSSING} and {HELD}")
     results, figures = {}, {}
     for candidate in nominal:
         spec = simulate(kit, candidate, Path(root) / "candidates", workers)
@@ -412,13 +466,14 @@ def candidates_data(kit, root, workers=2):
     chosen, _ = pick(results, config)
     bases, offset, found = [chosen], None, {}
     for step in steps:
-        one = {"results": {}, "figures": {}, "shares": {}, "crossing": {}}
+        one = {"results": {}, "figures": {}, "shares": {}, "crossing": {}, "held": {}, "shift": shift}
         for candidate in step.attempts:
             folder = Path(root) / step.figure / slug(candidate.name)
             spec = simulate(kit, candidate, Path(root) / step.figure, workers, bases)
             one["figures"][candidate.name] = {corner.name: corner_rows(spec, corner.name) for corner in kit.corners}
             if step.figure == "thd":
                 one["crossing"][candidate.name] = crossing_thd(spec)
+                one["held"][candidate.name] = one["figures"][candidate.name][held_corner(config)]["gain"]
             one["results"][candidate.name] = worst(one["figures"][candidate.name], config)
             one["shares"][candidate.name] = tt_shares(kit, design(kit.name, candidate, *bases),
                                                       one["figures"][candidate.name]["tt"]["iout0"], folder, workers)
@@ -507,11 +562,17 @@ def step_lines(data, step, bases, kit_name, last, chain):
                 "offset's pick.")
         least = "the least gain spread of the attempts that keep the nominal rows and the offset"
     elif step.figure == "thd":
+        corner = held_corner(config)
+        moved = "; ".join(f"{name} {found['shift'][name][0]:+.3f} at its least and {found['shift'][name][1]:+.3f} at its "
+                          "greatest" for name in (CROSSING, HELD))
         text = (f"The THD at the crossing of the configuration's row {CROSSING} is sized last, on top of {before}, "
-                f"{step.levers}. Each attempt is judged on the nominal rows and the offset as above, and by the greater of "
-                f"its THD at the locked corners and its THD at the crossing. {keeping}, and keeps the offset within "
-                f"{OFFSET_ALLOWANCE:.0%} over that of the offset's pick.")
-        least = "the least THD at the locked corners and the crossing of the attempts that keep the nominal rows and the offset"
+                f"{step.levers}, which trades it against the gain at {corner} that the row {HELD} holds. Each attempt is "
+                "judged on the nominal rows and the offset as above, and by the room that it leaves on the worse of those "
+                "two rows once each value is moved by the layout's shift. The shift of a row is the least and the "
+                "greatest value of the latest whole run less those of the redesign on its schematic "
+                f"({moved}). {keeping}, and keeps the offset within {OFFSET_ALLOWANCE:.0%} over that of the offset's pick.")
+        least = (f"the most room on the worse of {CROSSING} and {HELD} after the layout's shift, of the attempts that keep "
+                 "the nominal rows and the offset")
     else:
         text = (f"The offset is sized next, on top of {before}, {step.levers}. Each attempt is judged on the "
                 "nominal rows as above and by |Iout(0, 0)| + 3 sigma at tt from the shares of the Offset section's method. "
@@ -519,7 +580,8 @@ def step_lines(data, step, bases, kit_name, last, chain):
         least = "the least offset of the attempts that keep the nominal rows"
     lines = ["", f"### {step.title}", "", text, ""]
     columns = ["attempt", "change", "bandwidth (MHz)", "THD (%)"]
-    columns += ["THD at the crossing (%)"] if step.figure == "thd" else []
+    if step.figure == "thd":
+        columns += ["THD at the crossing (%)", f"gain at {held_corner(config)}", "room after the shift"]
     columns += ["keeps the nominal rows", "offset at tt (uA)"]
     columns += ["gain 3 sigma at tt", "largest share"] if step.figure == "gain" else ["largest share (uA)"]
     lines += heading(columns)
@@ -529,7 +591,10 @@ def step_lines(data, step, bases, kit_name, last, chain):
         one = shares[candidate.name]
         cells = [candidate.name, candidate.lever or sized_parts(start),
                  f"{judged['bandwidth'][0]:.1f} at {judged['bandwidth'][1]}", f"{judged['thd'][0]:.2f} at {judged['thd'][1]}"]
-        cells += [f"{found['crossing'][candidate.name]:.2f}"] if step.figure == "thd" else []
+        if step.figure == "thd":
+            held = found["held"][candidate.name]
+            cells += [f"{found['crossing'][candidate.name]:.2f}", f"{min(held):.3f} to {max(held):.3f}",
+                      f"{thd_room(found['crossing'][candidate.name], held, found['shift'], config):+.4f}"]
         cells += ["yes" if keeps(judged, reference, config) else "no", f"{one['offset'] * 1e6:.2f}"]
         if step.figure == "gain":
             largest = max(one["gain_groups"], key=one["gain_groups"].get)

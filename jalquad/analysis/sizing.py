@@ -17,8 +17,8 @@ from ..blocks import sizes
 from . import bias, ngspice, rows
 from .area import area_section
 from .bound_table import bound_data, bound_section
-from .candidates import (candidates_data, candidates_section, comparison_section, read_record, read_values, row_limits,
-                         whole_run)
+from .candidates import (candidates_data, candidates_section, comparison_section, layout_shift, read_record, read_values,
+                         row_limits, whole_run)
 from .compliance import compliance, compliance_section
 from .copy_trim import trim_section, untrimmed_gains
 from .devices import device_section, device_tables, mismatch_check, mismatch_slopes, other_mismatch
@@ -48,11 +48,11 @@ DEFAULTS = {
 
 
 # The form of the saved figures, which a change to what collect keeps must raise, so that --reuse refuses older ones.
-SAVED_LAYOUT = 3
+SAVED_LAYOUT = 4
 
 
-def collect(kit, root, workers, extracted=None):
-    """Every simulation of the study, into one mapping."""
+def collect(kit, root, workers, extracted=None, shift=None):
+    """Every simulation of the study, into one mapping. shift is the layout's shift that the THD step takes."""
     design = table(kit.name)
     laid_out = kit.name in LAID_OUT
     capacitors = wiring(extracted) if laid_out else []
@@ -73,7 +73,7 @@ def collect(kit, root, workers, extracted=None):
         "bias": bias.section(kit, Path(root) / "bias", workers) if laid_out else bias_reference(kit),
         "untrimmed": untrimmed_gains(kit, design, root, workers),
         "path_b": path_b_check(kit, design, path_b_currents(op["tt"]["devices"]), root, workers=workers),
-        "candidates": candidates_data(kit, root, workers),
+        "candidates": candidates_data(kit, root, workers, shift),
         "bound": bound_data(kit, design, op, instances, sens, slopes, min(bands["tt"])),
         "distortion": distortion_data(kit, design, root, workers, op),
     }
@@ -293,7 +293,8 @@ def main(argv=None):
                                  "run the study without --reuse")
         else:
             options.root.mkdir(parents=True, exist_ok=True)
-            data = collect(kit, options.root, options.workers, options.extracted)
+            shift = layout_shift(options.redesign_run, options.layout_run) if kit.name in LAID_OUT else None
+            data = collect(kit, options.root, options.workers, options.extracted, shift)
             saved.write_bytes(pickle.dumps(data))
         runs = {name: getattr(options, name) for name in ("redesign_run", "layout_run", "first", "sky130_run")}
         text = report(kit, data, "python -m jalquad.analysis.sizing " + " ".join(argv if argv is not None else sys.argv[1:]),

@@ -37,13 +37,14 @@ MUL4Q_FINGERS = {"nfingers": 1, "pfingers": 1}
 
 # mul4q's sizes, the redesign that the sizing study of mul4q on SKY130 chose from its attempts at the nominal rows and
 # then at the offset. The entries mean what they mean in FIRST. L1 and L2 run at the full IB with the inputs unscaled,
-# so that L2's input stays within twice its bias. The loop PMOS is 3.15 um wide rather than 3.02 um, which raises the
-# loops' K mismatch delta by about 0.03 and so the HD2 of every corner, bringing the THD with fs transistors at 1.71 V
-# and -40 C within its row while the locked corners keep a tenth of the limit.
+# so that L2's input stays within twice its bias. The loop PMOS is 3.07 um wide rather than 3.02 um, which raises the
+# loops' K mismatch delta and so the HD2 of every corner, bringing the THD with fs transistors at 1.71 V and -40 C within
+# its row. The same delta lowers the gain at (-10, -10) uA, which at ss_cold stays within the gain row only up to about
+# 3.07 um, so both rows hold there with little room.
 MUL4Q = {
     "sky130": dict(
         FIRST["sky130"],
-        loop_n=("nmos", 0.42e-6, 1.8e-6), loop_p=("pmos", 3.15e-6, 1.8e-6), loop_units=4, input_scale=1.0, trim=0.95,
+        loop_n=("nmos", 0.42e-6, 1.8e-6), loop_p=("pmos", 3.07e-6, 1.8e-6), loop_units=4, input_scale=1.0, trim=0.95,
         copy_p=("pmos", 2.5e-6, 0.5e-6), copy_n=("nmos", 1.5e-6, 0.5e-6),
         path_b=("nmos", 2e-6, 1e-6), cascode=("nmos", 2e-6, 0.35e-6),
     ),

@@ -29,8 +29,8 @@ MEASURED = {
         "ib": 10e-6, "rin": 6757.1, "drop": 1.31849, "iref": 0.918393,
     },
     ("mul4q", "sky130"): {
-        "cell": {"wn": 0.42e-6, "ln": 1.8e-6, "wp": 3.15e-6, "lp": 1.8e-6, "nfingers": 1, "pfingers": 1, "outputs": 2},
-        "ib": 10e-6, "rin": 13945.4, "drop": 0.783004, "iref": 0.544311, "pole": 76.092e6, "idd": 71.896e-6,
+        "cell": {"wn": 0.42e-6, "ln": 1.8e-6, "wp": 3.07e-6, "lp": 1.8e-6, "nfingers": 1, "pfingers": 1, "outputs": 2},
+        "ib": 10e-6, "rin": 14028.1, "drop": 0.782938, "iref": 0.544311, "pole": 76.194e6, "idd": 71.8605e-6,
     },
     ("mul4q", "sg13g2"): {
         "cell": {"wn": 0.375e-6, "ln": 0.9e-6, "wp": 2.25e-6, "lp": 0.9e-6, "nfingers": 1, "pfingers": 1, "outputs": 2},

@@ -112,7 +112,7 @@ included, and `make crossings KIT=sg13g2 WORKERS=4` took 48 s.
 
 The crossings on SKY130 found sqloop's linear term below its row with fs transistors at -40 C,
 which the wider loop PMOS mended, and the configuration keeps that crossing as its corner fs_cold.
-They find mul4q's gain below its row at 36 of 40 crossings, a row that the locked corners miss too
+They find mul4q's gain below its row at 34 of 40 crossings, a row that the locked corners miss too
 and that signoff/pending lists with its worst crossing. On SG13G2 no row misses at a crossing. The
 passive corners change no figure, because neither block holds a resistor or a capacitor.
 
@@ -238,7 +238,7 @@ Rin from (13) and the limit (10) of 4 IB as the same soft clamp. On both blocks 
 pin at its measured voltage at any `ib`.
 
 On SKY130, (13) at 10 uA and at the K of the bias pair's NMOS at its operating point, 93.4 uA/V^2 in
-`make proof KIT=sky130`, gives 16.4 kohm at ix, while the cell has 13.9 kohm. Each model therefore takes the K at
+`make proof KIT=sky130`, gives 16.4 kohm at ix, while the cell has 14.0 kohm. Each model therefore takes the K at
 which (13) gives the measured Rin at 10 uA.
 
 #### Use
@@ -273,11 +273,11 @@ on another machine.
 | parameter | meaning | mul4q, SKY130 | mul4q, SG13G2 | sqloop, SKY130 | sqloop, SG13G2 |
 |---|---|---|---|---|---|
 | ib | bias current IB, the current into iref | 10 uA | 10 uA | 10 uA | 10 uA |
-| k | K at which (13) gives the measured Rin | 128.6 uA/V^2 | 133.6 uA/V^2 | 219.8 uA/V^2 | 136.9 uA/V^2 |
+| k | K at which (13) gives the measured Rin | 127.0 uA/V^2 | 133.6 uA/V^2 | 219.8 uA/V^2 | 136.9 uA/V^2 |
 | drop | input's rest voltage below vdd | 0.783 V | 1.320 V | 0.697 V | 1.318 V |
 | vref | voltage of iref | 0.544 V | 0.741 V | 0.532 V | 0.918 V |
-| pole | pole of the product part | 76.1 MHz | 80.1 MHz | | |
-| supply | supply current at zero input over ib | 7.190 | 7.533 | | |
+| pole | pole of the product part | 76.2 MHz | 80.1 MHz | | |
+| supply | supply current at zero input over ib | 7.186 | 7.533 | | |
 
 The default of `ib` is the block's own `ib`. A user who sets `ib` on the model card gets a model at that bias, in
 which the product, Rin, the input limit and the supply current follow `ib`, and `drop` and `pole` stay as
@@ -288,7 +288,7 @@ transistor views do not change with it.
 
 The model carries no feedthrough from an input to iout, and its product part has one pole. Its gain ratio is 1 at
 every point, where the cell's misses the gain row at (-10, -10) uA. Its supply current is the value at zero input,
-71.9 uA, where the cell draws 69.2 to 91.6 uA over the grid at tt.
+71.9 uA, where the cell draws 69.1 to 91.6 uA over the grid at tt.
 
 #### Verification
 
@@ -299,12 +299,12 @@ strict expected failure until that row is met.
 
 | figure | model | transistor netlist | rule |
 |---|---|---|---|
-| gain ratio at (+10, +10) uA | 0.999 | 1.004 | each within the gain row |
-| gain ratio at (+10, -10) uA | 0.999 | 1.012 | each within the gain row |
-| gain ratio at (-10, +10) uA | 0.999 | 1.012 | each within the gain row |
-| gain ratio at (-10, -10) uA | 0.999 | 0.571 | each within the gain row |
-| Rin at Ix = 0 | 13.95 kohm | 13.95 kohm | ratio within the proof's band for Rin |
-| product part's -3 dB frequency | 76.10 MHz | 76.09 MHz | within 20 % |
+| gain ratio at (+10, +10) uA | 0.999 | 0.995 | each within the gain row |
+| gain ratio at (+10, -10) uA | 0.999 | 1.011 | each within the gain row |
+| gain ratio at (-10, +10) uA | 0.999 | 1.011 | each within the gain row |
+| gain ratio at (-10, -10) uA | 0.999 | 0.580 | each within the gain row |
+| Rin at Ix = 0 | 14.03 kohm | 14.03 kohm | ratio within the proof's band for Rin |
+| product part's -3 dB frequency | 76.20 MHz | 76.19 MHz | within 20 % |
 
 These figures are printed by `.venv/bin/python -m pytest -q -s tests/test_veriloga.py -k matches`. A model whose
 product is doubled, or whose pole is ten times higher, fails the comparison beyond what the cell misses on its own, and a garbled model fails to compile
@@ -357,7 +357,7 @@ run's.
 
 | block | kit | device diffusion (um^2) | area (um^2) | utilisation |
 |---|---|---|---|---|
-| mul4q | SKY130 | 608.9 | 2419 | 0.252 |
+| mul4q | SKY130 | 605.4 | 2410 | 0.251 |
 | mul4q | SG13G2 | 339.5 | 2611 | 0.130 |
 | sqloop | SKY130 | 423.2 | 1005 | 0.421 |
 | sqloop | SG13G2 | 59.2 | 394.6 | 0.150 |
@@ -417,7 +417,7 @@ PMOS source stands beside the PMOS copies at the bottom.
 
 | part | SKY130 | SG13G2 |
 |---|---|---|
-| loop unit, NMOS and PMOS (um) | 0.42 / 1.8 and 3.15 / 1.8 | 0.375 / 0.9 and 2.25 / 0.9 |
+| loop unit, NMOS and PMOS (um) | 0.42 / 1.8 and 3.07 / 1.8 | 0.375 / 0.9 and 2.25 / 0.9 |
 | loop NMOS body | isolated p-well on s | substrate |
 | copies, PMOS and NMOS (um) | 2.5 / 0.5 and 1.5 / 0.5 | 2.5 / 0.5 and 1 / 2 |
 | copy ratio | 0.95, by two trim fingers in each copy's diode | 1, without trim fingers |
@@ -468,7 +468,7 @@ the sizes of the sizing study and laid out as one cell. In the set-up's environm
 from jalquad import kit, blocks
 
 k = kit.load("sky130")
-sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.42e-6, ln=1.8e-6, wp=3.15e-6, lp=1.8e-6, nfingers=1, pfingers=1)
+sq = blocks.SquaringLoop(k, ib=10e-6, wn=0.42e-6, ln=1.8e-6, wp=3.07e-6, lp=1.8e-6, nfingers=1, pfingers=1)
 mul = blocks.Multiplier4Q(k, loop=sq, bias=blocks.BiasTree(k, outputs=2))
 mul.write("build/sky130")
 ```
@@ -513,7 +513,7 @@ share one diffusion whose drain columns are all vdd, so that two fingers share e
 and the conveyors' NMOS lie in their own diffusions at its ends. All of them share one isolated
 p-well on s.
 
-The layout is six rows inside one guard ring, 54.84 um by 43.86 um. The floor plan of each kit, the
+The layout is six rows inside one guard ring, 54.84 um by 43.955 um. The floor plan of each kit, the
 entry of `FLOOR` in jalquad/blocks/sizes.py, names the instances of each row from the bottom, and the
 block refuses a plan that leaves out one of its instances or names one twice. Nets whose tracks do not overlap share a lane of a
 wiring channel, and a net in more than one channel has a metal3 spine over the rows near its
@@ -646,7 +646,11 @@ and are judged through `signoff sim` on their schematics at every corner. The at
 the most rows, then the most with a tenth of the limit to spare, is kept, and the offset is then
 sized within the rows it meets. The THD at the crossing that the configuration's row thd_fs_cold
 holds, fs transistors at 1.71 V and -40 C, is sized last by the loop PMOS's width, within the
-nominal rows and a tenth over the offset's pick. The bound table gives, for each candidate
+nominal rows and a tenth over the offset's pick. A wider PMOS lowers that THD and the gain at
+(-10, -10) uA, which the row gain_ss_cold holds at ss_cold, so the study keeps the width with the
+most room on the worse of the two rows. It moves each schematic figure by the layout's shift, the
+difference between the two runs of the last section at the present sizes, so both runs must be
+of those sizes. The bound table gives, for each candidate
 structure, the least gain spread and offset that the mirror constant allows at 50 MHz and at the
 bandwidth the design reaches.
 

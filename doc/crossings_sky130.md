@@ -27,12 +27,12 @@ signoff sim build/crossings/sky130/sqloop.toml law --corner NAME -j 1 --out buil
 signoff sim build/crossings/sky130/mul4q.toml dc --corner NAME -j 1 --out build/crossings/sky130/mul4q/NAME
 ```
 
-where build/crossings/sky130/BLOCK.toml is the block's configuration without its faults and without the rows that set their own supply or temperature, with the crossings added as corners of its own. That makes 80 runs, all with ngspice-45. A run that fails, or that gives no value of one of its bench's rows, fails the whole document. The layouts are those that make build writes, unchanged over the runs.
+where build/crossings/sky130/BLOCK.toml is the block's configuration without its faults, without the rows that set their own supply or temperature and without the rows held to some of the locked corners, with the crossings added as corners of its own. That makes 80 runs, all with ngspice-45. A run that fails, or that gives no value of one of its bench's rows, fails the whole document. The layouts are those that make build writes, unchanged over the runs.
 
 | block | layout | sha256 |
 |---|---|---|
 | sqloop | build/sky130/sqloop.gds | 1cfb1709daeda4a40b44b2ff787532906a4146551e2842e35a0cda9006c55cda |
-| mul4q | build/sky130/mul4q.gds | 408677edd9c225183ee345479d8035c3b40218e34a483a22d9a725707492c379 |
+| mul4q | build/sky130/mul4q.gds | be8909228a44a76aa0e6c870cc74044417ecd10fafbc739c8d8a875e76ac7781 |
 
 ## Judging
 
@@ -123,71 +123,71 @@ The dc bench holds these rows. Each crossing's figures come from its run in buil
 
 | crossing | gain | supply_current | rin_flatness |
 |---|---|---|---|
-| tt_low_1v71_cold | 0.74935 missed | 87.302 met | 0.72395 missed (stretch) |
-| tt_low_1v71_hot | 0.47649 missed | 92.429 met | 0.76707 missed (stretch) |
-| tt_low_1v89_cold | 0.63114 missed | 89.726 met | 0.73111 missed (stretch) |
-| tt_low_1v89_hot | 0.32541 missed | 94.028 met | 0.76747 missed (stretch) |
-| tt_high_1v71_cold | 0.74935 missed | 87.302 met | 0.72395 missed (stretch) |
-| tt_high_1v71_hot | 0.47649 missed | 92.429 met | 0.76707 missed (stretch) |
-| tt_high_1v89_cold | 0.63114 missed | 89.726 met | 0.73111 missed (stretch) |
-| tt_high_1v89_hot | 0.32541 missed | 94.028 met | 0.76747 missed (stretch) |
-| ss_low_1v71_cold | 0.78874 missed | 78.539 met | 0.61241 missed (stretch) |
-| ss_low_1v71_hot | 0.48586 missed | 89.336 met | 0.71507 missed (stretch) |
-| ss_low_1v89_cold | 0.55607 missed | 86.772 met | 0.65909 missed (stretch) |
-| ss_low_1v89_hot | 0.22909 missed | 91.737 met | 0.71667 missed (stretch) |
-| ss_high_1v71_cold | 0.78874 missed | 78.539 met | 0.61241 missed (stretch) |
-| ss_high_1v71_hot | 0.48586 missed | 89.336 met | 0.71507 missed (stretch) |
-| ss_high_1v89_cold | 0.55607 missed | 86.772 met | 0.65909 missed (stretch) |
-| ss_high_1v89_hot | 0.22909 missed | 91.737 met | 0.71667 missed (stretch) |
-| ff_low_1v71_cold | 0.80286 met | 90.737 met | 0.80162 met |
-| ff_low_1v71_hot | 0.54081 missed | 95.172 met | 0.81744 met |
-| ff_low_1v89_cold | 0.72142 missed | 92.585 met | 0.80787 met |
-| ff_low_1v89_hot | 0.44497 missed | 96.58 met | 0.81929 met |
-| ff_high_1v71_cold | 0.80286 met | 90.737 met | 0.80162 met |
-| ff_high_1v71_hot | 0.54081 missed | 95.172 met | 0.81744 met |
-| ff_high_1v89_cold | 0.72142 missed | 92.585 met | 0.80787 met |
-| ff_high_1v89_hot | 0.44497 missed | 96.58 met | 0.81929 met |
-| sf_low_1v71_cold | 0.59174 missed | 79.323 met | 0.53977 missed (stretch) |
-| sf_low_1v71_hot | 0.28628 missed | 88.636 met | 0.6931 missed (stretch) |
-| sf_low_1v89_cold | 0.47652 missed | 84.281 met | 0.58216 missed (stretch) |
-| sf_low_1v89_hot | 0.19995 missed | 90.144 met | 0.69507 missed (stretch) |
-| sf_high_1v71_cold | 0.59174 missed | 79.323 met | 0.53977 missed (stretch) |
-| sf_high_1v71_hot | 0.28628 missed | 88.636 met | 0.6931 missed (stretch) |
-| sf_high_1v89_cold | 0.47652 missed | 84.281 met | 0.58216 missed (stretch) |
-| sf_high_1v89_hot | 0.19995 missed | 90.144 met | 0.69507 missed (stretch) |
-| fs_low_1v71_cold | 0.59131 missed | 90.557 met | 0.79275 missed (stretch) |
-| fs_low_1v71_hot | 0.59432 missed | 95.279 met | 0.79137 missed (stretch) |
-| fs_low_1v89_cold | 0.82681 met | 93.253 met | 0.80903 met |
-| fs_low_1v89_hot | 0.54387 missed | 97.456 met | 0.79758 missed (stretch) |
-| fs_high_1v71_cold | 0.59131 missed | 90.557 met | 0.79275 missed (stretch) |
-| fs_high_1v71_hot | 0.59432 missed | 95.279 met | 0.79137 missed (stretch) |
-| fs_high_1v89_cold | 0.82681 met | 93.253 met | 0.80903 met |
-| fs_high_1v89_hot | 0.54387 missed | 97.456 met | 0.79758 missed (stretch) |
+| tt_low_1v71_cold | 0.75873 missed | 87.244 met | 0.72941 missed (stretch) |
+| tt_low_1v71_hot | 0.4879 missed | 92.395 met | 0.77298 missed (stretch) |
+| tt_low_1v89_cold | 0.63867 missed | 89.711 met | 0.73713 missed (stretch) |
+| tt_low_1v89_hot | 0.3352 missed | 94.012 met | 0.77363 missed (stretch) |
+| tt_high_1v71_cold | 0.75873 missed | 87.244 met | 0.72941 missed (stretch) |
+| tt_high_1v71_hot | 0.4879 missed | 92.395 met | 0.77298 missed (stretch) |
+| tt_high_1v89_cold | 0.63867 missed | 89.711 met | 0.73713 missed (stretch) |
+| tt_high_1v89_hot | 0.3352 missed | 94.012 met | 0.77363 missed (stretch) |
+| ss_low_1v71_cold | 0.80086 met | 78.316 met | 0.61571 missed (stretch) |
+| ss_low_1v71_hot | 0.49619 missed | 89.251 met | 0.72041 missed (stretch) |
+| ss_low_1v89_cold | 0.56379 missed | 86.733 met | 0.66475 missed (stretch) |
+| ss_low_1v89_hot | 0.23984 missed | 91.71 met | 0.72257 missed (stretch) |
+| ss_high_1v71_cold | 0.80086 met | 78.316 met | 0.61571 missed (stretch) |
+| ss_high_1v71_hot | 0.49619 missed | 89.251 met | 0.72041 missed (stretch) |
+| ss_high_1v89_cold | 0.56379 missed | 86.733 met | 0.66475 missed (stretch) |
+| ss_high_1v89_hot | 0.23984 missed | 91.71 met | 0.72257 missed (stretch) |
+| ff_low_1v71_cold | 0.812 met | 90.719 met | 0.80756 met |
+| ff_low_1v71_hot | 0.55206 missed | 95.152 met | 0.82352 met |
+| ff_low_1v89_cold | 0.72913 missed | 92.58 met | 0.81412 met |
+| ff_low_1v89_hot | 0.45456 missed | 96.57 met | 0.82556 met |
+| ff_high_1v71_cold | 0.812 met | 90.719 met | 0.80756 met |
+| ff_high_1v71_hot | 0.55206 missed | 95.152 met | 0.82352 met |
+| ff_high_1v89_cold | 0.72913 missed | 92.58 met | 0.81412 met |
+| ff_high_1v89_hot | 0.45456 missed | 96.57 met | 0.82556 met |
+| sf_low_1v71_cold | 0.60158 missed | 79.125 met | 0.54344 missed (stretch) |
+| sf_low_1v71_hot | 0.2958 missed | 88.592 met | 0.69896 missed (stretch) |
+| sf_low_1v89_cold | 0.48226 missed | 84.223 met | 0.58752 missed (stretch) |
+| sf_low_1v89_hot | 0.20754 missed | 90.121 met | 0.70102 missed (stretch) |
+| sf_high_1v71_cold | 0.60158 missed | 79.125 met | 0.54344 missed (stretch) |
+| sf_high_1v71_hot | 0.2958 missed | 88.592 met | 0.69896 missed (stretch) |
+| sf_high_1v89_cold | 0.48226 missed | 84.223 met | 0.58752 missed (stretch) |
+| sf_high_1v89_hot | 0.20754 missed | 90.121 met | 0.70102 missed (stretch) |
+| fs_low_1v71_cold | 0.58341 missed | 90.503 met | 0.79746 missed (stretch) |
+| fs_low_1v71_hot | 0.58708 missed | 95.226 met | 0.7964 missed (stretch) |
+| fs_low_1v89_cold | 0.81903 met | 93.24 met | 0.81502 met |
+| fs_low_1v89_hot | 0.55744 missed | 97.438 met | 0.80348 met |
+| fs_high_1v71_cold | 0.58341 missed | 90.503 met | 0.79746 missed (stretch) |
+| fs_high_1v71_hot | 0.58708 missed | 95.226 met | 0.7964 missed (stretch) |
+| fs_high_1v89_cold | 0.81903 met | 93.24 met | 0.81502 met |
+| fs_high_1v89_hot | 0.55744 missed | 97.438 met | 0.80348 met |
 
 ### Worst crossing of each row
 
 | row | crossing | figure | unit | met |
 |---|---|---|---|---|
-| gain | sf_low_1v89_hot | 0.19995 | 1 | no |
-| supply_current | fs_low_1v89_hot | 97.456 | uA | yes |
-| rin_flatness | sf_low_1v71_cold | 0.53977 | 1 | no |
+| gain | sf_low_1v89_hot | 0.20754 | 1 | no |
+| supply_current | fs_low_1v89_hot | 97.438 | uA | yes |
+| rin_flatness | sf_low_1v71_cold | 0.54344 | 1 | no |
 
 ### At the worst crossing, sf_low_1v89_hot
 
-The mc and ac benches ran once in build/crossings/sky130/mul4q/worst, through `signoff sim build/crossings/sky130/mul4q.toml mc ac --corner sf_low_1v89_hot -j 4 --out build/crossings/sky130/mul4q/worst`. A row over mismatch samples takes 30 samples with signoff's fixed seeds and gives mean - 3 sigma and mean + 3 sigma.
+The mc and ac benches ran once in build/crossings/sky130/mul4q/worst, through `signoff sim build/crossings/sky130/mul4q.toml mc ac --corner sf_low_1v89_hot -j 2 --out build/crossings/sky130/mul4q/worst`. A row over mismatch samples takes 30 samples with signoff's fixed seeds and gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | values | unit | met |
 |---|---|---|---|---|
-| offset | at least -1 and at most 1 | -3.2555, 3.3288 | uA | no |
-| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.066575, 2.3536 | 1 | no |
-| gain_mismatch_pm | at least 0.8 and at most 1.2 | -0.017089, 1.8131 | 1 | no |
-| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.20162, 1.9685 | 1 | no |
-| gain_mismatch_mm | at least 0.8 and at most 1.2 | -1.4447, 1.7581 | 1 | no |
-| offset_stretch (stretch) | at least -0.25 and at most 0.25 | -3.2555, 3.3288 | uA | no |
-| bandwidth | at least 50 | 60.36 to 10000 | MHz | yes |
-| bandwidth_x_pos | at least 50 | 441.5 | MHz | yes |
-| bandwidth_x_neg | at least 50 | 60.36 | MHz | yes |
+| offset | at least -1 and at most 1 | -2.8651, 2.5662 | uA | no |
+| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.30876, 2.0801 | 1 | no |
+| gain_mismatch_pm | at least 0.8 and at most 1.2 | 0.022443, 1.9918 | 1 | no |
+| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.039301, 1.8689 | 1 | no |
+| gain_mismatch_mm | at least 0.8 and at most 1.2 | -0.9041, 1.5084 | 1 | no |
+| offset_stretch (stretch) | at least -0.25 and at most 0.25 | -2.8651, 2.5662 | uA | no |
+| bandwidth | at least 50 | 62.355 to 10000 | MHz | yes |
+| bandwidth_x_pos | at least 50 | 437.04 | MHz | yes |
+| bandwidth_x_neg | at least 50 | 62.355 | MHz | yes |
 | bandwidth_y_pos | at least 50 | 10000 | MHz | yes |
-| bandwidth_y_neg | at least 50 | 119.21 | MHz | yes |
-| bandwidth_x_product | at least 50 | 72.433 | MHz | yes |
-| bandwidth_y_product | at least 50 | 75.711 | MHz | yes |
+| bandwidth_y_neg | at least 50 | 122.14 | MHz | yes |
+| bandwidth_x_product | at least 50 | 72.54 | MHz | yes |
+| bandwidth_y_product | at least 50 | 75.842 | MHz | yes |

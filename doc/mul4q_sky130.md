@@ -2,63 +2,64 @@
 
 # mul4q_sky130
 
-These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
+These figures come from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 be8909228a44). Every figure is taken on the extracted netlist. Where a corner holds up to 4 values of a row, they are in the order that the bench prints them, and where it holds more, the least and the greatest are shown.
 
 A row over mismatch samples (30 at each corner) gives mean - 3 sigma and mean + 3 sigma.
 
 | row | limits | tt | ss_hot | ss_cold | ff_cold | ff_hot_low | sf | fs |
 |---|---|---|---|---|---|---|---|---|
-| gain | at least 0.8 and at most 1.2 | 1.004, 1.012, 0.571 | 0.899, 0.965, 0.486 | 1.109, 1.164, 0.789 | 0.962, 1.015, 0.721 | 0.913, 1.028, 0.541 | 1.189, 0.994, 0.415 | 0.771, 1.042, 0.821 |
-| thd | at most 3 | 0.307 | 2.694 | 2.003 | 1.971 | 1.448 | 1.594 | 1.576 |
-| thd_stretch | at most 1 | 0.307 | 2.694 | 2.003 | 1.971 | 1.448 | 1.594 | 1.576 |
-| bandwidth | at least 50 | 76.092 to 337.862 | 50.734 to 70.129 | 10000.000, 72.626, 75.147 | 89.623 to 436.949 | 69.385 to 236.175 | 74.005 to 10000.000 | 68.377 to 345.332 |
-| supply_current | at most 100 | 69.194 to 91.582 | 66.888 to 89.336 | 54.481 to 78.539 | 69.988 to 92.585 | 71.413 to 95.172 | 65.965 to 87.003 | 69.486 to 94.318 |
-| offset | at least -1 and at most 1 | -3.249, 3.844 | -2.227, 3.972 | -2.829, 3.988 | -3.827, 4.407 | -3.066, 3.600 | -3.316, 3.564 | -2.771, 4.209 |
-| gain_mismatch_pp | at least 0.8 and at most 1.2 | -0.206, 2.175 | -0.235, 1.999 | -0.383, 2.543 | -0.392, 2.271 | -0.162, 1.954 | -0.085, 2.419 | -0.363, 1.867 |
-| gain_mismatch_pm | at least 0.8 and at most 1.2 | 0.029, 1.808 | 0.002, 1.754 | -0.103, 2.194 | -0.024, 1.844 | 0.192, 1.699 | -0.121, 1.910 | 0.155, 1.755 |
-| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.236, 1.983 | 0.218, 1.896 | 0.130, 2.478 | 0.173, 2.072 | 0.361, 1.859 | 0.111, 2.107 | 0.333, 1.923 |
-| gain_mismatch_mm | at least 0.8 and at most 1.2 | -1.072, 2.143 | -1.069, 1.958 | -1.466, 2.929 | -1.112, 2.486 | -0.852, 1.869 | -1.458, 2.194 | -0.665, 2.247 |
-| offset_stretch | at least -0.25 and at most 0.25 | -3.249, 3.844 |  |  |  |  |  |  |
-| rin_flatness | at least 0.8 and at most 1.2 | 0.757 to 1.107 | 0.715 to 1.187 | 0.612 to 1.148 | 0.808 to 1.035 | 0.817 to 1.027 | 0.653 to 1.149 | 0.798 to 1.015 |
-| bandwidth_x_pos | at least 50 | 106.149 | 50.734 | 10000.000 | 153.894 | 95.430 | 10000.000 | 69.715 |
-| bandwidth_x_neg | at least 50 | 200.145 | 53.167 | 10000.000 | 358.618 | 188.106 | 146.922 | 267.003 |
-| bandwidth_y_pos | at least 50 | 337.862 | 59.995 | 10000.000 | 375.603 | 138.393 | 10000.000 | 85.419 |
-| bandwidth_y_neg | at least 50 | 260.574 | 70.129 | 10000.000 | 436.949 | 236.175 | 233.036 | 345.332 |
-| bandwidth_x_product | at least 50 | 76.092 | 62.245 | 72.626 | 89.623 | 69.385 | 74.005 | 68.377 |
-| bandwidth_y_product | at least 50 | 79.790 | 64.735 | 75.147 | 94.096 | 72.876 | 77.080 | 71.721 |
+| gain | at least 0.8 and at most 1.2 | 0.995, 1.011, 0.580 | 0.887, 0.964, 0.496 | 1.100, 1.169, 0.801 | 0.954, 1.014, 0.729 | 0.904, 1.028, 0.552 | 1.178, 0.992, 0.422 | 0.762, 1.042, 0.831 |
+| thd | at most 3 | 0.337 | 2.499 | 1.763 | 2.139 | 1.596 | 1.427 | 1.753 |
+| thd_stretch | at most 1 | 0.337 | 2.499 | 1.763 | 2.139 | 1.596 | 1.427 | 1.753 |
+| bandwidth | at least 50 | 76.194 to 334.254 | 50.452 to 71.537 | 10000.000, 72.555, 75.079 | 89.849 to 447.481 | 69.507 to 241.650 | 74.105 to 10000.000 | 68.512 to 357.896 |
+| supply_current | at most 100 | 69.131 to 91.560 | 66.754 to 89.251 | 54.219 to 78.316 | 69.936 to 92.580 | 71.345 to 95.152 | 65.929 to 86.963 | 69.402 to 94.289 |
+| offset | at least -1 and at most 1 | -2.893, 3.047 | -1.858, 3.307 | -2.386, 3.180 | -3.473, 3.470 | -2.754, 2.855 | -2.920, 2.754 | -2.481, 3.447 |
+| gain_mismatch_pp | at least 0.8 and at most 1.2 | 0.053, 1.891 | -0.003, 1.735 | -0.057, 2.203 | -0.090, 1.948 | 0.073, 1.695 | 0.184, 2.117 | -0.106, 1.597 |
+| gain_mismatch_pm | at least 0.8 and at most 1.2 | 0.054, 2.023 | 0.052, 1.928 | -0.162, 2.567 | -0.032, 2.127 | 0.208, 1.899 | -0.113, 2.145 | 0.170, 1.972 |
+| gain_mismatch_mp | at least 0.8 and at most 1.2 | 0.065, 1.904 | 0.046, 1.827 | -0.024, 2.273 | 0.002, 1.975 | 0.214, 1.802 | -0.053, 1.961 | 0.183, 1.862 |
+| gain_mismatch_mm | at least 0.8 and at most 1.2 | -0.533, 1.839 | -0.564, 1.728 | -0.722, 2.526 | -0.519, 2.107 | -0.396, 1.626 | -0.837, 1.878 | -0.180, 1.952 |
+| offset_stretch | at least -0.25 and at most 0.25 | -2.893, 3.047 |  |  |  |  |  |  |
+| rin_flatness | at least 0.8 and at most 1.2 | 0.763 to 1.098 | 0.720 to 1.177 | 0.616 to 1.138 | 0.814 to 1.029 | 0.824 to 1.022 | 0.659 to 1.141 | 0.804 to 1.012 |
+| bandwidth_x_pos | at least 50 | 105.241 | 50.452 | 10000.000 | 153.238 | 94.425 | 10000.000 | 69.020 |
+| bandwidth_x_neg | at least 50 | 204.273 | 54.075 | 10000.000 | 365.862 | 191.820 | 150.449 | 273.886 |
+| bandwidth_y_pos | at least 50 | 334.254 | 59.681 | 10000.000 | 372.752 | 135.693 | 10000.000 | 84.386 |
+| bandwidth_y_neg | at least 50 | 267.038 | 71.537 | 10000.000 | 447.481 | 241.650 | 240.159 | 357.896 |
+| bandwidth_x_product | at least 50 | 76.194 | 62.370 | 72.555 | 89.849 | 69.507 | 74.105 | 68.512 |
+| bandwidth_y_product | at least 50 | 79.904 | 64.867 | 75.079 | 94.343 | 73.013 | 77.193 | 71.871 |
+| gain_ss_cold | at least 0.8 and at most 1.2 |  |  | 1.100, 1.169, 0.801 |  |  |  |  |
 
 Rows that set their own supply or temperature give their least and greatest values, each where it lies.
 
 | row | limits | least | where | greatest | where | values |
 |---|---|---|---|---|---|---|
-| thd_fs_cold | at most 3 | 2.734 % | fs temp=-40 vdd=1.71 | 2.734 % | fs temp=-40 vdd=1.71 | 1 |
-| bandwidth_crossings | at least 50 | 35.87 MHz | fs temp=85 vdd=1.71 | 1e+04 MHz | tt temp=-40 vdd=1.71 | 112 |
+| thd_fs_cold | at most 3 | 2.989 % | fs temp=-40 vdd=1.71 | 2.989 % | fs temp=-40 vdd=1.71 | 1 |
+| bandwidth_crossings | at least 50 | 35.64 MHz | fs temp=85 vdd=1.71 | 1e+04 MHz | tt temp=-40 vdd=1.71 | 112 |
 
 | row | limits | value | where |
 |---|---|---|---|
-| area | at most 2500 | 2419 um2 | the bounding box of mul4q |
+| area | at most 2500 | 2410 um2 | the bounding box of mul4q |
 
 | figure | value |
 |---|---|
-| mul4q.area_um2 | 2419 |
-| mul4q.diffusion_um2 | 608.9 |
-| mul4q.utilisation | 0.2517 |
-| mul4q.wiring_fF | 348.5 |
+| mul4q.area_um2 | 2410 |
+| mul4q.diffusion_um2 | 605.4 |
+| mul4q.utilisation | 0.2512 |
+| mul4q.wiring_fF | 347.8 |
 
 ## Plots
 
 ![Iout against Ix at each Iy of the dc bench's family at tt](mul4q_sky130_dc.svg)
 
-Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
+Iout against Ix at each Iy of the dc bench's family at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 be8909228a44).
 
 ![The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt](mul4q_sky130_ac.svg)
 
-The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
+The small-signal gain to iout from ix and from iy at both signs of the other input, with each input's product part and its bandwidth, at tt, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 be8909228a44).
 
 ![The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them](mul4q_sky130_thd.svg)
 
-The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
+The spectrum of Iout in the thd bench at tt, with harmonics 2 to 9 as the THD measure finds them, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 be8909228a44).
 
 ![Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed](mul4q_sky130_mc.svg)
 
-Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 408677edd9c2).
+Histograms of the rows over mismatch samples at each row's worst corner, with mean - 3 sigma and mean + 3 sigma dotted and the row's limits dashed, from one whole run of signoff 1.6c with the verdict SIGNOFF OPEN, on the layout build/sky130/mul4q.gds (sha256 be8909228a44).
