@@ -1,3 +1,5 @@
+import hashlib
+import json
 import shutil
 from pathlib import Path
 
@@ -507,3 +509,33 @@ def test_the_thd_step_gives_the_crossing_and_says_whether_sizes_py_carries_the_c
            "as the redesign." in carried
     moved = "\n".join(candidates.candidates_section(sky130_step_data("as picked"), "sky130"))
     assert moved.count("does not carry it as the redesign, which must be set again") == 2
+
+
+def layout_run(tmp_path, text):
+    """A whole run's report on build/sky130/mul4q.gds as it held text, under tmp_path as the project's root."""
+    (tmp_path / "build" / "sky130").mkdir(parents=True)
+    (tmp_path / "run").mkdir()
+    report = {"version": "1.6c", "name": "mul4q_sky130", "verdict": "OPEN", "not_run": [],
+              "inputs": {"benches/dc.sp": "00", "build/sky130/mul4q.gds": hashlib.sha256(text).hexdigest()}}
+    (tmp_path / "run" / "report.json").write_text(json.dumps(report))
+    return tmp_path / "run"
+
+
+def test_same_layout_takes_a_run_of_the_layout_there_now(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    run = layout_run(tmp_path, b"layout")
+    (tmp_path / "build" / "sky130" / "mul4q.gds").write_bytes(b"layout")
+    candidates.same_layout(run)
+
+
+def test_same_layout_refuses_a_run_of_another_or_a_missing_layout(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    run = layout_run(tmp_path, b"layout")
+    with pytest.raises(StudyError, match="build/sky130/mul4q.gds, which cannot be read now"):
+        candidates.same_layout(run)
+    (tmp_path / "build" / "sky130" / "mul4q.gds").write_bytes(b"layout, one polygon more")
+    with pytest.raises(StudyError, match=r"took another build/sky130/mul4q.gds \(sha256 [0-9a-f]{12}\) than the one there now"):
+        candidates.same_layout(run)
+    (run / "report.json").unlink()
+    with pytest.raises(StudyError, match="report.json is missing"):
+        candidates.same_layout(run)

@@ -293,3 +293,24 @@ def test_a_kit_without_a_study_is_refused(tmp_path, capsys):
     assert sizing.main(["--kit", "nokit", "--root", str(tmp_path), "--out", str(tmp_path / "sizing.md")]) == 1
     assert "kit = 'nokit' is not a known kit" in capsys.readouterr().err
     assert not (tmp_path / "sizing.md").exists()
+
+
+def test_runs_of_other_sizes_stop_the_study_before_it_simulates(tmp_path, capsys, monkeypatch):
+    monkeypatch.setattr(sizing, "collect", lambda *arguments: pytest.fail("the study simulated"))
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *COMPARED]) == 1
+    err = capsys.readouterr().err
+    assert "the THD step's shift:" in err and "mul4q.schematic.spice is missing" in err
+    run = tmp_path / "schematic"
+    shutil.copytree(RUNS / "spec", run / "spec")
+    (run / "netlists").mkdir()
+    (run / "netlists" / "mul4q.schematic.spice").write_text(schematic.multiplier(kit.load("sky130"), study.table("sky130"))[0])
+    compared = COMPARED.copy()
+    compared[compared.index("--redesign-run") + 1] = str(run)
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *compared]) == 1
+    err = capsys.readouterr().err
+    # the case's whole run took a made-up layout, so the project's own file, there or not, is another
+    assert "the THD step's shift:" in err and "build/sky130/mul4q.gds" in err
+    (run / "netlists" / "mul4q.schematic.spice").write_text("* mul4q\n.subckt mul4q\n.ends mul4q\n")
+    assert sizing.main(["--root", str(tmp_path), "--out", str(tmp_path / "sizing.md"), *compared]) == 1
+    assert "took another schematic than that of the sizes" in capsys.readouterr().err
+    assert not (tmp_path / "sizing.md").exists()

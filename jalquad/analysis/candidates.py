@@ -4,6 +4,7 @@ study's pick of the one that meets the most rows."""
 import csv
 import dataclasses
 import functools
+import hashlib
 import json
 import math
 import re
@@ -650,6 +651,22 @@ def whole_run(run):
     if not any(name.endswith(".gds") for name in report["inputs"]):
         raise StudyError(f"{path} names no layout")
     return identity(report)
+
+
+def same_layout(run):
+    """A whole run's layouts must be the files that the project holds now, or its figures are those of another layout.
+    The names are the run's own, from the project's root."""
+    whole_run(run)
+    report = json.loads((Path(run) / "report.json").read_text())
+    for name, digest in report["inputs"].items():
+        if not name.endswith(".gds"):
+            continue
+        try:
+            now = hashlib.sha256(Path(name).read_bytes()).hexdigest()
+        except OSError as error:
+            raise StudyError(f"{run} took {name}, which cannot be read now ({error.strerror or error})") from None
+        if now != digest:
+            raise StudyError(f"{run} took another {name} (sha256 {digest[:12]}) than the one there now (sha256 {now[:12]})")
 
 
 def read_record(path, limits):

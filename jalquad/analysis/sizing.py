@@ -18,7 +18,7 @@ from . import bias, ngspice, rows
 from .area import area_section
 from .bound_table import bound_data, bound_section
 from .candidates import (candidates_data, candidates_section, comparison_section, layout_shift, read_record, read_values,
-                         row_limits, whole_run)
+                         row_limits, same_layout, whole_run)
 from .compliance import compliance, compliance_section
 from .copy_trim import trim_section, untrimmed_gains
 from .devices import device_section, device_tables, mismatch_check, mismatch_slopes, other_mismatch
@@ -262,6 +262,17 @@ def check_runs(kit, options):
         read_record(options.first, row_limits())
 
 
+def shift_of(kit, options):
+    """The layout's shift that the THD step takes, from the schematic run and the whole run, both of the present sizes."""
+    try:
+        rows.check_netlist(options.redesign_run, kit, table(kit.name), f"make schematic KIT={kit.name}")
+        same_layout(options.layout_run)
+    except StudyError as error:
+        raise StudyError(f"the THD step's shift: {error}; run `make schematic KIT={kit.name}` and "
+                         f"`make signoff BLOCK=mul4q KIT={kit.name}` at the present sizes") from None
+    return layout_shift(options.redesign_run, options.layout_run)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m jalquad.analysis.sizing")
     parser.add_argument("--kit", default="sky130")
@@ -293,7 +304,7 @@ def main(argv=None):
                                  "run the study without --reuse")
         else:
             options.root.mkdir(parents=True, exist_ok=True)
-            shift = layout_shift(options.redesign_run, options.layout_run) if kit.name in LAID_OUT else None
+            shift = shift_of(kit, options) if kit.name in LAID_OUT else None
             data = collect(kit, options.root, options.workers, options.extracted, shift)
             saved.write_bytes(pickle.dumps(data))
         runs = {name: getattr(options, name) for name in ("redesign_run", "layout_run", "first", "sky130_run")}

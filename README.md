@@ -649,8 +649,9 @@ holds, fs transistors at 1.71 V and -40 C, is sized last by the loop PMOS's widt
 nominal rows and a tenth over the offset's pick. A wider PMOS lowers that THD and the gain at
 (-10, -10) uA, which the row gain_ss_cold holds at ss_cold, so the study keeps the width with the
 most room on the worse of the two rows. It moves each schematic figure by the layout's shift, the
-difference between the two runs of the last section at the present sizes, so both runs must be
-of those sizes. The bound table gives, for each candidate
+difference between the two runs of the last section. The study stops before it simulates where
+the schematic run took another schematic than that of the present sizes, or the whole run another
+layout than the one that the build holds. The bound table gives, for each candidate
 structure, the least gain spread and offset that the mirror constant allows at 50 MHz and at the
 bandwidth the design reaches.
 
