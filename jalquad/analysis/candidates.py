@@ -137,15 +137,10 @@ SG13G2_GAIN = (
 # SKY130's attempts at the THD with fs transistors at 1.71 V and -40 C, on top of its offset pick. A wider loop PMOS
 # raises the loops' K mismatch delta, which moves the HD2 of every corner the same way and lowers the gain at (-10, -10)
 # uA at every corner.
-THD_CANDIDATES = (
-    Candidate("as picked", "", {}),
-    Candidate("loop PMOS at 3.05 um", "the loop and conveyor PMOS at W 3.05 um", {"loop_p": ("pmos", 3.05e-6, 1.8e-6)}),
-    Candidate("loop PMOS at 3.07 um", "the loop and conveyor PMOS at W 3.07 um", {"loop_p": ("pmos", 3.07e-6, 1.8e-6)}),
-    Candidate("loop PMOS at 3.1 um", "the loop and conveyor PMOS at W 3.1 um", {"loop_p": ("pmos", 3.1e-6, 1.8e-6)}),
-    Candidate("loop PMOS at 3.12 um", "the loop and conveyor PMOS at W 3.12 um", {"loop_p": ("pmos", 3.12e-6, 1.8e-6)}),
-    Candidate("loop PMOS at 3.15 um", "the loop and conveyor PMOS at W 3.15 um", {"loop_p": ("pmos", 3.15e-6, 1.8e-6)}),
-    Candidate("loop PMOS at 3.2 um", "the loop and conveyor PMOS at W 3.2 um", {"loop_p": ("pmos", 3.2e-6, 1.8e-6)}),
-)
+THD_CANDIDATES = (Candidate("as picked", "", {}),) + tuple(
+    Candidate(f"loop PMOS at {width:g} um", f"the loop and conveyor PMOS at W {width:g} um",
+              {"loop_p": ("pmos", round(width * 1e-6, 12), 1.8e-6)})
+    for width in (3.05, 3.07, 3.1, 3.12, 3.15, 3.2))
 
 # the configuration's row that judges the thd bench at a crossing of the specification's ranges, and its row that holds
 # the gain at the one corner where the widening costs it the row
@@ -383,12 +378,17 @@ def pick_gain(results, figures, reference, offset, config=CONFIG):
     return min(kept, key=lambda name: figures[name]["spread"])
 
 
+def values_of(spec, name, netlist=None):
+    """Every value of one row in a run's spec folder, taken on netlist where it is given."""
+    found = [value for row_name, _, value in read_values(spec, netlist) if row_name == name]
+    if not found:
+        raise StudyError(f"{Path(spec) / 'values.csv'} holds no value of the row {name}")
+    return found
+
+
 def crossing_thd(spec):
     """The THD that a run's crossing row took, the greatest where it took more than one."""
-    found = [value for name, _, value in read_values(spec) if name == CROSSING]
-    if not found:
-        raise StudyError(f"{Path(spec) / 'values.csv'} holds no value of the row {CROSSING}")
-    return max(found)
+    return max(values_of(spec, CROSSING))
 
 
 def held_corner(config=CONFIG):
@@ -405,17 +405,10 @@ def held_corner(config=CONFIG):
 def layout_shift(redesign_run, layout_run, config=CONFIG):
     """For CROSSING and HELD, the whole run's least and greatest value of the row less the schematic run's, at the sizes
     that both runs take."""
-    runs = ((Path(redesign_run), "schematic"), (Path(layout_run), "layout"))
-    values = [read_values(run / "spec", netlist) for run, netlist in runs]
     found = {}
     for name in (CROSSING, HELD):
-        taken = []
-        for (run, _), one in zip(runs, values):
-            row_values = [value for row_name, _, value in one if row_name == name]
-            if not row_values:
-                raise StudyError(f"{run / 'spec' / 'values.csv'} holds no value of the row {name}")
-            taken.append(row_values)
-        schematic, layout = taken
+        schematic = values_of(Path(redesign_run) / "spec", name, "schematic")
+        layout = values_of(Path(layout_run) / "spec", name, "layout")
         found[name] = (min(layout) - min(schematic), max(layout) - max(schematic))
     return found
 
@@ -664,9 +657,11 @@ def same_layout(run):
         try:
             now = hashlib.sha256(Path(name).read_bytes()).hexdigest()
         except OSError as error:
-            raise StudyError(f"{run} took {name}, which cannot be read now ({error.strerror or error})") from None
+            raise StudyError(f"{run} took {name}, which cannot be read now ({error.strerror or error}); build it and run "
+                             "the whole run again") from None
         if now != digest:
-            raise StudyError(f"{run} took another {name} (sha256 {digest[:12]}) than the one there now (sha256 {now[:12]})")
+            raise StudyError(f"{run} took another {name} (sha256 {digest[:12]}) than the one there now (sha256 {now[:12]}); "
+                             "run the whole run again")
 
 
 def read_record(path, limits):

@@ -268,8 +268,7 @@ def shift_of(kit, options):
         rows.check_netlist(options.redesign_run, kit, table(kit.name), f"make schematic KIT={kit.name}")
         same_layout(options.layout_run)
     except StudyError as error:
-        raise StudyError(f"the THD step's shift: {error}; run `make schematic KIT={kit.name}` and "
-                         f"`make signoff BLOCK=mul4q KIT={kit.name}` at the present sizes") from None
+        raise StudyError(f"the THD step's shift: {error}") from None
     return layout_shift(options.redesign_run, options.layout_run)
 
 
